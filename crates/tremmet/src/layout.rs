@@ -1,0 +1,162 @@
+//! Layout database: cells of rectangles, labels, pins and instances
+
+use crate::geom::{Nm, Point, Rect};
+use crate::tech::Layer;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Use {
+    Signal,
+    Analog,
+    Power,
+    Ground,
+}
+
+/// A port: its shape on metal and the label Magic and the LEF writer read.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+    pub direction: Direction,
+    pub usage: Use,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub cell: String,
+    pub name: String,
+    pub origin: Point,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct LayoutCell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub instances: Vec<Instance>,
+}
+
+impl LayoutCell {
+    pub fn new(name: &str) -> Self {
+        LayoutCell {
+            name: name.to_string(),
+            ..Default::default()
+        }
+    }
+
+    pub fn rect(&mut self, layer: Layer, rect: Rect) -> Rect {
+        self.shapes.push(Shape { layer, rect });
+        rect
+    }
+
+    pub fn rect_nm(&mut self, layer: Layer, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        self.rect(layer, Rect::new(x0, y0, x1, y1))
+    }
+
+    /// Adds a port shape; the metal under it must be drawn on its own.
+    pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect, direction: Direction, usage: Use) {
+        self.pins.push(Pin {
+            name: name.to_string(),
+            layer,
+            rect,
+            direction,
+            usage,
+        });
+    }
+
+    pub fn place(&mut self, cell: &str, name: &str, origin: Point) {
+        self.instances.push(Instance {
+            cell: cell.to_string(),
+            name: name.to_string(),
+            origin,
+        });
+    }
+
+    pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
+        self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
+    }
+
+    /// The extent of the cell's own shapes, without its instances.
+    pub fn own_extent(&self) -> Option<Rect> {
+        Rect::bounding(self.shapes.iter().map(|s| &s.rect))
+    }
+}
+
+/// Every cell of a build, leaf cells first.
+#[derive(Clone, Debug, Default)]
+pub struct LayoutDb {
+    pub cells: Vec<LayoutCell>,
+}
+
+impl LayoutDb {
+    pub fn add(&mut self, cell: LayoutCell) {
+        assert!(
+            self.cell(&cell.name).is_none(),
+            "layout cell {} added twice",
+            cell.name
+        );
+        self.cells.push(cell);
+    }
+
+    pub fn cell(&self, name: &str) -> Option<&LayoutCell> {
+        self.cells.iter().find(|c| c.name == name)
+    }
+
+    /// The extent of a cell with all its instances.
+    pub fn extent(&self, name: &str) -> Option<Rect> {
+        let cell = self.cell(name)?;
+        let mut boxes: Vec<Rect> = cell.own_extent().into_iter().collect();
+        for inst in &cell.instances {
+            if let Some(sub) = self.extent(&inst.cell) {
+                boxes.push(sub.shift(inst.origin.x, inst.origin.y));
+            }
+        }
+        Rect::bounding(boxes.iter())
+    }
+
+    /// A cell's shapes with its instances flattened into its frame.
+    pub fn flat_shapes(&self, name: &str) -> Vec<Shape> {
+        let mut out = Vec::new();
+        if let Some(cell) = self.cell(name) {
+            out.extend(cell.shapes.iter().cloned());
+            for inst in &cell.instances {
+                for s in self.flat_shapes(&inst.cell) {
+                    out.push(Shape {
+                        layer: s.layer,
+                        rect: s.rect.shift(inst.origin.x, inst.origin.y),
+                    });
+                }
+            }
+        }
+        out
+    }
+
+    /// Names of a cell and every cell below it, leaves first.
+    pub fn hierarchy(&self, name: &str) -> Vec<String> {
+        let mut out: Vec<String> = Vec::new();
+        if let Some(cell) = self.cell(name) {
+            for inst in &cell.instances {
+                for sub in self.hierarchy(&inst.cell) {
+                    if !out.contains(&sub) {
+                        out.push(sub);
+                    }
+                }
+            }
+            out.push(cell.name.clone());
+        }
+        out
+    }
+}

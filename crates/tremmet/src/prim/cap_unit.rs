@@ -1,0 +1,87 @@
+//! Unit MIM capacitor
+
+use crate::circuit::Subckt;
+use crate::geom::{Nm, Rect};
+use crate::layout::{Direction, LayoutCell, Use};
+use crate::spec::Unit;
+use crate::tech::{self, Layer, MIM_C, MIM_D, TM1_A, TV1_A, TV1_D};
+
+/// Vmim pitch over the MIM, as the kit's own cmim draws it.
+const VMIM_SPACE: Nm = 840;
+
+/// Positions of the Vmim cuts along one side of the MIM, from its lower edge.
+fn cuts(side: Nm) -> Vec<Nm> {
+    let pitch = TV1_A.value + VMIM_SPACE;
+    let count = ((side - 2 * MIM_D.value + VMIM_SPACE) / pitch).max(1);
+    let span = count * pitch - VMIM_SPACE;
+    let first = (side - span) / 2 / tech::GRID * tech::GRID;
+    (0..count).map(|i| first + i * pitch).collect()
+}
+
+/// One cap_cmim: bottom plate on Metal5, top plate on TopMetal1 through Vmim.
+pub fn layout(unit: &Unit) -> LayoutCell {
+    let mut cell = LayoutCell::new("cap_unit");
+    let enclosure = MIM_C.value;
+    let mim = Rect::new(enclosure, enclosure, enclosure + unit.w, enclosure + unit.l);
+
+    // plates
+    let bottom = cell.rect(Layer::Metal5, mim.grow(enclosure));
+    cell.rect(Layer::Mim, mim);
+
+    // top-plate cuts
+    let xs = cuts(unit.w);
+    let ys = cuts(unit.l);
+    let mut cut_box: Option<Rect> = None;
+    for &y in &ys {
+        for &x in &xs {
+            let cut = Rect::new(
+                mim.x0 + x,
+                mim.y0 + y,
+                mim.x0 + x + TV1_A.value,
+                mim.y0 + y + TV1_A.value,
+            );
+            cell.rect(Layer::Vmim, cut);
+            cut_box = Some(cut_box.map_or(cut, |b| b.union(&cut)));
+        }
+    }
+    let cover = cut_box.expect("a MIM holds at least one cut").grow(TV1_D.value);
+    let top = cell.rect(
+        Layer::TopMetal1,
+        Rect::centred(
+            cover.centre(),
+            cover.width().max(TM1_A.value),
+            cover.height().max(TM1_A.value),
+        ),
+    );
+
+    // ports
+    cell.pin("TOP", Layer::TopMetal1, top, Direction::Inout, Use::Analog);
+    cell.pin("BOT", Layer::Metal5, bottom, Direction::Inout, Use::Analog);
+    cell
+}
+
+pub fn circuit(unit: &Unit) -> Subckt {
+    let mut s = Subckt::new("cap_unit", &["TOP", "BOT"]);
+    s.add(
+        "C1",
+        tech::CAP_CMIM,
+        &["TOP", "BOT"],
+        &[("w", unit.w as f64 * 1e-9), ("l", unit.l as f64 * 1e-9)],
+    );
+    s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn three_micron_unit_gets_two_by_two_cuts() {
+        assert_eq!(cuts(3000), vec![660, 1920]);
+    }
+
+    #[test]
+    fn minimum_unit_gets_one_cut() {
+        assert_eq!(cuts(1140).len(), 1);
+    }
+}

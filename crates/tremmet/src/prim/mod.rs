@@ -1,0 +1,6 @@
+//! Primitive cells
+
+pub mod cap_unit;
+pub mod guard_ring;
+pub mod hv_inv;
+pub mod mos;
