@@ -66,7 +66,7 @@ pub fn circuit(unit: &Unit) -> Subckt {
         "C1",
         tech::CAP_CMIM,
         &["TOP", "BOT"],
-        &[("w", unit.w as f64 * 1e-9), ("l", unit.l as f64 * 1e-9)],
+        &[("w", unit.w as f64 / 1e9), ("l", unit.l as f64 / 1e9)],
     );
     s
 }
@@ -74,10 +74,37 @@ pub fn circuit(unit: &Unit) -> Subckt {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::TV1_B;
 
     #[test]
     fn three_micron_unit_gets_two_by_two_cuts() {
         assert_eq!(cuts(3000), vec![660, 1920]);
+    }
+
+    /// The kit's main deck checks MIM.d and TV1 on TopVia1 only, so the Vmim cuts
+    /// are checked here.
+    #[test]
+    fn vmim_cuts_keep_the_via_rules() {
+        for side in [1140, 3000, 7500] {
+            let cell = layout(&Unit {
+                device: tech::CAP_CMIM.into(),
+                w: side,
+                l: side,
+            });
+            let mim = *cell.shapes_on(Layer::Mim).next().unwrap();
+            let top = *cell.shapes_on(Layer::TopMetal1).next().unwrap();
+            let cuts: Vec<Rect> = cell.shapes_on(Layer::Vmim).copied().collect();
+            assert!(!cuts.is_empty());
+            for (i, c) in cuts.iter().enumerate() {
+                assert_eq!((c.width(), c.height()), (TV1_A.value, TV1_A.value));
+                assert!(mim.grow(-MIM_D.value).contains(c), "MIM.d at {side}");
+                assert!(top.grow(-TV1_D.value).contains(c), "TV1.d at {side}");
+                for d in &cuts[i + 1..] {
+                    let gap = (d.x0 - c.x1).max(c.x0 - d.x1).max(d.y0 - c.y1).max(c.y0 - d.y1);
+                    assert!(gap >= TV1_B.value, "TV1.b at {side}");
+                }
+            }
+        }
     }
 
     #[test]

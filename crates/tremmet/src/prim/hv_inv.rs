@@ -140,7 +140,7 @@ pub fn layout(name: &str, size: &InvSize) -> LayoutCell {
 
 pub fn circuit(name: &str, size: &InvSize) -> Subckt {
     let mut s = Subckt::new(name, &["A", "Y", "VDD", "VSS"]);
-    let nm = |v: Nm| v as f64 * 1e-9;
+    let nm = |v: Nm| v as f64 / 1e9;
     s.add(
         "MN",
         tech::HV_NMOS,

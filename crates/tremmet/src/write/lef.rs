@@ -118,11 +118,19 @@ pub fn abstract_of(db: &LayoutDb, name: &str) -> Result<LefMacro, String> {
 
 /// LEF text of a one-macro library, behind a generated-file header.
 pub fn text(lef: LefMacro, header: &str) -> Result<String, String> {
+    let name = lef.name.clone();
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
     lib.bus_bit_chars = Some(('[', ']'));
     lib.divider_char = Some('/');
     lib.macros.push(lef);
     let body = lib.to_string().map_err(|e| format!("LEF write failed: {e:?}"))?;
+
+    // lef21 writes `MACRO name ;`, which LEF does not have and its own reader refuses
+    let wrong = format!("MACRO {name} ; \n");
+    if !body.contains(&wrong) {
+        return Err(format!("LEF writer gave no MACRO line for {name}"));
+    }
+    let body = body.replacen(&wrong, &format!("MACRO {name}\n"), 1);
     Ok(format!("{header}{body}"))
 }

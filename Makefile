@@ -1,0 +1,55 @@
+# Tremmet build and test
+
+SPEC ?= specs/dac8.spec
+BUILD := build
+TREMMET := target/release/tremmet
+SIGNED := cap_unit hv_inv
+PYTHON ?= python3
+
+.PHONY: all tremmet views size-check test cargo-test pytest signoff clean
+
+all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds)
+
+tremmet:
+	cargo build --release --locked
+
+# build every view under build/
+$(BUILD)/.views: tremmet $(SPEC)
+	$(TREMMET) build $(SPEC) --out $(BUILD)
+	touch $@
+
+# merge each signed-off cell with its subcells
+$(BUILD)/gds/full/%.gds: $(BUILD)/.views
+	$(TREMMET) merge --top $* --out $@ $(wildcard $(BUILD)/gds/cells/*.gds)
+
+# copy the small views for commit; CI never runs this
+views: all
+	rm -rf cells
+	cp -r $(BUILD)/cells cells
+
+size-check: all
+	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds)
+
+cargo-test:
+	cargo test --locked
+
+pytest:
+	$(PYTHON) -m pytest -v checks
+
+signoff: all
+	signoff run signoff/dac8.toml
+
+# run a make target and print its wall time
+timed = @start=$$(date +%s); echo "== stage $(1)"; $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "== stage $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(call timed,cargo-test)
+	$(call timed,pytest)
+	$(call timed,size-check)
+	$(call timed,signoff)
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf $(BUILD)
