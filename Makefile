@@ -46,6 +46,7 @@ timed = @start=$$(date +%s); echo "== stage $(1)"; $(MAKE) --no-print-directory 
 test:
 	$(call timed,cargo-test)
 	$(call timed,pytest)
+	$(call timed,all)
 	$(call timed,size-check)
 	$(call timed,signoff)
 	@echo "== open items (signoff/pending)"
