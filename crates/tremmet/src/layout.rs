@@ -144,6 +144,29 @@ impl LayoutDb {
         out
     }
 
+    /// Shifts a cell so that its extent with its instances starts at the origin.
+    pub fn normalise(&mut self, name: &str) {
+        let Some(extent) = self.extent(name) else {
+            return;
+        };
+        let (dx, dy) = (-extent.x0, -extent.y0);
+        let cell = self
+            .cells
+            .iter_mut()
+            .find(|c| c.name == name)
+            .expect("extent found the cell");
+        for s in &mut cell.shapes {
+            s.rect = s.rect.shift(dx, dy);
+        }
+        for p in &mut cell.pins {
+            p.rect = p.rect.shift(dx, dy);
+        }
+        for i in &mut cell.instances {
+            i.origin.x += dx;
+            i.origin.y += dy;
+        }
+    }
+
     /// Names of a cell and every cell below it, leaves first.
     pub fn hierarchy(&self, name: &str) -> Vec<String> {
         let mut out: Vec<String> = Vec::new();

@@ -7,4 +7,5 @@ pub mod layout;
 pub mod prim;
 pub mod spec;
 pub mod tech;
+pub mod tiler;
 pub mod write;

@@ -175,6 +175,7 @@ pub const V1_C: Rule = rule("V1.c", 10);
 pub const VN_C: Rule = rule("V2.c", 5);
 pub const TV1_A: Rule = rule("TV1.a", 420);
 pub const TV1_B: Rule = rule("TV1.b", 420);
+pub const TV1_C: Rule = rule("TV1.c", 100);
 pub const TV1_D: Rule = rule("TV1.d", 420);
 pub const TM1_A: Rule = rule("TM1.a", 1640);
 pub const TM1_B: Rule = rule("TM1.b", 1640);

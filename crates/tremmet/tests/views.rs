@@ -55,7 +55,7 @@ fn expected_boxes(db: &LayoutDb, name: &str) -> BTreeMap<(i16, i16), Vec<Rect>> 
 
 #[test]
 fn gds_reads_back_equal_to_the_database() {
-    let (layout, _) = blocks::databases(&dac8());
+    let (layout, _) = blocks::databases(&dac8()).unwrap();
     for cell in &layout.cells {
         println!("gds read-back: {}", cell.name);
         let bytes = gds::bytes(&gds::library(&layout, &cell.name, false)).unwrap();
@@ -121,7 +121,7 @@ fn lef_rects(geometries: &[lef21::LefLayerGeometries]) -> BTreeMap<String, Vec<R
 
 #[test]
 fn lef_reads_back_equal_to_the_database() {
-    let (layout, _) = blocks::databases(&dac8());
+    let (layout, _) = blocks::databases(&dac8()).unwrap();
     let dir = scratch("lef");
     for name in SIGNED {
         println!("lef read-back: {name}");
@@ -193,7 +193,7 @@ fn read_spice(text: &str) -> Vec<(String, String, Vec<String>, String, BTreeMap<
 #[test]
 fn spice_reads_back_with_the_spec_unit() {
     let spec = dac8();
-    let (_, circuit) = blocks::databases(&spec);
+    let (_, circuit) = blocks::databases(&spec).unwrap();
     let caps = read_spice(&spice::netlist(&circuit, "cap_unit", "* test\n").unwrap());
     assert_eq!(caps.len(), 1);
     let (sub, _, nodes, model, params) = &caps[0];
@@ -216,14 +216,14 @@ fn circuit_unit_follows_the_spec_alone() {
     let mut spec = dac8();
     spec.unit.w = 4000;
     spec.unit.l = 2000;
-    let (_, circuit) = blocks::databases(&spec);
+    let (_, circuit) = blocks::databases(&spec).unwrap();
     let c = &circuit.get("cap_unit").unwrap().elements[0];
     assert_eq!(c.params, vec![("w".to_string(), 4e-6), ("l".to_string(), 2e-6)]);
 }
 
 #[test]
 fn every_cell_starts_at_the_origin() {
-    let (layout, _) = blocks::databases(&dac8());
+    let (layout, _) = blocks::databases(&dac8()).unwrap();
     for cell in &layout.cells {
         let extent = layout.extent(&cell.name).unwrap();
         assert_eq!((extent.x0, extent.y0), (0, 0), "{}", cell.name);
@@ -296,7 +296,7 @@ fn build_names_a_bad_option() {
 fn merge_keeps_the_placed_cells_and_refuses_bad_input() {
     let dir = scratch("merge");
     let out = dir.join("full.gds");
-    let (layout, _) = blocks::databases(&dac8());
+    let (layout, _) = blocks::databases(&dac8()).unwrap();
 
     // a top that places one cell, in two one-cell files
     let mut db = layout.clone();

@@ -7,11 +7,20 @@ use crate::spec::Spec;
 use crate::write::{gds, lef, spice};
 use std::path::PathBuf;
 
+pub mod cdac_half;
+
 /// Cells written with every view and listed for sign-off.
-pub const SIGNED: &[&str] = &["cap_unit", "hv_inv"];
+pub const SIGNED: &[&str] = &[
+    "cap_unit",
+    "hv_inv",
+    "hv_inv_x2",
+    "hv_inv_x4",
+    "hv_switch",
+    "cdac_half",
+];
 
 /// Both databases of a spec, made independently of each other.
-pub fn databases(spec: &Spec) -> (LayoutDb, CircuitDb) {
+pub fn databases(spec: &Spec) -> Result<(LayoutDb, CircuitDb), String> {
     let mut layout = LayoutDb::default();
     let mut circuit = CircuitDb::default();
 
@@ -19,16 +28,24 @@ pub fn databases(spec: &Spec) -> (LayoutDb, CircuitDb) {
     layout.add(prim::cap_unit::layout(&spec.unit));
     circuit.add(prim::cap_unit::circuit(&spec.unit));
 
-    // driver
-    let inv = prim::hv_inv::InvSize::default();
-    layout.add(prim::hv_inv::layout("hv_inv", &inv));
-    circuit.add(prim::hv_inv::circuit("hv_inv", &inv));
-    (layout, circuit)
+    // drivers
+    for (name, strength) in cdac_half::DRIVERS {
+        let size = cdac_half::driver_size(strength);
+        layout.add(prim::hv_inv::layout(name, &size));
+    }
+    for leaf in cdac_half::leaf_circuits() {
+        circuit.add(leaf);
+    }
+
+    // capacitor half
+    cdac_half::layout(spec, &mut layout)?;
+    circuit.add(cdac_half::circuit(spec));
+    Ok((layout, circuit))
 }
 
 /// Every file of a build, as paths under the output folder and their bytes.
 pub fn views(spec: &Spec, command: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
-    let (layout, circuit) = databases(spec);
+    let (layout, circuit) = databases(spec)?;
     let mut files = Vec::new();
 
     // one-cell GDS

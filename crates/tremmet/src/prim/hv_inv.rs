@@ -9,6 +9,9 @@ use crate::tech::{
     TGO_B,
 };
 
+/// Width of the output strap, which lands a Via1 with its enclosure and clears the gate pad.
+pub const OUTPUT_WIDTH: Nm = 250;
+
 /// Device sizes in nm.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct InvSize {
@@ -126,7 +129,13 @@ pub fn layout(name: &str, size: &InvSize) -> LayoutCell {
     // straps: sources to the rails, drains together
     cell.rect_nm(Layer::Metal1, n.source.x0, ring.outer.y0, n.source.x1, n.source.y1);
     cell.rect_nm(Layer::Metal1, p.source.x0, p.source.y0, p.source.x1, tie_metal.y1);
-    let output = cell.rect_nm(Layer::Metal1, n.drain.x0, n.drain.y0, n.drain.x1, p.drain.y1);
+    let output = cell.rect_nm(
+        Layer::Metal1,
+        n.drain.x0,
+        n.drain.y0,
+        n.drain.x0 + OUTPUT_WIDTH,
+        p.drain.y1,
+    );
 
     // ports
     let y_pin = Rect::new(output.x0, gate_pad.y0, output.x1, gate_pad.y1);

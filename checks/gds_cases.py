@@ -1,0 +1,308 @@
+"""GDS cases of a capacitor DAC half"""
+
+import math
+import os
+import random
+
+import gdstk
+
+CASE_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases", "gds")
+
+# layer and datatype pairs of IHP SG13G2
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_LABEL = (126, 25)
+TEXT = (63, 0)
+
+# unit capacitor and array sizes (um)
+PITCH = 5.0
+PLATE = 4.2
+MIM_SIZE = 3.0
+VMIM_SIZE = 0.42
+TOP_PLATE = 2.4
+STRAP = 1.0
+
+# routing sizes (um)
+VIA = 0.19
+TRACK = 0.3
+TRACK_SLOT = 0.45
+BUS = 0.4
+BUS_STEP = 1.0
+BUS_LEFT = 14.0
+ARRAY_LEFT = 20.0
+
+# switch cells (um)
+RING = 4.0
+RING_WIDTH = 0.3
+RING_STEP = 8.0
+GAP = 0.005
+
+
+def case_path(name):
+    """Returns the path of a case file, making its folder."""
+    os.makedirs(CASE_DIR, exist_ok=True)
+    return os.path.join(CASE_DIR, name)
+
+
+def box(x0, y0, x1, y1):
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def square(x, y, size):
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def assign_places(bits, size):
+    """Returns the net of each active place, keyed by its offset from the centre place.
+
+    Bit 0 sits one place left of the centre and a ground unit mirrors it; every other bit
+    takes pairs of places mirrored through the centre, so its centroid is the centre.
+    """
+    half = (size - 1) // 2
+    nets = {(-1, 0): "B0", (1, 0): "VSS"}
+
+    # list mirrored pairs, inner rings first
+    pairs = []
+    for a in range(-half, half + 1):
+        for b in range(0, half + 1):
+            if (b > 0 or a > 0) and (a, b) not in nets:
+                pairs.append((a, b))
+    pairs.sort(key=lambda place: (max(abs(place[0]), abs(place[1])), abs(place[0]), -place[0], place[1]))
+
+    # give the largest bits their pairs first
+    for bit in range(bits - 1, 0, -1):
+        wanted = 2 ** (bit - 1)
+        if len(pairs) < wanted:
+            raise ValueError(f"an active area of {size} x {size} places cannot hold {bits} bits")
+        for a, b in pairs[:wanted]:
+            nets[(a, b)] = nets[(-a, -b)] = f"B{bit}"
+        pairs = pairs[wanted:]
+
+    # fill the rest with ground units
+    for a, b in pairs:
+        nets[(a, b)] = nets[(-a, -b)] = "VSS"
+    return nets
+
+
+def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_extra=None,
+              ring_gap=False, outer_ring=False, switches=2, drop_labels=(), extra_labels=(),
+              extra_top=False, reverse=False):
+    """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
+
+    Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units and one ground unit in a 3 x 3
+    active area with an empty centre, a full dummy ring, Metal4 tracks on Metal3 buses and two
+    switches in closed p+ rings. The parameters make the faulty variants:
+    assign: {(i, j): net} overrides the net of active places (grid index, ring included)
+    shift: {net: (dx, dy)} moves every unit of that net by dx, dy um
+    omit: places (i, j) left without a unit
+    branch_extra: {(net, i): um} lengthens the Metal4 track of net in column i at its top
+    ring_gap: cuts the first switch's ring with a 5 nm gap
+    outer_ring: draws a second closed ring around the first switch
+    drop_labels, extra_labels: bit labels left out, (text, layer, texttype, x, y) added
+    extra_top: adds a second top-level cell
+    reverse: writes every shape and label in reverse order
+    """
+    path = case_path(name)
+    shift = shift or {}
+    branch_extra = branch_extra or {}
+    places_per_side = size + 2
+    centre = places_per_side // 2
+    net_names = [f"B{bit}" for bit in range(bits)] + ["VSS"]
+    shapes = []
+    labels = []
+
+    def add(layer, rect):
+        shapes.append((layer, rect))
+
+    # set out the switch cells below the buses
+    array_width = (places_per_side - 1) * PITCH + PLATE
+    per_row = max(1, int(array_width // RING_STEP))
+    rows = max(1, math.ceil(switches / per_row))
+    bus_bottom = rows * RING_STEP + 4.0
+    array_bottom = bus_bottom + len(net_names) * BUS_STEP + 4.0
+
+    def place_centre(i, j):
+        return ARRAY_LEFT + i * PITCH, array_bottom + j * PITCH
+
+    def bus_y(net):
+        return bus_bottom + net_names.index(net) * BUS_STEP
+
+    def track_x(net, i):
+        return ARRAY_LEFT + i * PITCH - 1.8 + net_names.index(net) * TRACK_SLOT
+
+    # give each place its net; dummies on the ring
+    nets = {}
+    for (a, b), net in assign_places(bits, size).items():
+        nets[(centre + a, centre + b)] = net
+    if assign:
+        nets.update(assign)
+    ring = set()
+    for i in range(places_per_side):
+        for j in range(places_per_side):
+            if i in (0, places_per_side - 1) or j in (0, places_per_side - 1):
+                ring.add((i, j))
+    for place in list(nets) + list(ring):
+        if place in omit:
+            nets.pop(place, None)
+            ring.discard(place)
+
+    # draw the unit cell
+    library = gdstk.Library("tremmet_cases", unit=1e-6, precision=1e-9)
+    unit = library.new_cell("cap_unit")
+    for layer, size_um in ((METAL5, PLATE), (MIM, MIM_SIZE), (VMIM, VMIM_SIZE), (TOPMETAL1, TOP_PLATE)):
+        x0, y0, x1, y1 = square(0, 0, size_um)
+        unit.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    half = library.new_cell("cdac_half")
+    references = []
+
+    # place units, active and dummy, with their Via4 down to the tracks
+    places = {}
+    for place in sorted(set(nets) | ring):
+        net = nets.get(place, "dummy")
+        dx, dy = shift.get(net, (0.0, 0.0))
+        x, y = place_centre(*place)
+        x, y = x + dx, y + dy
+        references.append(gdstk.Reference(unit, (x, y)))
+        places[place] = (x, y, net)
+        if net != "dummy":
+            add(VIA4, square(track_x(net, place[0]) + dx, y, VIA))
+
+    # join the top plates of neighbours: actives to TOP, dummies among themselves
+    for (i, j), (x, y, net) in sorted(places.items()):
+        for neighbour in ((i + 1, j), (i, j + 1)):
+            if neighbour not in places:
+                continue
+            active = net != "dummy"
+            if active != (places[neighbour][2] != "dummy"):
+                continue
+            x0, y0 = place_centre(i, j)
+            x1, y1 = place_centre(*neighbour)
+            add(TOPMETAL1, box(x0 - STRAP / 2, y0 - STRAP / 2, x1 + STRAP / 2, y1 + STRAP / 2))
+    top_x, top_y = place_centre(centre - 1, centre - 1)
+    labels.append(("TOP", TOPMETAL1_LABEL, top_x + PITCH / 2, top_y))
+
+    # draw one Metal4 track per net and column, landing on its Metal3 bus
+    track_top = place_centre(0, places_per_side - 2)[1] + 0.5
+    tracks = {}
+    for net in net_names:
+        columns = sorted({i for (i, j), (x, y, n) in places.items() if n == net})
+        for i in columns:
+            x = track_x(net, i)
+            top = track_top + branch_extra.get((net, i), 0.0)
+            add(METAL4, box(x - TRACK / 2, bus_y(net) - BUS / 2, x + TRACK / 2, top))
+            add(VIA3, square(x, bus_y(net), VIA))
+            tracks[(net, i)] = (x, bus_y(net) - BUS / 2, top)
+        right = ARRAY_LEFT + (places_per_side - 1) * PITCH + 3.0
+        add(METAL3, box(BUS_LEFT, bus_y(net) - BUS / 2, right, bus_y(net) + BUS / 2))
+        if net not in drop_labels:
+            labels.append((net, TEXT, BUS_LEFT + 0.5, bus_y(net)))
+
+    # draw the switches, each in a closed p+ ring
+    transistors = []
+    for index in range(switches):
+        left = ARRAY_LEFT - 4.0 + (index % per_row) * RING_STEP
+        bottom = 2.0 + (index // per_row) * RING_STEP
+        gate = ("RST", "EN")[index] if switches <= 2 else f"S{index}"
+        pmos = index % 2 == 1
+        gapped = ring_gap and index == 0
+        transistors.append(draw_switch(add, labels, left, bottom, gate, pmos, gapped))
+        if outer_ring and index == 0:
+            draw_ring(add, left - 1.0, bottom - 1.0, RING + 2.0, False)
+
+    # add extra labels, then write everything in the order asked for
+    for text, layer, texttype, x, y in extra_labels:
+        labels.append((text, (layer, texttype), x, y))
+    items = [("shape", item) for item in shapes] + [("reference", item) for item in references]
+    items += [("label", item) for item in labels]
+    if reverse:
+        items.reverse()
+    for kind, item in items:
+        if kind == "shape":
+            (layer, datatype), (x0, y0, x1, y1) = item
+            half.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+        elif kind == "reference":
+            half.add(item)
+        else:
+            text, (layer, texttype), x, y = item
+            half.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
+    if extra_top:
+        spare = library.new_cell("spare")
+        spare.add(gdstk.rectangle((0, 0), (1, 1), layer=METAL1[0], datatype=METAL1[1]))
+    library.write_gds(path)
+
+    units_x = [x for x, y, net in places.values()]
+    units_y = [y for x, y, net in places.values()]
+    return {
+        "path": path,
+        "centre": ((min(units_x) + max(units_x)) / 2, (min(units_y) + max(units_y)) / 2),
+        "places": places,
+        "place_centre": place_centre,
+        "tracks": tracks,
+        "buses": {net: bus_y(net) for net in net_names},
+        "transistors": transistors,
+    }
+
+
+def draw_ring(add, left, bottom, size, gapped):
+    """Draws a closed ring of Activ and pSD, or one cut by a 5 nm gap in its bottom side."""
+    right, top = left + size, bottom + size
+    inner = RING_WIDTH
+    sides = [
+        box(left, top - inner, right, top),
+        box(left, bottom, left + inner, top),
+        box(right - inner, bottom, right, top),
+    ]
+    if gapped:
+        middle = left + size / 2
+        sides += [box(left, bottom, middle, bottom + inner), box(middle + GAP, bottom, right, bottom + inner)]
+    else:
+        sides.append(box(left, bottom, right, bottom + inner))
+    for side in sides:
+        add(ACTIV, side)
+
+    # cover the ring with pSD, 0.1 um beyond the Activ
+    for x0, y0, x1, y1 in (box(left, bottom, right, bottom + inner), *sides[:3]):
+        add(PSD, box(x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1))
+
+
+def draw_switch(add, labels, left, bottom, gate, pmos, gapped):
+    """Draws one MOS transistor with a gate contact inside a ring; returns its channel centre and gate."""
+    draw_ring(add, left, bottom, RING, gapped)
+    x = left + RING / 2
+    y = bottom + 1.6
+
+    # draw the device and its gate contact
+    add(ACTIV, box(x - 0.5, y - 0.3, x + 0.5, y + 0.3))
+    add(GATPOLY, box(x - 0.225, y - 0.5, x + 0.225, y + 0.5))
+    add(GATPOLY, box(x - 0.25, y + 0.5, x + 0.25, y + 1.0))
+    add(CONT, square(x, y + 0.75, 0.16))
+    add(METAL1, square(x, y + 0.75, 0.4))
+    labels.append((gate, METAL1_LABEL, x, y + 0.75))
+
+    # make it a PMOS with pSD over its Activ, in an NWell
+    if pmos:
+        add(PSD, box(x - 0.7, y - 0.5, x + 0.7, y + 0.5))
+        add(NWELL, box(left + 0.5, bottom + 0.5, left + RING - 0.5, bottom + RING - 0.5))
+    return (round(x, 3), round(y, 3), gate)
+
+
+def write_garbled(name, length=4096):
+    """Writes random bytes that are not a GDS stream."""
+    path = case_path(name)
+    generator = random.Random(7)
+    with open(path, "wb") as stream:
+        stream.write(bytes(generator.randrange(256) for _ in range(length)))
+    return path
