@@ -99,7 +99,7 @@ def assign_places(bits, size):
 
 def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_extra=None,
               ring_gap=False, outer_ring=False, switches=2, drop_labels=(), extra_labels=(),
-              extra_top=False, reverse=False):
+              extra_top=False, track_pieces=1, reverse=False):
     """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
 
     Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units and one ground unit in a 3 x 3
@@ -113,6 +113,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     outer_ring: draws a second closed ring around the first switch
     drop_labels, extra_labels: bit labels left out, (text, layer, texttype, x, y) added
     extra_top: adds a second top-level cell
+    track_pieces: draws each Metal4 track as that many abutting rectangles
     reverse: writes every shape and label in reverse order
     """
     path = case_path(name)
@@ -202,7 +203,10 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
         for i in columns:
             x = track_x(net, i)
             top = track_top + branch_extra.get((net, i), 0.0)
-            add(METAL4, box(x - TRACK / 2, bus_y(net) - BUS / 2, x + TRACK / 2, top))
+            bottom = bus_y(net) - BUS / 2
+            cuts = [bottom + (top - bottom) * piece / track_pieces for piece in range(track_pieces + 1)]
+            for y0, y1 in zip(cuts, cuts[1:]):
+                add(METAL4, box(x - TRACK / 2, y0, x + TRACK / 2, y1))
             add(VIA3, square(x, bus_y(net), VIA))
             tracks[(net, i)] = (x, bus_y(net) - BUS / 2, top)
         right = ARRAY_LEFT + (places_per_side - 1) * PITCH + 3.0

@@ -98,19 +98,39 @@ pub fn leaf_circuits() -> Vec<Subckt> {
 }
 
 /// Lane of a net under a column, counted from the column's left edge.
+///
+/// The lanes nearest a plate's edges see the most fringe from the top-plate straps above
+/// the gaps, so they carry VSS and the offset group, where it only adds to C_par and to
+/// the offset, and the bits run in the lanes between.
 fn lane(bits: u32, net: &str) -> u32 {
     match net {
-        "BOFF" => bits,
-        "VSS" => bits + 1,
+        "VSS" => 0,
+        "BOFF" => bits + 1,
         "TOP" => bits + 2,
-        bit => bit[1..].parse().expect("bit nets are B<k>"),
+        bit => 1 + bit[1..].parse::<u32>().expect("bit nets are B<k>"),
     }
 }
 
-/// Nets with a Metal4 lane under every active column, in lane order.
+/// Nets with a Metal4 lane and a bus, in lane order.
 fn lane_nets(bits: u32) -> Vec<String> {
-    let mut out: Vec<String> = (0..bits).map(|k| format!("B{k}")).collect();
-    out.extend(["BOFF".to_string(), "VSS".to_string()]);
+    let mut out = vec!["VSS".to_string()];
+    out.extend((0..bits).map(|k| format!("B{k}")));
+    out.push("BOFF".to_string());
+    out
+}
+
+/// Nets whose units sit in a column.
+fn column_nets(placement: &Placement, column: u32) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    for row in 0..placement.size {
+        let group = placement.at(column, row);
+        if group != Group::Free {
+            let net = bottom_net(group);
+            if !out.contains(&net) {
+                out.push(net);
+            }
+        }
+    }
     out
 }
 
@@ -276,9 +296,9 @@ fn tracks_cell(frame: &Frame, placement: &Placement) -> LayoutCell {
     let mut cell = LayoutCell::new("cdac_tracks");
     let top = frame.top_edge() - frame.plate / 2 + via::PAD / 2;
     for column in 0..placement.size {
-        let active = (1..placement.size - 1).contains(&column);
+        let used = column_nets(placement, column);
         for net in lane_nets(frame.bits) {
-            if !active && net != "VSS" {
+            if !used.contains(&net) {
                 continue;
             }
             let x = frame.lane_x(column, &net);
@@ -323,7 +343,12 @@ fn half_top(
         let y = frame.bus_y(&net);
         half.rect_nm(Layer::Metal3, left, y - BUS / 2, right, y + BUS / 2);
     }
-    let lowest_bus = frame.bus_y("VSS") - BUS / 2;
+    let lowest_bus = lane_nets(frame.bits)
+        .iter()
+        .map(|net| frame.bus_y(net))
+        .min()
+        .expect("there are buses")
+        - BUS / 2;
 
     // dummy top plates to VSS outside the corner
     let corner = frame.plate_centre(0, 0);
@@ -335,7 +360,13 @@ fn half_top(
     half.rect(Layer::Metal5, Rect::centred(stack, TV1_A.value + 2 * TV1_C.value + 200, TV1_A.value + 2 * TV1_C.value + 200));
     via::cut(half, 4, stack);
     let vss_lane = frame.lane_x(0, "VSS");
-    half.rect_nm(Layer::Metal4, stack.x - via::PAD / 2, stack.y - TRACK / 2, vss_lane + TRACK / 2, stack.y + TRACK / 2);
+    half.rect_nm(
+        Layer::Metal4,
+        vss_lane.min(stack.x) - via::PAD / 2,
+        stack.y - TRACK / 2,
+        vss_lane.max(stack.x) + via::PAD / 2,
+        stack.y + TRACK / 2,
+    );
     debug_assert!(TV1_D.value * 2 + TV1_A.value <= strap);
 
     // driver row under the buses

@@ -1,0 +1,611 @@
+#!/usr/bin/env python3
+"""GDS invariants of a capacitor DAC half"""
+
+import argparse
+import os
+import sys
+from fractions import Fraction
+
+import gdstk
+import numpy
+
+# drawing layers of IHP SG13G2, as (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TEXT = (63, 0)
+
+# metals by layer number; datatype 2 is pin metal
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
+PIN = 2
+LABEL_TEXTTYPES = (2, 25)
+
+# cuts as (cut layer, conductor below, conductor above)
+CUTS = [
+    ((6, 0), "GatPoly", "Metal1"),
+    ((19, 0), "Metal1", "Metal2"),
+    ((29, 0), "Metal2", "Metal3"),
+    ((49, 0), "Metal3", "Metal4"),
+    ((66, 0), "Metal4", "Metal5"),
+    ((125, 0), "Metal5", "TopMetal1"),
+    ((129, 0), "MIM", "TopMetal1"),
+]
+
+GRID_STEP_METRES = 5e-9
+BUCKET_METRES = 10e-6
+NAMES = {
+    1: "units per bit",
+    2: "centroids and dummy ring",
+    3: "guard rings",
+    4: "branch lengths",
+}
+SHOWN_PER_LINE = 5
+
+
+class CheckError(Exception):
+    """Input that cannot be read or checked."""
+
+
+class Shape:
+    """One merged polygon in database units."""
+
+    def __init__(self, polygon):
+        self.polygon = polygon
+        self.points = numpy.rint(polygon.points).astype(numpy.int64)
+        self.xmin, self.ymin = (int(value) for value in self.points.min(axis=0))
+        self.xmax, self.ymax = (int(value) for value in self.points.max(axis=0))
+        box_area = (self.xmax - self.xmin) * (self.ymax - self.ymin)
+        self.rectangle = len(self.points) == 4 and abs(polygon.area() - box_area) < 0.5
+        self.node = None
+
+    def box(self):
+        return (self.xmin, self.ymin, self.xmax, self.ymax)
+
+    def centre2(self):
+        """Returns twice the centre of the bounding box, so that it stays an integer."""
+        return (self.xmin + self.xmax, self.ymin + self.ymax)
+
+
+class Index:
+    """Bucket grid over bounding boxes."""
+
+    def __init__(self, shapes, bucket):
+        self.shapes = shapes
+        self.bucket = bucket
+        self.cells = {}
+        for number, shape in enumerate(shapes):
+            for key in self.keys(shape.box()):
+                self.cells.setdefault(key, []).append(number)
+
+    def keys(self, box):
+        xmin, ymin, xmax, ymax = box
+        for bx in range(xmin // self.bucket, xmax // self.bucket + 1):
+            for by in range(ymin // self.bucket, ymax // self.bucket + 1):
+                yield bx, by
+
+    def near(self, box):
+        """Returns the shapes whose bounding boxes meet box, edges included."""
+        found = set()
+        for key in self.keys(box):
+            found.update(self.cells.get(key, ()))
+        xmin, ymin, xmax, ymax = box
+        return [
+            self.shapes[number] for number in sorted(found)
+            if self.shapes[number].xmin <= xmax and self.shapes[number].xmax >= xmin
+            and self.shapes[number].ymin <= ymax and self.shapes[number].ymax >= ymin
+        ]
+
+
+class Nets:
+    """Union-find over conductor shapes."""
+
+    def __init__(self):
+        self.parent = []
+
+    def add(self):
+        self.parent.append(len(self.parent))
+        return len(self.parent) - 1
+
+    def root(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        first, second = self.root(first), self.root(second)
+        if first != second:
+            self.parent[max(first, second)] = min(first, second)
+
+
+def merge(polygons):
+    """Merges polygons of one layer; overlapping or abutting ones become one."""
+    if not polygons:
+        return []
+    return [Shape(polygon) for polygon in gdstk.boolean(polygons, [], "or", precision=1)]
+
+
+def area(first, second, operation):
+    return sum(polygon.area() for polygon in gdstk.boolean(first, second, operation, precision=1))
+
+
+def locate(point, shape):
+    """Returns 'in', 'on' or 'out' for a point against a shape, exactly in integers."""
+    px, py = point
+    if px < shape.xmin or px > shape.xmax or py < shape.ymin or py > shape.ymax:
+        return "out"
+    start = shape.points
+    end = numpy.roll(start, -1, axis=0)
+    x1, y1, x2, y2 = start[:, 0], start[:, 1], end[:, 0], end[:, 1]
+
+    # test the boundary first
+    cross = (x2 - x1) * (py - y1) - (y2 - y1) * (px - x1)
+    between = (numpy.minimum(x1, x2) <= px) & (px <= numpy.maximum(x1, x2))
+    between &= (numpy.minimum(y1, y2) <= py) & (py <= numpy.maximum(y1, y2))
+    if numpy.any((cross == 0) & between):
+        return "on"
+
+    # count crossings of a ray towards +x
+    straddle = (y1 > py) != (y2 > py)
+    left_of_edge = numpy.where(y2 > y1, cross > 0, cross < 0)
+    crossings = int(numpy.count_nonzero(straddle & left_of_edge))
+    return "in" if crossings % 2 else "out"
+
+
+def overlaps(cut, shape):
+    """Tells whether two shapes share a positive area."""
+    if min(cut.xmax, shape.xmax) <= max(cut.xmin, shape.xmin):
+        return False
+    if min(cut.ymax, shape.ymax) <= max(cut.ymin, shape.ymin):
+        return False
+    if cut.rectangle and shape.rectangle:
+        return True
+
+    # take the quick answer for a rectangular cut centred inside the shape
+    if cut.rectangle:
+        x2, y2 = cut.centre2()
+        if x2 % 2 == 0 and y2 % 2 == 0 and locate((x2 // 2, y2 // 2), shape) == "in":
+            return True
+    return area(cut.polygon, shape.polygon, "and") > 0
+
+
+def contains(outer, inner):
+    """Tells whether inner lies wholly inside outer."""
+    if inner.xmin < outer.xmin or inner.xmax > outer.xmax or inner.ymin < outer.ymin or inner.ymax > outer.ymax:
+        return False
+    if outer.rectangle:
+        return True
+    return area(inner.polygon, outer.polygon, "not") == 0
+
+
+class Half:
+    """Flattened geometry, nets and units of one capacitor DAC half."""
+
+    def __init__(self, path, top=None):
+        self.path = path
+        self.cell, self.database_unit = read(path, top)
+        self.micron = 1e-6 / self.database_unit
+        self.step = round(GRID_STEP_METRES / self.database_unit)
+        bucket = max(1, round(BUCKET_METRES / self.database_unit))
+
+        # flatten and sort polygons by layer and datatype
+        raw = {}
+        for polygon in self.cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
+            raw.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+        self.labels = self.cell.get_labels(apply_repetitions=True, depth=None)
+
+        # merge each conductor, pins into their metal
+        self.layers = {}
+        for name, number in METALS.items():
+            self.layers[name] = merge(raw.get((number, 0), []) + raw.get((number, PIN), []))
+        self.layers["GatPoly"] = merge(raw.get(GATPOLY, []))
+        self.layers["MIM"] = merge(raw.get(MIM, []))
+        self.activ = raw.get(ACTIV, [])
+        self.psd = raw.get(PSD, [])
+
+        # give every conductor shape a node
+        self.nets = Nets()
+        self.index = {}
+        for name, shapes in self.layers.items():
+            for shape in shapes:
+                shape.node = self.nets.add()
+            self.index[name] = Index(shapes, bucket)
+
+        # join conductors through every cut that overlaps both
+        for layer, below, above in CUTS:
+            for cut in merge(raw.get(layer, [])):
+                lower = [shape for shape in self.index[below].near(cut.box()) if overlaps(cut, shape)]
+                upper = [shape for shape in self.index[above].near(cut.box()) if overlaps(cut, shape)]
+                if lower and upper:
+                    for shape in lower[1:] + upper:
+                        self.nets.join(lower[0].node, shape.node)
+
+        # name nets from labels
+        self.names = {}
+        self.label_places = {}
+        for label in self.labels:
+            if (label.layer, label.texttype) != TEXT:
+                if label.layer not in METALS.values() or label.texttype not in LABEL_TEXTTYPES:
+                    continue
+            point = (round(label.origin[0]), round(label.origin[1]))
+            root = self.label_net(label.text, point)
+            self.names.setdefault(root, set()).add(label.text)
+            self.label_places.setdefault(label.text, {}).setdefault(root, point)
+
+    def um(self, value):
+        return value / self.micron
+
+    def where(self, point):
+        """Formats a point in database units as um."""
+        return f"({self.um(point[0]):.3f}, {self.um(point[1]):.3f}) um"
+
+    def label_net(self, text, point):
+        """Returns the net under a label's point; no metal or two nets there is an error."""
+        roots = set()
+        for name in METALS:
+            for shape in self.index[name].near(point + point):
+                if locate(point, shape) != "out":
+                    roots.add(self.nets.root(shape.node))
+        if not roots:
+            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no metal")
+        if len(roots) > 1:
+            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of {len(roots)} different nets")
+        return roots.pop()
+
+    def net_names(self, node):
+        return self.names.get(self.nets.root(node), set())
+
+
+def read(path, top):
+    """Reads a GDS file and returns its top cell and database unit in metres."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    check_stream(path)
+    try:
+        unit, precision = gdstk.gds_units(path)
+        library = gdstk.read_gds(path, unit=precision)
+    except (OSError, RuntimeError, ValueError) as error:
+        raise CheckError(f"{path}: cannot read GDS ({error})") from error
+
+    # pick the top cell
+    tops = library.top_level()
+    if top is not None:
+        cells = [cell for cell in library.cells if cell.name == top]
+        if not cells:
+            raise CheckError(f"{path}: no cell named {top}")
+        return cells[0], precision
+    if not tops:
+        raise CheckError(f"{path}: no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}), choose one with --top")
+    return tops[0], precision
+
+
+def check_stream(path):
+    """Walks the GDS records up to ENDLIB, so that a garbled file never reaches the reader."""
+    with open(path, "rb") as stream:
+        data = stream.read()
+    position = 0
+    while position + 4 <= len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        record, datatype = data[position + 2], data[position + 3]
+        if position == 0 and (record, length) != (0x00, 6):
+            raise CheckError(f"{path}: not a GDS file (no HEADER record at the start)")
+        if length < 4 or length % 2 or record > 0x3B or datatype > 6 or position + length > len(data):
+            raise CheckError(f"{path}: not a GDS file (bad record at byte {position})")
+        if record == 0x04:
+            return
+        position += length
+    raise CheckError(f"{path}: not a GDS file (no ENDLIB record)")
+
+
+class Unit:
+    """One unit capacitor: its MIM, bottom plate and top-plate net."""
+
+    def __init__(self, half, mim):
+        self.mim = mim
+        self.centre2 = mim.centre2()
+        self.plate = None
+        for shape in half.index["Metal5"].near(mim.box()):
+            if contains(shape, mim):
+                self.plate = shape
+        self.bottom = half.nets.root(self.plate.node) if self.plate else None
+        self.active = "TOP" in half.net_names(mim.node)
+
+    def where(self, half):
+        return half.where((self.centre2[0] / 2, self.centre2[1] / 2))
+
+
+def run(path, bits, top=None, say=None):
+    """Runs the four invariants; returns the problems and reports one line per check to say."""
+    say = say or (lambda line: None)
+    if bits < 1:
+        raise CheckError(f"{path}: --bits must be at least 1, not {bits}")
+    half = Half(path, top)
+
+    # find the units and the nets they hang on
+    units = [Unit(half, mim) for mim in half.layers["MIM"]]
+    if not units:
+        raise CheckError(f"{path}: no unit capacitor (no MIM polygon)")
+    if "TOP" not in half.label_places:
+        raise CheckError(f"{path}: no TOP label, so no unit can be active")
+    bit_nets = []
+    for bit in range(bits):
+        roots = set(half.label_places.get(f"B{bit}", {}))
+        if not roots:
+            raise CheckError(f"{path}: bit label B{bit} is missing")
+        bit_nets.append(roots)
+    active = sum(unit.active for unit in units)
+    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, {bits} bits")
+
+    problems = []
+    checks = [
+        (1, units_per_bit),
+        (2, centroids_and_ring),
+        (3, guard_rings),
+        (4, branch_lengths),
+    ]
+    for number, invariant in checks:
+        found, summary = invariant(half, units, bit_nets)
+        if found:
+            shown = "; ".join(found[:SHOWN_PER_LINE])
+            more = f"; and {len(found) - SHOWN_PER_LINE} more" if len(found) > SHOWN_PER_LINE else ""
+            say(f"invariant {number} ({NAMES[number]}): FAIL, {shown}{more}")
+        else:
+            say(f"invariant {number} ({NAMES[number]}): pass, {summary}")
+        problems += [f"invariant {number}: {problem}" for problem in found]
+    return problems
+
+
+def check(path, bits, top=None):
+    """Returns the problems of a GDS half; an empty list is a pass. Raises CheckError on unreadable input."""
+    return run(path, bits, top)
+
+
+def bit_units(units, roots):
+    return [unit for unit in units if unit.bottom is not None and unit.bottom in roots]
+
+
+def units_per_bit(half, units, bit_nets):
+    """Invariant 1: bit k owns exactly 2^k units."""
+    problems = []
+
+    # report units without a bottom plate
+    for unit in sorted(units, key=lambda unit: unit.centre2):
+        if unit.plate is None:
+            problems.append(f"unit at {unit.where(half)} has no Metal5 plate around its MIM")
+
+    # report shorts between bits and bits split over several nets
+    for bit, roots in enumerate(bit_nets):
+        for root in sorted(roots):
+            others = sorted(int(name[1:]) for name in half.names[root] if is_bit_label(name, len(bit_nets)))
+            if others[0] == bit and len(others) > 1:
+                shorted = " and ".join(f"B{other}" for other in others)
+                problems.append(f"{shorted} are one net at {half.where(half.label_places[f'B{bit}'][root])}")
+        if len(roots) > 1:
+            places = ", ".join(half.where(half.label_places[f"B{bit}"][root]) for root in sorted(roots))
+            problems.append(f"B{bit} labels {len(roots)} separate nets, at {places}")
+
+    # count each bit's units; each must be active
+    counts = []
+    for bit, roots in enumerate(bit_nets):
+        owned = bit_units(units, roots)
+        counts.append(f"B{bit}={len(owned)}")
+        if len(owned) != 2 ** bit:
+            problems.append(f"B{bit} owns {len(owned)} units, expected {2 ** bit}")
+        for unit in sorted(owned, key=lambda unit: unit.centre2):
+            if not unit.active:
+                problems.append(f"B{bit} unit at {unit.where(half)} is a dummy, its top plate is not on TOP")
+    return problems, " ".join(counts)
+
+
+def is_bit_label(name, bits):
+    return name[:1] == "B" and name[1:].isdigit() and str(int(name[1:])) == name[1:] and int(name[1:]) < bits
+
+
+def pitch_of(values, tolerance):
+    """Returns the column positions and the smallest step between them.
+
+    Values closer than tolerance count as one column, placed where most of them are,
+    so that a unit nudged off its column leaves the pitch alone.
+    """
+    columns = []
+    for value in sorted(values):
+        if columns and value - columns[-1][-1] < tolerance:
+            columns[-1].append(value)
+        else:
+            columns.append([value])
+    positions = [max(sorted(set(column)), key=column.count) for column in columns]
+    steps = [second - first for first, second in zip(positions, positions[1:])]
+    return positions, (min(steps) if steps else None)
+
+
+def centroids_and_ring(half, units, bit_nets):
+    """Invariant 2: each bit's centroid within one pitch of the centre; a full dummy ring."""
+    problems = []
+
+    # find the pitch in x and y, in doubled database units
+    width = min(min(unit.mim.xmax - unit.mim.xmin, unit.mim.ymax - unit.mim.ymin) for unit in units)
+    columns, pitch_x = pitch_of([unit.centre2[0] for unit in units], width)
+    rows, pitch_y = pitch_of([unit.centre2[1] for unit in units], width)
+    pitch_x = pitch_x or pitch_y
+    pitch_y = pitch_y or pitch_x
+    if pitch_x is None:
+        raise CheckError(f"{half.path}: cannot find the unit pitch, all {len(units)} units share one place")
+    pitch_text = f"{half.um(pitch_x / 2):.3f} um"
+    if pitch_x != pitch_y:
+        pitch_text = f"{half.um(pitch_x / 2):.3f} x {half.um(pitch_y / 2):.3f} um"
+
+    # find the array centre from every unit
+    xs = [unit.centre2[0] for unit in units]
+    ys = [unit.centre2[1] for unit in units]
+    centre_x = Fraction(min(xs) + max(xs), 2)
+    centre_y = Fraction(min(ys) + max(ys), 2)
+    centre_text = half.where((float(centre_x) / 2, float(centre_y) / 2))
+
+    # measure each centroid against an ellipse of one pitch
+    measured = []
+    for bit, roots in enumerate(bit_nets):
+        owned = bit_units(units, roots)
+        if not owned:
+            problems.append(f"B{bit} has no unit, so no centroid")
+            continue
+        dx = Fraction(sum(unit.centre2[0] for unit in owned), len(owned)) - centre_x
+        dy = Fraction(sum(unit.centre2[1] for unit in owned), len(owned)) - centre_y
+        ratio = (dx / pitch_x) ** 2 + (dy / pitch_y) ** 2
+        distance = half.um(float(dx * dx + dy * dy) ** 0.5 / 2)
+        where = half.where((float(centre_x + dx) / 2, float(centre_y + dy) / 2))
+        measured.append((ratio, bit, distance, where))
+    measured.sort(key=lambda item: (-item[0], item[1]))
+    for ratio, bit, distance, where in measured:
+        if ratio > 1:
+            problems.append(f"B{bit} centroid at {where} lies {distance:.3f} um from the array centre "
+                            f"{centre_text}, more than one pitch ({pitch_text})")
+
+    # snap units to grid places
+    places = {}
+    for unit in units:
+        i, off_x = snap(unit.centre2[0], columns[0], pitch_x)
+        j, off_y = snap(unit.centre2[1], rows[0], pitch_y)
+        if 4 * abs(off_x) > pitch_x or 4 * abs(off_y) > pitch_y:
+            problems.append(f"unit at {unit.where(half)} lies between grid places")
+            continue
+        places.setdefault((i, j), []).append(unit)
+
+    # walk the border around the active units
+    actives = [place for place, held in places.items() if any(unit.active for unit in held)]
+    ring_text = "no active unit"
+    if not actives:
+        problems.append("no active unit, no MIM top plate is on TOP")
+    else:
+        low_i = min(i for i, j in actives) - 1
+        high_i = max(i for i, j in actives) + 1
+        low_j = min(j for i, j in actives) - 1
+        high_j = max(j for i, j in actives) + 1
+        border = [
+            (i, j) for j in range(low_j, high_j + 1) for i in range(low_i, high_i + 1)
+            if i in (low_i, high_i) or j in (low_j, high_j)
+        ]
+        faults = []
+        for i, j in border:
+            held = places.get((i, j), [])
+            if not held:
+                faults.append(((i, j), "holds no unit"))
+            elif any(unit.active for unit in held):
+                faults.append(((i, j), "holds an active unit"))
+        if faults:
+            (i, j), fault = faults[0]
+            x = float(columns[0] + i * pitch_x) / 2
+            y = float(rows[0] + j * pitch_y) / 2
+            more = f" (and {len(faults) - 1} more border places)" if len(faults) > 1 else ""
+            problems.append(f"dummy ring: place ({i}, {j}) at {half.where((x, y))} {fault}{more}")
+        ring_text = f"dummy ring of {len(border)} places"
+
+    worst = ""
+    if measured:
+        ratio, bit, distance, where = measured[0]
+        worst = f"worst B{bit} {distance:.3f} um from centre, "
+    return problems, f"{worst}pitch {pitch_text}, {ring_text}"
+
+
+def snap(value, origin, pitch):
+    """Returns the nearest grid index of a doubled coordinate and its offset from that place."""
+    index = round(Fraction(value - origin, pitch))
+    return index, value - origin - index * pitch
+
+
+def guard_rings(half, units, bit_nets):
+    """Invariant 3: every transistor channel lies inside a hole of a p+ ring."""
+    gates = [shape.polygon for shape in half.layers["GatPoly"]]
+    channels = [Shape(polygon) for polygon in gdstk.boolean(half.activ, gates, "and", precision=1)]
+    if not channels:
+        return [], "no transistor in the layout"
+
+    # find the holes of every p+ polygon that could hold a channel
+    plus = [Shape(polygon) for polygon in gdstk.boolean(half.activ, half.psd, "and", precision=1)]
+    holes = []
+    for ring in plus:
+        if not any(ring.xmin < channel.xmin and channel.xmax < ring.xmax
+                   and ring.ymin < channel.ymin and channel.ymax < ring.ymax for channel in channels):
+            continue
+        margin = 1000
+        outside = gdstk.rectangle((ring.xmin - margin, ring.ymin - margin), (ring.xmax + margin, ring.ymax + margin))
+        for piece in gdstk.boolean(outside, ring.polygon, "not", precision=1):
+            hole = Shape(piece)
+            if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin \
+                    and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin:
+                holes.append(hole)
+    hole_index = Index(holes, max(1, round(BUCKET_METRES / half.database_unit)))
+
+    # report each channel that no hole holds, with its gate net
+    problems = []
+    for channel in sorted(channels, key=lambda shape: (shape.centre2(), shape.box())):
+        if any(contains(hole, channel) for hole in hole_index.near(channel.box())):
+            continue
+        gates = set()
+        for gate in half.index["GatPoly"].near(channel.box()):
+            if overlaps(channel, gate):
+                gates |= half.net_names(gate.node)
+        gate_text = f", gate on {'/'.join(sorted(gates))}" if gates else ""
+        where = half.where(tuple(value / 2 for value in channel.centre2()))
+        problems.append(f"transistor at {where}{gate_text}, lies in no closed guard ring")
+    return problems, f"{len(channels)} transistors in closed guard rings"
+
+
+def branch_lengths(half, units, bit_nets):
+    """Invariant 4: every Metal4 branch of a bit has the same length within one grid step."""
+    problems = []
+    spreads = []
+    total = 0
+    for bit, roots in enumerate(bit_nets):
+        branches = [shape for shape in half.layers["Metal4"] if half.nets.root(shape.node) in roots]
+        if not branches:
+            problems.append(f"B{bit} has no Metal4 branch")
+            continue
+        total += len(branches)
+
+        # pick the shortest and longest, ties by position
+        measured = sorted(
+            (max(shape.xmax - shape.xmin, shape.ymax - shape.ymin), shape.centre2(), shape.box()) for shape in branches
+        )
+        shortest, longest = measured[0], measured[-1]
+        spread = longest[0] - shortest[0]
+        spreads.append((spread, -bit))
+        if spread >= half.step:
+            problems.append(
+                f"B{bit} branches differ by {half.um(spread):.3f} um: "
+                f"shortest {half.um(shortest[0]):.3f} um at {half.where((shortest[1][0] / 2, shortest[1][1] / 2))}, "
+                f"longest {half.um(longest[0]):.3f} um at {half.where((longest[1][0] / 2, longest[1][1] / 2))}"
+            )
+    summary = f"{total} branches"
+    if spreads:
+        spread, bit = max(spreads)
+        summary += f", largest spread {half.um(spread):.3f} um on B{-bit}"
+    return problems, summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the four layout invariants of a capacitor DAC half on its GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--bits", type=int, required=True, help="number of bits; labels B0 .. B<bits-1> must exist")
+    parser.add_argument("--top", help="top cell, needed when the file holds several")
+    args = parser.parse_args(argv)
+
+    try:
+        problems = run(args.gds, args.bits, args.top, say=lambda line: print(line, flush=True))
+    except CheckError as error:
+        print(f"gds invariants: ERROR, {error}", file=sys.stderr)
+        return 2
+    if problems:
+        print(f"gds invariants: FAIL ({len(problems)} problems)")
+        return 1
+    print("gds invariants: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
