@@ -21,6 +21,7 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+METAL5_LABEL = (67, 25)
 MIM = (36, 0)
 VMIM = (129, 0)
 TOPMETAL1 = (126, 0)
@@ -99,7 +100,7 @@ def assign_places(bits, size):
 
 def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_extra=None,
               ring_gap=False, outer_ring=False, switches=2, drop_labels=(), extra_labels=(),
-              extra_top=False, track_pieces=1, reverse=False):
+              extra_top=False, track_pieces=1, untracked=(), reverse=False):
     """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
 
     Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units and one ground unit in a 3 x 3
@@ -114,6 +115,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     drop_labels, extra_labels: bit labels left out, (text, layer, texttype, x, y) added
     extra_top: adds a second top-level cell
     track_pieces: draws each Metal4 track as that many abutting rectangles
+    untracked: nets drawn without Metal4 tracks
     reverse: writes every shape and label in reverse order
     """
     path = case_path(name)
@@ -166,6 +168,10 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     for layer, size_um in ((METAL5, PLATE), (MIM, MIM_SIZE), (VMIM, VMIM_SIZE), (TOPMETAL1, TOP_PLATE)):
         x0, y0, x1, y1 = square(0, 0, size_um)
         unit.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    # give the unit its own pins, one over the other, as the signed-off cap_unit has
+    for text, (layer, datatype) in (("TOP", TOPMETAL1_LABEL), ("BOT", METAL5_LABEL)):
+        unit.add(gdstk.Label(text, (0, 0), layer=layer, texttype=datatype))
     half = library.new_cell("cdac_half")
     references = []
 
@@ -199,7 +205,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     track_top = place_centre(0, places_per_side - 2)[1] + 0.5
     tracks = {}
     for net in net_names:
-        columns = sorted({i for (i, j), (x, y, n) in places.items() if n == net})
+        columns = sorted({i for (i, j), (x, y, n) in places.items() if n == net and n not in untracked})
         for i in columns:
             x = track_x(net, i)
             top = track_top + branch_extra.get((net, i), 0.0)

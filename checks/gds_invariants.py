@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+import warnings
 from fractions import Fraction
 
 import gdstk
@@ -12,10 +13,8 @@ import numpy
 # drawing layers of IHP SG13G2, as (layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
-CONT = (6, 0)
 PSD = (14, 0)
 MIM = (36, 0)
-VMIM = (129, 0)
 TEXT = (63, 0)
 
 # metals by layer number; datatype 2 is pin metal
@@ -23,7 +22,8 @@ METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "
 PIN = 2
 LABEL_TEXTTYPES = (2, 25)
 
-# cuts as (cut layer, conductor below, conductor above)
+# cuts as (cut layer, conductor below, conductor above); Cont on Activ is left out, as it
+# would join every switch output to its supply through the diffusion
 CUTS = [
     ((6, 0), "GatPoly", "Metal1"),
     ((19, 0), "Metal1", "Metal2"),
@@ -195,7 +195,10 @@ class Half:
         raw = {}
         for polygon in self.cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
             raw.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
-        self.labels = self.cell.get_labels(apply_repetitions=True, depth=None)
+
+        # read labels of the top cell only; subcell labels are pins of those cells
+        self.labels = self.cell.get_labels(apply_repetitions=True, depth=0)
+        self.inner_labels = {label.text for label in self.cell.get_labels(apply_repetitions=True, depth=None)}
 
         # merge each conductor, pins into their metal
         self.layers = {}
@@ -265,10 +268,17 @@ def read(path, top):
         raise CheckError(f"{path}: no such file")
     check_stream(path)
     try:
-        unit, precision = gdstk.gds_units(path)
-        library = gdstk.read_gds(path, unit=precision)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            unit, precision = gdstk.gds_units(path)
+            library = gdstk.read_gds(path, unit=precision)
     except (OSError, RuntimeError, ValueError) as error:
         raise CheckError(f"{path}: cannot read GDS ({error})") from error
+
+    # refuse a hierarchy with holes in it
+    missing = sorted({ref.cell for cell in library.cells for ref in cell.references if isinstance(ref.cell, str)})
+    if missing:
+        raise CheckError(f"{path}: references cells that are not in the file: {', '.join(missing)}")
 
     # pick the top cell
     tops = library.top_level()
@@ -332,12 +342,13 @@ def run(path, bits, top=None, say=None):
     if not units:
         raise CheckError(f"{path}: no unit capacitor (no MIM polygon)")
     if "TOP" not in half.label_places:
-        raise CheckError(f"{path}: no TOP label, so no unit can be active")
+        raise CheckError(f"{path}: no TOP label in the top cell, so no unit can be active")
     bit_nets = []
     for bit in range(bits):
         roots = set(half.label_places.get(f"B{bit}", {}))
         if not roots:
-            raise CheckError(f"{path}: bit label B{bit} is missing")
+            inside = " (only inside subcells, whose labels are cell pins)" if f"B{bit}" in half.inner_labels else ""
+            raise CheckError(f"{path}: bit label B{bit} is missing from the top cell{inside}")
         bit_nets.append(roots)
     active = sum(unit.active for unit in units)
     say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, {bits} bits")
@@ -520,22 +531,22 @@ def snap(value, origin, pitch):
 
 def guard_rings(half, units, bit_nets):
     """Invariant 3: every transistor channel lies inside a hole of a p+ ring."""
-    gates = [shape.polygon for shape in half.layers["GatPoly"]]
-    channels = [Shape(polygon) for polygon in gdstk.boolean(half.activ, gates, "and", precision=1)]
+    # merge the intersections again; clipper returns them in abutting pieces
+    poly = [shape.polygon for shape in half.layers["GatPoly"]]
+    channels = merge(gdstk.boolean(half.activ, poly, "and", precision=1))
     if not channels:
         return [], "no transistor in the layout"
 
     # find the holes of every p+ polygon that could hold a channel
-    plus = [Shape(polygon) for polygon in gdstk.boolean(half.activ, half.psd, "and", precision=1)]
+    plus = merge(gdstk.boolean(half.activ, half.psd, "and", precision=1))
     holes = []
     for ring in plus:
         if not any(ring.xmin < channel.xmin and channel.xmax < ring.xmax
                    and ring.ymin < channel.ymin and channel.ymax < ring.ymax for channel in channels):
             continue
-        margin = 1000
+        margin = max(1, round(half.micron))
         outside = gdstk.rectangle((ring.xmin - margin, ring.ymin - margin), (ring.xmax + margin, ring.ymax + margin))
-        for piece in gdstk.boolean(outside, ring.polygon, "not", precision=1):
-            hole = Shape(piece)
+        for hole in merge(gdstk.boolean(outside, ring.polygon, "not", precision=1)):
             if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin \
                     and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin:
                 holes.append(hole)

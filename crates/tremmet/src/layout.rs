@@ -34,6 +34,13 @@ pub struct Pin {
     pub usage: Use,
 }
 
+/// A net name on metal that is not a port, for the layout checks.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Label {
+    pub text: String,
+    pub at: Point,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Instance {
     pub cell: String,
@@ -46,6 +53,7 @@ pub struct LayoutCell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub labels: Vec<Label>,
     pub instances: Vec<Instance>,
 }
 
@@ -74,6 +82,13 @@ impl LayoutCell {
             rect,
             direction,
             usage,
+        });
+    }
+
+    pub fn label(&mut self, text: &str, at: Point) {
+        self.labels.push(Label {
+            text: text.to_string(),
+            at,
         });
     }
 
@@ -161,10 +176,31 @@ impl LayoutDb {
         for p in &mut cell.pins {
             p.rect = p.rect.shift(dx, dy);
         }
+        for l in &mut cell.labels {
+            l.at.x += dx;
+            l.at.y += dy;
+        }
         for i in &mut cell.instances {
             i.origin.x += dx;
             i.origin.y += dy;
         }
+    }
+
+    /// A cell's labels with its instances' labels moved into its frame.
+    pub fn flat_labels(&self, name: &str) -> Vec<Label> {
+        let mut out = Vec::new();
+        if let Some(cell) = self.cell(name) {
+            out.extend(cell.labels.iter().cloned());
+            for inst in &cell.instances {
+                for l in self.flat_labels(&inst.cell) {
+                    out.push(Label {
+                        text: l.text,
+                        at: Point::new(l.at.x + inst.origin.x, l.at.y + inst.origin.y),
+                    });
+                }
+            }
+        }
+        out
     }
 
     /// Names of a cell and every cell below it, leaves first.

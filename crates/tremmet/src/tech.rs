@@ -187,6 +187,9 @@ pub const MIM_C: Rule = rule("MIM.c", 600);
 pub const MIM_D: Rule = rule("MIM.d", 360);
 pub const MIM_E: Rule = rule("MIM.e", 600);
 
+/// Layer of net labels that are not ports (TEXT.drawing), read only by the layout checks.
+pub const NET_LABEL: (i16, i16) = (63, 0);
+
 /// Manufacturing grid.
 pub const GRID: Nm = 5;
 

@@ -68,6 +68,8 @@ fn gds_reads_back_equal_to_the_database() {
         // boundaries, every one a closed rectangle
         let mut found: BTreeMap<(i16, i16), Vec<Rect>> = BTreeMap::new();
         let mut labels = Vec::new();
+        let mut net_labels = Vec::new();
+        let mut placed = Vec::new();
         for e in &structure.elems {
             match e {
                 GdsElement::GdsBoundary(b) => {
@@ -75,7 +77,11 @@ fn gds_reads_back_equal_to_the_database() {
                     assert_eq!(b.xy[0], b.xy[4]);
                     found.entry((b.layer, b.datatype)).or_default().push(bbox(&b.xy));
                 }
+                GdsElement::GdsTextElem(t) if (t.layer, t.texttype) == tremmet::tech::NET_LABEL => {
+                    net_labels.push((t.string.clone(), t.xy.x as i64, t.xy.y as i64))
+                }
                 GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
+                GdsElement::GdsStructRef(r) => placed.push((r.name.clone(), r.xy.x as i64, r.xy.y as i64)),
                 other => panic!("unexpected element {other:?}"),
             }
         }
@@ -83,6 +89,12 @@ fn gds_reads_back_equal_to_the_database() {
             v.sort();
         }
         assert_eq!(found, expected_boxes(&layout, &cell.name), "{}", cell.name);
+
+        // instances and net labels
+        let instances: Vec<_> = cell.instances.iter().map(|i| (i.cell.clone(), i.origin.x, i.origin.y)).collect();
+        assert_eq!(placed, instances, "{}", cell.name);
+        let names: Vec<_> = cell.labels.iter().map(|l| (l.text.clone(), l.at.x, l.at.y)).collect();
+        assert_eq!(net_labels, names, "{}", cell.name);
 
         // labels on pin and text purposes
         for p in &cell.pins {
@@ -222,11 +234,11 @@ fn circuit_unit_follows_the_spec_alone() {
 }
 
 #[test]
-fn every_cell_starts_at_the_origin() {
+fn every_signed_cell_starts_at_the_origin() {
     let (layout, _) = blocks::databases(&dac8()).unwrap();
-    for cell in &layout.cells {
-        let extent = layout.extent(&cell.name).unwrap();
-        assert_eq!((extent.x0, extent.y0), (0, 0), "{}", cell.name);
+    for name in SIGNED {
+        let extent = layout.extent(name).unwrap();
+        assert_eq!((extent.x0, extent.y0), (0, 0), "{name}");
     }
 }
 

@@ -342,6 +342,7 @@ fn half_top(
     for net in lane_nets(frame.bits) {
         let y = frame.bus_y(&net);
         half.rect_nm(Layer::Metal3, left, y - BUS / 2, right, y + BUS / 2);
+        half.label(&net, Point::new(left + BUS / 2, y));
     }
     let lowest_bus = lane_nets(frame.bits)
         .iter()

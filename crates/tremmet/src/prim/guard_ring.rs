@@ -36,10 +36,20 @@ fn row(length: Nm, margin: Nm) -> Vec<Nm> {
     (0..count).map(|i| first + i * pitch).collect()
 }
 
+/// Where a ring around `inner` lies.
+pub fn frame(inner: Rect) -> Ring {
+    let outer = inner.grow(WIDTH);
+    Ring {
+        inner,
+        outer,
+        sides: sides(&inner, &outer),
+    }
+}
+
 /// A p+ ring of Activ, pSD, contacts and Metal1 around `inner`, tied to the substrate.
 pub fn draw(cell: &mut LayoutCell, inner: Rect) -> Ring {
-    let outer = inner.grow(WIDTH);
-    let sides = sides(&inner, &outer);
+    let ring = frame(inner);
+    let (outer, sides) = (ring.outer, ring.sides);
 
     // diffusion, implant and metal
     for side in &sides {
@@ -66,11 +76,7 @@ pub fn draw(cell: &mut LayoutCell, inner: Rect) -> Ring {
             cell.rect_nm(Layer::Cont, x, y, x + CNT_A.value, y + CNT_A.value);
         }
     }
-    Ring {
-        inner,
-        outer,
-        sides,
-    }
+    ring
 }
 
 #[cfg(test)]

@@ -68,6 +68,12 @@ pub fn structure(cell: &LayoutCell) -> GdsStruct {
         }
     }
 
+    // net labels
+    for label in &cell.labels {
+        let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
+        s.elems.push(text(crate::tech::NET_LABEL, &at, &label.text));
+    }
+
     // instances
     for inst in &cell.instances {
         s.elems.push(

@@ -1,0 +1,33 @@
+Capacitor half reset charge, codes 0 and 255
+
+* Supply and reset
+VDD vdd 0 {vdd}
+VRST rst 0 PULSE({vdd} 0 1u 10n 10n 10u 20u)
+
+* Code inputs
+VA255 da255 0 PULSE(0 {vdd} 1u 10n 10n 10u 20u)
+VR255 dr255 0 PULSE(0 {vdd} 3u 10n 10n 10u 20u)
+
+* Halves under test
+XA0 top_a0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
+XA255 top_a255 da255 da255 da255 da255 da255 da255 da255 da255 rst vdd 0 cdac_half
+XR0 top_r0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
+XR255 top_r255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 rst vdd 0 cdac_half
+
+.tran 1n 4u
+
+* Settled top plates
+.meas tran va0 avg v(top_a0) from=3.8u to=4u
+.meas tran va255 avg v(top_a255) from=3.8u to=4u
+.meas tran vr0 avg v(top_r0) from=3.8u to=4u
+.meas tran vr255 avg v(top_r255) from=3.8u to=4u
+
+* Figures
+.meas tran lsb_v param='(vr255-vr0)/255'
+.meas tran lsb_mv param='1000*lsb_v'
+.meas tran out0_v param='vr0'
+.meas tran out255_v param='vr255'
+.meas tran offset_lsb param='vr0/lsb_v-53'
+.meas tran charge_diff_lsb param='((va255-vr255)-(va0-vr0))/lsb_v'
+
+.end

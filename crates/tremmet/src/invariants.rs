@@ -1,0 +1,370 @@
+//! Layout invariants on the databases and the written SPICE
+
+use crate::geom::{Nm, Point, Rect};
+use crate::layout::{LayoutDb, Shape};
+use crate::tech::{self, Layer};
+use std::collections::BTreeMap;
+
+/// Conductors and the cuts that join them, lower metal first.
+const CUTS: [(Layer, Layer, Layer); 7] = [
+    (Layer::Via1, Layer::Metal1, Layer::Metal2),
+    (Layer::Via2, Layer::Metal2, Layer::Metal3),
+    (Layer::Via3, Layer::Metal3, Layer::Metal4),
+    (Layer::Via4, Layer::Metal4, Layer::Metal5),
+    (Layer::TopVia1, Layer::Metal5, Layer::TopMetal1),
+    (Layer::Vmim, Layer::Mim, Layer::TopMetal1),
+    (Layer::Cont, Layer::Metal1, Layer::GatPoly),
+];
+
+const CONDUCTORS: [Layer; 8] = [
+    Layer::Metal1,
+    Layer::Metal2,
+    Layer::Metal3,
+    Layer::Metal4,
+    Layer::Metal5,
+    Layer::TopMetal1,
+    Layer::Mim,
+    Layer::GatPoly,
+];
+
+/// Nets of a flattened cell, traced through metals and cuts.
+pub struct Nets {
+    pub shapes: Vec<Shape>,
+    parent: Vec<usize>,
+    names: BTreeMap<usize, String>,
+}
+
+impl Nets {
+    fn find(&mut self, i: usize) -> usize {
+        let mut root = i;
+        while self.parent[root] != root {
+            root = self.parent[root];
+        }
+        let mut at = i;
+        while self.parent[at] != root {
+            let next = self.parent[at];
+            self.parent[at] = root;
+            at = next;
+        }
+        root
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (ra, rb) = (self.find(a), self.find(b));
+        if ra != rb {
+            self.parent[ra] = rb;
+        }
+    }
+
+    /// Traces a cell of the database; pins count as metal, labels and ports name nets.
+    pub fn trace(db: &LayoutDb, cell: &str) -> Result<Nets, String> {
+        let top = db.cell(cell).ok_or(format!("no layout cell {cell}"))?;
+        let mut shapes: Vec<Shape> = db
+            .flat_shapes(cell)
+            .into_iter()
+            .filter(|s| CONDUCTORS.contains(&s.layer) || CUTS.iter().any(|c| c.0 == s.layer))
+            .collect();
+        shapes.extend(top.pins.iter().map(|p| Shape { layer: p.layer, rect: p.rect }));
+        let count = shapes.len();
+        let mut nets = Nets {
+            shapes,
+            parent: (0..count).collect(),
+            names: BTreeMap::new(),
+        };
+
+        // group indices by layer
+        let mut by_layer: BTreeMap<Layer, Vec<usize>> = BTreeMap::new();
+        for (i, s) in nets.shapes.iter().enumerate() {
+            by_layer.entry(s.layer).or_default().push(i);
+        }
+        for list in by_layer.values_mut() {
+            list.sort_by_key(|&i| nets.shapes[i].rect.x0);
+        }
+        let empty = Vec::new();
+
+        // merge touching metal, then join through cuts
+        for layer in CONDUCTORS {
+            let list = by_layer.get(&layer).unwrap_or(&empty).clone();
+            for (pairs_a, pairs_b) in sweep(&nets.shapes, &list, &list, true) {
+                nets.join(pairs_a, pairs_b);
+            }
+        }
+        for (cut, lower, upper) in CUTS {
+            let cuts = by_layer.get(&cut).unwrap_or(&empty).clone();
+            for metal in [lower, upper] {
+                let list = by_layer.get(&metal).unwrap_or(&empty).clone();
+                for (a, b) in sweep(&nets.shapes, &cuts, &list, false) {
+                    nets.join(a, b);
+                }
+            }
+        }
+
+        // names from ports and net labels
+        let mut named: Vec<(String, Point)> = top.pins.iter().map(|p| (p.name.clone(), p.rect.centre())).collect();
+        named.extend(db.flat_labels(cell).into_iter().map(|l| (l.text, l.at)));
+        for (name, at) in named {
+            let hits: Vec<usize> = (0..nets.shapes.len())
+                .filter(|&i| {
+                    let s = &nets.shapes[i];
+                    s.layer.info().metal && s.rect.contains(&Rect::new(at.x, at.y, at.x, at.y))
+                })
+                .collect();
+            let Some(&first) = hits.first() else {
+                return Err(format!("label {name} at {} {} lies on no metal", at.x, at.y));
+            };
+            let root = nets.find(first);
+            if hits.iter().any(|&h| nets.find(h) != root) {
+                return Err(format!("label {name} lies on two nets"));
+            }
+            if let Some(old) = nets.names.get(&root) {
+                if *old != name {
+                    return Err(format!("nets {old} and {name} are shorted"));
+                }
+            }
+            nets.names.insert(root, name);
+        }
+        Ok(nets)
+    }
+
+    /// Name of the net of shape `i`, or None for an unnamed net.
+    pub fn name_of(&mut self, i: usize) -> Option<String> {
+        let root = self.find(i);
+        self.names.get(&root).cloned()
+    }
+
+    /// The net of the first shape on `layer` that contains `r`.
+    pub fn net_under(&mut self, layer: Layer, r: &Rect) -> Option<String> {
+        let i = (0..self.shapes.len()).find(|&i| self.shapes[i].layer == layer && self.shapes[i].rect.contains(r))?;
+        self.name_of(i)
+    }
+}
+
+/// Pairs (a from `left`, b from `right`) whose rectangles share area, or touch when
+/// `touching`; both lists sorted by x0.
+fn sweep(shapes: &[Shape], left: &[usize], right: &[usize], touching: bool) -> Vec<(usize, usize)> {
+    let mut out = Vec::new();
+    let mut start = 0;
+    for &a in left {
+        let ra = shapes[a].rect;
+        while start < right.len() && shapes[right[start]].rect.x1 < ra.x0 - 5_000_000 {
+            start += 1;
+        }
+        for &b in &right[start..] {
+            let rb = shapes[b].rect;
+            if rb.x0 > ra.x1 {
+                break;
+            }
+            if a == b {
+                continue;
+            }
+            let hit = if touching { ra.touches(&rb) } else { ra.overlaps(&rb) };
+            if hit {
+                out.push((a, b));
+            }
+        }
+    }
+    out
+}
+
+/// One unit capacitor as the layout holds it.
+#[derive(Clone, Debug)]
+pub struct Unit {
+    pub centre: Point,
+    pub bottom: Option<String>,
+    pub top: Option<String>,
+}
+
+/// Every MIM of a cell with the nets of its plates.
+pub fn units(nets: &mut Nets) -> Vec<Unit> {
+    let mims: Vec<usize> = (0..nets.shapes.len()).filter(|&i| nets.shapes[i].layer == Layer::Mim).collect();
+    let mut out = Vec::new();
+    for i in mims {
+        let rect = nets.shapes[i].rect;
+        out.push(Unit {
+            centre: rect.centre(),
+            bottom: nets.net_under(Layer::Metal5, &rect),
+            top: nets.name_of(i),
+        });
+    }
+    out
+}
+
+/// Invariant 1: bit k owns exactly 2^k units.
+pub fn units_per_bit(units: &[Unit], bits: u32) -> Vec<String> {
+    let mut count: BTreeMap<String, u32> = BTreeMap::new();
+    for u in units {
+        if let Some(net) = &u.bottom {
+            *count.entry(net.clone()).or_default() += 1;
+        }
+    }
+    (0..bits)
+        .filter_map(|k| {
+            let n = count.get(&format!("B{k}")).copied().unwrap_or(0);
+            (n != 1 << k).then(|| format!("bit {k} owns {n} units, expected {}", 1u32 << k))
+        })
+        .collect()
+}
+
+/// Invariant 2: each bit's centroid within one pitch of the centre, and a full dummy ring.
+pub fn centroids_and_ring(units: &[Unit], bits: u32, pitch: (Nm, Nm)) -> Vec<String> {
+    let mut problems = Vec::new();
+    if units.is_empty() {
+        return vec!["no unit capacitor".into()];
+    }
+    let xs = units.iter().map(|u| u.centre.x);
+    let ys = units.iter().map(|u| u.centre.y);
+    let (x0, x1) = (xs.clone().min().unwrap(), xs.max().unwrap());
+    let (y0, y1) = (ys.clone().min().unwrap(), ys.max().unwrap());
+    let centre = ((x0 + x1) as f64 / 2.0, (y0 + y1) as f64 / 2.0);
+    let reach = (pitch.0 as f64).min(pitch.1 as f64);
+    for k in 0..bits {
+        let net = format!("B{k}");
+        let members: Vec<&Unit> = units.iter().filter(|u| u.bottom.as_deref() == Some(net.as_str())).collect();
+        if members.is_empty() {
+            problems.push(format!("bit {k} has no unit"));
+            continue;
+        }
+        let n = members.len() as f64;
+        let cx = members.iter().map(|u| u.centre.x as f64).sum::<f64>() / n - centre.0;
+        let cy = members.iter().map(|u| u.centre.y as f64).sum::<f64>() / n - centre.1;
+        if (cx * cx + cy * cy).sqrt() > reach {
+            problems.push(format!("bit {k} centroid is {:.3} um off the centre", (cx * cx + cy * cy).sqrt() / 1000.0));
+        }
+    }
+
+    // ring of dummies one place outside the active units
+    let active: Vec<&Unit> = units.iter().filter(|u| u.top.as_deref() == Some("TOP")).collect();
+    if active.is_empty() {
+        problems.push("no unit on TOP".into());
+        return problems;
+    }
+    let ax0 = active.iter().map(|u| u.centre.x).min().unwrap() - pitch.0;
+    let ax1 = active.iter().map(|u| u.centre.x).max().unwrap() + pitch.0;
+    let ay0 = active.iter().map(|u| u.centre.y).min().unwrap() - pitch.1;
+    let ay1 = active.iter().map(|u| u.centre.y).max().unwrap() + pitch.1;
+    let columns = (ax1 - ax0) / pitch.0;
+    let rows = (ay1 - ay0) / pitch.1;
+    for c in 0..=columns {
+        for r in 0..=rows {
+            if c != 0 && c != columns && r != 0 && r != rows {
+                continue;
+            }
+            let at = Point::new(ax0 + c * pitch.0, ay0 + r * pitch.1);
+            let dummy = units.iter().any(|u| u.centre == at && u.top.as_deref() != Some("TOP"));
+            if !dummy {
+                problems.push(format!("dummy ring lacks a dummy at place ({c}, {r})"));
+            }
+        }
+    }
+    problems
+}
+
+/// Invariant 3: every transistor inside a closed rectangular ring of p+ Activ.
+pub fn rings(db: &LayoutDb, cell: &str) -> Vec<String> {
+    let shapes = db.flat_shapes(cell);
+    let on = |layer: Layer| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
+    let (activ, poly, psd) = (on(Layer::Activ), on(Layer::GatPoly), on(Layer::PSd));
+    let centre = |r: &Rect| Rect::new(r.centre().x, r.centre().y, r.centre().x, r.centre().y);
+    let p_plus: Vec<Rect> = activ.iter().filter(|a| psd.iter().any(|p| p.contains(&centre(a)))).copied().collect();
+    let mut problems = Vec::new();
+    for a in &activ {
+        for g in &poly {
+            if !a.overlaps(g) {
+                continue;
+            }
+            let channel = Rect::new(a.x0.max(g.x0), a.y0.max(g.y0), a.x1.min(g.x1), a.y1.min(g.y1));
+            if !enclosed(&channel, &p_plus) {
+                problems.push(format!(
+                    "transistor at ({:.3}, {:.3}) um lies in no closed guard ring",
+                    channel.centre().x as f64 / 1000.0,
+                    channel.centre().y as f64 / 1000.0
+                ));
+            }
+        }
+    }
+    problems
+}
+
+/// True when four p+ sides close a loop around `inner`.
+fn enclosed(inner: &Rect, sides: &[Rect]) -> bool {
+    let below: Vec<&Rect> = sides.iter().filter(|s| s.y1 <= inner.y0 && s.x0 <= inner.x0 && s.x1 >= inner.x1).collect();
+    let above: Vec<&Rect> = sides.iter().filter(|s| s.y0 >= inner.y1 && s.x0 <= inner.x0 && s.x1 >= inner.x1).collect();
+    let left: Vec<&Rect> = sides.iter().filter(|s| s.x1 <= inner.x0).collect();
+    let right: Vec<&Rect> = sides.iter().filter(|s| s.x0 >= inner.x1).collect();
+    below.iter().any(|b| {
+        above.iter().any(|t| {
+            let span = |s: &&&Rect| s.y0 <= b.y1 && s.y1 >= t.y0;
+            left.iter().any(|l| span(&l) && b.x0 <= l.x1 && t.x0 <= l.x1)
+                && right.iter().any(|r| span(&r) && b.x1 >= r.x0 && t.x1 >= r.x0)
+        })
+    })
+}
+
+/// Invariant 4: every branch (Metal4 track) of a bit has the same length within one grid step.
+pub fn branches(nets: &mut Nets, bits: u32, pitch: Nm) -> Vec<String> {
+    let tracks: Vec<usize> = (0..nets.shapes.len())
+        .filter(|&i| nets.shapes[i].layer == Layer::Metal4 && nets.shapes[i].rect.height() > pitch)
+        .collect();
+    let mut problems = Vec::new();
+    for k in 0..bits {
+        let net = format!("B{k}");
+        let mut lengths: Vec<Nm> = Vec::new();
+        for &i in &tracks {
+            if nets.name_of(i).as_deref() == Some(net.as_str()) {
+                lengths.push(nets.shapes[i].rect.height());
+            }
+        }
+        match (lengths.iter().min(), lengths.iter().max()) {
+            (Some(lo), Some(hi)) if hi - lo > tech::GRID => problems.push(format!(
+                "bit {k} branches differ: {:.3} um to {:.3} um",
+                *lo as f64 / 1000.0,
+                *hi as f64 / 1000.0
+            )),
+            (None, _) => problems.push(format!("bit {k} has no branch")),
+            _ => {}
+        }
+    }
+    problems
+}
+
+/// Units per bottom-plate net, read from written SPICE: cap_cmim lines of `subckt` whose
+/// first node is TOP, counted by their second node.
+pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, String> {
+    let mut out = BTreeMap::new();
+    let mut inside = false;
+    let mut found = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|w| w.to_ascii_lowercase()) {
+            Some(w) if w == ".subckt" => {
+                inside = words.get(1) == Some(&subckt);
+                found |= inside;
+            }
+            Some(w) if w == ".ends" => inside = false,
+            Some(w) if inside && w.starts_with('x') => {
+                let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
+                if plain.len() < 3 {
+                    return Err(format!("line {}: element without nodes", number + 1));
+                }
+                if plain[plain.len() - 1] == tech::CAP_CMIM && plain[1] == "TOP" {
+                    *out.entry(plain[2].to_string()).or_default() += 1;
+                }
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        return Err(format!("no subcircuit {subckt}"));
+    }
+    Ok(out)
+}
+
+/// Invariant 1 on written SPICE: each bit's count against 2^k.
+pub fn spice_bits(units: &BTreeMap<String, u32>, bits: u32) -> Vec<String> {
+    (0..bits)
+        .filter_map(|k| {
+            let n = units.get(&format!("B{k}")).copied().unwrap_or(0);
+            (n != 1 << k).then(|| format!("bit {k} owns {n} units, expected {}", 1u32 << k))
+        })
+        .collect()
+}
