@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+import traceback
 import warnings
 from fractions import Fraction
 
@@ -270,7 +271,7 @@ def read(path, top):
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
-            unit, precision = gdstk.gds_units(path)
+            precision = gdstk.gds_units(path)[1]
             library = gdstk.read_gds(path, unit=precision)
     except (OSError, RuntimeError, ValueError) as error:
         raise CheckError(f"{path}: cannot read GDS ({error})") from error
@@ -421,8 +422,7 @@ def is_bit_label(name, bits):
 def pitch_of(values, tolerance):
     """Returns the column positions and the smallest step between them.
 
-    Values closer than tolerance count as one column, placed where most of them are,
-    so that a unit nudged off its column leaves the pitch alone.
+    Values closer than tolerance count as one column, placed where most of them are.
     """
     columns = []
     for value in sorted(values):
@@ -439,7 +439,8 @@ def centroids_and_ring(half, units, bit_nets):
     """Invariant 2: each bit's centroid within one pitch of the centre; a full dummy ring."""
     problems = []
 
-    # find the pitch in x and y, in doubled database units
+    # find the pitch in x and y, in doubled database units; centres closer than half a
+    # unit width share a column or row, so a unit nudged by a few nm leaves the pitch alone
     width = min(min(unit.mim.xmax - unit.mim.xmin, unit.mim.ymax - unit.mim.ymin) for unit in units)
     columns, pitch_x = pitch_of([unit.centre2[0] for unit in units], width)
     rows, pitch_y = pitch_of([unit.centre2[1] for unit in units], width)
@@ -477,7 +478,7 @@ def centroids_and_ring(half, units, bit_nets):
             problems.append(f"B{bit} centroid at {where} lies {distance:.3f} um from the array centre "
                             f"{centre_text}, more than one pitch ({pitch_text})")
 
-    # snap units to grid places
+    # snap units to grid places, up to a quarter pitch off
     places = {}
     for unit in units:
         i, off_x = snap(unit.centre2[0], columns[0], pitch_x)
@@ -610,6 +611,11 @@ def main(argv=None):
         problems = run(args.gds, args.bits, args.top, say=lambda line: print(line, flush=True))
     except CheckError as error:
         print(f"gds invariants: ERROR, {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        # keep a crash of the check apart from a failed invariant
+        traceback.print_exc()
+        print(f"gds invariants: ERROR, {args.gds}: the check itself failed", file=sys.stderr)
         return 2
     if problems:
         print(f"gds invariants: FAIL ({len(problems)} problems)")

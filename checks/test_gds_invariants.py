@@ -12,11 +12,13 @@ import gds_invariants
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "gds_invariants.py")
 
-# places of the valid half: B0 left of the centre, a ground unit right of it
+# centre of the valid half; B0 sits one place left of it
 CENTRE = (30.0, 30.0)
-WORST_CENTROIDS = {
-    (1, 1): "B0", (1, 2): "B1", (1, 3): "B1",
-    (2, 1): "B2", (2, 3): "B2", (3, 1): "B2", (3, 3): "B2", (3, 2): "VSS",
+
+# B1 off by 1.118 pitches, then B0 off by one pitch and a step once moved
+TWO_CENTROIDS_OFF = {
+    (1, 2): "B0", (1, 1): "B1", (2, 1): "B1",
+    (3, 1): "B2", (3, 3): "B2", (1, 3): "B2", (2, 3): "B2", (3, 2): "VSS",
 }
 
 
@@ -110,11 +112,13 @@ def test_centroid_one_step_inside_a_pitch_passes():
 
 
 def test_worst_centroid_named_alike_in_either_order():
-    forward, case, lines = problems_of("centroid_worst.gds", assign=WORST_CENTROIDS)
-    backward, case, lines = problems_of("centroid_worst_reversed.gds", assign=WORST_CENTROIDS, reverse=True)
+    variant = {"assign": TWO_CENTROIDS_OFF, "shift": {"B0": (-0.005, 0.0)}}
+    forward, case, lines = problems_of("centroid_worst.gds", **variant)
+    backward, case, lines = problems_of("centroid_worst_reversed.gds", reverse=True, **variant)
     assert forward == backward
-    assert [problem.split(" centroid")[0] for problem in forward] == ["invariant 2: B0", "invariant 2: B1"]
-    assert "lies 7.071 um" in forward[0] and "lies 5.590 um" in forward[1]
+    assert [problem.split(" centroid")[0] for problem in forward] == ["invariant 2: B1", "invariant 2: B0"]
+    assert "lies 5.590 um" in forward[0] and "lies 5.005 um" in forward[1]
+    assert any(line.startswith("invariant 2 (centroids and dummy ring): FAIL, B1 centroid") for line in lines)
 
 
 def test_dummy_ring_missing_one_place_fails():
