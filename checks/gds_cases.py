@@ -172,6 +172,8 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     # give the unit its own pins, one over the other, as the signed-off cap_unit has
     for text, (layer, datatype) in (("TOP", TOPMETAL1_LABEL), ("BOT", METAL5_LABEL)):
         unit.add(gdstk.Label(text, (0, 0), layer=layer, texttype=datatype))
+
+    # start the half
     half = library.new_cell("cdac_half")
     references = []
 

@@ -183,7 +183,7 @@ def contains(outer, inner):
 
 
 class Half:
-    """Flattened geometry, nets and units of one capacitor DAC half."""
+    """Flattened geometry and nets of one capacitor DAC half."""
 
     def __init__(self, path, top=None):
         self.path = path
@@ -227,7 +227,7 @@ class Half:
                     for shape in lower[1:] + upper:
                         self.nets.join(lower[0].node, shape.node)
 
-        # name nets from labels
+        # name nets from text on layer 63 and on metal pin and label purposes
         self.names = {}
         self.label_places = {}
         for label in self.labels:
@@ -248,16 +248,18 @@ class Half:
 
     def label_net(self, text, point):
         """Returns the net under a label's point; no metal or two nets there is an error."""
-        roots = set()
+        roots = {}
         for name in METALS:
             for shape in self.index[name].near(point + point):
                 if locate(point, shape) != "out":
-                    roots.add(self.nets.root(shape.node))
+                    roots.setdefault(self.nets.root(shape.node), []).append(name)
         if not roots:
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no metal")
         if len(roots) > 1:
-            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of {len(roots)} different nets")
-        return roots.pop()
+            metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=list(METALS).index))
+            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of "
+                             f"{len(roots)} different nets ({metals})")
+        return roots.popitem()[0]
 
     def net_names(self, node):
         return self.names.get(self.nets.root(node), set())

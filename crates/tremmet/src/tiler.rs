@@ -226,6 +226,26 @@ fn angle_key(x: i64, y: i64) -> (i64, i64, i64) {
     (quadrant, y.abs(), x.abs())
 }
 
+impl fmt::Display for Placement {
+    /// One character a place, top row first: bit digits, T, O, G, dummies as '.', free as '*'.
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        for row in (0..self.size).rev() {
+            let line: String = (0..self.size)
+                .map(|column| match self.at(column, row) {
+                    Group::Bit(k) => char::from_digit(k, 36).unwrap_or('?'),
+                    Group::Term => 'T',
+                    Group::Offset => 'O',
+                    Group::Ground => 'G',
+                    Group::Dummy => '.',
+                    Group::Free => '*',
+                })
+                .collect();
+            writeln!(f, "{line}")?;
+        }
+        Ok(())
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -243,7 +263,7 @@ mod tests {
         for bits in [6, 8, 10] {
             let c = Counts::for_bits(bits);
             let p = place(&c);
-            println!("tiler: {bits} bits on {} x {} places", p.size, p.size);
+            println!("tiler: {bits} bits on {} x {} places\n{p}", p.size, p.size);
             for g in c.groups() {
                 assert_eq!(p.count(g), c.of(g), "{bits} bits, {g}");
                 let (x, y) = p.centroid(g).unwrap();
