@@ -6,7 +6,7 @@ TREMMET := target/release/tremmet
 SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_switch cdac_half
 PYTHON ?= python3
 
-.PHONY: all tremmet views size-check test cargo-test pytest signoff clean
+.PHONY: all tremmet views size-check gds-invariants test cargo-test pytest signoff clean
 
 all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds)
 
@@ -30,6 +30,9 @@ views: all
 size-check: all
 	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds)
 
+gds-invariants: all
+	$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/cdac_half.gds --bits 8
+
 cargo-test:
 	cargo test --locked
 
@@ -48,6 +51,7 @@ test:
 	$(call timed,pytest)
 	$(call timed,all)
 	$(call timed,size-check)
+	$(call timed,gds-invariants)
 	$(call timed,signoff)
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending

@@ -7,15 +7,56 @@ Verilog-A model and a datasheet will follow. The first block is `dac8`, an 8-bit
 time-interleaved capacitor halves, a retiming switch and a unity-gain buffer, for 100 kS/s into
 10 pF on a budget of a few µA.
 
-Today the compiler draws the first two cells of `dac8`, and both are clean in sign-off:
+Today the compiler draws the capacitor half of `dac8` and its cells, and each is clean in
+DRC, LVS, extraction and LEF in sign-off:
 
 | cell | contents | size |
 |---|---|---|
 | cap_unit | one cap_cmim, MIM 3.0 µm × 3.0 µm, bottom plate on Metal5, top plate on TopMetal1 through Vmim | 4.20 µm × 4.20 µm |
 | hv_inv | driver of sg13_hv_nmos (W = 0.6 µm) and sg13_hv_pmos (W = 1.2 µm), L = 0.45 µm, with body ties and a closed p+ guard ring | 3.51 µm × 5.70 µm |
+| hv_inv_x2, hv_inv_x4 | the same driver at two and four times the width | 3.51 µm × 7.50 µm, 3.51 µm × 11.10 µm |
+| hv_switch | top-plate reset switch, sg13_hv_nmos W = 0.6 µm, L = 0.45 µm, in its own ring | 2.87 µm × 2.48 µm |
+| cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 108.00 µm × 129.09 µm |
 
 The sizes are the LEF sizes that `signoff run signoff/dac8.toml` reports in its lef check.
 Everything not built yet is listed in `signoff/pending`, which `make test` prints.
+
+## Capacitor half
+
+cdac_half holds one sub-DAC on a common top plate (TOP). Bit k owns exactly 2^k units and
+is driven from D[k] through two inverters, so its bottom plates sit at VDD when D[k] is high.
+The termination unit and the ground group keep their bottom plates at VSS, and the offset group
+moves from VSS to VDD when RST falls, through three inverters after the reset switch.
+
+| port | direction | function |
+|---|---|---|
+| TOP | output | common top plate, Metal4 |
+| D[7:0] | input | code, 3.3 V CMOS, held at 0 while RST is high |
+| RST | input | top-plate reset, active high |
+| VDD, VSS | supply | 3.3 V rail and ground |
+
+| group | units | bottom plate |
+|---|---|---|
+| bit k | 2^k | VDD when D[k] is high |
+| termination | 1 | VSS |
+| offset | 53 | VDD after reset |
+| ground | 51 | VSS |
+| free | 1 | none; the centre place holds the top plate's via stack |
+| dummy | 80 | VSS, top plate VSS |
+
+The ground group is N_off − 1 − round(C_par/C_u) units. round(C_par/C_u) = 1 comes from a hand
+estimate of 7 fF (the reset switch's drain and the top plate's via stack and Metal4 track). The
+extraction of this layout by `signoff run` gives about 86 fF from TOP to VSS, of which about
+31 fF is the fringe of the 52 units whose bottom plates are at VSS, so C_par is nearer 55 fF
+(four units). The linearity benches re-balance N_gnd from the extracted C_par.
+
+The tiler places every group common-centroid. Places are paired by point symmetry about the
+centre, and each even group takes whole pairs, so its centroid lies exactly at the centre. Bit 0
+and the termination unit sit on either side of the centre, and the offset and ground groups
+above and below it. Each bottom plate drops through one Via4 onto its net's Metal4 lane under
+its column, and every lane of a net runs the whole height of the array down to that net's Metal3
+bus, so all branches of a bit have the same length. The top plates are joined by a TopMetal1
+mesh, and the dummies by a mesh of their own that is tied to VSS outside the corner.
 
 ## Commands
 
@@ -86,6 +127,29 @@ The circuit database is made from the spec alone and never reads the layout, so 
 independent descriptions. Every generated file says so in its first line, with the command that
 made it. Every view must stay under 50 KB, which `make size-check` enforces.
 
+## Checks
+
+The four layout invariants are checked twice. The Rust tests in
+crates/tremmet/tests/invariants.rs trace both databases and the written SPICE:
+
+1. Bit k owns exactly 2^k units, counted from bit k's bottom-plate net.
+2. Each bit's centroid lies within one pitch of the array centre, and a full ring of dummy
+   units surrounds the active units.
+3. Every transistor lies inside a closed guard ring.
+4. The Metal4 branches of a bit have equal length, within one grid step (5 nm).
+
+`checks/gds_invariants.py` checks them again on the merged GDS, reading only geometry and
+labels. The bottom-plate buses carry net labels (B0 to B7, BOFF, VSS) on the TEXT layer (63/0),
+which Magic and the sign-off do not read.
+
+The planted faults under tests/faults are patches that `signoff run` applies to a copy of the
+project, and each must fail the check that guards it:
+
+| fault | patch on | must fail |
+|---|---|---|
+| one bit-7 unit dropped | tiler | lvs of cdac_half |
+| one unit moved from bit 6 to bit 5 | netlister | lvs of cdac_half, and `spice_units_per_bit` |
+
 ## Layout notes
 
 Note that the kit's main DRC deck checks rules MIM.d and TV1 on TopVia1 only, and the unit
@@ -93,5 +157,5 @@ capacitor's cuts are on Vmim, as the kit's own cmim draws them. The Rust test
 `vmim_cuts_keep_the_via_rules` checks the cut size, spacing and enclosures instead.
 
 Magic's resistance extraction writes no resistor for cap_unit, which holds no MOS, so sign-off
-extracts it with capacitance only (`parasitics = "c"` in `signoff/dac8.toml`). hv_inv is
-extracted with R and C.
+extracts it with capacitance only (`parasitics = "c"` in `signoff/dac8.toml`). Every other cell
+is extracted with R and C.
