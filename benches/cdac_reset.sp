@@ -1,28 +1,33 @@
-Capacitor half reset charge, codes 0 and 255
+Capacitor half reset charge
 
-* Supply and reset
+* Drive supply and reset
 VDD vdd 0 {vdd}
 VRST rst 0 PULSE({vdd} 0 1u 10n 10n 10u 20u)
 
-* Code inputs
+* Drive codes
+* A255 rises with the reset edge, which is the earliest the sequence allows. R255 rises after 2 us.
 VA255 da255 0 PULSE(0 {vdd} 1u 10n 10n 10u 20u)
 VR255 dr255 0 PULSE(0 {vdd} 3u 10n 10n 10u 20u)
 
-* Halves under test
+* Place halves
 XA0 top_a0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
 XA255 top_a255 da255 da255 da255 da255 da255 da255 da255 da255 rst vdd 0 cdac_half
 XR0 top_r0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
 XR255 top_r255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 rst vdd 0 cdac_half
 
+* Run transient
+* Keep the step at 1 ns and reltol at 1e-4. Coarser settings misjudge the charge that leaves
+* through the reset switch during the 10 ns edge, by up to 1.5 LSB at a 10 ns step.
+.options reltol=1e-4
 .tran 1n 4u
 
-* Settled top plates
+* Measure settled top plates
 .meas tran va0 avg v(top_a0) from=3.8u to=4u
 .meas tran va255 avg v(top_a255) from=3.8u to=4u
 .meas tran vr0 avg v(top_r0) from=3.8u to=4u
 .meas tran vr255 avg v(top_r255) from=3.8u to=4u
 
-* Figures
+* Compute figures
 .meas tran lsb_v param='(vr255-vr0)/255'
 .meas tran lsb_mv param='1000*lsb_v'
 .meas tran out0_v param='vr0'

@@ -11,8 +11,8 @@ findings by their ids (R1 to R11).
 The table gives the case in which the design would fail, the severity, the fix that the plan
 now carries and what covers the finding in the project today. A finding that breaks a binding
 row of the specification is high, and one that only hides an error or slows CI is medium. The
-project is at step 1, Spine, of the plan's section Order of work, so most covers name the later
-step that builds them.
+project is at step 2, Tiler and cdac_half, of the plan's section Order of work, so most covers
+name the later step that builds them.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +58,13 @@ step that builds them.
      - The circuit database takes its unit counts from the spec alone, and the tiler feeds
        only the layout. A Rust test reads the written SPICE back and counts the units on each
        bottom-plate net.
-     - Partly built. The Rust test ``circuit_unit_follows_the_spec_alone`` in
-       crates/tremmet/tests/views.rs changes the spec's unit and finds it in the circuit, and
-       ``spice_reads_back_with_the_spec_unit`` reads the written SPICE back. The unit count
-       per bit and faults 1 and 2 are not built yet and come with step 2, Tiler and
-       cdac_half. Both faults are open as brief rows.
+     - Built. The circuit database takes its unit counts from the spec alone, and
+       ``circuit_needs_no_placement`` in crates/tremmet/tests/invariants.rs builds cdac_half
+       without the tiler and still finds 2^k units per bit. ``spice_units_per_bit`` reads the
+       written SPICE back and counts the units on each bottom-plate net. In ``signoff run``
+       the fault ``bit7_dropped`` (a tiler patch) fails ``lvs:cdac_half``, and the fault
+       ``unit_moved`` (a netlister patch) fails ``lvs:cdac_half`` and ``spice_units_per_bit``,
+       which names bit 6. The DNL entry of the tiler fault comes with step 3, Linearity.
    * - R4
      - ``make`` rewrites a stale committed LEF before the sign-off compares it, and the stale view
        is never reported. ``build/gds/dac8.gds`` is both a one-cell file and the target of
@@ -151,11 +153,12 @@ step that builds them.
      - The array is split into row cells, and via stacks are cells of their own. A make check
        fails on any view over 50 KB and is tested one byte past the limit and with a missing
        file. The LEF obstructions are one rectangle per layer.
-     - Partly built. ``make size-check`` runs checks/view_size.py over every view and
-       one-cell GDS and fails on any file of 51 200 bytes or more. Its pytest tests in
+     - Built for the capacitor half. ``make size-check`` runs checks/view_size.py over every
+       view and one-cell GDS and fails on any file of 51 200 bytes or more. Its pytest tests in
        checks/test_view_size.py try 51 199 bytes (passes), 51 200 bytes (fails) and a missing
-       file (fails). The LEF writer draws one obstruction rectangle per metal layer, which the
-       Rust test ``lef_reads_back_equal_to_the_database`` checks. The row cells of the array
-       are not built yet and come with step 2, Tiler and cdac_half.
+       file (fails). The array is split into 21 row cells, the bottom-plate via and the bank
+       ring are cells of their own, and the largest one-cell GDS is the bank ring at 35 KB
+       (``tremmet build specs/dac8.spec``). The LEF writer draws one obstruction rectangle per
+       metal layer, which ``lef_reads_back_equal_to_the_database`` checks.
 
 The table is kept up to date as each step of the order of work lands.
