@@ -104,6 +104,24 @@ impl LayoutCell {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
 
+    /// Moves everything the cell holds by (dx, dy).
+    pub fn shift(&mut self, dx: Nm, dy: Nm) {
+        for s in &mut self.shapes {
+            s.rect = s.rect.shift(dx, dy);
+        }
+        for p in &mut self.pins {
+            p.rect = p.rect.shift(dx, dy);
+        }
+        for l in &mut self.labels {
+            l.at.x += dx;
+            l.at.y += dy;
+        }
+        for i in &mut self.instances {
+            i.origin.x += dx;
+            i.origin.y += dy;
+        }
+    }
+
     /// The extent of the cell's own shapes, without its instances.
     pub fn own_extent(&self) -> Option<Rect> {
         Rect::bounding(self.shapes.iter().map(|s| &s.rect))
@@ -164,26 +182,12 @@ impl LayoutDb {
         let Some(extent) = self.extent(name) else {
             return;
         };
-        let (dx, dy) = (-extent.x0, -extent.y0);
         let cell = self
             .cells
             .iter_mut()
             .find(|c| c.name == name)
             .expect("extent found the cell");
-        for s in &mut cell.shapes {
-            s.rect = s.rect.shift(dx, dy);
-        }
-        for p in &mut cell.pins {
-            p.rect = p.rect.shift(dx, dy);
-        }
-        for l in &mut cell.labels {
-            l.at.x += dx;
-            l.at.y += dy;
-        }
-        for i in &mut cell.instances {
-            i.origin.x += dx;
-            i.origin.y += dy;
-        }
+        cell.shift(-extent.x0, -extent.y0);
     }
 
     /// A cell's labels with its instances' labels moved into its frame.

@@ -32,19 +32,8 @@ impl Default for InvSize {
 
 /// Shifts a cell so that its extent starts at the origin.
 pub fn normalise(cell: &mut LayoutCell) {
-    let Some(extent) = cell.own_extent() else {
-        return;
-    };
-    let (dx, dy) = (-extent.x0, -extent.y0);
-    for s in &mut cell.shapes {
-        s.rect = s.rect.shift(dx, dy);
-    }
-    for p in &mut cell.pins {
-        p.rect = p.rect.shift(dx, dy);
-    }
-    for i in &mut cell.instances {
-        i.origin.x += dx;
-        i.origin.y += dy;
+    if let Some(extent) = cell.own_extent() {
+        cell.shift(-extent.x0, -extent.y0);
     }
 }
 
