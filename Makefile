@@ -3,7 +3,7 @@
 SPEC ?= specs/dac8.spec
 BUILD := build
 TREMMET := target/release/tremmet
-SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_switch cdac_half
+SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_inv_long hv_nand2 hv_switch cdac_half
 PYTHON ?= python3
 
 .PHONY: all tremmet views size-check gds-invariants test cargo-test pytest signoff clean

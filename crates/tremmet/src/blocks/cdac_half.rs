@@ -4,6 +4,7 @@ use crate::circuit::Subckt;
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
 use crate::prim::hv_inv::{self, InvSize};
+use crate::prim::hv_nand2::{self, NandSize};
 use crate::prim::hv_switch::{self, SwitchSize};
 use crate::prim::{guard_ring, via};
 use crate::spec::Spec;
@@ -61,17 +62,23 @@ pub fn circuit(spec: &Spec) -> Subckt {
     let mut s = Subckt::new("cdac_half", &port_refs);
     let unit = [("w", spec.unit.w as f64 / 1e9), ("l", spec.unit.l as f64 / 1e9)];
 
-    // drivers: two inverters per bit
+    // enable: RST low and a delayed copy of it low, so nothing moves before the switch is off
+    s.add("DLY1", DELAY, &["RST", "DL1", "VDD", "VSS"], &[]);
+    s.add("DLY2", DELAY, &["DL1", "DL2", "VDD", "VSS"], &[]);
+    s.add("DLY3", DELAY, &["DL2", "RSTDN", "VDD", "VSS"], &[]);
+    s.add("RSTN", "hv_inv", &["RST", "RSTN", "VDD", "VSS"], &[]);
+    s.add("ENG", "hv_nand2", &["RSTN", "RSTDN", "ENN", "VDD", "VSS"], &[]);
+    s.add("ENB", "hv_inv", &["ENN", "EN", "VDD", "VSS"], &[]);
+
+    // offset group follows the enable
+    s.add("OFF", driver_for(counts.offset), &["ENN", "BOFF", "VDD", "VSS"], &[]);
+
+    // code bits: a gate and a driver each
     for k in 0..spec.bits {
         let (d, dn, b) = (format!("D[{k}]"), format!("DN{k}"), format!("B{k}"));
-        s.add(&format!("DRV{k}A"), "hv_inv", &[&d, &dn, "VDD", "VSS"], &[]);
+        s.add(&format!("DRV{k}A"), "hv_nand2", &[&d, "EN", &dn, "VDD", "VSS"], &[]);
         s.add(&format!("DRV{k}B"), driver_for(1 << k), &[&dn, &b, "VDD", "VSS"], &[]);
     }
-
-    // offset driver: three inverters after the reset switch
-    s.add("OFF1", "hv_inv", &["RST", "ON1", "VDD", "VSS"], &[]);
-    s.add("OFF2", "hv_inv", &["ON1", "ON2", "VDD", "VSS"], &[]);
-    s.add("OFF3", driver_for(counts.offset), &["ON2", "BOFF", "VDD", "VSS"], &[]);
     s.add("RESET", "hv_switch", &["TOP", "RST", "VSS"], &[]);
 
     // capacitor units
@@ -87,12 +94,33 @@ pub fn circuit(spec: &Spec) -> Subckt {
     s
 }
 
+/// Delay inverter of the enable.
+pub const DELAY: &str = "hv_inv_long";
+
+/// Long channels slow the enable by their own gate capacitance, so the code bits and the
+/// offset group wait well past the reset switch's turn-off on every RST edge up to 10 ns.
+pub fn delay_size() -> InvSize {
+    InvSize {
+        wn: 600,
+        wp: 1200,
+        l: 5000,
+    }
+}
+
+/// Inverters and gates below cdac_half, by cell name.
+pub fn leaf_inverters() -> Vec<(&'static str, InvSize)> {
+    let mut out: Vec<(&str, InvSize)> = DRIVERS.iter().map(|(n, s)| (*n, driver_size(*s))).collect();
+    out.push((DELAY, delay_size()));
+    out
+}
+
 /// Subcircuits below cdac_half.
 pub fn leaf_circuits() -> Vec<Subckt> {
-    let mut out: Vec<Subckt> = DRIVERS
+    let mut out: Vec<Subckt> = leaf_inverters()
         .iter()
-        .map(|(name, strength)| hv_inv::circuit(name, &driver_size(*strength)))
+        .map(|(name, size)| hv_inv::circuit(name, size))
         .collect();
+    out.push(hv_nand2::circuit("hv_nand2", &NandSize::default()));
     out.push(hv_switch::circuit("hv_switch", &SwitchSize::default()));
     out
 }
@@ -133,6 +161,16 @@ fn column_nets(placement: &Placement, column: u32) -> Vec<String> {
     }
     out
 }
+
+/// Metal3 levels of the nets between gates, above the gate pads and below the ties of the
+/// unit-width cells.
+const LEVEL_FIRST: Nm = 2700;
+const LEVEL_PITCH: Nm = 500;
+const LEVEL_CEILING: Nm = 4500;
+const LEVEL_CLEAR: Nm = 800;
+
+/// Shortest Metal2 stub of 200 nm width that meets the M2.d area.
+const STUB_MIN: Nm = 720;
 
 const LANE_FIRST: Nm = 150;
 const LANE_PITCH: Nm = 410;
@@ -206,7 +244,8 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
         ));
     }
 
-    // switch
+    // gate and switch
+    db.add(hv_nand2::layout("hv_nand2", &NandSize::default()));
     db.add(hv_switch::layout("hv_switch", &SwitchSize::default()));
 
     // leaf vias
@@ -336,14 +375,7 @@ fn half_top(
     }
     half.place("cdac_tracks", "T", Point::new(0, 0));
 
-    // buses across the array
     let left = frame.origin.x - 3000;
-    let right = frame.place(placement.size - 1, 0).x + frame.pitch.0;
-    for net in lane_nets(frame.bits) {
-        let y = frame.bus_y(&net);
-        half.rect_nm(Layer::Metal3, left, y - BUS / 2, right, y + BUS / 2);
-        half.label(&net, Point::new(left + BUS / 2, y));
-    }
     let lowest_bus = lane_nets(frame.bits)
         .iter()
         .map(|net| frame.bus_y(net))
@@ -372,23 +404,28 @@ fn half_top(
 
     // driver row under the buses
     let bank_top = lowest_bus - 3000;
-    let mut cursor = frame.origin.x;
     let gap = 600;
-    let mut placed: Vec<(String, Placed)> = Vec::new();
-    let mut order: Vec<(String, String)> = Vec::new();
+    let mut order: Vec<(String, String)> = vec![
+        ("DLY1".into(), DELAY.into()),
+        ("DLY2".into(), DELAY.into()),
+        ("DLY3".into(), DELAY.into()),
+        ("RSTN".into(), "hv_inv".into()),
+        ("ENG".into(), "hv_nand2".into()),
+        ("ENB".into(), "hv_inv".into()),
+        ("OFF".into(), driver_for(counts.offset).into()),
+    ];
     for k in 0..frame.bits {
-        order.push((format!("DRV{k}A"), "hv_inv".into()));
+        order.push((format!("DRV{k}A"), "hv_nand2".into()));
         order.push((format!("DRV{k}B"), driver_for(1 << k).into()));
     }
-    order.push(("OFF1".into(), "hv_inv".into()));
-    order.push(("OFF2".into(), "hv_inv".into()));
-    order.push(("OFF3".into(), driver_for(counts.offset).into()));
-    let tallest = DRIVERS
+    let tallest = order
         .iter()
-        .map(|(n, _)| db.cell(n).unwrap().own_extent().unwrap().height())
+        .map(|(_, c)| db.cell(c).unwrap().own_extent().unwrap().height())
         .max()
         .unwrap();
     let bank_y = bank_top - tallest;
+    let mut cursor = frame.origin.x;
+    let mut placed: Vec<(String, Placed)> = Vec::new();
     for (name, cell_name) in &order {
         let cell = db.cell(cell_name).unwrap().clone();
         let width = cell.own_extent().unwrap().width();
@@ -398,6 +435,14 @@ fn half_top(
     }
     let bank_right = cursor - gap;
     let get = |name: &str| &placed.iter().find(|(n, _)| n == name).unwrap().1;
+
+    // buses across the array and the bank
+    let right = (frame.place(placement.size - 1, 0).x + frame.pitch.0).max(bank_right);
+    for net in lane_nets(frame.bits) {
+        let y = frame.bus_y(&net);
+        half.rect_nm(Layer::Metal3, left, y - BUS / 2, right, y + BUS / 2);
+        half.label(&net, Point::new(left + BUS / 2, y));
+    }
 
     // bank ring around the drivers, a cell of its own for its many contacts
     let bank_inner = Rect::new(frame.origin.x - 700, bank_y - 700, bank_right + 700, bank_top + 700);
@@ -411,7 +456,7 @@ fn half_top(
         let vss = p.pin("VSS");
         half.rect_nm(Layer::Metal1, vss.x0 - 800, vss.y0, vss.x1 + 800, vss.y1);
     }
-    let first = get("DRV0A").pin("VSS");
+    let first = get("DLY1").pin("VSS");
     half.rect_nm(Layer::Metal1, ring.inner.x0 - 10, first.y0, first.x0, first.y1);
 
     // supply rail over the drivers on Metal3
@@ -425,18 +470,9 @@ fn half_top(
         via::stack(half, 2, 3, Point::new(at.x, rail_y));
     }
 
-    // inputs, stage links and outputs
+    // inputs from the lower edge
     let pin_depth = 1000;
     let bottom = ring.outer.y0 - 2500;
-    let link = |half: &mut LayoutCell, from: Rect, to: Rect| {
-        let start = Point::new(from.x0 + 145, from.centre().y);
-        let end = Point::new(to.centre().x, to.centre().y);
-        via::cut(half, 1, start);
-        via::cut(half, 1, end);
-        half.rect_nm(Layer::Metal2, start.x - 145, start.y - 100, end.x + 100, start.y + 100);
-        half.rect_nm(Layer::Metal2, end.x - 100, start.y.min(end.y) - 100, end.x + 100, start.y.max(end.y) + 145);
-        half.rect_nm(Layer::Metal2, end.x - 100, end.y - 145, end.x + 100, end.y + 145);
-    };
     let mut input_pins: Vec<(String, Rect)> = Vec::new();
     let mut input = |half: &mut LayoutCell, name: &str, pad: Rect| {
         let at = pad.centre();
@@ -444,6 +480,12 @@ fn half_top(
         let stub = half.rect_nm(Layer::Metal2, at.x - 100, bottom, at.x + 100, at.y + 145);
         input_pins.push((name.to_string(), Rect::new(stub.x0, bottom, stub.x1, bottom + pin_depth)));
     };
+    for k in 0..frame.bits {
+        input(half, &format!("D[{k}]"), get(&format!("DRV{k}A")).pin("A"));
+    }
+    input(half, "RST", get("DLY1").pin("A"));
+
+    // outputs up to their buses
     let output = |half: &mut LayoutCell, pin: Rect, net: &str| {
         let at = Point::new(pin.x0 + 145, pin.centre().y);
         via::cut(half, 1, at);
@@ -452,16 +494,73 @@ fn half_top(
         via::cut(half, 2, Point::new(at.x, bus));
     };
     for k in 0..frame.bits {
-        let a = get(&format!("DRV{k}A"));
-        let b = get(&format!("DRV{k}B"));
-        input(half, &format!("D[{k}]"), a.pin("A"));
-        link(half, a.pin("Y"), b.pin("A"));
-        output(half, b.pin("Y"), &format!("B{k}"));
+        output(half, get(&format!("DRV{k}B")).pin("Y"), &format!("B{k}"));
     }
-    input(half, "RST", get("OFF1").pin("A"));
-    link(half, get("OFF1").pin("Y"), get("OFF2").pin("A"));
-    link(half, get("OFF2").pin("Y"), get("OFF3").pin("A"));
-    output(half, get("OFF3").pin("Y"), "BOFF");
+    output(half, get("OFF").pin("Y"), "BOFF");
+
+    // nets between cells on Metal3 levels over the gates
+    let mut nets: Vec<(&str, Vec<(&str, &str)>)> = vec![
+        ("RST", vec![("DLY1", "A"), ("RSTN", "A")]),
+        ("DL1", vec![("DLY1", "Y"), ("DLY2", "A")]),
+        ("DL2", vec![("DLY2", "Y"), ("DLY3", "A")]),
+        ("RSTDN", vec![("DLY3", "Y"), ("ENG", "B")]),
+        ("RSTN", vec![("RSTN", "Y"), ("ENG", "A")]),
+        ("ENN", vec![("ENG", "Y"), ("ENB", "A"), ("OFF", "A")]),
+    ];
+    let en_pins: Vec<(String, &str)> = std::iter::once(("ENB".to_string(), "Y"))
+        .chain((0..frame.bits).map(|k| (format!("DRV{k}A"), "B")))
+        .collect();
+    let links: Vec<(String, Vec<(String, &str)>)> = (0..frame.bits)
+        .map(|k| (format!("DN{k}"), vec![(format!("DRV{k}A"), "Y"), (format!("DRV{k}B"), "A")]))
+        .collect();
+    let en_refs: Vec<(&str, &str)> = en_pins.iter().map(|(c, p)| (c.as_str(), *p)).collect();
+    nets.push(("EN", en_refs));
+    for (net, pins) in &links {
+        nets.push((net.as_str(), pins.iter().map(|(c, p)| (c.as_str(), *p)).collect()));
+    }
+    let level_base = bank_y + LEVEL_FIRST;
+    let mut level_ends: Vec<Nm> = Vec::new();
+    let mut spans: Vec<(Nm, Nm, &str, Vec<Point>)> = nets
+        .iter()
+        .map(|(net, pins)| {
+            let points: Vec<Point> = pins
+                .iter()
+                .map(|(cell, pin)| {
+                    let r = get(cell).pin(pin);
+                    if *pin == "Y" {
+                        Point::new(r.x0 + 145, r.centre().y)
+                    } else {
+                        r.centre()
+                    }
+                })
+                .collect();
+            let x0 = points.iter().map(|p| p.x).min().unwrap();
+            let x1 = points.iter().map(|p| p.x).max().unwrap();
+            (x0, x1, *net, points)
+        })
+        .collect();
+    spans.sort_by_key(|s| s.0);
+    for (x0, x1, net, points) in &spans {
+        let level = match level_ends.iter().position(|end| *end + LEVEL_CLEAR < *x0) {
+            Some(i) => i,
+            None => {
+                level_ends.push(Nm::MIN);
+                level_ends.len() - 1
+            }
+        };
+        level_ends[level] = *x1;
+        let y = level_base + level as Nm * LEVEL_PITCH;
+        if y + via::PAD > bank_y + LEVEL_CEILING {
+            return Err(format!("net {net} needs a Metal3 level above the gates' ties"));
+        }
+        half.rect_nm(Layer::Metal3, x0 - 145, y - 100, x1 + 145, y + 100);
+        for p in points {
+            via::cut(half, 1, *p);
+            via::cut(half, 2, Point::new(p.x, y));
+            let (low, high) = (p.y.min(y) - 145, (p.y.max(y) + 145).max(p.y.min(y) - 145 + STUB_MIN));
+            half.rect_nm(Layer::Metal2, p.x - 100, low, p.x + 100, high);
+        }
+    }
 
     // reset switch in its own ring beside the bank
     let switch_cell = db.cell("hv_switch").unwrap().clone();

@@ -15,6 +15,8 @@ pub const SIGNED: &[&str] = &[
     "hv_inv",
     "hv_inv_x2",
     "hv_inv_x4",
+    "hv_inv_long",
+    "hv_nand2",
     "hv_switch",
     "cdac_half",
 ];
@@ -29,8 +31,7 @@ pub fn databases(spec: &Spec) -> Result<(LayoutDb, CircuitDb), String> {
     circuit.add(prim::cap_unit::circuit(&spec.unit));
 
     // drivers
-    for (name, strength) in cdac_half::DRIVERS {
-        let size = cdac_half::driver_size(strength);
+    for (name, size) in cdac_half::leaf_inverters() {
         layout.add(prim::hv_inv::layout(name, &size));
     }
     for leaf in cdac_half::leaf_circuits() {

@@ -5,8 +5,7 @@ use crate::geom::{Nm, Rect};
 use crate::layout::{Direction, LayoutCell, Use};
 use crate::prim::{guard_ring, mos};
 use crate::tech::{
-    self, Layer, CNT_A, CNT_C, GAT_D, M1_B, M1_C1, NW_C1, NW_D1, NW_E, NW_F, PSD_C1, PSD_I1,
-    TGO_B,
+    self, Layer, CNT_A, CNT_C, GAT_D, M1_C1, NW_C1, NW_D1, NW_E, NW_F, PSD_C1, PSD_I1, TGO_B,
 };
 
 /// Width of the output strap, which lands a Via1 with its enclosure and clears the gate pad.
@@ -37,6 +36,62 @@ pub fn normalise(cell: &mut LayoutCell) {
     }
 }
 
+/// Metal1 pad over a gate contact: the M1.d area, and exactly the room between a
+/// minimum-length device's source and drain straps.
+pub const GATE_PAD: Nm = 310;
+
+/// Draws the NWell tie above the PMOS, the NWell, and a closed substrate ring around
+/// everything, clear of the well, the thick oxide and the gates' lower ends. Returns the
+/// tie's Metal1 and the ring.
+pub fn enclose(
+    cell: &mut LayoutCell,
+    p_activ: &Rect,
+    well_y0: Nm,
+    oxide: &Rect,
+    gate_y0: Nm,
+) -> (Rect, guard_ring::Ring) {
+    // NWell tie above the PMOS, clear of the thick oxide
+    let tie_y0 = (p_activ.y1 + PSD_I1.value + tech::PSD_C1.value).max(oxide.y1 + TGO_B.value);
+    let tie = cell.rect_nm(Layer::Activ, p_activ.x0, tie_y0, p_activ.x1, tie_y0 + guard_ring::WIDTH);
+    let tie_offsets = mos::contact_column(tie.width());
+    for dx in &tie_offsets {
+        let x = tie.x0 + dx;
+        cell.rect_nm(
+            Layer::Cont,
+            x,
+            tie.y0 + CNT_C.value,
+            x + CNT_A.value,
+            tie.y0 + CNT_C.value + CNT_A.value,
+        );
+    }
+    let tie_metal = cell.rect_nm(
+        Layer::Metal1,
+        tie.x0 + tie_offsets[0] - M1_C1.value,
+        tie.y0 + CNT_C.value - M1_C1.value,
+        tie.x0 + tie_offsets[tie_offsets.len() - 1] + CNT_A.value + M1_C1.value,
+        tie.y0 + CNT_C.value + CNT_A.value + M1_C1.value,
+    );
+
+    // NWell around the PMOS and the tie
+    let well = cell.rect_nm(
+        Layer::NWell,
+        p_activ.x0 - NW_C1.value,
+        well_y0,
+        p_activ.x1 + NW_C1.value,
+        (tie.y1 + NW_E.value).max(p_activ.y1 + NW_C1.value),
+    );
+
+    // guard ring clear of the well, the oxide and the gates
+    let inner = Rect::new(
+        (well.x0 - NW_F.value).min(oxide.x0 - TGO_B.value),
+        (oxide.y0 - TGO_B.value).min(gate_y0 - GAT_D.value - PSD_C1.value),
+        (well.x1 + NW_F.value).max(oxide.x1 + TGO_B.value),
+        well.y1 + NW_F.value,
+    );
+    let ring = guard_ring::draw(cell, inner);
+    (tie_metal, ring)
+}
+
 /// NMOS below, PMOS above in its NWell, one gate, inside a closed substrate ring.
 pub fn layout(name: &str, size: &InvSize) -> LayoutCell {
     let mut cell = LayoutCell::new(name);
@@ -62,58 +117,13 @@ pub fn layout(name: &str, size: &InvSize) -> LayoutCell {
         CNT_A.value,
     );
     cell.rect(Layer::Cont, gate_contact);
-    let pad_side = (tech::M1_D.value as f64).sqrt().ceil() as Nm + 2 * tech::GRID;
-    let pad_side = pad_side.max(n.drain.x0 - M1_B.value - (n.source.x1 + M1_B.value));
     let gate_pad = cell.rect(
         Layer::Metal1,
-        Rect::centred(gate_contact.centre(), pad_side, pad_side),
+        Rect::centred(gate_contact.centre(), GATE_PAD, GATE_PAD),
     );
 
-    // NWell tie above the PMOS, clear of the thick oxide
-    let tie_y0 = (p.activ.y1 + PSD_I1.value + tech::PSD_C1.value).max(oxide.y1 + TGO_B.value);
-    let tie = cell.rect_nm(
-        Layer::Activ,
-        p.activ.x0,
-        tie_y0,
-        p.activ.x1,
-        tie_y0 + guard_ring::WIDTH,
-    );
-    let tie_offsets = mos::contact_column(tie.width());
-    for dx in &tie_offsets {
-        let x = tie.x0 + dx;
-        cell.rect_nm(
-            Layer::Cont,
-            x,
-            tie.y0 + CNT_C.value,
-            x + CNT_A.value,
-            tie.y0 + CNT_C.value + CNT_A.value,
-        );
-    }
-    let tie_metal = cell.rect_nm(
-        Layer::Metal1,
-        tie.x0 + tie_offsets[0] - M1_C1.value,
-        tie.y0 + CNT_C.value - M1_C1.value,
-        tie.x0 + tie_offsets[tie_offsets.len() - 1] + CNT_A.value + M1_C1.value,
-        tie.y0 + CNT_C.value + CNT_A.value + M1_C1.value,
-    );
-
-    // NWell around the PMOS and the tie
-    let well = cell.rect_nm(
-        Layer::NWell,
-        p.activ.x0 - NW_C1.value,
-        well_y0,
-        p.activ.x1 + NW_C1.value,
-        (tie.y1 + NW_E.value).max(p.activ.y1 + NW_C1.value),
-    );
-
-    // guard ring clear of the well, the oxide and the gate
-    let inner = Rect::new(
-        (well.x0 - NW_F.value).min(oxide.x0 - TGO_B.value),
-        (oxide.y0 - TGO_B.value).min(gate.y0 - GAT_D.value - PSD_C1.value),
-        (well.x1 + NW_F.value).max(oxide.x1 + TGO_B.value),
-        well.y1 + NW_F.value,
-    );
-    let ring = guard_ring::draw(&mut cell, inner);
+    // tie, well and ring
+    let (tie_metal, ring) = enclose(&mut cell, &p.activ, well_y0, &oxide, gate.y0);
 
     // straps: sources to the rails, drains together
     cell.rect_nm(Layer::Metal1, n.source.x0, ring.outer.y0, n.source.x1, n.source.y1);

@@ -3,6 +3,7 @@
 pub mod cap_unit;
 pub mod guard_ring;
 pub mod hv_inv;
+pub mod hv_nand2;
 pub mod hv_switch;
 pub mod mos;
 pub mod via;

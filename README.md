@@ -15,18 +15,27 @@ DRC, LVS, extraction and LEF in sign-off:
 | cap_unit | one cap_cmim, MIM 3.0 µm × 3.0 µm, bottom plate on Metal5, top plate on TopMetal1 through Vmim | 4.20 µm × 4.20 µm |
 | hv_inv | driver of sg13_hv_nmos (W = 0.6 µm) and sg13_hv_pmos (W = 1.2 µm), L = 0.45 µm, with body ties and a closed p+ guard ring | 3.51 µm × 5.70 µm |
 | hv_inv_x2, hv_inv_x4 | the same driver at two and four times the width | 3.51 µm × 7.50 µm, 3.51 µm × 11.10 µm |
+| hv_inv_long | delay inverter, L = 5 µm | 8.06 µm × 5.70 µm |
+| hv_nand2 | two-input NAND of the same devices, series NMOS and parallel PMOS | 4.34 µm × 5.70 µm |
 | hv_switch | top-plate reset switch, sg13_hv_nmos W = 0.6 µm, L = 0.45 µm, in its own ring | 2.87 µm × 2.48 µm |
-| cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 108.00 µm × 129.09 µm |
+| cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
 
 The sizes are the LEF sizes that `signoff run signoff/dac8.toml` reports in its lef check.
 Everything not built yet is listed in `signoff/pending`, which `make test` prints.
 
 ## Capacitor half
 
-cdac_half holds one sub-DAC on a common top plate (TOP). Bit k owns exactly 2^k units and
-is driven from D[k] through two inverters, so its bottom plates sit at VDD when D[k] is high.
-The termination unit and the ground group keep their bottom plates at VSS, and the offset group
-moves from VSS to VDD when RST falls, through three inverters after the reset switch.
+cdac_half holds one sub-DAC on a common top plate (TOP). Bit k owns exactly 2^k units, and
+its bottom plates sit at VDD when D[k] and the internal enable are both high. The termination
+unit and the ground group keep their bottom plates at VSS, and the offset group follows the
+enable from VSS to VDD.
+
+The enable rises only when RST is low and a copy of RST delayed by three long-channel inverters
+(L = 5 µm) is low too, so it falls at once when RST rises and rises well after the reset switch
+has turned off. Neither the offset group nor the code bits can therefore move while the switch
+still conducts, even when D changes on the same edge as RST. Each bit has a NAND of D[k] and the
+enable, followed by an inverter sized for its group (one unit-width inverter for up to 32
+units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 
 | port | direction | function |
 |---|---|---|
