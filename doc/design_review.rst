@@ -161,4 +161,53 @@ name the later step that builds them.
        (``tremmet build specs/dac8.spec``). The LEF writer draws one obstruction rectangle per
        metal layer, which ``lef_reads_back_equal_to_the_database`` checks.
 
-The table is kept up to date as each step of the order of work lands.
+Findings of the project's own runs
+----------------------------------
+
+Building the capacitor half turned up three more cases. Each was found in a run of the
+extracted half, and the table names that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - With every D[k] rising on the same edge as RST, the code bits and the offset group
+       moved while the reset switch still conducted. The offset inverters switched near
+       mid-supply while the switch gate was RST itself. Charge left through the switch, and
+       the top plate's reset charge differed by −1.5 LSB between codes 0 and 255 at tt
+       (−1.0 at slow, −1.8 at fast).
+     - high
+     - The driver bank gates every bit and the offset group with an enable that falls at once
+       when RST rises and rises only after a copy of RST, delayed by three long-channel
+       inverters, has fallen too. A NAND of D[k] and the enable drives each bit's inverter.
+     - The stretch row ``reset_charge`` of signoff/dac8.toml on the bench
+       benches/cdac_reset.sp, run by ``signoff run`` at three corners on the extracted half:
+       −0.0002, −0.0003 and −0.0031 LSB at tt, slow and fast.
+   * - P2
+     - The outer Metal4 lanes ran 150 nm inside a plate's edge under the top-plate straps.
+       Bit 0 had a lane in all 19 columns for its one unit, and the first extraction put a
+       capacitance of 2.3 fF between TOP and B0, 16 % of the unit.
+     - medium
+     - A net has a lane only in the columns that hold its units, and the lanes at the plate's
+       edges carry VSS and the offset group, where the fringe only adds to C_par and the
+       offset.
+     - The extraction of ``signoff run`` (pex of cdac_half): TOP to B0 0.91 fF. Its effect on
+       DNL is judged by the linearity benches of step 3.
+   * - P3
+     - round(C_par/C_u) = 1 came from a hand estimate of 7 fF, but the extracted half has
+       about 55 fF of top-plate parasitic besides the units' fringe, about four units. The
+       span stays centred (0.489 V and 2.794 V at tt), but the total capacitance is three
+       units above the plan's 361.
+     - low
+     - Not fixed yet. The linearity step re-balances N_gnd from the extracted C_par, as the
+       plan says.
+     - The bench benches/cdac_reset.sp prints ``out0_v``, ``out255_v`` and ``lsb_mv`` at
+       each corner. Open under the linearity rows of signoff/pending.
+
+The tables are kept up to date as each step of the order of work lands.

@@ -59,6 +59,20 @@ extraction of this layout by `signoff run` gives about 86 fF from TOP to VSS, of
 31 fF is the fringe of the 52 units whose bottom plates are at VSS, so C_par is nearer 55 fF
 (four units). The linearity benches re-balance N_gnd from the extracted C_par.
 
+The bench benches/cdac_reset.sp checks the order on the extracted half at each corner. One
+half takes code 255 with every D[k] rising on the same edge as RST, and another takes it 2 µs
+later. The difference of their settled top plates is the code-dependent reset charge, a goal of
+±0.1 LSB (the stretch row `reset_charge`). `signoff sim signoff/dac8.toml reset` gave:
+
+| corner | reset charge difference | LSB | out(0) | out(255) |
+|---|---|---|---|---|
+| tt | −0.0002 LSB | 9.04 mV | 0.489 V | 2.794 V |
+| slow | −0.0003 LSB | 8.23 mV | 0.444 V | 2.542 V |
+| fast | −0.0031 LSB | 9.85 mV | 0.534 V | 3.045 V |
+
+The LSB agrees within 0.2 % with VDD/(361 + C_par/C_u), for C_par = 55 fF and C_u = 14.58 fF
+(13.98 fF of the unit and about 0.6 fF of extracted fringe).
+
 The tiler places every group common-centroid. Places are paired by point symmetry about the
 centre, and each even group takes whole pairs, so its centroid lies exactly at the centre. Bit 0
 and the termination unit sit on either side of the centre, and the offset and ground groups
