@@ -70,8 +70,9 @@ later. The difference of their settled top plates is the code-dependent reset ch
 | slow | −0.0003 LSB | 8.23 mV | 0.444 V | 2.542 V |
 | fast | −0.0031 LSB | 9.85 mV | 0.534 V | 3.045 V |
 
-The LSB agrees within 0.2 % with VDD/(361 + C_par/C_u), for C_par = 55 fF and C_u = 14.58 fF
-(13.98 fF of the unit and about 0.6 fF of extracted fringe).
+At tt the LSB agrees within 0.4 % with VDD·C_u/(360·C_u + C_par) = 9.07 mV, for the 360 units
+on the top plate, C_u = 14.58 fF (13.98 fF of the unit and about 0.6 fF of extracted fringe) and
+C_par = 55 fF.
 
 The tiler places every group common-centroid. Places are paired by point symmetry about the
 centre, and each even group takes whole pairs, so its centroid lies exactly at the centre. Bit 0
