@@ -186,7 +186,7 @@ struct Frame {
     size: u32,
     /// Lower-left corner of place (0, 0).
     origin: Point,
-    /// Centre of each unit's TopMetal1 plate, relative to its place.
+    /// Each unit's TopMetal1 plate, relative to its place.
     top_plate: Rect,
 }
 

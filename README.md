@@ -163,8 +163,8 @@ crates/tremmet/tests/invariants.rs trace both databases and the written SPICE:
 4. The Metal4 branches of a bit have equal length, within one grid step (5 nm).
 
 `checks/gds_invariants.py` checks them again on the merged GDS, reading only geometry and
-labels. The bottom-plate buses carry net labels (B0 to B7, BOFF, VSS) on the TEXT layer (63/0),
-which Magic and the sign-off do not read.
+labels. The bottom-plate buses carry net labels (B0 to B7, BOFF, VSS) on the TEXT layer (63/0). Only
+texts on a metal layer become ports in sign-off, so LVS still matches the 12 ports of cdac_half.
 
 The planted faults under tests/faults are patches that `signoff run` applies to a copy of the
 project, and each must fail the check that guards it:
