@@ -16,16 +16,10 @@ const CUTS: [(Layer, Layer, Layer); 7] = [
     (Layer::Cont, Layer::Metal1, Layer::GatPoly),
 ];
 
-const CONDUCTORS: [Layer; 8] = [
-    Layer::Metal1,
-    Layer::Metal2,
-    Layer::Metal3,
-    Layer::Metal4,
-    Layer::Metal5,
-    Layer::TopMetal1,
-    Layer::Mim,
-    Layer::GatPoly,
-];
+/// Metals, the MIM top plate and gate poly carry nets.
+fn conductor(layer: Layer) -> bool {
+    layer.info().metal || matches!(layer, Layer::Mim | Layer::GatPoly)
+}
 
 /// Nets of a flattened cell, traced through metals and cuts.
 pub struct Nets {
@@ -62,7 +56,7 @@ impl Nets {
         let mut shapes: Vec<Shape> = db
             .flat_shapes(cell)
             .into_iter()
-            .filter(|s| CONDUCTORS.contains(&s.layer) || CUTS.iter().any(|c| c.0 == s.layer))
+            .filter(|s| conductor(s.layer) || CUTS.iter().any(|c| c.0 == s.layer))
             .collect();
         shapes.extend(top.pins.iter().map(|p| Shape { layer: p.layer, rect: p.rect }));
         let count = shapes.len();
@@ -83,7 +77,8 @@ impl Nets {
         let empty = Vec::new();
 
         // merge touching metal, then join through cuts
-        for layer in CONDUCTORS {
+        let layers: Vec<Layer> = by_layer.keys().copied().filter(|l| conductor(*l)).collect();
+        for layer in layers {
             let list = by_layer.get(&layer).unwrap_or(&empty).clone();
             for (pairs_a, pairs_b) in sweep(&nets.shapes, &list, &list, true) {
                 nets.join(pairs_a, pairs_b);
@@ -143,13 +138,9 @@ impl Nets {
 /// `touching`; both lists sorted by x0.
 fn sweep(shapes: &[Shape], left: &[usize], right: &[usize], touching: bool) -> Vec<(usize, usize)> {
     let mut out = Vec::new();
-    let mut start = 0;
     for &a in left {
         let ra = shapes[a].rect;
-        while start < right.len() && shapes[right[start]].rect.x1 < ra.x0 - 5_000_000 {
-            start += 1;
-        }
-        for &b in &right[start..] {
+        for &b in right {
             let rb = shapes[b].rect;
             if rb.x0 > ra.x1 {
                 break;

@@ -122,6 +122,13 @@ impl LayoutCell {
         }
     }
 
+    /// Shifts a cell without instances so that its extent starts at the origin.
+    pub fn normalise(&mut self) {
+        if let Some(extent) = self.own_extent() {
+            self.shift(-extent.x0, -extent.y0);
+        }
+    }
+
     /// The extent of the cell's own shapes, without its instances.
     pub fn own_extent(&self) -> Option<Rect> {
         Rect::bounding(self.shapes.iter().map(|s| &s.rect))
@@ -162,15 +169,25 @@ impl LayoutDb {
 
     /// A cell's shapes with its instances flattened into its frame.
     pub fn flat_shapes(&self, name: &str) -> Vec<Shape> {
+        self.flatten(name, &|cell: &LayoutCell| cell.shapes.clone(), &|s: Shape, dx, dy| Shape {
+            layer: s.layer,
+            rect: s.rect.shift(dx, dy),
+        })
+    }
+
+    /// Walks a cell and its instances, moving what `own` takes from each into the top frame.
+    fn flatten<T>(
+        &self,
+        name: &str,
+        own: &dyn Fn(&LayoutCell) -> Vec<T>,
+        shift: &dyn Fn(T, Nm, Nm) -> T,
+    ) -> Vec<T> {
         let mut out = Vec::new();
         if let Some(cell) = self.cell(name) {
-            out.extend(cell.shapes.iter().cloned());
+            out.extend(own(cell));
             for inst in &cell.instances {
-                for s in self.flat_shapes(&inst.cell) {
-                    out.push(Shape {
-                        layer: s.layer,
-                        rect: s.rect.shift(inst.origin.x, inst.origin.y),
-                    });
+                for item in self.flatten(&inst.cell, own, shift) {
+                    out.push(shift(item, inst.origin.x, inst.origin.y));
                 }
             }
         }
@@ -192,19 +209,10 @@ impl LayoutDb {
 
     /// A cell's labels with its instances' labels moved into its frame.
     pub fn flat_labels(&self, name: &str) -> Vec<Label> {
-        let mut out = Vec::new();
-        if let Some(cell) = self.cell(name) {
-            out.extend(cell.labels.iter().cloned());
-            for inst in &cell.instances {
-                for l in self.flat_labels(&inst.cell) {
-                    out.push(Label {
-                        text: l.text,
-                        at: Point::new(l.at.x + inst.origin.x, l.at.y + inst.origin.y),
-                    });
-                }
-            }
-        }
-        out
+        self.flatten(name, &|cell: &LayoutCell| cell.labels.clone(), &|l: Label, dx, dy| Label {
+            text: l.text,
+            at: Point::new(l.at.x + dx, l.at.y + dy),
+        })
     }
 
     /// Names of a cell and every cell below it, leaves first.

@@ -214,8 +214,9 @@ pub const NEEDED_LAYERS: &[Layer] = &[
 
 /// The smallest unit pitch along one axis for a MIM side of `side` nm.
 ///
-/// Neighbouring bottom plates enclose their MIM by MIM.c and keep M5.b apart, and one
-/// Metal5 track (M5.a wide, M5.b spaced) passes between them for a branch of the routes.
+/// Neighbouring bottom plates enclose their MIM by MIM.c and keep M5.b apart, with the room
+/// of one more Metal5 track (M5.a wide, M5.b spaced) between them. The routes themselves run
+/// on Metal4 under the plates.
 pub fn min_pitch(side: Nm) -> Nm {
     side + 2 * MIM_C.value + MN_B.value + MN_A.value + MN_B.value
 }

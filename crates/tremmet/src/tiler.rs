@@ -58,11 +58,7 @@ impl Counts {
     pub fn for_bits(bits: u32) -> Counts {
         let levels = (1u64 << bits) - 1;
         let ideal = (levels as f64 / SWING).sqrt();
-        let mut side = ideal.round() as u32;
-        if side % 2 == 0 {
-            side += if ideal > side as f64 { 1 } else { 0 };
-            side |= 1;
-        }
+        let side = ((ideal - 1.0) / 2.0).round() as u32 * 2 + 1;
         let total = side as u64 * side as u64;
         let offset = ((total - levels) / 2) as u32;
         let ground = offset - 1 - PARASITIC_UNITS;
@@ -179,7 +175,7 @@ pub fn place(counts: &Counts) -> Placement {
     set(0, -1, Group::Ground);
     take(Group::Offset, 1);
     take(Group::Ground, 1);
-    debug_assert!(odd, "the tiler leaves exactly one place free");
+    assert!(odd, "the tiler leaves exactly one place free, the centre");
 
     // pairs from the centre out
     let mut pairs: Vec<(i64, i64)> = Vec::new();

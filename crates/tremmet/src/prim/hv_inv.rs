@@ -29,13 +29,6 @@ impl Default for InvSize {
     }
 }
 
-/// Shifts a cell so that its extent starts at the origin.
-pub fn normalise(cell: &mut LayoutCell) {
-    if let Some(extent) = cell.own_extent() {
-        cell.shift(-extent.x0, -extent.y0);
-    }
-}
-
 /// Metal1 pad over a gate contact: the M1.d area, and exactly the room between a
 /// minimum-length device's source and drain straps.
 pub const GATE_PAD: Nm = 310;
@@ -142,7 +135,7 @@ pub fn layout(name: &str, size: &InvSize) -> LayoutCell {
     cell.pin("Y", Layer::Metal1, y_pin, Direction::Output, Use::Signal);
     cell.pin("VDD", Layer::Metal1, tie_metal, Direction::Inout, Use::Power);
     cell.pin("VSS", Layer::Metal1, ring.sides[0], Direction::Inout, Use::Ground);
-    normalise(&mut cell);
+    cell.normalise();
     cell
 }
 

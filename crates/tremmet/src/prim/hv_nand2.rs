@@ -3,7 +3,7 @@
 use crate::circuit::Subckt;
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, Use};
-use crate::prim::hv_inv::{enclose, normalise, GATE_PAD};
+use crate::prim::hv_inv::{enclose, GATE_PAD};
 use crate::prim::mos::{self, DIFFUSION};
 use crate::tech::{
     self, Layer, CNT_A, CNT_C, CNT_F, M1_B, M1_C1, NW_C1, NW_D1, PSD_C, PSD_I1,
@@ -122,7 +122,7 @@ pub fn layout(name: &str, size: &NandSize) -> LayoutCell {
     cell.pin("Y", Layer::Metal1, y_pin, Direction::Output, Use::Signal);
     cell.pin("VDD", Layer::Metal1, tie_metal, Direction::Inout, Use::Power);
     cell.pin("VSS", Layer::Metal1, ring.sides[0], Direction::Inout, Use::Ground);
-    normalise(&mut cell);
+    cell.normalise();
     cell
 }
 

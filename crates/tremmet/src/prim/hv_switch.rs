@@ -3,7 +3,6 @@
 use crate::circuit::Subckt;
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, Use};
-use crate::prim::hv_inv::normalise;
 use crate::prim::{guard_ring, mos};
 use crate::tech::{self, Layer, CNT_A, CNT_D, CNT_E, GAT_D, M1_B, PSD_C1, TGO_B};
 
@@ -67,7 +66,7 @@ pub fn layout(name: &str, size: &SwitchSize) -> LayoutCell {
     cell.pin("D", Layer::Metal1, d_pin, Direction::Inout, Use::Analog);
     cell.pin("G", Layer::Metal1, gate_pad, Direction::Input, Use::Signal);
     cell.pin("VSS", Layer::Metal1, ring.sides[0], Direction::Inout, Use::Ground);
-    normalise(&mut cell);
+    cell.normalise();
     cell
 }
 

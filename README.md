@@ -130,7 +130,7 @@ layers     Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1
 | layers | metals the block may use; Metal1 to Metal5 and TopMetal1 are needed |
 
 Each pitch must hold the MIM, the Metal5 enclosure of MIM.c on both sides, the Metal5 spacing
-and one Metal5 routing track, which is 4.82 µm for a 3.0 µm unit. A bad spec stops the build
+and the room of one more Metal5 track, which is 4.82 µm for a 3.0 µm unit. A bad spec stops the build
 with an error that names the file, the line and the key, and no file is written:
 
 ```
