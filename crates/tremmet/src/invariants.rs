@@ -3,6 +3,7 @@
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{LayoutDb, Shape};
 use crate::tech::{self, Layer};
+use crate::tiler::{Counts, Group};
 use std::collections::BTreeMap;
 
 /// Conductors and the cuts that join them, lower metal first.
@@ -180,20 +181,57 @@ pub fn units(nets: &mut Nets) -> Vec<Unit> {
     out
 }
 
-/// Invariant 1: bit k owns exactly 2^k units.
-pub fn units_per_bit(units: &[Unit], bits: u32) -> Vec<String> {
-    let mut count: BTreeMap<String, u32> = BTreeMap::new();
-    for u in units {
-        if let Some(net) = &u.bottom {
-            *count.entry(net.clone()).or_default() += 1;
+/// Invariant 1 on the layout: active units counted by the net of their bottom plate.
+pub fn units_per_bit(units: &[Unit], counts: &Counts) -> Vec<String> {
+    let mut found: BTreeMap<String, u32> = BTreeMap::new();
+    let mut problems = Vec::new();
+    for u in units.iter().filter(|u| u.top.as_deref() == Some("TOP")) {
+        match &u.bottom {
+            Some(net) => *found.entry(net.clone()).or_default() += 1,
+            None => problems.push(format!("unit at ({}, {}) nm has no bottom-plate net", u.centre.x, u.centre.y)),
         }
     }
-    (0..bits)
-        .filter_map(|k| {
-            let n = count.get(&format!("B{k}")).copied().unwrap_or(0);
-            (n != 1 << k).then(|| format!("bit {k} owns {n} units, expected {}", 1u32 << k))
-        })
-        .collect()
+    problems.extend(group_counts(&found, counts));
+    problems
+}
+
+/// Invariant 1 on counts of active units per bottom-plate net: each bit owns 2^k, the
+/// offset group its count, and VSS the ground group with the termination unit.
+pub fn group_counts(found: &BTreeMap<String, u32>, counts: &Counts) -> Vec<String> {
+    let mut problems = Vec::new();
+    let get = |net: &str| found.get(net).copied().unwrap_or(0);
+
+    // bits
+    for k in 0..counts.bits {
+        let n = get(&format!("B{k}"));
+        if n != 1 << k {
+            problems.push(format!("bit {k} owns {n} units, expected {}", 1u32 << k));
+        }
+    }
+
+    // offset and ground groups
+    let offset = get("BOFF");
+    if offset != counts.offset {
+        problems.push(format!("the offset group (BOFF) owns {offset} units, expected {}", counts.offset));
+    }
+    let vss = get("VSS");
+    let expected = counts.ground + counts.of(Group::Term);
+    if vss != expected {
+        problems.push(format!(
+            "VSS holds {vss} active units, expected {expected} (ground {} and termination {})",
+            counts.ground,
+            counts.of(Group::Term)
+        ));
+    }
+
+    // nets that no group owns
+    for (net, n) in found {
+        let bit = net.strip_prefix('B').and_then(|k| k.parse::<u32>().ok()).filter(|k| *k < counts.bits);
+        if bit.is_none() && net != "BOFF" && net != "VSS" {
+            problems.push(format!("{n} active units hang on {net}, which no group owns"));
+        }
+    }
+    problems
 }
 
 /// Invariant 2: each bit's centroid within one pitch of the centre, and a full dummy ring.
@@ -207,7 +245,6 @@ pub fn centroids_and_ring(units: &[Unit], bits: u32, pitch: (Nm, Nm)) -> Vec<Str
     let (x0, x1) = (xs.clone().min().unwrap(), xs.max().unwrap());
     let (y0, y1) = (ys.clone().min().unwrap(), ys.max().unwrap());
     let centre = ((x0 + x1) as f64 / 2.0, (y0 + y1) as f64 / 2.0);
-    let reach = (pitch.0 as f64).min(pitch.1 as f64);
     for k in 0..bits {
         let net = format!("B{k}");
         let members: Vec<&Unit> = units.iter().filter(|u| u.bottom.as_deref() == Some(net.as_str())).collect();
@@ -218,7 +255,9 @@ pub fn centroids_and_ring(units: &[Unit], bits: u32, pitch: (Nm, Nm)) -> Vec<Str
         let n = members.len() as f64;
         let cx = members.iter().map(|u| u.centre.x as f64).sum::<f64>() / n - centre.0;
         let cy = members.iter().map(|u| u.centre.y as f64).sum::<f64>() / n - centre.1;
-        if (cx * cx + cy * cy).sqrt() > reach {
+        // one pitch along each axis, so an ellipse where the pitch differs in x and y
+        let (px, py) = (pitch.0 as f64, pitch.1 as f64);
+        if (cx / px).powi(2) + (cy / py).powi(2) > 1.0 {
             problems.push(format!("bit {k} centroid is {:.3} um off the centre", (cx * cx + cy * cy).sqrt() / 1000.0));
         }
     }
@@ -350,12 +389,7 @@ pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, St
     Ok(out)
 }
 
-/// Invariant 1 on written SPICE: each bit's count against 2^k.
-pub fn spice_bits(units: &BTreeMap<String, u32>, bits: u32) -> Vec<String> {
-    (0..bits)
-        .filter_map(|k| {
-            let n = units.get(&format!("B{k}")).copied().unwrap_or(0);
-            (n != 1 << k).then(|| format!("bit {k} owns {n} units, expected {}", 1u32 << k))
-        })
-        .collect()
+/// Invariant 1 on written SPICE, whose units on TOP are all active.
+pub fn spice_bits(units: &BTreeMap<String, u32>, counts: &Counts) -> Vec<String> {
+    group_counts(units, counts)
 }

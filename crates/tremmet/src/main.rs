@@ -6,13 +6,15 @@ use tremmet::{blocks, write};
 
 const USAGE: &str = "usage:
   tremmet build SPEC --out DIR           write every view of the spec's block under DIR
-  tremmet merge --top CELL --out FILE GDS...  merge one-cell GDS files into one";
+  tremmet merge --top CELL --out FILE GDS...  merge one-cell GDS files into one
+  tremmet counts SPEC --out FILE          write the unit counts of each capacitor group";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("merge") => merge(&args[1..]),
+        Some("counts") => counts(&args[1..]),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{USAGE}");
             Ok(())
@@ -91,5 +93,22 @@ fn merge(args: &[String]) -> Result<(), String> {
         &[(PathBuf::from(out.file_name().ok_or("--out names no file")?), bytes)],
     )?;
     println!("tremmet: merged {top} into {}", out.display());
+    Ok(())
+}
+
+fn counts(args: &[String]) -> Result<(), String> {
+    let (named, rest) = options(args, &["--out"])?;
+    let out = PathBuf::from(value(&named, "--out")?);
+    let [spec_path] = rest.as_slice() else {
+        return Err(format!("counts takes one spec file\n{USAGE}"));
+    };
+    let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
+    let command = format!("tremmet counts {spec_path} --out {}", out.display());
+    let text = blocks::cdac_half::counts_text(&spec, &command);
+    write::files::commit(
+        out.parent().unwrap_or(Path::new(".")),
+        &[(PathBuf::from(out.file_name().ok_or("--out names no file")?), text.into_bytes())],
+    )?;
+    println!("tremmet: wrote the unit counts of {} into {}", spec.block, out.display());
     Ok(())
 }

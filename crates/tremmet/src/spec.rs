@@ -1,5 +1,6 @@
 //! Plain-text spec reader
 
+use crate::blocks::cdac_half;
 use crate::geom::{fmt_um, um, Nm};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
@@ -74,8 +75,9 @@ pub fn parse(file: &str, text: &str) -> Result<Spec, SpecError> {
         .filter_map(|(index, raw)| read_line(file, index + 1, raw, &mut fields).err())
         .collect();
 
-    // Check the pitch against the unit
+    // Check the pitch against the unit, and the unit against the lanes of the bits
     errors.extend(check_pitch(file, &fields).err());
+    errors.extend(check_lanes(file, &fields).err());
 
     // Report the earliest line
     if let Some(error) = errors.into_iter().min_by_key(|error| error.line) {
@@ -319,6 +321,26 @@ fn pitch_axis(place: &Place, axis: &str, pitch: Nm, side: &str, size: Nm) -> Res
         fmt_um(pitch),
         fmt_um(size),
         fmt_um(minimum)
+    )))
+}
+
+/// Checks that each bottom plate holds the Metal4 lanes of every bit
+fn check_lanes(file: &str, fields: &Fields) -> Result<(), SpecError> {
+    let (Some(unit), Some(bits), Some(&line)) = (&fields.unit, fields.bits, fields.first.get("unit")) else {
+        return Ok(());
+    };
+    let minimum = cdac_half::min_unit_width(bits);
+    if unit.w >= minimum {
+        return Ok(());
+    }
+    let place = Place { file, line, key: "unit" };
+    Err(place.fail(format!(
+        "width {} um is too narrow for the {} Metal4 lanes of {bits} bits under each plate; \
+         use a width of at least {} um with a pitch x of at least {} um, or fewer bits",
+        fmt_um(unit.w),
+        bits + 2,
+        fmt_um(minimum),
+        fmt_um(tech::min_pitch(minimum))
     )))
 }
 

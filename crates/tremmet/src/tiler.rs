@@ -55,18 +55,28 @@ pub const SWING: f64 = 255.0 / 361.0;
 pub const PARASITIC_UNITS: u32 = 1;
 
 impl Counts {
+    /// Counts for a resolution of 1 to 10 bits.
+    ///
+    /// The side follows the swing of the 8-bit half, but grows where the offset group
+    /// would leave the ground group short; at 3 bits it takes 5 x 5 places instead of 3 x 3.
     pub fn for_bits(bits: u32) -> Counts {
+        assert!((1..=10).contains(&bits), "the spec reader allows 1 to 10 bits, not {bits}");
         let levels = (1u64 << bits) - 1;
         let ideal = (levels as f64 / SWING).sqrt();
-        let side = ((ideal - 1.0) / 2.0).round() as u32 * 2 + 1;
-        let total = side as u64 * side as u64;
-        let offset = ((total - levels) / 2) as u32;
-        let ground = offset - 1 - PARASITIC_UNITS;
+        let rounded = ((ideal - 1.0) / 2.0).round() as u64 * 2 + 1;
+
+        // smallest odd side whose offset group holds the ground group's split unit and the free place
+        let needed = levels + 2 * (1 + PARASITIC_UNITS as u64);
+        let smallest = (needed as f64).sqrt().ceil() as u64 | 1;
+        let side = rounded.max(smallest).max(3);
+        let total = side * side;
+        let offset = (total - levels) / 2;
+        let ground = offset - 1 - PARASITIC_UNITS as u64;
         Counts {
             bits,
-            side,
-            offset,
-            ground,
+            side: side as u32,
+            offset: offset as u32,
+            ground: ground as u32,
             free: PARASITIC_UNITS,
         }
     }
@@ -171,10 +181,14 @@ pub fn place(counts: &Counts) -> Placement {
     set(-1, 0, Group::Term);
     take(Group::Bit(0), 1);
     take(Group::Term, 1);
-    set(0, 1, Group::Offset);
-    set(0, -1, Group::Ground);
-    take(Group::Offset, 1);
-    take(Group::Ground, 1);
+    // an even offset group (1 bit only) takes whole pairs like the bits
+    let split_offset = counts.offset % 2 == 1;
+    if split_offset {
+        set(0, 1, Group::Offset);
+        set(0, -1, Group::Ground);
+        take(Group::Offset, 1);
+        take(Group::Ground, 1);
+    }
     assert!(odd, "the tiler leaves exactly one place free, the centre");
 
     // pairs from the centre out
@@ -182,7 +196,7 @@ pub fn place(counts: &Counts) -> Placement {
     for x in -half..=half {
         for y in -half..=half {
             let first = (x, y) > (0, 0);
-            let split = matches!((x, y), (1, 0) | (0, 1));
+            let split = (x, y) == (1, 0) || (split_offset && (x, y) == (0, 1));
             if first && !split {
                 pairs.push((x, y));
             }
@@ -246,17 +260,35 @@ impl fmt::Display for Placement {
 mod tests {
     use super::*;
 
+    /// Side, offset and ground of each resolution, from side^2 = 2^bits - 1 + 2 offset and
+    /// ground = offset - 2, with the side near sqrt((2^bits - 1) / SWING).
+    const SIZES: [(u32, u32, u32, u32); 10] = [
+        (1, 3, 4, 2),
+        (2, 3, 3, 1),
+        (3, 5, 9, 7),
+        (4, 5, 5, 3),
+        (5, 7, 9, 7),
+        (6, 9, 9, 7),
+        (7, 13, 21, 19),
+        (8, 19, 53, 51),
+        (9, 27, 109, 107),
+        (10, 39, 249, 247),
+    ];
+
     #[test]
-    fn eight_bits_fill_the_plan_array() {
-        let c = Counts::for_bits(8);
-        assert_eq!((c.side, c.offset, c.ground, c.free), (19, 53, 51, 1));
-        let used: u32 = c.groups().iter().map(|g| c.of(*g)).sum();
-        assert_eq!(used + c.free, c.active());
+    fn every_resolution_fills_its_array() {
+        for (bits, side, offset, ground) in SIZES {
+            let c = Counts::for_bits(bits);
+            println!("tiler counts: {bits} bits, side {}, offset {}, ground {}", c.side, c.offset, c.ground);
+            assert_eq!((c.side, c.offset, c.ground, c.free), (side, offset, ground, 1), "{bits} bits");
+            let used: u32 = c.groups().iter().map(|g| c.of(*g)).sum();
+            assert_eq!(used + c.free, c.active(), "{bits} bits");
+        }
     }
 
     #[test]
     fn every_group_gets_its_units_and_a_central_centroid() {
-        for bits in [6, 8, 10] {
+        for bits in 1..=10 {
             let c = Counts::for_bits(bits);
             let p = place(&c);
             println!("tiler: {bits} bits on {} x {} places\n{p}", p.size, p.size);

@@ -4,6 +4,7 @@ use std::path::Path;
 use tremmet::blocks::{self, cdac_half};
 use tremmet::geom::{Point, Rect};
 use tremmet::invariants::{self, Nets, Unit};
+use tremmet::tiler::Counts;
 use tremmet::write::spice;
 
 fn dac8() -> tremmet::spec::Spec {
@@ -26,7 +27,7 @@ fn spice_units_per_bit() {
     let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
     println!("written SPICE units per bottom-plate net: {units:?}");
-    report("invariant 1 on the written SPICE", &invariants::spice_bits(&units, spec.bits));
+    report("invariant 1 on the written SPICE", &invariants::spice_bits(&units, &Counts::for_bits(spec.bits)));
     assert_eq!(units["BOFF"], 53);
     assert_eq!(units["VSS"], 52);
 }
@@ -46,7 +47,7 @@ fn circuit_needs_no_placement() {
     )
     .unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
-    report("circuit from the spec alone", &invariants::spice_bits(&units, spec.bits));
+    report("circuit from the spec alone", &invariants::spice_bits(&units, &Counts::for_bits(spec.bits)));
 }
 
 #[test]
@@ -57,10 +58,50 @@ fn layout_invariants_hold_on_cdac_half() {
     let units = invariants::units(&mut nets);
     println!("layout database: {} unit capacitors", units.len());
     assert_eq!(units.len(), 441 - 1);
-    report("invariant 1 on the layout", &invariants::units_per_bit(&units, spec.bits));
+    report("invariant 1 on the layout", &invariants::units_per_bit(&units, &Counts::for_bits(spec.bits)));
     report("invariant 2 on the layout", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
     report("invariant 3 on the layout", &invariants::rings(&layout, "cdac_half"));
     report("invariant 4 on the layout", &invariants::branches(&mut nets, spec.bits, spec.pitch.1));
+}
+
+/// A spec of `bits` on the narrowest unit and pitch that hold its lanes, and at least the dac8 unit.
+fn sized(bits: u32) -> tremmet::spec::Spec {
+    let width = cdac_half::min_unit_width(bits).max(3000);
+    let pitch = tremmet::tech::min_pitch(width).max(5000);
+    let text = format!(
+        "block dac{bits}\nbits {bits}\nunit cap_cmim {} 3.0\ninterleave 2\npitch {} 5.0\n\
+         layers Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1\n",
+        tremmet::geom::fmt_um(width),
+        tremmet::geom::fmt_um(pitch)
+    );
+    tremmet::spec::parse("sized.spec", &text).unwrap_or_else(|e| panic!("{e}"))
+}
+
+#[test]
+fn layout_invariants_hold_at_every_size() {
+    for bits in 1..=10 {
+        let spec = sized(bits);
+        let counts = Counts::for_bits(bits);
+        let (layout, circuit) = blocks::databases(&spec).unwrap();
+        let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
+        let units = invariants::units(&mut nets);
+        println!(
+            "{bits} bits on a {} um unit: {} units, side {}, offset {}, ground {}",
+            tremmet::geom::fmt_um(spec.unit.w),
+            units.len(),
+            counts.side,
+            counts.offset,
+            counts.ground
+        );
+        let name = format!("{bits} bits");
+        report(&name, &invariants::units_per_bit(&units, &counts));
+        report(&name, &invariants::centroids_and_ring(&units, bits, spec.pitch));
+        report(&name, &invariants::rings(&layout, "cdac_half"));
+        report(&name, &invariants::branches(&mut nets, bits, spec.pitch.1));
+        let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
+        let written = invariants::spice_units(&text, "cdac_half").unwrap();
+        report(&name, &invariants::spice_bits(&written, &counts));
+    }
 }
 
 fn unit(x: i64, y: i64, bottom: &str, top: &str) -> Unit {
@@ -71,19 +112,26 @@ fn unit(x: i64, y: i64, bottom: &str, top: &str) -> Unit {
     }
 }
 
-/// A 3 x 3 active array of two bits in a dummy ring, pitch 5 um.
+/// A 3 x 3 active array of two bits in a dummy ring, pitch 5 um, with the counts of
+/// `Counts::for_bits(2)`: bit 0 at the centre, one free place, three offset units and the
+/// ground and termination units on VSS.
 fn small_array() -> Vec<Unit> {
-    let p = 5000;
+    small_array_at((5000, 5000))
+}
+
+fn small_array_at(pitch: (i64, i64)) -> Vec<Unit> {
     let mut out = Vec::new();
     for c in 0..5 {
         for r in 0..5 {
-            let (x, y) = (c * p, r * p);
+            let (x, y) = (c * pitch.0, r * pitch.1);
             let edge = c == 0 || c == 4 || r == 0 || r == 4;
             let net = match (c, r) {
                 _ if edge => "VSS",
+                (1, 1) => continue,
                 (2, 2) => "B0",
                 (1, 2) | (3, 2) => "B1",
-                _ => "GND",
+                (2, 1) | (3, 1) | (1, 3) => "BOFF",
+                _ => "VSS",
             };
             out.push(unit(x, y, net, if edge { "VSS" } else { "TOP" }));
         }
@@ -93,12 +141,46 @@ fn small_array() -> Vec<Unit> {
 
 #[test]
 fn unit_count_just_past_the_limit_fails() {
+    let counts = Counts::for_bits(2);
     let mut units = small_array();
-    assert!(invariants::units_per_bit(&units, 2).is_empty());
+    assert!(invariants::units_per_bit(&units, &counts).is_empty());
     units.push(unit(7500, 7500, "B1", "TOP"));
-    let problems = invariants::units_per_bit(&units, 2);
+    let problems = invariants::units_per_bit(&units, &counts);
     println!("extra unit: {problems:?}");
     assert_eq!(problems, vec!["bit 1 owns 3 units, expected 2"]);
+}
+
+#[test]
+fn unit_moved_between_offset_and_ground_fails_both_ways() {
+    let counts = Counts::for_bits(2);
+    for (from, to) in [("BOFF", "VSS"), ("VSS", "BOFF")] {
+        let mut units = small_array();
+        let moved = units
+            .iter_mut()
+            .find(|u| u.bottom.as_deref() == Some(from) && u.top.as_deref() == Some("TOP"))
+            .unwrap();
+        moved.bottom = Some(to.to_string());
+        let problems = invariants::units_per_bit(&units, &counts);
+        println!("unit moved from {from} to {to}: {problems:?}");
+        let (offset, vss) = if from == "BOFF" { (2, 3) } else { (4, 1) };
+        assert_eq!(
+            problems,
+            vec![
+                format!("the offset group (BOFF) owns {offset} units, expected 3"),
+                format!("VSS holds {vss} active units, expected 2 (ground 1 and termination 1)"),
+            ]
+        );
+    }
+}
+
+#[test]
+fn unit_on_a_net_of_no_group_fails() {
+    let counts = Counts::for_bits(2);
+    let mut units = small_array();
+    units.push(unit(7500, 7500, "B2", "TOP"));
+    let problems = invariants::units_per_bit(&units, &counts);
+    println!("unit on B2 of a 2-bit half: {problems:?}");
+    assert_eq!(problems, vec!["1 active units hang on B2, which no group owns"]);
 }
 
 #[test]
@@ -117,6 +199,23 @@ fn centroid_one_pitch_passes_and_one_grid_step_more_fails() {
     let problems = invariants::centroids_and_ring(&units, 2, (p, p));
     println!("centroid off: {problems:?}");
     assert!(problems.iter().any(|m| m.starts_with("bit 0 centroid")));
+}
+
+#[test]
+fn centroid_reach_follows_the_pitch_of_each_axis() {
+    let pitch = (5070, 5000);
+    let moved = |dx: i64, dy: i64| {
+        let mut units = small_array_at(pitch);
+        let b0 = units.iter_mut().find(|u| u.bottom.as_deref() == Some("B0")).unwrap();
+        b0.centre.x += dx;
+        b0.centre.y += dy;
+        invariants::centroids_and_ring(&units, 2, pitch)
+    };
+    assert!(moved(5070, 0).is_empty(), "one x pitch");
+    assert!(moved(0, 5000).is_empty(), "one y pitch");
+    assert!(!moved(5075, 0).is_empty(), "one grid step past an x pitch");
+    assert!(!moved(0, 5005).is_empty(), "one grid step past a y pitch");
+    println!("centroid reach: one pitch on each axis passes, one grid step more fails");
 }
 
 #[test]

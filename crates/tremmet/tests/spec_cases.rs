@@ -25,6 +25,8 @@ const ERROR_CASES: &[(&str, Option<usize>, Option<&str>, &str)] = &[
     ("layer_missing.spec", Some(7), Some("layers"), "leaves out Metal4"),
     ("first_error.spec", Some(3), Some("pitch"), "minimum is 4.820 um"),
     ("empty.spec", None, None, "empty"),
+    ("lanes_narrow.spec", Some(4), Some("unit"), "at least 3.250 um"),
+    ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.070 um"),
 ];
 
 fn root() -> PathBuf {
@@ -99,6 +101,13 @@ fn pitch_at_minimum_passes() {
     let read = success(&case("pitch_at_min.spec"));
     assert_eq!(read.pitch, (4820, 3820));
     println!("spec case pitch_at_min.spec: ok");
+}
+
+#[test]
+fn unit_holding_its_lanes_passes() {
+    let read = success(&case("lanes_at_min.spec"));
+    assert_eq!((read.bits, read.unit.w, read.pitch.0), (9, 3250, 5070));
+    println!("spec case lanes_at_min.spec: ok");
 }
 
 #[test]
