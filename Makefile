@@ -4,11 +4,13 @@ SPEC ?= specs/dac8.spec
 BUILD := build
 TREMMET := target/release/tremmet
 SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_inv_long hv_nand2 hv_switch cdac_half
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+COUNTS := $(BUILD)/counts/cdac_half.txt
 
-.PHONY: all tremmet views size-check gds-invariants test cargo-test pytest signoff clean
+.PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff clean
 
-all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds)
+all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds) $(COUNTS)
 
 tremmet:
 	cargo build --release --locked
@@ -22,21 +24,34 @@ $(BUILD)/.views: tremmet $(SPEC)
 $(BUILD)/gds/full/%.gds: $(BUILD)/.views
 	$(TREMMET) merge --top $* --out $@ $(wildcard $(BUILD)/gds/cells/*.gds)
 
+# unit counts of each group, which the GDS check compares with the layout
+$(COUNTS): $(BUILD)/.views
+	$(TREMMET) counts $(SPEC) --out $@
+
+# Python packages of the checks, in a virtual environment of the build
+$(VENV)/.installed: checks/requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r checks/requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
 # copy the small views for commit; CI never runs this
 views: all
 	rm -rf cells
 	cp -r $(BUILD)/cells cells
 
-size-check: all
+size-check: all $(VENV)/.installed
 	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds)
 
-gds-invariants: all
-	$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/cdac_half.gds --bits 8
+gds-invariants: all $(VENV)/.installed
+	$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/cdac_half.gds --counts $(COUNTS)
 
 cargo-test:
 	cargo test --locked
 
-pytest:
+pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v checks
 
 signoff: all
@@ -47,6 +62,7 @@ timed = @start=$$(date +%s); echo "== stage $(1)"; $(MAKE) --no-print-directory 
 	echo "== stage $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
+	$(call timed,venv)
 	$(call timed,cargo-test)
 	$(call timed,pytest)
 	$(call timed,all)

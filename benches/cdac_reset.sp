@@ -17,9 +17,9 @@ XA255 top_a255 da255 da255 da255 da255 da255 da255 da255 da255 rst vdd 0 cdac_ha
 XR255 top_r255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 rst vdd 0 cdac_half
 
 * Run transient
-* Tighten trtol and reltol, because the result rests on the charge that leaves through the reset
-* switch during the 10 ns edge. At the defaults a 10 ns step misjudges it by 1.5 LSB.
-.options reltol=1e-4 trtol=1
+* KLU at the default tolerances. At tt it gave a charge difference of -0.00029 LSB against
+* -0.00016 LSB with Sparse (-0.00017 LSB at reltol=1e-4 trtol=1), and ran 5.6 times faster.
+.options klu
 .tran 10n 4u
 
 * Measure settled top plates
