@@ -41,11 +41,40 @@ pub struct Label {
     pub at: Point,
 }
 
+/// A placed cell, or an array of copies of it: `columns` along x `step.0` apart and `rows`
+/// along y `step.1` apart, the first at `origin`. A plain instance is one by one.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Instance {
     pub cell: String,
     pub name: String,
     pub origin: Point,
+    pub columns: u32,
+    pub rows: u32,
+    pub step: (Nm, Nm),
+}
+
+impl Instance {
+    pub fn is_array(&self) -> bool {
+        self.columns > 1 || self.rows > 1
+    }
+
+    /// The origin of every copy, row by row.
+    pub fn origins(&self) -> impl Iterator<Item = Point> + '_ {
+        (0..self.rows as Nm).flat_map(move |row| {
+            (0..self.columns as Nm).map(move |column| {
+                Point::new(self.origin.x + column * self.step.0, self.origin.y + row * self.step.1)
+            })
+        })
+    }
+
+    /// The box over every copy of a cell whose extent is `sub`.
+    pub fn span(&self, sub: &Rect) -> Rect {
+        let last = Point::new(
+            self.origin.x + (self.columns as Nm - 1) * self.step.0,
+            self.origin.y + (self.rows as Nm - 1) * self.step.1,
+        );
+        sub.shift(self.origin.x, self.origin.y).union(&sub.shift(last.x, last.y))
+    }
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
@@ -93,10 +122,26 @@ impl LayoutCell {
     }
 
     pub fn place(&mut self, cell: &str, name: &str, origin: Point) {
+        self.place_array(cell, name, origin, (1, 1), (0, 0));
+    }
+
+    /// Places `counts` columns and rows of a cell, `step` apart along x and y.
+    pub fn place_array(
+        &mut self,
+        cell: &str,
+        name: &str,
+        origin: Point,
+        counts: (u32, u32),
+        step: (Nm, Nm),
+    ) {
+        assert!(counts.0 > 0 && counts.1 > 0, "array {name} of {cell} is empty");
         self.instances.push(Instance {
             cell: cell.to_string(),
             name: name.to_string(),
             origin,
+            columns: counts.0,
+            rows: counts.1,
+            step,
         });
     }
 
@@ -122,7 +167,8 @@ impl LayoutCell {
         }
     }
 
-    /// Shifts a cell without instances so that its extent starts at the origin.
+    /// Shifts a cell so that its own extent starts at the origin; its instances must lie
+    /// within its own shapes.
     pub fn normalise(&mut self) {
         if let Some(extent) = self.own_extent() {
             self.shift(-extent.x0, -extent.y0);
@@ -161,7 +207,7 @@ impl LayoutDb {
         let mut boxes: Vec<Rect> = cell.own_extent().into_iter().collect();
         for inst in &cell.instances {
             if let Some(sub) = self.extent(&inst.cell) {
-                boxes.push(sub.shift(inst.origin.x, inst.origin.y));
+                boxes.push(inst.span(&sub));
             }
         }
         Rect::bounding(boxes.iter())
@@ -175,8 +221,9 @@ impl LayoutDb {
         })
     }
 
-    /// Walks a cell and its instances, moving what `own` takes from each into the top frame.
-    fn flatten<T>(
+    /// Walks a cell and its instances, moving what `own` takes from each into the top frame,
+    /// once for every copy of an array.
+    fn flatten<T: Clone>(
         &self,
         name: &str,
         own: &dyn Fn(&LayoutCell) -> Vec<T>,
@@ -186,8 +233,9 @@ impl LayoutDb {
         if let Some(cell) = self.cell(name) {
             out.extend(own(cell));
             for inst in &cell.instances {
-                for item in self.flatten(&inst.cell, own, shift) {
-                    out.push(shift(item, inst.origin.x, inst.origin.y));
+                let items = self.flatten(&inst.cell, own, shift);
+                for at in inst.origins() {
+                    out.extend(items.iter().map(|item| shift(item.clone(), at.x, at.y)));
                 }
             }
         }
@@ -229,5 +277,65 @@ impl LayoutDb {
             out.push(cell.name.clone());
         }
         out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A top holding a 3 x 2 array of a one-square leaf and a plain instance of it.
+    fn arrayed() -> LayoutDb {
+        let mut leaf = LayoutCell::new("leaf");
+        leaf.rect_nm(Layer::Cont, 0, 0, 160, 160);
+        leaf.label("X", Point::new(80, 80));
+        let mut top = LayoutCell::new("top");
+        top.place_array("leaf", "A", Point::new(1000, 500), (3, 2), (340, 400));
+        top.place("leaf", "B", Point::new(-200, -100));
+        let mut db = LayoutDb::default();
+        db.add(leaf);
+        db.add(top);
+        db
+    }
+
+    #[test]
+    fn array_flattens_to_every_copy() {
+        let db = arrayed();
+        let corners: Vec<(Nm, Nm)> = db.flat_shapes("top").iter().map(|s| (s.rect.x0, s.rect.y0)).collect();
+        println!("flattened array: {corners:?}");
+        assert_eq!(
+            corners,
+            vec![(1000, 500), (1340, 500), (1680, 500), (1000, 900), (1340, 900), (1680, 900), (-200, -100)]
+        );
+        let labels = db.flat_labels("top");
+        assert_eq!(labels.len(), 7);
+        assert_eq!(labels[5].at, Point::new(1760, 980));
+    }
+
+    #[test]
+    fn array_extent_reaches_the_last_copy() {
+        let extent = arrayed().extent("top");
+        println!("array extent: {extent:?}");
+        assert_eq!(extent, Some(Rect::new(-200, -100, 1840, 1060)));
+    }
+
+    #[test]
+    fn normalise_moves_an_array_with_its_cell() {
+        let mut db = arrayed();
+        db.normalise("top");
+        assert_eq!(db.extent("top"), Some(Rect::new(0, 0, 2040, 1160)));
+        let array = &db.cell("top").unwrap().instances[0];
+        println!("normalised array at {:?}", array.origin);
+        assert_eq!(
+            (array.origin, array.columns, array.rows, array.step),
+            (Point::new(1200, 600), 3, 2, (340, 400))
+        );
+    }
+
+    #[test]
+    fn hierarchy_names_an_arrayed_cell_once() {
+        let names = arrayed().hierarchy("top");
+        println!("hierarchy: {names:?}");
+        assert_eq!(names, vec!["leaf", "top"]);
     }
 }
