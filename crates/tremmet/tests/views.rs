@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use tremmet::blocks::{self, SIGNED};
-use tremmet::geom::Rect;
+use tremmet::geom::{Point, Rect};
 use tremmet::layout::LayoutDb;
 use tremmet::write::{gds, lef, spice};
 
@@ -35,6 +35,26 @@ fn bbox(xy: &[gds21::GdsPoint]) -> Rect {
         xs.max().unwrap(),
         ys.max().unwrap(),
     )
+}
+
+/// Origins of every copy of an AREF, by the GDSII rule: its second point lies `cols` column
+/// steps from the first, its third `rows` row steps.
+fn aref_origins(r: &gds21::GdsArrayRef) -> Vec<Point> {
+    let (cols, rows) = (r.cols as i64, r.rows as i64);
+    let at = |p: &gds21::GdsPoint| (p.x as i64, p.y as i64);
+    let (origin, across, up) = (at(&r.xy[0]), at(&r.xy[1]), at(&r.xy[2]));
+    let column_step = ((across.0 - origin.0) / cols, (across.1 - origin.1) / cols);
+    let row_step = ((up.0 - origin.0) / rows, (up.1 - origin.1) / rows);
+    let mut out = Vec::new();
+    for row in 0..rows {
+        for column in 0..cols {
+            out.push(Point::new(
+                origin.0 + column * column_step.0 + row * row_step.0,
+                origin.1 + column * column_step.1 + row * row_step.1,
+            ));
+        }
+    }
+    out
 }
 
 /// Rectangles of a cell by (layer, datatype), as the database says they must be written.
@@ -81,7 +101,8 @@ fn gds_reads_back_equal_to_the_database() {
                     net_labels.push((t.string.clone(), t.xy.x as i64, t.xy.y as i64))
                 }
                 GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
-                GdsElement::GdsStructRef(r) => placed.push((r.name.clone(), r.xy.x as i64, r.xy.y as i64)),
+                GdsElement::GdsStructRef(r) => placed.push((r.name.clone(), false, vec![Point::new(r.xy.x as i64, r.xy.y as i64)])),
+                GdsElement::GdsArrayRef(r) => placed.push((r.name.clone(), true, aref_origins(r))),
                 other => panic!("unexpected element {other:?}"),
             }
         }
@@ -90,8 +111,12 @@ fn gds_reads_back_equal_to_the_database() {
         }
         assert_eq!(found, expected_boxes(&layout, &cell.name), "{}", cell.name);
 
-        // instances and net labels
-        let instances: Vec<_> = cell.instances.iter().map(|i| (i.cell.clone(), i.origin.x, i.origin.y)).collect();
+        // instances, arrays as AREFs, and net labels
+        let instances: Vec<_> = cell
+            .instances
+            .iter()
+            .map(|i| (i.cell.clone(), i.is_array(), i.origins().collect::<Vec<_>>()))
+            .collect();
         assert_eq!(placed, instances, "{}", cell.name);
         let names: Vec<_> = cell.labels.iter().map(|l| (l.text.clone(), l.at.x, l.at.y)).collect();
         assert_eq!(net_labels, names, "{}", cell.name);

@@ -1,11 +1,11 @@
 //! GDS writer through gds21
 
-use crate::geom::Rect;
-use crate::layout::{LayoutCell, LayoutDb};
+use crate::geom::{Nm, Rect};
+use crate::layout::{Instance, LayoutCell, LayoutDb};
 use crate::tech::{DB_UNIT_M, USER_UNIT};
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct,
-    GdsStructRef, GdsTextElem, GdsUnits,
+    GdsArrayRef, GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint,
+    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 
 /// Fixed time stamp, so that a rebuilt GDS equals the last one byte for byte.
@@ -47,6 +47,34 @@ fn text(layer: (i16, i16), r: &Rect, string: &str) -> GdsElement {
     .into()
 }
 
+/// An SREF, or an AREF for an array: its points are the origin, the origin moved by every
+/// column and the origin moved by every row.
+fn reference(inst: &Instance) -> GdsElement {
+    let point = |x: Nm, y: Nm| GdsPoint::new(x as i32, y as i32);
+    let (x, y) = (inst.origin.x, inst.origin.y);
+    if !inst.is_array() {
+        return GdsStructRef {
+            name: inst.cell.clone(),
+            xy: point(x, y),
+            ..Default::default()
+        }
+        .into();
+    }
+    let count = |n: u32| i16::try_from(n).expect("a GDS array holds at most 32767 columns or rows");
+    GdsArrayRef {
+        name: inst.cell.clone(),
+        xy: [
+            point(x, y),
+            point(x + inst.columns as Nm * inst.step.0, y),
+            point(x, y + inst.rows as Nm * inst.step.1),
+        ],
+        cols: count(inst.columns),
+        rows: count(inst.rows),
+        ..Default::default()
+    }
+    .into()
+}
+
 /// One GDS structure: shapes, then pins with their labels, then instances.
 pub fn structure(cell: &LayoutCell) -> GdsStruct {
     let mut s = GdsStruct::new(cell.name.clone());
@@ -74,16 +102,9 @@ pub fn structure(cell: &LayoutCell) -> GdsStruct {
         s.elems.push(text(crate::tech::NET_LABEL, &at, &label.text));
     }
 
-    // instances
+    // instances and arrays
     for inst in &cell.instances {
-        s.elems.push(
-            GdsStructRef {
-                name: inst.cell.clone(),
-                xy: GdsPoint::new(inst.origin.x as i32, inst.origin.y as i32),
-                ..Default::default()
-            }
-            .into(),
-        );
+        s.elems.push(reference(inst));
     }
     s
 }
