@@ -152,6 +152,7 @@ fn ring_with_a_gap_fails_and_a_closed_ring_passes() {
             cell.rect_nm(Layer::Activ, side.x0, side.centre().y + gap, side.x1, side.y1);
         }
         let mut db = LayoutDb::default();
+        db.add(tremmet::prim::guard_ring::contact_cell());
         db.add(cell);
         let problems = invariants::rings(&db, "ring_case");
         println!("ring with gap {gap} nm: {problems:?}");

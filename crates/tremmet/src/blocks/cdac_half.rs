@@ -420,7 +420,7 @@ fn half_top(
     }
     let tallest = order
         .iter()
-        .map(|(_, c)| db.cell(c).unwrap().own_extent().unwrap().height())
+        .map(|(_, c)| db.extent(c).unwrap().height())
         .max()
         .unwrap();
     let bank_y = bank_top - tallest;
@@ -428,7 +428,7 @@ fn half_top(
     let mut placed: Vec<(String, Placed)> = Vec::new();
     for (name, cell_name) in &order {
         let cell = db.cell(cell_name).unwrap().clone();
-        let width = cell.own_extent().unwrap().width();
+        let width = db.extent(cell_name).unwrap().width();
         half.place(cell_name, name, Point::new(cursor, bank_y));
         placed.push((name.clone(), Placed { origin: Point::new(cursor, bank_y), cell }));
         cursor += width + gap;
@@ -444,7 +444,7 @@ fn half_top(
         half.label(&net, Point::new(left + BUS / 2, y));
     }
 
-    // bank ring around the drivers, a cell of its own for its many contacts
+    // bank ring around the drivers, in a cell of its own
     let bank_inner = Rect::new(frame.origin.x - 700, bank_y - 700, bank_right + 700, bank_top + 700);
     let mut ring_cell = LayoutCell::new("cdac_bank_ring");
     let ring = guard_ring::draw(&mut ring_cell, bank_inner);

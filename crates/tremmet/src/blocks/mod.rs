@@ -26,6 +26,9 @@ pub fn databases(spec: &Spec) -> Result<(LayoutDb, CircuitDb), String> {
     let mut layout = LayoutDb::default();
     let mut circuit = CircuitDb::default();
 
+    // contact of every guard ring
+    layout.add(prim::guard_ring::contact_cell());
+
     // unit capacitor
     layout.add(prim::cap_unit::layout(&spec.unit));
     circuit.add(prim::cap_unit::circuit(&spec.unit));
