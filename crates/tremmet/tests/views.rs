@@ -136,6 +136,20 @@ fn gds_reads_back_equal_to_the_database() {
     }
 }
 
+/// Four fifths of the 51,200-byte view limit.
+const GDS_BUDGET: usize = 40_960;
+
+#[test]
+fn every_one_cell_gds_is_under_its_budget() {
+    let files = blocks::views(&dac8(), "test").unwrap();
+    let gds_files: Vec<_> = files.iter().filter(|(path, _)| path.starts_with("gds/cells")).collect();
+    assert!(!gds_files.is_empty());
+    for (path, bytes) in gds_files {
+        println!("one-cell gds: {} {} bytes", path.display(), bytes.len());
+        assert!(bytes.len() < GDS_BUDGET, "{}: {} bytes, budget is under {GDS_BUDGET}", path.display(), bytes.len());
+    }
+}
+
 fn lef_rects(geometries: &[lef21::LefLayerGeometries]) -> BTreeMap<String, Vec<Rect>> {
     let nm = |d: &lef21::LefDecimal| -> i64 {
         let scaled = *d * lef21::LefDecimal::from(1000);
