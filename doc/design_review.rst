@@ -157,9 +157,11 @@ name the later step that builds them.
        view and one-cell GDS and fails on any file of 51 200 bytes or more. Its pytest tests in
        checks/test_view_size.py try 51 199 bytes (passes), 51 200 bytes (fails) and a missing
        file (fails). The array is split into 21 row cells, the bottom-plate via and the bank
-       ring are cells of their own, and the largest one-cell GDS is the bank ring at 35 KB
-       (``tremmet build specs/dac8.spec``). The LEF writer draws one obstruction rectangle per
-       metal layer, which ``lef_reads_back_equal_to_the_database`` checks.
+       ring are cells of their own, and every guard ring places its contacts as GDS arrays of
+       one contact cell. The largest one-cell GDS is cdac_half at 28 KB (``tremmet build
+       specs/dac8.spec``), and ``every_one_cell_gds_is_under_its_budget`` holds each one under
+       40 960 bytes. The LEF writer draws one obstruction rectangle per metal layer, which
+       ``lef_reads_back_equal_to_the_database`` checks.
 
 Findings of the project's own runs
 ----------------------------------
