@@ -324,24 +324,37 @@ fn pitch_axis(place: &Place, axis: &str, pitch: Nm, side: &str, size: Nm) -> Res
     )))
 }
 
-/// Checks that each bottom plate holds the Metal4 lanes of every bit
+/// Checks that each bottom plate holds the Metal4 lanes of every bit, and the x pitch the TOP lane
 fn check_lanes(file: &str, fields: &Fields) -> Result<(), SpecError> {
-    let (Some(unit), Some(bits), Some(&line)) = (&fields.unit, fields.bits, fields.first.get("unit")) else {
+    let (Some(unit), Some(bits), Some((x, _))) = (&fields.unit, fields.bits, fields.pitch) else {
         return Ok(());
     };
-    let minimum = cdac_half::min_unit_width(bits);
-    if unit.w >= minimum {
-        return Ok(());
+
+    // Check the unit width
+    let width = cdac_half::min_unit_width(bits);
+    if unit.w < width {
+        let place = Place { file, line: fields.first["unit"], key: "unit" };
+        return Err(place.fail(format!(
+            "width {} um is too narrow for the {} Metal4 lanes of {bits} bits under each plate; \
+             use a width of at least {} um with a pitch x of at least {} um, or fewer bits",
+            fmt_um(unit.w),
+            bits + 2,
+            fmt_um(width),
+            fmt_um(cdac_half::min_pitch_x(bits, width))
+        )));
     }
-    let place = Place { file, line, key: "unit" };
-    Err(place.fail(format!(
-        "width {} um is too narrow for the {} Metal4 lanes of {bits} bits under each plate; \
-         use a width of at least {} um with a pitch x of at least {} um, or fewer bits",
-        fmt_um(unit.w),
-        bits + 2,
-        fmt_um(minimum),
-        fmt_um(tech::min_pitch(minimum))
-    )))
+
+    // Check the x pitch
+    let pitch = cdac_half::min_pitch_x(bits, unit.w);
+    if x < pitch {
+        let place = Place { file, line: fields.first["pitch"], key: "pitch" };
+        return Err(place.fail(format!(
+            "x {} um is too small for the TOP lane of {bits} bits beside the next plate; the minimum is {} um",
+            fmt_um(x),
+            fmt_um(pitch)
+        )));
+    }
+    Ok(())
 }
 
 // Numbers

@@ -67,7 +67,7 @@ fn layout_invariants_hold_on_cdac_half() {
 /// A spec of `bits` on the narrowest unit and pitch that hold its lanes, and at least the dac8 unit.
 fn sized(bits: u32) -> tremmet::spec::Spec {
     let width = cdac_half::min_unit_width(bits).max(3000);
-    let pitch = tremmet::tech::min_pitch(width).max(5000);
+    let pitch = cdac_half::min_pitch_x(bits, width).max(5000);
     let text = format!(
         "block dac{bits}\nbits {bits}\nunit cap_cmim {} 3.0\ninterleave 2\npitch {} 5.0\n\
          layers Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1\n",

@@ -26,7 +26,8 @@ const ERROR_CASES: &[(&str, Option<usize>, Option<&str>, &str)] = &[
     ("first_error.spec", Some(3), Some("pitch"), "minimum is 4.820 um"),
     ("empty.spec", None, None, "empty"),
     ("lanes_narrow.spec", Some(4), Some("unit"), "at least 3.250 um"),
-    ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.070 um"),
+    ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.165 um"),
+    ("top_lane_pitch.spec", Some(6), Some("pitch"), "TOP lane of 9 bits beside the next plate; the minimum is 5.165 um"),
 ];
 
 fn root() -> PathBuf {
@@ -106,7 +107,7 @@ fn pitch_at_minimum_passes() {
 #[test]
 fn unit_holding_its_lanes_passes() {
     let read = success(&case("lanes_at_min.spec"));
-    assert_eq!((read.bits, read.unit.w, read.pitch.0), (9, 3250, 5070));
+    assert_eq!((read.bits, read.unit.w, read.pitch.0), (9, 3250, 5165));
     println!("spec case lanes_at_min.spec: ok");
 }
 

@@ -204,6 +204,16 @@ pub fn lanes_width(bits: u32) -> Nm {
 pub fn min_unit_width(bits: u32) -> Nm {
     lanes_width(bits) - 2 * tech::MIM_C.value
 }
+
+/// The smallest x pitch for a unit of `width` and the lanes of `bits`.
+///
+/// The TOP lane lies beyond the others, outside the plate at 9 bits and more, and the
+/// Metal5 bridge of the free place's via stack reaches it there, so it must keep M5.b
+/// from the next column's plate.
+pub fn min_pitch_x(bits: u32, width: Nm) -> Nm {
+    let bridge = LANE_FIRST + lane(bits, "TOP") as Nm * LANE_PITCH + TRACK / 2 + via::PAD / 2;
+    tech::min_pitch(width).max(bridge + tech::MN_B.value)
+}
 const BUS: Nm = 200;
 const BUS_PITCH: Nm = 410;
 
