@@ -6,27 +6,17 @@ import random
 
 import gdstk
 
+import kit_layers
+
 CASE_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases", "gds")
 
-# layer and datatype pairs of IHP SG13G2
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-METAL5_LABEL = (67, 25)
-MIM = (36, 0)
-VMIM = (129, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_LABEL = (126, 25)
-TEXT = (63, 0)
+# kit layers the cases draw on
+CASE_LAYERS = [
+    "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
+    "Metal1.drawing", "Metal1.text", "Metal3.drawing", "Via3.drawing", "Metal4.drawing", "Via4.drawing",
+    "Metal5.drawing", "Metal5.text", "MIM.drawing", "Vmim.drawing", "TopMetal1.drawing", "TopMetal1.text",
+    "TEXT.drawing",
+]
 
 # unit capacitor and array sizes (um)
 PITCH = 5.0
@@ -112,12 +102,13 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     branch_extra: {(net, i): um} lengthens the Metal4 track of net in column i at its top
     ring_gap: cuts the first switch's ring with a 5 nm gap
     outer_ring: draws a second closed ring around the first switch
-    drop_labels, extra_labels: bit labels left out, (text, layer, texttype, x, y) added
+    drop_labels, extra_labels: bit labels left out, (text, kit layer name, x, y) added
     extra_top: adds a second top-level cell
     track_pieces: draws each Metal4 track as that many abutting rectangles
     untracked: nets drawn without Metal4 tracks
     reverse: writes every shape and label in reverse order
     """
+    layers = kit_layers.layers(CASE_LAYERS)
     path = case_path(name)
     shift = shift or {}
     branch_extra = branch_extra or {}
@@ -165,13 +156,16 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     # draw the unit cell
     library = gdstk.Library("tremmet_cases", unit=1e-6, precision=1e-9)
     unit = library.new_cell("cap_unit")
-    for layer, size_um in ((METAL5, PLATE), (MIM, MIM_SIZE), (VMIM, VMIM_SIZE), (TOPMETAL1, TOP_PLATE)):
-        x0, y0, x1, y1 = square(0, 0, size_um)
-        unit.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    unit_shapes = [
+        (layer, square(0, 0, size_um))
+        for layer, size_um in (("Metal5.drawing", PLATE), ("MIM.drawing", MIM_SIZE),
+                               ("Vmim.drawing", VMIM_SIZE), ("TopMetal1.drawing", TOP_PLATE))
+    ]
+    write_shapes(unit, unit_shapes, layers)
 
     # give the unit its own pins, one over the other, as the signed-off cap_unit has
-    for text, (layer, datatype) in (("TOP", TOPMETAL1_LABEL), ("BOT", METAL5_LABEL)):
-        unit.add(gdstk.Label(text, (0, 0), layer=layer, texttype=datatype))
+    for text, layer in (("TOP", "TopMetal1.text"), ("BOT", "Metal5.text")):
+        unit.add(gdstk.Label(text, (0, 0), layer=layers[layer][0], texttype=layers[layer][1]))
 
     # start the half
     half = library.new_cell("cdac_half")
@@ -187,7 +181,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
         references.append(gdstk.Reference(unit, (x, y)))
         places[place] = (x, y, net)
         if net != "dummy":
-            add(VIA4, square(track_x(net, place[0]) + dx, y, VIA))
+            add("Via4.drawing", square(track_x(net, place[0]) + dx, y, VIA))
 
     # join the top plates of neighbours: actives to TOP, dummies among themselves
     for (i, j), (x, y, net) in sorted(places.items()):
@@ -199,9 +193,9 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
                 continue
             x0, y0 = place_centre(i, j)
             x1, y1 = place_centre(*neighbour)
-            add(TOPMETAL1, box(x0 - STRAP / 2, y0 - STRAP / 2, x1 + STRAP / 2, y1 + STRAP / 2))
+            add("TopMetal1.drawing", box(x0 - STRAP / 2, y0 - STRAP / 2, x1 + STRAP / 2, y1 + STRAP / 2))
     top_x, top_y = place_centre(centre - 1, centre - 1)
-    labels.append(("TOP", TOPMETAL1_LABEL, top_x + PITCH / 2, top_y))
+    labels.append(("TOP", "TopMetal1.text", top_x + PITCH / 2, top_y))
 
     # draw one Metal4 track per net and column, landing on its Metal3 bus
     track_top = place_centre(0, places_per_side - 2)[1] + 0.5
@@ -214,13 +208,13 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
             bottom = bus_y(net) - BUS / 2
             cuts = [bottom + (top - bottom) * piece / track_pieces for piece in range(track_pieces + 1)]
             for y0, y1 in zip(cuts, cuts[1:]):
-                add(METAL4, box(x - TRACK / 2, y0, x + TRACK / 2, y1))
-            add(VIA3, square(x, bus_y(net), VIA))
+                add("Metal4.drawing", box(x - TRACK / 2, y0, x + TRACK / 2, y1))
+            add("Via3.drawing", square(x, bus_y(net), VIA))
             tracks[(net, i)] = (x, bus_y(net) - BUS / 2, top)
         right = ARRAY_LEFT + (places_per_side - 1) * PITCH + 3.0
-        add(METAL3, box(BUS_LEFT, bus_y(net) - BUS / 2, right, bus_y(net) + BUS / 2))
+        add("Metal3.drawing", box(BUS_LEFT, bus_y(net) - BUS / 2, right, bus_y(net) + BUS / 2))
         if net not in drop_labels:
-            labels.append((net, TEXT, BUS_LEFT + 0.5, bus_y(net)))
+            labels.append((net, "TEXT.drawing", BUS_LEFT + 0.5, bus_y(net)))
 
     # draw the switches, each in a closed p+ ring
     transistors = []
@@ -235,24 +229,22 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
             draw_ring(add, left - 1.0, bottom - 1.0, RING + 2.0, False)
 
     # add extra labels, then write everything in the order asked for
-    for text, layer, texttype, x, y in extra_labels:
-        labels.append((text, (layer, texttype), x, y))
+    labels += [(text, layer, x, y) for text, layer, x, y in extra_labels]
     items = [("shape", item) for item in shapes] + [("reference", item) for item in references]
     items += [("label", item) for item in labels]
     if reverse:
         items.reverse()
     for kind, item in items:
         if kind == "shape":
-            (layer, datatype), (x0, y0, x1, y1) = item
-            half.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+            write_shapes(half, [item], layers)
         elif kind == "reference":
             half.add(item)
         else:
-            text, (layer, texttype), x, y = item
-            half.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
+            text, layer, x, y = item
+            half.add(gdstk.Label(text, (x, y), layer=layers[layer][0], texttype=layers[layer][1]))
     if extra_top:
         spare = library.new_cell("spare")
-        spare.add(gdstk.rectangle((0, 0), (1, 1), layer=METAL1[0], datatype=METAL1[1]))
+        write_shapes(spare, [("Metal1.drawing", (0, 0, 1, 1))], layers)
     library.write_gds(path)
 
     units_x = [x for x, y, net in places.values()]
@@ -266,6 +258,13 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
         "buses": {net: bus_y(net) for net in net_names},
         "transistors": transistors,
     }
+
+
+def write_shapes(cell, shapes, layers):
+    """Adds rectangles given by kit layer name to a cell."""
+    for layer, (x0, y0, x1, y1) in shapes:
+        number, datatype = layers[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
 def draw_ring(add, left, bottom, size, gapped):
@@ -283,11 +282,11 @@ def draw_ring(add, left, bottom, size, gapped):
     else:
         sides.append(box(left, bottom, right, bottom + inner))
     for side in sides:
-        add(ACTIV, side)
+        add("Activ.drawing", side)
 
     # cover the ring with pSD, 0.1 um beyond the Activ
     for x0, y0, x1, y1 in (box(left, bottom, right, bottom + inner), *sides[:3]):
-        add(PSD, box(x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1))
+        add("pSD.drawing", box(x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1))
 
 
 def draw_switch(add, labels, left, bottom, gate, pmos, gapped):
@@ -297,17 +296,17 @@ def draw_switch(add, labels, left, bottom, gate, pmos, gapped):
     y = bottom + 1.6
 
     # draw the device and its gate contact
-    add(ACTIV, box(x - 0.5, y - 0.3, x + 0.5, y + 0.3))
-    add(GATPOLY, box(x - 0.225, y - 0.5, x + 0.225, y + 0.5))
-    add(GATPOLY, box(x - 0.25, y + 0.5, x + 0.25, y + 1.0))
-    add(CONT, square(x, y + 0.75, 0.16))
-    add(METAL1, square(x, y + 0.75, 0.4))
-    labels.append((gate, METAL1_LABEL, x, y + 0.75))
+    add("Activ.drawing", box(x - 0.5, y - 0.3, x + 0.5, y + 0.3))
+    add("GatPoly.drawing", box(x - 0.225, y - 0.5, x + 0.225, y + 0.5))
+    add("GatPoly.drawing", box(x - 0.25, y + 0.5, x + 0.25, y + 1.0))
+    add("Cont.drawing", square(x, y + 0.75, 0.16))
+    add("Metal1.drawing", square(x, y + 0.75, 0.4))
+    labels.append((gate, "Metal1.text", x, y + 0.75))
 
     # make it a PMOS with pSD over its Activ, in an NWell
     if pmos:
-        add(PSD, box(x - 0.7, y - 0.5, x + 0.7, y + 0.5))
-        add(NWELL, box(left + 0.5, bottom + 0.5, left + RING - 0.5, bottom + RING - 0.5))
+        add("pSD.drawing", box(x - 0.7, y - 0.5, x + 0.7, y + 0.5))
+        add("NWell.drawing", box(left + 0.5, bottom + 0.5, left + RING - 0.5, bottom + RING - 0.5))
     return (round(x, 3), round(y, 3), gate)
 
 

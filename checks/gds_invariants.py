@@ -11,29 +11,25 @@ from fractions import Fraction
 import gdstk
 import numpy
 
-# drawing layers of IHP SG13G2, as (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-MIM = (36, 0)
-TEXT = (63, 0)
+import kit_layers
 
-# metals by layer number; datatype 2 is pin metal
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
-PIN = 2
-LABEL_TEXTTYPES = (2, 25)
-
-# cuts as (cut layer, conductor below, conductor above); Cont on Activ is left out, as it
-# would join every switch output to its supply through the diffusion
+# conductors and the cuts that join them, as (cut, conductor below, conductor above); Cont on
+# Activ is left out, as it would join every switch output to its supply through the diffusion
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = [
-    ((6, 0), "GatPoly", "Metal1"),
-    ((19, 0), "Metal1", "Metal2"),
-    ((29, 0), "Metal2", "Metal3"),
-    ((49, 0), "Metal3", "Metal4"),
-    ((66, 0), "Metal4", "Metal5"),
-    ((125, 0), "Metal5", "TopMetal1"),
-    ((129, 0), "MIM", "TopMetal1"),
+    ("Cont", "GatPoly", "Metal1"),
+    ("Via1", "Metal1", "Metal2"),
+    ("Via2", "Metal2", "Metal3"),
+    ("Via3", "Metal3", "Metal4"),
+    ("Via4", "Metal4", "Metal5"),
+    ("TopVia1", "Metal5", "TopMetal1"),
+    ("Vmim", "MIM", "TopMetal1"),
 ]
+KIT_LAYERS = (
+    [f"{name}.drawing" for name in ("Activ", "GatPoly", "pSD", "MIM", "TEXT")]
+    + [f"{metal}.{purpose}" for metal in METALS for purpose in ("drawing", "pin", "text")]
+    + [f"{cut}.drawing" for cut, below, above in CUTS]
+)
 
 GRID_STEP_METRES = 5e-9
 BUCKET_METRES = 10e-6
@@ -187,6 +183,10 @@ class Half:
 
     def __init__(self, path, top=None):
         self.path = path
+        try:
+            kit = kit_layers.layers(KIT_LAYERS)
+        except kit_layers.KitError as error:
+            raise CheckError(str(error)) from error
         self.cell, self.database_unit = read(path, top)
         self.micron = 1e-6 / self.database_unit
         self.step = round(GRID_STEP_METRES / self.database_unit)
@@ -197,18 +197,21 @@ class Half:
         for polygon in self.cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
             raw.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
 
+        def drawn(name):
+            return raw.get(kit[name], [])
+
         # read labels of the top cell only; subcell labels are pins of those cells
         self.labels = self.cell.get_labels(apply_repetitions=True, depth=0)
         self.inner_labels = {label.text for label in self.cell.get_labels(apply_repetitions=True, depth=None)}
 
         # merge each conductor, pins into their metal
         self.layers = {}
-        for name, number in METALS.items():
-            self.layers[name] = merge(raw.get((number, 0), []) + raw.get((number, PIN), []))
-        self.layers["GatPoly"] = merge(raw.get(GATPOLY, []))
-        self.layers["MIM"] = merge(raw.get(MIM, []))
-        self.activ = raw.get(ACTIV, [])
-        self.psd = raw.get(PSD, [])
+        for metal in METALS:
+            self.layers[metal] = merge(drawn(f"{metal}.drawing") + drawn(f"{metal}.pin"))
+        self.layers["GatPoly"] = merge(drawn("GatPoly.drawing"))
+        self.layers["MIM"] = merge(drawn("MIM.drawing"))
+        self.activ = drawn("Activ.drawing")
+        self.psd = drawn("pSD.drawing")
 
         # give every conductor shape a node
         self.nets = Nets()
@@ -220,20 +223,20 @@ class Half:
 
         # join conductors through every cut that overlaps both
         for layer, below, above in CUTS:
-            for cut in merge(raw.get(layer, [])):
+            for cut in merge(drawn(f"{layer}.drawing")):
                 lower = [shape for shape in self.index[below].near(cut.box()) if overlaps(cut, shape)]
                 upper = [shape for shape in self.index[above].near(cut.box()) if overlaps(cut, shape)]
                 if lower and upper:
                     for shape in lower[1:] + upper:
                         self.nets.join(lower[0].node, shape.node)
 
-        # name nets from text on layer 63 and on metal pin and label purposes
+        # name nets from text on the TEXT layer and on metal pin and text purposes
+        texts = {kit["TEXT.drawing"]} | {kit[f"{metal}.{purpose}"] for metal in METALS for purpose in ("pin", "text")}
         self.names = {}
         self.label_places = {}
         for label in self.labels:
-            if (label.layer, label.texttype) != TEXT:
-                if label.layer not in METALS.values() or label.texttype not in LABEL_TEXTTYPES:
-                    continue
+            if (label.layer, label.texttype) not in texts:
+                continue
             point = (round(label.origin[0]), round(label.origin[1]))
             root = self.label_net(label.text, point)
             self.names.setdefault(root, set()).add(label.text)
@@ -256,7 +259,7 @@ class Half:
         if not roots:
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no metal")
         if len(roots) > 1:
-            metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=list(METALS).index))
+            metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=METALS.index))
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of "
                              f"{len(roots)} different nets ({metals})")
         return roots.popitem()[0]

@@ -9,6 +9,8 @@ import pytest
 
 import gds_cases
 import gds_invariants
+import kit_layers
+from test_kit_layers import layer_properties, write_kit
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "gds_invariants.py")
 
@@ -33,8 +35,8 @@ def problems_of(name, bits=3, **variant):
     return problems, case, lines
 
 
-def command_line(*arguments):
-    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, timeout=120)
+def command_line(*arguments, env=None):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, timeout=120, env=env)
 
 
 def branch_centre(case, net, column):
@@ -221,7 +223,7 @@ def test_ambiguous_bit_label_exits_2():
     valid = gds_cases.draw_half("valid.gds")
     x = valid["tracks"][("B0", 1)][0]
     y = valid["buses"]["B1"]
-    case = gds_cases.draw_half("label_ambiguous.gds", extra_labels=[("B1", 63, 0, x, y)])
+    case = gds_cases.draw_half("label_ambiguous.gds", extra_labels=[("B1", "TEXT.drawing", x, y)])
     result = command_line(case["path"], "--bits", "3")
     print(result.stderr)
     assert result.returncode == 2
@@ -229,7 +231,7 @@ def test_ambiguous_bit_label_exits_2():
 
 
 def test_label_on_no_metal_is_an_error():
-    case = gds_cases.draw_half("label_off_metal.gds", extra_labels=[("VSS", 63, 0, 1.0, 1.0)])
+    case = gds_cases.draw_half("label_off_metal.gds", extra_labels=[("VSS", "TEXT.drawing", 1.0, 1.0)])
     with pytest.raises(gds_invariants.CheckError, match=r"label VSS at \(1.000, 1.000\) um lies on no metal"):
         gds_invariants.check(case["path"], 3)
 
@@ -241,6 +243,92 @@ def test_several_top_cells_need_a_choice():
     with pytest.raises(gds_invariants.CheckError, match="no cell named absent"):
         gds_invariants.check(case["path"], 3, top="absent")
     assert gds_invariants.check(case["path"], 3, top="cdac_half") == []
+
+
+def kit_copy(move=None, drop=None):
+    """Returns the kit's own layers for the check, one of them moved or dropped."""
+    found = kit_layers.layers(gds_invariants.KIT_LAYERS)
+    return [
+        (name, move[1] if move and name == move[0] else f"{layer}/{datatype}")
+        for name, (layer, datatype) in found.items() if name != drop
+    ]
+
+
+def run_with_kit(capsys):
+    """Runs the check in this process on the valid half and returns its exit code and error text."""
+    code = gds_invariants.main([gds_cases.case_path("valid.gds"), "--bits", "3"])
+    error = capsys.readouterr().err
+    print(error)
+    return code, error
+
+
+def test_layers_come_from_the_kit_file(tmp_path, monkeypatch, capsys):
+    gds_cases.draw_half("valid.gds")
+    same, moved = kit_copy(), kit_copy(move=("TEXT.drawing", "64/0"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    write_kit(tmp_path, layer_properties(same))
+    assert run_with_kit(capsys) == (0, "")
+
+    # move the net labels to another layer, so the half's labels name nothing
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "moved"))
+    path = write_kit(tmp_path / "moved", layer_properties(moved))
+    code, error = run_with_kit(capsys)
+    assert code == 2
+    assert "bit label B0 is missing from the top cell" in error
+    assert kit_layers.layers(["TEXT.drawing"], path) == {"TEXT.drawing": (64, 0)}
+
+
+def test_unset_pdk_root_exits_2(monkeypatch, capsys):
+    gds_cases.draw_half("valid.gds")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, error = run_with_kit(capsys)
+    assert code == 2
+    assert error.startswith("gds invariants: ERROR, PDK_ROOT is not set")
+    assert kit_layers.LAYER_FILE in error
+
+
+def test_unset_pdk_root_on_the_command_line_exits_2():
+    case = gds_cases.draw_half("valid.gds")
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = command_line(case["path"], "--bits", "3", env=env)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "gds invariants: ERROR, PDK_ROOT is not set" in result.stderr
+
+
+def test_missing_kit_file_exits_2(tmp_path, monkeypatch, capsys):
+    gds_cases.draw_half("valid.gds")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    code, error = run_with_kit(capsys)
+    assert code == 2
+    assert f"gds invariants: ERROR, {tmp_path / kit_layers.LAYER_FILE}: no such file" in error
+
+
+@pytest.mark.parametrize("text", ["<layer-properties><properties><name>Activ", "\x00\x01 not xml", "<html></html>"])
+def test_garbled_kit_file_exits_2(tmp_path, monkeypatch, capsys, text):
+    gds_cases.draw_half("valid.gds")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = write_kit(tmp_path, text)
+    code, error = run_with_kit(capsys)
+    assert code == 2
+    assert f"gds invariants: ERROR, {path}: not a KLayout layer-properties file" in error
+
+
+def test_kit_file_without_a_layer_exits_2(tmp_path, monkeypatch, capsys):
+    gds_cases.draw_half("valid.gds")
+    short = kit_copy(drop="Vmim.drawing")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = write_kit(tmp_path, layer_properties(short))
+    code, error = run_with_kit(capsys)
+    assert code == 2
+    assert f"gds invariants: ERROR, {path}: layer Vmim.drawing is not in the kit's layer file" in error
+
+
+def test_cases_take_their_layers_from_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = write_kit(tmp_path, layer_properties([("Activ.drawing", "1/0")]))
+    with pytest.raises(kit_layers.KitError, match=f"{path}: layer GatPoly.drawing is not in the kit's layer file"):
+        gds_cases.draw_half("kit_short.gds")
 
 
 def test_full_size_half_passes_in_seconds():
