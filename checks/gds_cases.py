@@ -35,11 +35,32 @@ BUS_STEP = 1.0
 BUS_LEFT = 14.0
 ARRAY_LEFT = 20.0
 
-# switch cells (um)
+# switch cells and rings (um)
 RING = 4.0
 RING_WIDTH = 0.3
 RING_STEP = 8.0
 GAP = 0.005
+PSD_MARGIN = 0.1
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+CONTACT_END = 0.07
+
+# driver cells of the bank (um)
+GATE_LENGTH = 0.45
+DRIVER_FIRST_GATE = 1.755
+DRIVER_GATE_PITCH = 0.83
+DRIVER_ACTIVE_BEYOND = 0.565
+DRIVER_NMOS_BOTTOM = 0.94
+DRIVER_PAD_SPACE = 0.62
+DRIVER_TOP_SPACE = 1.72
+BANK_SPACE = 1.2
+
+# bank cells as (name, NMOS width, PMOS width, gate nets), widths in um
+DRIVERS = [
+    ("hv_inv_x2", 1.2, 2.4, ["NB6"]),
+    ("hv_inv_x4", 2.4, 4.8, ["NB7"]),
+    ("hv_nand2", 1.0, 1.0, ["D[7]", "EN"]),
+]
 
 
 def case_path(name):
@@ -89,8 +110,9 @@ def assign_places(bits, size):
 
 
 def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_extra=None,
-              ring_gap=False, outer_ring=False, switches=2, drop_labels=(), extra_labels=(),
-              extra_top=False, track_pieces=1, untracked=(), reverse=False):
+              ring_gap=False, outer_ring=False, outer_gap=False, ringless=False, switches=2, bank=False,
+              bank_gap=None, drop_labels=(), extra_labels=(), extra_top=False, track_pieces=1, untracked=(),
+              reverse=False):
     """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
 
     Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units and one ground unit in a 3 x 3
@@ -102,6 +124,10 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     branch_extra: {(net, i): um} lengthens the Metal4 track of net in column i at its top
     ring_gap: cuts the first switch's ring with a 5 nm gap
     outer_ring: draws a second closed ring around the first switch
+    outer_gap: cuts that second ring with a 5 nm gap
+    ringless: draws the first switch without a ring
+    bank: draws a driver bank ring holding hv_inv_x2, hv_inv_x4 and hv_nand2, each in its own ring
+    bank_gap: (cell, um) cuts a gap of that width in the ring of one bank cell
     drop_labels, extra_labels: bit labels left out, (text, kit layer name, x, y) added
     extra_top: adds a second top-level cell
     track_pieces: draws each Metal4 track as that many abutting rectangles
@@ -121,11 +147,13 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     def add(layer, rect):
         shapes.append((layer, rect))
 
-    # set out the switch cells below the buses
+    # set out the switch cells and the driver bank below the buses
     array_width = (places_per_side - 1) * PITCH + PLATE
     per_row = max(1, int(array_width // RING_STEP))
     rows = max(1, math.ceil(switches / per_row))
-    bus_bottom = rows * RING_STEP + 4.0
+    bank_left = ARRAY_LEFT - 3.0 + min(switches, per_row) * RING_STEP
+    bank_height = bank_size()[1] if bank else 0.0
+    bus_bottom = max(rows * RING_STEP, bank_height + 2.0) + 4.0
     array_bottom = bus_bottom + len(net_names) * BUS_STEP + 4.0
 
     def place_centre(i, j):
@@ -223,10 +251,16 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
         bottom = 2.0 + (index // per_row) * RING_STEP
         gate = ("RST", "EN")[index] if switches <= 2 else f"S{index}"
         pmos = index % 2 == 1
-        gapped = ring_gap and index == 0
-        transistors.append(draw_switch(add, labels, left, bottom, gate, pmos, gapped))
+        if not (ringless and index == 0):
+            draw_ring(add, left, bottom, RING, RING, GAP if ring_gap and index == 0 else 0.0)
+        transistors.append(draw_switch(add, labels, left, bottom, gate, pmos))
         if outer_ring and index == 0:
-            draw_ring(add, left - 1.0, bottom - 1.0, RING + 2.0, False)
+            draw_ring(add, left - 1.0, bottom - 1.0, RING + 2.0, RING + 2.0, GAP if outer_gap else 0.0)
+
+    # draw the driver bank
+    bank_cells = {}
+    if bank:
+        bank_cells = draw_bank(library, layers, references, labels, bank_left, 2.0, bank_gap)
 
     # add extra labels, then write everything in the order asked for
     labels += [(text, layer, x, y) for text, layer, x, y in extra_labels]
@@ -257,6 +291,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
         "tracks": tracks,
         "buses": {net: bus_y(net) for net in net_names},
         "transistors": transistors,
+        "bank": bank_cells,
     }
 
 
@@ -267,31 +302,51 @@ def write_shapes(cell, shapes, layers):
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
-def draw_ring(add, left, bottom, size, gapped):
-    """Draws a closed ring of Activ and pSD, or one cut by a 5 nm gap in its bottom side."""
-    right, top = left + size, bottom + size
+def draw_ring(add, left, bottom, width, height, gap=0.0):
+    """Draws a ring of Activ and Metal1 with contacts under pSD, cut by a gap in its bottom side if gap > 0."""
+    right, top = left + width, bottom + height
     inner = RING_WIDTH
+    middle = left + width / 2
     sides = [
         box(left, top - inner, right, top),
-        box(left, bottom, left + inner, top),
-        box(right - inner, bottom, right, top),
+        box(left, bottom + inner, left + inner, top - inner),
+        box(right - inner, bottom + inner, right, top - inner),
     ]
-    if gapped:
-        middle = left + size / 2
-        sides += [box(left, bottom, middle, bottom + inner), box(middle + GAP, bottom, right, bottom + inner)]
+    if gap > 0:
+        sides.append(box(left, bottom, middle - gap / 2, bottom + inner))
+        sides.append(box(middle + gap / 2, bottom, right, bottom + inner))
     else:
         sides.append(box(left, bottom, right, bottom + inner))
-    for side in sides:
-        add("Activ.drawing", side)
 
-    # cover the ring with pSD, 0.1 um beyond the Activ
-    for x0, y0, x1, y1 in (box(left, bottom, right, bottom + inner), *sides[:3]):
-        add("pSD.drawing", box(x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1))
+    # cover each side with Activ, Metal1 and a row of contacts
+    for x0, y0, x1, y1 in sides:
+        add("Activ.drawing", (x0, y0, x1, y1))
+        add("Metal1.drawing", (x0, y0, x1, y1))
+        along_x = x1 - x0 >= y1 - y0
+        length = (x1 - x0) if along_x else (y1 - y0)
+        count = int((length - 2 * CONTACT_END + CONTACT_PITCH - CONTACT) // CONTACT_PITCH)
+        start = (length - (count - 1) * CONTACT_PITCH) / 2
+        for k in range(count):
+            offset = start + k * CONTACT_PITCH
+            if along_x:
+                add("Cont.drawing", square(x0 + offset, (y0 + y1) / 2, CONTACT))
+            else:
+                add("Cont.drawing", square((x0 + x1) / 2, y0 + offset, CONTACT))
+
+    # cover the ring with pSD beyond the Activ, but flush with it at the ends of a gap
+    margin = PSD_MARGIN
+    add("pSD.drawing", box(left - margin, top - inner - margin, right + margin, top + margin))
+    add("pSD.drawing", box(left - margin, bottom - margin, left + inner + margin, top + margin))
+    add("pSD.drawing", box(right - inner - margin, bottom - margin, right + margin, top + margin))
+    if gap > 0:
+        add("pSD.drawing", box(left - margin, bottom - margin, middle - gap / 2, bottom + inner + margin))
+        add("pSD.drawing", box(middle + gap / 2, bottom - margin, right + margin, bottom + inner + margin))
+    else:
+        add("pSD.drawing", box(left - margin, bottom - margin, right + margin, bottom + inner + margin))
 
 
-def draw_switch(add, labels, left, bottom, gate, pmos, gapped):
-    """Draws one MOS transistor with a gate contact inside a ring; returns its channel centre and gate."""
-    draw_ring(add, left, bottom, RING, gapped)
+def draw_switch(add, labels, left, bottom, gate, pmos):
+    """Draws one MOS transistor with a gate contact; returns its channel centre and gate."""
     x = left + RING / 2
     y = bottom + 1.6
 
@@ -308,6 +363,94 @@ def draw_switch(add, labels, left, bottom, gate, pmos, gapped):
         add("pSD.drawing", box(x - 0.7, y - 0.5, x + 0.7, y + 0.5))
         add("NWell.drawing", box(left + 0.5, bottom + 0.5, left + RING - 0.5, bottom + RING - 0.5))
     return (round(x, 3), round(y, 3), gate)
+
+
+def draw_driver(nmos_width, pmos_width, gates, gap):
+    """Draws a driver cell: NMOS and PMOS on common gates in a ring; returns shapes, size, channels, pads.
+
+    Every gate crosses both devices, so one gate is an inverter and two are a NAND with its
+    NMOS in series and its PMOS in parallel, as far as the geometry goes.
+    """
+    shapes = []
+
+    def add(layer, rect):
+        shapes.append((layer, rect))
+
+    # set out the gates and the two devices
+    gate_positions = [DRIVER_FIRST_GATE + k * DRIVER_GATE_PITCH for k in range(gates)]
+    active_left = gate_positions[0] - DRIVER_ACTIVE_BEYOND
+    active_right = gate_positions[-1] + DRIVER_ACTIVE_BEYOND
+    width = active_right + active_left
+    nmos = (DRIVER_NMOS_BOTTOM, DRIVER_NMOS_BOTTOM + nmos_width)
+    pad_y = nmos[1] + DRIVER_PAD_SPACE
+    pmos = (pad_y + DRIVER_PAD_SPACE, pad_y + DRIVER_PAD_SPACE + pmos_width)
+    height = pmos[1] + DRIVER_TOP_SPACE
+
+    # draw both devices, the PMOS under pSD in an NWell
+    add("Activ.drawing", (active_left, nmos[0], active_right, nmos[1]))
+    add("Activ.drawing", (active_left, pmos[0], active_right, pmos[1]))
+    add("pSD.drawing", (active_left - 0.18, pmos[0] - 0.4, active_right + 0.18, pmos[1] + 0.4))
+    add("NWell.drawing", (active_left - 0.62, pmos[0] - 0.62, active_right + 0.62, pmos[1] + 1.15))
+
+    # draw each gate across both devices with a contact between them
+    channels = []
+    pads = []
+    for k, x in enumerate(gate_positions):
+        add("GatPoly.drawing", (x - GATE_LENGTH / 2, nmos[0] - 0.18, x + GATE_LENGTH / 2, pmos[1] + 0.18))
+        add("Cont.drawing", square(x, pad_y, CONTACT))
+        add("Metal1.drawing", square(x, pad_y, 0.31))
+        channels += [(x, (nmos[0] + nmos[1]) / 2, k), (x, (pmos[0] + pmos[1]) / 2, k)]
+        pads.append((x, pad_y, k))
+
+    # close the cell in its own ring
+    draw_ring(add, 0.0, 0.0, width, height, gap)
+    return shapes, (width, height), channels, pads
+
+
+def bank_size():
+    """Returns the width and height of the driver bank ring, cells included."""
+    sizes = [draw_driver(nmos, pmos, len(gates), 0.0)[1] for name, nmos, pmos, gates in DRIVERS]
+    width = 2 * (RING_WIDTH + BANK_SPACE) + sum(size[0] for size in sizes) + BANK_SPACE * (len(sizes) - 1)
+    height = 2 * (RING_WIDTH + BANK_SPACE) + max(size[1] for size in sizes)
+    return width, height
+
+
+def draw_bank(library, layers, references, labels, left, bottom, gap):
+    """Draws the driver bank ring and its cells; returns each cell's channels and ring in the half.
+
+    The gate nets are labelled in the half, on the Metal1 of each gate contact.
+    """
+    gapped_cell, gap_width = gap or (None, 0.0)
+
+    # draw the bank ring as a cell of its own
+    width, height = bank_size()
+    ring_cell = library.new_cell("bank_ring")
+    ring_shapes = []
+    draw_ring(lambda layer, rect: ring_shapes.append((layer, rect)), 0.0, 0.0, width, height)
+    write_shapes(ring_cell, ring_shapes, layers)
+    references.append(gdstk.Reference(ring_cell, (left, bottom)))
+
+    # place the cells in a row inside the ring
+    found = {}
+    x = left + RING_WIDTH + BANK_SPACE
+    y = bottom + RING_WIDTH + BANK_SPACE
+    for name, nmos, pmos, gates in DRIVERS:
+        shapes, (cell_width, cell_height), channels, pads = draw_driver(
+            nmos, pmos, len(gates), gap_width if name == gapped_cell else 0.0
+        )
+        cell = library.new_cell(name)
+        write_shapes(cell, shapes, layers)
+        references.append(gdstk.Reference(cell, (x, y)))
+        for pad_x, pad_y, k in pads:
+            labels.append((gates[k], "Metal1.text", x + pad_x, y + pad_y))
+        found[name] = {
+            "channels": sorted(
+                (round(x + channel_x, 3), round(y + channel_y, 3), gates[k]) for channel_x, channel_y, k in channels
+            ),
+            "ring": (round(x, 3), round(y, 3), round(x + cell_width, 3), round(y + cell_height, 3)),
+        }
+        x += cell_width + BANK_SPACE
+    return found
 
 
 def write_garbled(name, length=4096):

@@ -242,6 +242,10 @@ class Half:
             self.names.setdefault(root, set()).add(label.text)
             self.label_places.setdefault(label.text, {}).setdefault(root, point)
 
+        # list every cell placed, to name the cell of a transistor
+        self.instances = []
+        self.find_instances(self.cell, numpy.identity(3))
+
     def um(self, value):
         return value / self.micron
 
@@ -266,6 +270,41 @@ class Half:
 
     def net_names(self, node):
         return self.names.get(self.nets.root(node), set())
+
+    def find_instances(self, cell, matrix):
+        """Adds the bounding box of every placement below cell, with matrix from cell to the top."""
+        for reference in cell.references:
+            box = reference.cell.bounding_box()
+            if box is None:
+                continue
+            angle = reference.rotation
+            scale = reference.magnification
+            mirror = -1 if reference.x_reflection else 1
+            local = numpy.array([
+                [scale * numpy.cos(angle), -scale * mirror * numpy.sin(angle), reference.origin[0]],
+                [scale * numpy.sin(angle), scale * mirror * numpy.cos(angle), reference.origin[1]],
+                [0.0, 0.0, 1.0],
+            ])
+            offsets = reference.repetition.get_offsets() if reference.repetition.size else [(0.0, 0.0)]
+            (xmin, ymin), (xmax, ymax) = box
+            corners = numpy.array([[xmin, xmax, xmax, xmin], [ymin, ymin, ymax, ymax], [1.0, 1.0, 1.0, 1.0]])
+            for dx, dy in offsets:
+                shift = numpy.array([[1.0, 0.0, dx], [0.0, 1.0, dy], [0.0, 0.0, 1.0]])
+                placed = matrix @ shift @ local
+                points = numpy.rint(placed @ corners).astype(numpy.int64)
+                self.instances.append((
+                    int(points[0].min()), int(points[1].min()), int(points[0].max()), int(points[1].max()),
+                    reference.cell.name,
+                ))
+                self.find_instances(reference.cell, placed)
+
+    def cell_of(self, shape):
+        """Returns the name of the smallest placed cell around a shape, or None in the top cell."""
+        around = [
+            ((xmax - xmin) * (ymax - ymin), name) for xmin, ymin, xmax, ymax, name in self.instances
+            if xmin <= shape.xmin and shape.xmax <= xmax and ymin <= shape.ymin and shape.ymax <= ymax
+        ]
+        return min(around)[1] if around else None
 
 
 def read(path, top):
@@ -536,41 +575,67 @@ def snap(value, origin, pitch):
 
 
 def guard_rings(half, units, bit_nets):
-    """Invariant 3: every transistor channel lies inside a hole of a p+ ring."""
+    """Invariant 3: every p+ ring around a transistor channel is closed, and one at least holds it."""
     # merge the intersections again; clipper returns them in abutting pieces
     poly = [shape.polygon for shape in half.layers["GatPoly"]]
     channels = merge(gdstk.boolean(half.activ, poly, "and", precision=1))
     if not channels:
         return [], "no transistor in the layout"
+    channel_index = Index(channels, max(1, round(BUCKET_METRES / half.database_unit)))
 
-    # find the holes of every p+ polygon that could hold a channel
+    # take as a ring every p+ polygon whose bounding box strictly encloses a channel; a device's own
+    # diffusion never does, as its channels span the full width of the active
     plus = merge(gdstk.boolean(half.activ, half.psd, "and", precision=1))
-    holes = []
+    held = set()
+    open_rings = {}
+    closed = 0
     for ring in plus:
-        if not any(ring.xmin < channel.xmin and channel.xmax < ring.xmax
-                   and ring.ymin < channel.ymin and channel.ymax < ring.ymax for channel in channels):
+        inside = [
+            channel for channel in channel_index.near(ring.box())
+            if ring.xmin < channel.xmin and channel.xmax < ring.xmax
+            and ring.ymin < channel.ymin and channel.ymax < ring.ymax
+        ]
+        if not inside:
             continue
+
+        # find the holes of the ring, then the channels it holds
         margin = max(1, round(half.micron))
         outside = gdstk.rectangle((ring.xmin - margin, ring.ymin - margin), (ring.xmax + margin, ring.ymax + margin))
-        for hole in merge(gdstk.boolean(outside, ring.polygon, "not", precision=1)):
-            if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin \
-                    and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin:
-                holes.append(hole)
-    hole_index = Index(holes, max(1, round(BUCKET_METRES / half.database_unit)))
+        holes = [
+            hole for hole in merge(gdstk.boolean(outside, ring.polygon, "not", precision=1))
+            if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin
+            and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin
+        ]
+        is_open = False
+        for channel in inside:
+            if any(contains(hole, channel) for hole in holes):
+                held.add(id(channel))
+            else:
+                open_rings.setdefault(id(channel), []).append(ring)
+                is_open = True
+        closed += not is_open
 
-    # report each channel that no hole holds, with its gate net
+    # report each channel in an open ring or in none, with its cell and gate net
     problems = []
     for channel in sorted(channels, key=lambda shape: (shape.centre2(), shape.box())):
-        if any(contains(hole, channel) for hole in hole_index.near(channel.box())):
+        around = open_rings.get(id(channel))
+        if not around and id(channel) in held:
             continue
         gates = set()
         for gate in half.index["GatPoly"].near(channel.box()):
             if overlaps(channel, gate):
                 gates |= half.net_names(gate.node)
+        cell = half.cell_of(channel)
+        cell_text = f" in {cell}" if cell else ""
         gate_text = f", gate on {'/'.join(sorted(gates))}" if gates else ""
         where = half.where(tuple(value / 2 for value in channel.centre2()))
-        problems.append(f"transistor at {where}{gate_text}, lies in no closed guard ring")
-    return problems, f"{len(channels)} transistors in closed guard rings"
+        if around:
+            ring = min(around, key=lambda shape: ((shape.xmax - shape.xmin) * (shape.ymax - shape.ymin), shape.box()))
+            problems.append(f"transistor{cell_text} at {where}{gate_text}, lies in an open guard ring from "
+                            f"{half.where((ring.xmin, ring.ymin))} to {half.where((ring.xmax, ring.ymax))}")
+        else:
+            problems.append(f"transistor{cell_text} at {where}{gate_text}, lies in no closed guard ring")
+    return problems, f"{len(channels)} transistors, {closed} closed guard rings"
 
 
 def branch_lengths(half, units, bit_nets):

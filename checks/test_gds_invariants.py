@@ -131,18 +131,74 @@ def test_dummy_ring_missing_one_place_fails():
 def test_guard_ring_with_gap_fails_naming_the_transistor():
     problems, case, lines = problems_of("guard_ring_gap.gds", ring_gap=True)
     x, y, gate = case["transistors"][0]
-    assert problems == [f"invariant 3: transistor at ({x:.3f}, {y:.3f}) um, gate on {gate}, lies in no closed guard ring"]
     assert gate == "RST"
+    assert problems == [
+        f"invariant 3: transistor at ({x:.3f}, {y:.3f}) um, gate on RST, lies in an open guard ring "
+        "from (16.000, 2.000) um to (20.000, 6.000) um"
+    ]
+
+
+def test_transistor_without_a_ring_fails():
+    problems, case, lines = problems_of("guard_ring_none.gds", ringless=True)
+    x, y, gate = case["transistors"][0]
+    assert problems == [f"invariant 3: transistor at ({x:.3f}, {y:.3f}) um, gate on RST, lies in no closed guard ring"]
 
 
 def test_transistor_nested_in_two_rings_passes():
     problems, case, lines = problems_of("guard_ring_nested.gds", outer_ring=True)
     assert problems == []
+    assert any("pass, 2 transistors, 3 closed guard rings" in line for line in lines)
 
 
-def test_gapped_ring_inside_a_closed_ring_passes():
+def test_gapped_ring_inside_a_closed_ring_fails():
     problems, case, lines = problems_of("guard_ring_gap_nested.gds", ring_gap=True, outer_ring=True)
+    x, y, gate = case["transistors"][0]
+    assert problems == [
+        f"invariant 3: transistor at ({x:.3f}, {y:.3f}) um, gate on RST, lies in an open guard ring "
+        "from (16.000, 2.000) um to (20.000, 6.000) um"
+    ]
+
+
+def test_bank_of_closed_rings_passes():
+    problems, case, lines = problems_of("bank.gds", bank=True)
     assert problems == []
+    assert sorted(case["bank"]) == ["hv_inv_x2", "hv_inv_x4", "hv_nand2"]
+    assert any("pass, 10 transistors, 6 closed guard rings" in line for line in lines)
+
+
+def expected_open(case, cell):
+    """Returns the problems of every transistor of a bank cell whose own ring is open."""
+    x0, y0, x1, y1 = case["bank"][cell]["ring"]
+    return [
+        f"invariant 3: transistor in {cell} at ({x:.3f}, {y:.3f}) um, gate on {gate}, lies in an open guard ring "
+        f"from ({x0:.3f}, {y0:.3f}) um to ({x1:.3f}, {y1:.3f}) um"
+        for x, y, gate in case["bank"][cell]["channels"]
+    ]
+
+
+def test_innermost_open_ring_named_in_either_order():
+    variant = {"ring_gap": True, "outer_ring": True, "outer_gap": True}
+    forward, case, lines = problems_of("guard_ring_two_gaps.gds", **variant)
+    backward, case, lines = problems_of("guard_ring_two_gaps_reversed.gds", reverse=True, **variant)
+    assert forward == backward
+    assert forward == [
+        "invariant 3: transistor at (18.000, 3.600) um, gate on RST, lies in an open guard ring "
+        "from (16.000, 2.000) um to (20.000, 6.000) um"
+    ]
+
+
+@pytest.mark.parametrize("cell, transistors", [("hv_inv_x2", 2), ("hv_inv_x4", 2), ("hv_nand2", 4)])
+def test_gap_in_a_bank_cell_ring_fails_in_either_order(cell, transistors):
+    forward, case, lines = problems_of(f"bank_gap_{cell}.gds", bank=True, bank_gap=(cell, 1.0))
+    backward, case, lines = problems_of(f"bank_gap_{cell}_reversed.gds", bank=True, bank_gap=(cell, 1.0), reverse=True)
+    assert forward == backward
+    assert len(forward) == transistors
+    assert forward == expected_open(case, cell)
+
+
+def test_one_step_gap_in_a_bank_cell_ring_fails():
+    problems, case, lines = problems_of("bank_gap_step.gds", bank=True, bank_gap=("hv_inv_x4", 0.005))
+    assert problems == expected_open(case, "hv_inv_x4")
 
 
 @pytest.mark.parametrize("column", [1, 3])
