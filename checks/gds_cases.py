@@ -29,7 +29,7 @@ STRAP = 1.0
 # routing sizes (um)
 VIA = 0.19
 TRACK = 0.3
-TRACK_SLOT = 0.45
+TRACK_SLOT = 0.4
 BUS = 0.4
 BUS_STEP = 1.0
 BUS_LEFT = 14.0
@@ -77,14 +77,29 @@ def square(x, y, size):
     return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def assign_places(bits, size):
+def default_groups(bits, size, free=1):
+    """Returns the offset and ground units that the compiler gives an active area of size x size."""
+    offset = (size * size - (2 ** bits - 1)) // 2
+    return offset, offset - 1 - free
+
+
+def assign_places(bits, size, offset, ground):
     """Returns the net of each active place, keyed by its offset from the centre place.
 
-    Bit 0 sits one place left of the centre and a ground unit mirrors it; every other bit
-    takes pairs of places mirrored through the centre, so its centroid is the centre.
+    Bit 0 and the termination unit sit left and right of the centre, and odd offset and ground
+    groups take one place above and one below it. Every other unit takes a pair of places mirrored
+    through the centre, so the centroid of every bit above bit 0 is the centre. Places left over
+    stay free.
     """
+    if offset < 0 or ground < 0:
+        raise ValueError(f"an active area of {size} x {size} places leaves no room for the offset and ground groups")
+    if offset % 2 != ground % 2:
+        raise ValueError(f"an offset group of {offset} and a ground group of {ground} cannot share the mirrored pairs")
     half = (size - 1) // 2
     nets = {(-1, 0): "B0", (1, 0): "VSS"}
+    if offset % 2:
+        nets[(0, 1)] = "BOFF"
+        nets[(0, -1)] = "VSS"
 
     # list mirrored pairs, inner rings first
     pairs = []
@@ -94,30 +109,29 @@ def assign_places(bits, size):
                 pairs.append((a, b))
     pairs.sort(key=lambda place: (max(abs(place[0]), abs(place[1])), abs(place[0]), -place[0], place[1]))
 
-    # give the largest bits their pairs first
-    for bit in range(bits - 1, 0, -1):
-        wanted = 2 ** (bit - 1)
-        if len(pairs) < wanted:
-            raise ValueError(f"an active area of {size} x {size} places cannot hold {bits} bits")
-        for a, b in pairs[:wanted]:
-            nets[(a, b)] = nets[(-a, -b)] = f"B{bit}"
-        pairs = pairs[wanted:]
-
-    # fill the rest with ground units
-    for a, b in pairs:
-        nets[(a, b)] = nets[(-a, -b)] = "VSS"
+    # give the largest bits their pairs first, then the offset and ground groups
+    wanted = [(f"B{bit}", 2 ** (bit - 1)) for bit in range(bits - 1, 0, -1)]
+    wanted += [("BOFF", offset // 2), ("VSS", ground // 2)]
+    for net, count in wanted:
+        if len(pairs) < count:
+            raise ValueError(f"an active area of {size} x {size} places cannot hold {bits} bits, "
+                             f"{offset} offset and {ground} ground units")
+        for a, b in pairs[:count]:
+            nets[(a, b)] = nets[(-a, -b)] = net
+        pairs = pairs[count:]
     return nets
 
 
-def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_extra=None,
+def draw_half(name, bits=3, size=5, assign=None, shift=None, omit=(), branch_extra=None,
               ring_gap=False, outer_ring=False, outer_gap=False, ringless=False, switches=2, bank=False,
               bank_gap=None, drop_labels=(), extra_labels=(), extra_top=False, track_pieces=1, untracked=(),
               reverse=False):
     """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
 
-    Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units and one ground unit in a 3 x 3
-    active area with an empty centre, a full dummy ring, Metal4 tracks on Metal3 buses and two
-    switches in closed p+ rings. The parameters make the faulty variants:
+    Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units, a termination unit, 9 offset and
+    7 ground units in a 5 x 5 active area with a free centre, a full dummy ring, Metal4 tracks on
+    Metal3 buses and two switches in closed p+ rings. The offset and ground groups are as the
+    compiler counts them for the area. The parameters make the other variants:
     assign: {(i, j): net} overrides the net of active places (grid index, ring included)
     shift: {net: (dx, dy)} moves every unit of that net by dx, dy um
     omit: places (i, j) left without a unit
@@ -128,7 +142,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     ringless: draws the first switch without a ring
     bank: draws a driver bank ring holding hv_inv_x2, hv_inv_x4 and hv_nand2, each in its own ring
     bank_gap: (cell, um) cuts a gap of that width in the ring of one bank cell
-    drop_labels, extra_labels: bit labels left out, (text, kit layer name, x, y) added
+    drop_labels, extra_labels: net labels left out, (text, kit layer name, x, y) added
     extra_top: adds a second top-level cell
     track_pieces: draws each Metal4 track as that many abutting rectangles
     untracked: nets drawn without Metal4 tracks
@@ -138,9 +152,10 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
     path = case_path(name)
     shift = shift or {}
     branch_extra = branch_extra or {}
+    offset, ground = default_groups(bits, size)
     places_per_side = size + 2
     centre = places_per_side // 2
-    net_names = [f"B{bit}" for bit in range(bits)] + ["VSS"]
+    net_names = [f"B{bit}" for bit in range(bits)] + ["BOFF", "VSS"]
     shapes = []
     labels = []
 
@@ -167,7 +182,7 @@ def draw_half(name, bits=3, size=3, assign=None, shift=None, omit=(), branch_ext
 
     # give each place its net; dummies on the ring
     nets = {}
-    for (a, b), net in assign_places(bits, size).items():
+    for (a, b), net in assign_places(bits, size, offset, ground).items():
         nets[(centre + a, centre + b)] = net
     if assign:
         nets.update(assign)

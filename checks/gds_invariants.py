@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import traceback
 import warnings
@@ -31,10 +32,11 @@ KIT_LAYERS = (
     + [f"{cut}.drawing" for cut, below, above in CUTS]
 )
 
+COUNT_KEYS = ("bits", "side", "termination", "offset", "ground", "free", "dummy")
 GRID_STEP_METRES = 5e-9
 BUCKET_METRES = 10e-6
 NAMES = {
-    1: "units per bit",
+    1: "units per group",
     2: "centroids and dummy ring",
     3: "guard rings",
     4: "branch lengths",
@@ -375,11 +377,57 @@ class Unit:
         return half.where((self.centre2[0] / 2, self.centre2[1] / 2))
 
 
-def run(path, bits, top=None, say=None):
+def read_counts(path):
+    """Reads the unit counts of a half, one 'key value' line for each key."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot read the counts file ({error})") from error
+
+    # take each key once, as a whole number
+    counts = {}
+    first = {}
+    for number, line in enumerate(lines, start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        where = f"{path}:{number}"
+        if key not in COUNT_KEYS:
+            raise CheckError(f"{where}: unknown key {key}")
+        if key in counts:
+            raise CheckError(f"{where}: key {key} repeated, first given on line {first[key]}")
+        if len(values) != 1:
+            raise CheckError(f"{where}: key {key} needs one value, not {len(values)}")
+        if not re.fullmatch(r"[0-9]+", values[0]):
+            raise CheckError(f"{where}: key {key} has the value {values[0]}, not a whole number")
+        counts[key] = int(values[0])
+        first[key] = number
+
+    # insist on every key and on at least one bit
+    for key in COUNT_KEYS:
+        if key not in counts:
+            raise CheckError(f"{path}: key {key} is missing")
+    if counts["bits"] < 1:
+        raise CheckError(f"{path}:{first['bits']}: key bits must be at least 1, not {counts['bits']}")
+    return counts
+
+
+def expected_units(counts):
+    """Returns the units each group label must own: bits, the offset group and VSS."""
+    expected = {f"B{bit}": 2 ** bit for bit in range(counts["bits"])}
+    expected["BOFF"] = counts["offset"]
+    expected["VSS"] = counts["ground"] + counts["termination"]
+    return expected
+
+
+def run(path, counts_path, top=None, say=None):
     """Runs the four invariants; returns the problems and reports one line per check to say."""
     say = say or (lambda line: None)
-    if bits < 1:
-        raise CheckError(f"{path}: --bits must be at least 1, not {bits}")
+    counts = read_counts(counts_path)
     half = Half(path, top)
 
     # find the units and the nets they hang on
@@ -388,25 +436,27 @@ def run(path, bits, top=None, say=None):
         raise CheckError(f"{path}: no unit capacitor (no MIM polygon)")
     if "TOP" not in half.label_places:
         raise CheckError(f"{path}: no TOP label in the top cell, so no unit can be active")
-    bit_nets = []
-    for bit in range(bits):
-        roots = set(half.label_places.get(f"B{bit}", {}))
-        if not roots:
-            inside = " (only inside subcells, whose labels are cell pins)" if f"B{bit}" in half.inner_labels else ""
-            raise CheckError(f"{path}: bit label B{bit} is missing from the top cell{inside}")
-        bit_nets.append(roots)
+    nets = {}
+    for name, expected in expected_units(counts).items():
+        roots = set(half.label_places.get(name, {}))
+        if not roots and expected > 0:
+            kind = "net" if name in ("BOFF", "VSS") else "bit"
+            inside = " (only inside subcells, whose labels are cell pins)" if name in half.inner_labels else ""
+            raise CheckError(f"{path}: {kind} label {name} is missing from the top cell{inside}")
+        nets[name] = roots
     active = sum(unit.active for unit in units)
-    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, {bits} bits")
+    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, "
+        f"{counts['bits']} bits, counts from {counts_path}")
 
     problems = []
     checks = [
-        (1, units_per_bit),
+        (1, units_per_group),
         (2, centroids_and_ring),
         (3, guard_rings),
         (4, branch_lengths),
     ]
     for number, invariant in checks:
-        found, summary = invariant(half, units, bit_nets)
+        found, summary = invariant(half, units, nets, counts)
         if found:
             shown = "; ".join(found[:SHOWN_PER_LINE])
             more = f"; and {len(found) - SHOWN_PER_LINE} more" if len(found) > SHOWN_PER_LINE else ""
@@ -417,50 +467,81 @@ def run(path, bits, top=None, say=None):
     return problems
 
 
-def check(path, bits, top=None):
+def check(path, counts_path, top=None):
     """Returns the problems of a GDS half; an empty list is a pass. Raises CheckError on unreadable input."""
-    return run(path, bits, top)
+    return run(path, counts_path, top)
 
 
-def bit_units(units, roots):
+def bit_nets(nets, counts):
+    return [nets[f"B{bit}"] for bit in range(counts["bits"])]
+
+
+def owned_units(units, roots):
     return [unit for unit in units if unit.bottom is not None and unit.bottom in roots]
 
 
-def units_per_bit(half, units, bit_nets):
-    """Invariant 1: bit k owns exactly 2^k units."""
+def units_per_group(half, units, nets, counts):
+    """Invariant 1: bit k owns exactly 2^k units; the offset group, VSS and the dummies hold their counts."""
     problems = []
+    expected = expected_units(counts)
+    by_place = sorted(units, key=lambda unit: unit.centre2)
 
     # report units without a bottom plate
-    for unit in sorted(units, key=lambda unit: unit.centre2):
+    for unit in by_place:
         if unit.plate is None:
             problems.append(f"unit at {unit.where(half)} has no Metal5 plate around its MIM")
 
-    # report shorts between bits and bits split over several nets
-    for bit, roots in enumerate(bit_nets):
+    # report shorts between groups and groups split over several nets
+    for name, roots in nets.items():
         for root in sorted(roots):
-            others = sorted(int(name[1:]) for name in half.names[root] if is_bit_label(name, len(bit_nets)))
-            if others[0] == bit and len(others) > 1:
-                shorted = " and ".join(f"B{other}" for other in others)
-                problems.append(f"{shorted} are one net at {half.where(half.label_places[f'B{bit}'][root])}")
+            shared = [other for other in nets if root in nets[other]]
+            if shared[0] == name and len(shared) > 1:
+                problems.append(f"{' and '.join(shared)} are one net at {half.where(half.label_places[name][root])}")
         if len(roots) > 1:
-            places = ", ".join(half.where(half.label_places[f"B{bit}"][root]) for root in sorted(roots))
-            problems.append(f"B{bit} labels {len(roots)} separate nets, at {places}")
+            places = ", ".join(half.where(half.label_places[name][root]) for root in sorted(roots))
+            problems.append(f"{name} labels {len(roots)} separate nets, at {places}")
 
-    # count each bit's units; each must be active
-    counts = []
-    for bit, roots in enumerate(bit_nets):
-        owned = bit_units(units, roots)
-        counts.append(f"B{bit}={len(owned)}")
-        if len(owned) != 2 ** bit:
-            problems.append(f"B{bit} owns {len(owned)} units, expected {2 ** bit}")
+    # count the bits and the offset group; each of their units must be active
+    found = []
+    for name, roots in nets.items():
+        if name == "VSS":
+            continue
+        owned = owned_units(units, roots)
+        found.append(f"{name}={len(owned)}")
+        if len(owned) != expected[name]:
+            problems.append(f"{name} owns {len(owned)} units, expected {expected[name]}")
         for unit in sorted(owned, key=lambda unit: unit.centre2):
             if not unit.active:
-                problems.append(f"B{bit} unit at {unit.where(half)} is a dummy, its top plate is not on TOP")
-    return problems, " ".join(counts)
+                problems.append(f"{name} unit at {unit.where(half)} is a dummy, its top plate is not on TOP")
 
+    # count the active units on VSS, where the dummies sit too
+    grounded = [unit for unit in owned_units(units, nets["VSS"]) if unit.active]
+    found.append(f"VSS={len(grounded)}")
+    if len(grounded) != expected["VSS"]:
+        problems.append(f"VSS holds {len(grounded)} active units, expected {expected['VSS']} "
+                        f"(ground {counts['ground']} and termination {counts['termination']})")
 
-def is_bit_label(name, bits):
-    return name[:1] == "B" and name[1:].isdigit() and str(int(name[1:])) == name[1:] and int(name[1:]) < bits
+    # report active units on no group net
+    labelled = set().union(*nets.values())
+    last = counts["bits"] - 1
+    group_text = f"B0 to B{last}, BOFF, VSS" if last > 0 else "B0, BOFF, VSS"
+    for unit in by_place:
+        if unit.active and unit.plate is not None and unit.bottom not in labelled:
+            other = sorted(half.net_names(unit.plate.node))
+            other_text = f", its net is {'/'.join(other)}" if other else ""
+            problems.append(f"active unit at {unit.where(half)} has its bottom plate on no labelled net "
+                            f"({group_text}){other_text}")
+
+    # count the active and dummy units of the array
+    active = sum(unit.active for unit in units)
+    dummies = len(units) - active
+    wanted = counts["side"] ** 2 - counts["free"]
+    if active != wanted:
+        problems.append(f"{active} active units, expected {wanted} "
+                        f"(side {counts['side']} squared less {counts['free']} free)")
+    if dummies != counts["dummy"]:
+        problems.append(f"{dummies} dummy units, expected {counts['dummy']}")
+    return problems, f"{' '.join(found)}, {active} active, {dummies} dummies"
 
 
 def pitch_of(values, tolerance):
@@ -479,7 +560,7 @@ def pitch_of(values, tolerance):
     return positions, (min(steps) if steps else None)
 
 
-def centroids_and_ring(half, units, bit_nets):
+def centroids_and_ring(half, units, nets, counts):
     """Invariant 2: each bit's centroid within one pitch of the centre; a full dummy ring."""
     problems = []
 
@@ -505,8 +586,8 @@ def centroids_and_ring(half, units, bit_nets):
 
     # measure each centroid against an ellipse of one pitch
     measured = []
-    for bit, roots in enumerate(bit_nets):
-        owned = bit_units(units, roots)
+    for bit, roots in enumerate(bit_nets(nets, counts)):
+        owned = owned_units(units, roots)
         if not owned:
             problems.append(f"B{bit} has no unit, so no centroid")
             continue
@@ -574,7 +655,7 @@ def snap(value, origin, pitch):
     return index, value - origin - index * pitch
 
 
-def guard_rings(half, units, bit_nets):
+def guard_rings(half, units, nets, counts):
     """Invariant 3: every p+ ring around a transistor channel is closed, and one at least holds it."""
     # merge the intersections again; clipper returns them in abutting pieces
     poly = [shape.polygon for shape in half.layers["GatPoly"]]
@@ -638,12 +719,12 @@ def guard_rings(half, units, bit_nets):
     return problems, f"{len(channels)} transistors, {closed} closed guard rings"
 
 
-def branch_lengths(half, units, bit_nets):
+def branch_lengths(half, units, nets, counts):
     """Invariant 4: every Metal4 branch of a bit has the same length within one grid step."""
     problems = []
     spreads = []
     total = 0
-    for bit, roots in enumerate(bit_nets):
+    for bit, roots in enumerate(bit_nets(nets, counts)):
         branches = [shape for shape in half.layers["Metal4"] if half.nets.root(shape.node) in roots]
         if not branches:
             problems.append(f"B{bit} has no Metal4 branch")
@@ -673,12 +754,12 @@ def branch_lengths(half, units, bit_nets):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the four layout invariants of a capacitor DAC half on its GDS.")
     parser.add_argument("gds")
-    parser.add_argument("--bits", type=int, required=True, help="number of bits; labels B0 .. B<bits-1> must exist")
+    parser.add_argument("--counts", required=True, help="unit counts of the half, as tremmet counts writes them")
     parser.add_argument("--top", help="top cell, needed when the file holds several")
     args = parser.parse_args(argv)
 
     try:
-        problems = run(args.gds, args.bits, args.top, say=lambda line: print(line, flush=True))
+        problems = run(args.gds, args.counts, args.top, say=lambda line: print(line, flush=True))
     except CheckError as error:
         print(f"gds invariants: ERROR, {error}", file=sys.stderr)
         return 2
