@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import traceback
 import warnings
@@ -11,34 +12,31 @@ from fractions import Fraction
 import gdstk
 import numpy
 
-# drawing layers of IHP SG13G2, as (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-MIM = (36, 0)
-TEXT = (63, 0)
+import kit_layers
 
-# metals by layer number; datatype 2 is pin metal
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
-PIN = 2
-LABEL_TEXTTYPES = (2, 25)
-
-# cuts as (cut layer, conductor below, conductor above); Cont on Activ is left out, as it
-# would join every switch output to its supply through the diffusion
+# conductors and the cuts that join them, as (cut, conductor below, conductor above); Cont on
+# Activ is left out, as it would join every switch output to its supply through the diffusion
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = [
-    ((6, 0), "GatPoly", "Metal1"),
-    ((19, 0), "Metal1", "Metal2"),
-    ((29, 0), "Metal2", "Metal3"),
-    ((49, 0), "Metal3", "Metal4"),
-    ((66, 0), "Metal4", "Metal5"),
-    ((125, 0), "Metal5", "TopMetal1"),
-    ((129, 0), "MIM", "TopMetal1"),
+    ("Cont", "GatPoly", "Metal1"),
+    ("Via1", "Metal1", "Metal2"),
+    ("Via2", "Metal2", "Metal3"),
+    ("Via3", "Metal3", "Metal4"),
+    ("Via4", "Metal4", "Metal5"),
+    ("TopVia1", "Metal5", "TopMetal1"),
+    ("Vmim", "MIM", "TopMetal1"),
 ]
+KIT_LAYERS = (
+    [f"{name}.drawing" for name in ("Activ", "GatPoly", "pSD", "MIM", "TEXT")]
+    + [f"{metal}.{purpose}" for metal in METALS for purpose in ("drawing", "pin", "text")]
+    + [f"{cut}.drawing" for cut, below, above in CUTS]
+)
 
+COUNT_KEYS = ("bits", "side", "termination", "offset", "ground", "free", "dummy")
 GRID_STEP_METRES = 5e-9
 BUCKET_METRES = 10e-6
 NAMES = {
-    1: "units per bit",
+    1: "units per group",
     2: "centroids and dummy ring",
     3: "guard rings",
     4: "branch lengths",
@@ -187,6 +185,10 @@ class Half:
 
     def __init__(self, path, top=None):
         self.path = path
+        try:
+            kit = kit_layers.layers(KIT_LAYERS)
+        except kit_layers.KitError as error:
+            raise CheckError(str(error)) from error
         self.cell, self.database_unit = read(path, top)
         self.micron = 1e-6 / self.database_unit
         self.step = round(GRID_STEP_METRES / self.database_unit)
@@ -197,18 +199,21 @@ class Half:
         for polygon in self.cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None):
             raw.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
 
+        def drawn(name):
+            return raw.get(kit[name], [])
+
         # read labels of the top cell only; subcell labels are pins of those cells
         self.labels = self.cell.get_labels(apply_repetitions=True, depth=0)
         self.inner_labels = {label.text for label in self.cell.get_labels(apply_repetitions=True, depth=None)}
 
         # merge each conductor, pins into their metal
         self.layers = {}
-        for name, number in METALS.items():
-            self.layers[name] = merge(raw.get((number, 0), []) + raw.get((number, PIN), []))
-        self.layers["GatPoly"] = merge(raw.get(GATPOLY, []))
-        self.layers["MIM"] = merge(raw.get(MIM, []))
-        self.activ = raw.get(ACTIV, [])
-        self.psd = raw.get(PSD, [])
+        for metal in METALS:
+            self.layers[metal] = merge(drawn(f"{metal}.drawing") + drawn(f"{metal}.pin"))
+        self.layers["GatPoly"] = merge(drawn("GatPoly.drawing"))
+        self.layers["MIM"] = merge(drawn("MIM.drawing"))
+        self.activ = drawn("Activ.drawing")
+        self.psd = drawn("pSD.drawing")
 
         # give every conductor shape a node
         self.nets = Nets()
@@ -220,24 +225,28 @@ class Half:
 
         # join conductors through every cut that overlaps both
         for layer, below, above in CUTS:
-            for cut in merge(raw.get(layer, [])):
+            for cut in merge(drawn(f"{layer}.drawing")):
                 lower = [shape for shape in self.index[below].near(cut.box()) if overlaps(cut, shape)]
                 upper = [shape for shape in self.index[above].near(cut.box()) if overlaps(cut, shape)]
                 if lower and upper:
                     for shape in lower[1:] + upper:
                         self.nets.join(lower[0].node, shape.node)
 
-        # name nets from text on layer 63 and on metal pin and label purposes
+        # name nets from text on the TEXT layer and on metal pin and text purposes
+        texts = {kit["TEXT.drawing"]} | {kit[f"{metal}.{purpose}"] for metal in METALS for purpose in ("pin", "text")}
         self.names = {}
         self.label_places = {}
         for label in self.labels:
-            if (label.layer, label.texttype) != TEXT:
-                if label.layer not in METALS.values() or label.texttype not in LABEL_TEXTTYPES:
-                    continue
+            if (label.layer, label.texttype) not in texts:
+                continue
             point = (round(label.origin[0]), round(label.origin[1]))
             root = self.label_net(label.text, point)
             self.names.setdefault(root, set()).add(label.text)
             self.label_places.setdefault(label.text, {}).setdefault(root, point)
+
+        # list every cell placed, to name the cell of a transistor
+        self.instances = []
+        self.find_instances(self.cell, numpy.identity(3))
 
     def um(self, value):
         return value / self.micron
@@ -256,13 +265,48 @@ class Half:
         if not roots:
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no metal")
         if len(roots) > 1:
-            metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=list(METALS).index))
+            metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=METALS.index))
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of "
                              f"{len(roots)} different nets ({metals})")
         return roots.popitem()[0]
 
     def net_names(self, node):
         return self.names.get(self.nets.root(node), set())
+
+    def find_instances(self, cell, matrix):
+        """Adds the bounding box of every placement below cell, with matrix from cell to the top."""
+        for reference in cell.references:
+            box = reference.cell.bounding_box()
+            if box is None:
+                continue
+            angle = reference.rotation
+            scale = reference.magnification
+            mirror = -1 if reference.x_reflection else 1
+            local = numpy.array([
+                [scale * numpy.cos(angle), -scale * mirror * numpy.sin(angle), reference.origin[0]],
+                [scale * numpy.sin(angle), scale * mirror * numpy.cos(angle), reference.origin[1]],
+                [0.0, 0.0, 1.0],
+            ])
+            offsets = reference.repetition.get_offsets() if reference.repetition.size else [(0.0, 0.0)]
+            (xmin, ymin), (xmax, ymax) = box
+            corners = numpy.array([[xmin, xmax, xmax, xmin], [ymin, ymin, ymax, ymax], [1.0, 1.0, 1.0, 1.0]])
+            for dx, dy in offsets:
+                shift = numpy.array([[1.0, 0.0, dx], [0.0, 1.0, dy], [0.0, 0.0, 1.0]])
+                placed = matrix @ shift @ local
+                points = numpy.rint(placed @ corners).astype(numpy.int64)
+                self.instances.append((
+                    int(points[0].min()), int(points[1].min()), int(points[0].max()), int(points[1].max()),
+                    reference.cell.name,
+                ))
+                self.find_instances(reference.cell, placed)
+
+    def cell_of(self, shape):
+        """Returns the name of the smallest placed cell around a shape, or None in the top cell."""
+        around = [
+            ((xmax - xmin) * (ymax - ymin), name) for xmin, ymin, xmax, ymax, name in self.instances
+            if xmin <= shape.xmin and shape.xmax <= xmax and ymin <= shape.ymin and shape.ymax <= ymax
+        ]
+        return min(around)[1] if around else None
 
 
 def read(path, top):
@@ -333,11 +377,57 @@ class Unit:
         return half.where((self.centre2[0] / 2, self.centre2[1] / 2))
 
 
-def run(path, bits, top=None, say=None):
+def read_counts(path):
+    """Reads the unit counts of a half, one 'key value' line for each key."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot read the counts file ({error})") from error
+
+    # take each key once, as a whole number
+    counts = {}
+    first = {}
+    for number, line in enumerate(lines, start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        where = f"{path}:{number}"
+        if key not in COUNT_KEYS:
+            raise CheckError(f"{where}: unknown key {key}")
+        if key in counts:
+            raise CheckError(f"{where}: key {key} repeated, first given on line {first[key]}")
+        if len(values) != 1:
+            raise CheckError(f"{where}: key {key} needs one value, not {len(values)}")
+        if not re.fullmatch(r"[0-9]+", values[0]):
+            raise CheckError(f"{where}: key {key} has the value {values[0]}, not a whole number")
+        counts[key] = int(values[0])
+        first[key] = number
+
+    # insist on every key and on at least one bit
+    for key in COUNT_KEYS:
+        if key not in counts:
+            raise CheckError(f"{path}: key {key} is missing")
+    if counts["bits"] < 1:
+        raise CheckError(f"{path}:{first['bits']}: key bits must be at least 1, not {counts['bits']}")
+    return counts
+
+
+def expected_units(counts):
+    """Returns the units each group label must own: bits, the offset group and VSS."""
+    expected = {f"B{bit}": 2 ** bit for bit in range(counts["bits"])}
+    expected["BOFF"] = counts["offset"]
+    expected["VSS"] = counts["ground"] + counts["termination"]
+    return expected
+
+
+def run(path, counts_path, top=None, say=None):
     """Runs the four invariants; returns the problems and reports one line per check to say."""
     say = say or (lambda line: None)
-    if bits < 1:
-        raise CheckError(f"{path}: --bits must be at least 1, not {bits}")
+    counts = read_counts(counts_path)
     half = Half(path, top)
 
     # find the units and the nets they hang on
@@ -346,25 +436,27 @@ def run(path, bits, top=None, say=None):
         raise CheckError(f"{path}: no unit capacitor (no MIM polygon)")
     if "TOP" not in half.label_places:
         raise CheckError(f"{path}: no TOP label in the top cell, so no unit can be active")
-    bit_nets = []
-    for bit in range(bits):
-        roots = set(half.label_places.get(f"B{bit}", {}))
-        if not roots:
-            inside = " (only inside subcells, whose labels are cell pins)" if f"B{bit}" in half.inner_labels else ""
-            raise CheckError(f"{path}: bit label B{bit} is missing from the top cell{inside}")
-        bit_nets.append(roots)
+    nets = {}
+    for name, expected in expected_units(counts).items():
+        roots = set(half.label_places.get(name, {}))
+        if not roots and expected > 0:
+            kind = "net" if name in ("BOFF", "VSS") else "bit"
+            inside = " (only inside subcells, whose labels are cell pins)" if name in half.inner_labels else ""
+            raise CheckError(f"{path}: {kind} label {name} is missing from the top cell{inside}")
+        nets[name] = roots
     active = sum(unit.active for unit in units)
-    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, {bits} bits")
+    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, "
+        f"{counts['bits']} bits, counts from {counts_path}")
 
     problems = []
     checks = [
-        (1, units_per_bit),
+        (1, units_per_group),
         (2, centroids_and_ring),
         (3, guard_rings),
         (4, branch_lengths),
     ]
     for number, invariant in checks:
-        found, summary = invariant(half, units, bit_nets)
+        found, summary = invariant(half, units, nets, counts)
         if found:
             shown = "; ".join(found[:SHOWN_PER_LINE])
             more = f"; and {len(found) - SHOWN_PER_LINE} more" if len(found) > SHOWN_PER_LINE else ""
@@ -375,50 +467,81 @@ def run(path, bits, top=None, say=None):
     return problems
 
 
-def check(path, bits, top=None):
+def check(path, counts_path, top=None):
     """Returns the problems of a GDS half; an empty list is a pass. Raises CheckError on unreadable input."""
-    return run(path, bits, top)
+    return run(path, counts_path, top)
 
 
-def bit_units(units, roots):
+def bit_nets(nets, counts):
+    return [nets[f"B{bit}"] for bit in range(counts["bits"])]
+
+
+def owned_units(units, roots):
     return [unit for unit in units if unit.bottom is not None and unit.bottom in roots]
 
 
-def units_per_bit(half, units, bit_nets):
-    """Invariant 1: bit k owns exactly 2^k units."""
+def units_per_group(half, units, nets, counts):
+    """Invariant 1: bit k owns exactly 2^k units; the offset group, VSS and the dummies hold their counts."""
     problems = []
+    expected = expected_units(counts)
+    by_place = sorted(units, key=lambda unit: unit.centre2)
 
     # report units without a bottom plate
-    for unit in sorted(units, key=lambda unit: unit.centre2):
+    for unit in by_place:
         if unit.plate is None:
             problems.append(f"unit at {unit.where(half)} has no Metal5 plate around its MIM")
 
-    # report shorts between bits and bits split over several nets
-    for bit, roots in enumerate(bit_nets):
+    # report shorts between groups and groups split over several nets
+    for name, roots in nets.items():
         for root in sorted(roots):
-            others = sorted(int(name[1:]) for name in half.names[root] if is_bit_label(name, len(bit_nets)))
-            if others[0] == bit and len(others) > 1:
-                shorted = " and ".join(f"B{other}" for other in others)
-                problems.append(f"{shorted} are one net at {half.where(half.label_places[f'B{bit}'][root])}")
+            shared = [other for other in nets if root in nets[other]]
+            if shared[0] == name and len(shared) > 1:
+                problems.append(f"{' and '.join(shared)} are one net at {half.where(half.label_places[name][root])}")
         if len(roots) > 1:
-            places = ", ".join(half.where(half.label_places[f"B{bit}"][root]) for root in sorted(roots))
-            problems.append(f"B{bit} labels {len(roots)} separate nets, at {places}")
+            places = ", ".join(half.where(half.label_places[name][root]) for root in sorted(roots))
+            problems.append(f"{name} labels {len(roots)} separate nets, at {places}")
 
-    # count each bit's units; each must be active
-    counts = []
-    for bit, roots in enumerate(bit_nets):
-        owned = bit_units(units, roots)
-        counts.append(f"B{bit}={len(owned)}")
-        if len(owned) != 2 ** bit:
-            problems.append(f"B{bit} owns {len(owned)} units, expected {2 ** bit}")
+    # count the bits and the offset group; each of their units must be active
+    found = []
+    for name, roots in nets.items():
+        if name == "VSS":
+            continue
+        owned = owned_units(units, roots)
+        found.append(f"{name}={len(owned)}")
+        if len(owned) != expected[name]:
+            problems.append(f"{name} owns {len(owned)} units, expected {expected[name]}")
         for unit in sorted(owned, key=lambda unit: unit.centre2):
             if not unit.active:
-                problems.append(f"B{bit} unit at {unit.where(half)} is a dummy, its top plate is not on TOP")
-    return problems, " ".join(counts)
+                problems.append(f"{name} unit at {unit.where(half)} is a dummy, its top plate is not on TOP")
 
+    # count the active units on VSS, where the dummies sit too
+    grounded = [unit for unit in owned_units(units, nets["VSS"]) if unit.active]
+    found.append(f"VSS={len(grounded)}")
+    if len(grounded) != expected["VSS"]:
+        problems.append(f"VSS holds {len(grounded)} active units, expected {expected['VSS']} "
+                        f"(ground {counts['ground']} and termination {counts['termination']})")
 
-def is_bit_label(name, bits):
-    return name[:1] == "B" and name[1:].isdigit() and str(int(name[1:])) == name[1:] and int(name[1:]) < bits
+    # report active units on no group net
+    labelled = set().union(*nets.values())
+    last = counts["bits"] - 1
+    group_text = f"B0 to B{last}, BOFF, VSS" if last > 0 else "B0, BOFF, VSS"
+    for unit in by_place:
+        if unit.active and unit.plate is not None and unit.bottom not in labelled:
+            other = sorted(half.net_names(unit.plate.node))
+            other_text = f", its net is {'/'.join(other)}" if other else ""
+            problems.append(f"active unit at {unit.where(half)} has its bottom plate on no labelled net "
+                            f"({group_text}){other_text}")
+
+    # count the active and dummy units of the array
+    active = sum(unit.active for unit in units)
+    dummies = len(units) - active
+    wanted = counts["side"] ** 2 - counts["free"]
+    if active != wanted:
+        problems.append(f"{active} active units, expected {wanted} "
+                        f"(side {counts['side']} squared less {counts['free']} free)")
+    if dummies != counts["dummy"]:
+        problems.append(f"{dummies} dummy units, expected {counts['dummy']}")
+    return problems, f"{' '.join(found)}, {active} active, {dummies} dummies"
 
 
 def pitch_of(values, tolerance):
@@ -437,7 +560,7 @@ def pitch_of(values, tolerance):
     return positions, (min(steps) if steps else None)
 
 
-def centroids_and_ring(half, units, bit_nets):
+def centroids_and_ring(half, units, nets, counts):
     """Invariant 2: each bit's centroid within one pitch of the centre; a full dummy ring."""
     problems = []
 
@@ -463,8 +586,8 @@ def centroids_and_ring(half, units, bit_nets):
 
     # measure each centroid against an ellipse of one pitch
     measured = []
-    for bit, roots in enumerate(bit_nets):
-        owned = bit_units(units, roots)
+    for bit, roots in enumerate(bit_nets(nets, counts)):
+        owned = owned_units(units, roots)
         if not owned:
             problems.append(f"B{bit} has no unit, so no centroid")
             continue
@@ -532,50 +655,76 @@ def snap(value, origin, pitch):
     return index, value - origin - index * pitch
 
 
-def guard_rings(half, units, bit_nets):
-    """Invariant 3: every transistor channel lies inside a hole of a p+ ring."""
+def guard_rings(half, units, nets, counts):
+    """Invariant 3: every p+ ring around a transistor channel is closed, and one at least holds it."""
     # merge the intersections again; clipper returns them in abutting pieces
     poly = [shape.polygon for shape in half.layers["GatPoly"]]
     channels = merge(gdstk.boolean(half.activ, poly, "and", precision=1))
     if not channels:
         return [], "no transistor in the layout"
+    channel_index = Index(channels, max(1, round(BUCKET_METRES / half.database_unit)))
 
-    # find the holes of every p+ polygon that could hold a channel
+    # take as a ring every p+ polygon whose bounding box strictly encloses a channel; a device's own
+    # diffusion never does, as its channels span the full width of the active
     plus = merge(gdstk.boolean(half.activ, half.psd, "and", precision=1))
-    holes = []
+    held = set()
+    open_rings = {}
+    closed = 0
     for ring in plus:
-        if not any(ring.xmin < channel.xmin and channel.xmax < ring.xmax
-                   and ring.ymin < channel.ymin and channel.ymax < ring.ymax for channel in channels):
+        inside = [
+            channel for channel in channel_index.near(ring.box())
+            if ring.xmin < channel.xmin and channel.xmax < ring.xmax
+            and ring.ymin < channel.ymin and channel.ymax < ring.ymax
+        ]
+        if not inside:
             continue
+
+        # find the holes of the ring, then the channels it holds
         margin = max(1, round(half.micron))
         outside = gdstk.rectangle((ring.xmin - margin, ring.ymin - margin), (ring.xmax + margin, ring.ymax + margin))
-        for hole in merge(gdstk.boolean(outside, ring.polygon, "not", precision=1)):
-            if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin \
-                    and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin:
-                holes.append(hole)
-    hole_index = Index(holes, max(1, round(BUCKET_METRES / half.database_unit)))
+        holes = [
+            hole for hole in merge(gdstk.boolean(outside, ring.polygon, "not", precision=1))
+            if hole.xmin > ring.xmin - margin and hole.xmax < ring.xmax + margin
+            and hole.ymin > ring.ymin - margin and hole.ymax < ring.ymax + margin
+        ]
+        is_open = False
+        for channel in inside:
+            if any(contains(hole, channel) for hole in holes):
+                held.add(id(channel))
+            else:
+                open_rings.setdefault(id(channel), []).append(ring)
+                is_open = True
+        closed += not is_open
 
-    # report each channel that no hole holds, with its gate net
+    # report each channel in an open ring or in none, with its cell and gate net
     problems = []
     for channel in sorted(channels, key=lambda shape: (shape.centre2(), shape.box())):
-        if any(contains(hole, channel) for hole in hole_index.near(channel.box())):
+        around = open_rings.get(id(channel))
+        if not around and id(channel) in held:
             continue
         gates = set()
         for gate in half.index["GatPoly"].near(channel.box()):
             if overlaps(channel, gate):
                 gates |= half.net_names(gate.node)
+        cell = half.cell_of(channel)
+        cell_text = f" in {cell}" if cell else ""
         gate_text = f", gate on {'/'.join(sorted(gates))}" if gates else ""
         where = half.where(tuple(value / 2 for value in channel.centre2()))
-        problems.append(f"transistor at {where}{gate_text}, lies in no closed guard ring")
-    return problems, f"{len(channels)} transistors in closed guard rings"
+        if around:
+            ring = min(around, key=lambda shape: ((shape.xmax - shape.xmin) * (shape.ymax - shape.ymin), shape.box()))
+            problems.append(f"transistor{cell_text} at {where}{gate_text}, lies in an open guard ring from "
+                            f"{half.where((ring.xmin, ring.ymin))} to {half.where((ring.xmax, ring.ymax))}")
+        else:
+            problems.append(f"transistor{cell_text} at {where}{gate_text}, lies in no closed guard ring")
+    return problems, f"{len(channels)} transistors, {closed} closed guard rings"
 
 
-def branch_lengths(half, units, bit_nets):
+def branch_lengths(half, units, nets, counts):
     """Invariant 4: every Metal4 branch of a bit has the same length within one grid step."""
     problems = []
     spreads = []
     total = 0
-    for bit, roots in enumerate(bit_nets):
+    for bit, roots in enumerate(bit_nets(nets, counts)):
         branches = [shape for shape in half.layers["Metal4"] if half.nets.root(shape.node) in roots]
         if not branches:
             problems.append(f"B{bit} has no Metal4 branch")
@@ -605,12 +754,12 @@ def branch_lengths(half, units, bit_nets):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the four layout invariants of a capacitor DAC half on its GDS.")
     parser.add_argument("gds")
-    parser.add_argument("--bits", type=int, required=True, help="number of bits; labels B0 .. B<bits-1> must exist")
+    parser.add_argument("--counts", required=True, help="unit counts of the half, as tremmet counts writes them")
     parser.add_argument("--top", help="top cell, needed when the file holds several")
     args = parser.parse_args(argv)
 
     try:
-        problems = run(args.gds, args.bits, args.top, say=lambda line: print(line, flush=True))
+        problems = run(args.gds, args.counts, args.top, say=lambda line: print(line, flush=True))
     except CheckError as error:
         print(f"gds invariants: ERROR, {error}", file=sys.stderr)
         return 2
