@@ -315,6 +315,19 @@ pub fn rings(db: &LayoutDb, cell: &str) -> Vec<String> {
     problems
 }
 
+/// Invariant 3 cell by cell: every cell that draws gates closes its own ring around them, so a
+/// gap in a cell's ring shows even where a ring of the level above still encloses it.
+pub fn rings_per_cell(db: &LayoutDb, top: &str) -> Vec<String> {
+    let mut problems = Vec::new();
+    for name in db.hierarchy(top) {
+        let draws_gates = db.cell(&name).is_some_and(|c| c.shapes_on(Layer::GatPoly).next().is_some());
+        if draws_gates {
+            problems.extend(rings(db, &name).into_iter().map(|p| format!("{name}: {p}")));
+        }
+    }
+    problems
+}
+
 /// True when four p+ sides close a loop around `inner`.
 fn enclosed(inner: &Rect, sides: &[Rect]) -> bool {
     let below: Vec<&Rect> = sides.iter().filter(|s| s.y1 <= inner.y0 && s.x0 <= inner.x0 && s.x1 >= inner.x1).collect();

@@ -61,6 +61,7 @@ fn layout_invariants_hold_on_cdac_half() {
     report("invariant 1 on the layout", &invariants::units_per_bit(&units, &Counts::for_bits(spec.bits)));
     report("invariant 2 on the layout", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
     report("invariant 3 on the layout", &invariants::rings(&layout, "cdac_half"));
+    report("invariant 3 in every cell", &invariants::rings_per_cell(&layout, "cdac_half"));
     report("invariant 4 on the layout", &invariants::branches(&mut nets, spec.bits, spec.pitch.1));
 }
 
@@ -97,6 +98,7 @@ fn layout_invariants_hold_at_every_size() {
         report(&name, &invariants::units_per_bit(&units, &counts));
         report(&name, &invariants::centroids_and_ring(&units, bits, spec.pitch));
         report(&name, &invariants::rings(&layout, "cdac_half"));
+        report(&name, &invariants::rings_per_cell(&layout, "cdac_half"));
         report(&name, &invariants::branches(&mut nets, bits, spec.pitch.1));
         let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
         let written = invariants::spice_units(&text, "cdac_half").unwrap();
@@ -255,6 +257,36 @@ fn ring_with_a_gap_fails_and_a_closed_ring_passes() {
         db.add(cell);
         let problems = invariants::rings(&db, "ring_case");
         println!("ring with gap {gap} nm: {problems:?}");
+        assert_eq!(problems.is_empty(), gap == 0);
+    }
+}
+
+#[test]
+fn gapped_ring_inside_a_closed_ring_fails_in_its_own_cell() {
+    use tremmet::layout::{LayoutCell, LayoutDb};
+    use tremmet::tech::Layer;
+    for gap in [0, 5] {
+        let mut inner_cell = LayoutCell::new("gate_case");
+        inner_cell.rect_nm(Layer::Activ, 1000, 1000, 2000, 1600);
+        inner_cell.rect_nm(Layer::GatPoly, 1400, 800, 1600, 1800);
+        let ring = tremmet::prim::guard_ring::draw(&mut inner_cell, Rect::new(0, 0, 3000, 2600));
+        if gap > 0 {
+            // cut the left side
+            let side = ring.sides[2];
+            inner_cell.shapes.retain(|s| !(s.layer == Layer::Activ && s.rect == side));
+            inner_cell.rect_nm(Layer::Activ, side.x0, side.y0, side.x1, side.centre().y);
+            inner_cell.rect_nm(Layer::Activ, side.x0, side.centre().y + gap, side.x1, side.y1);
+        }
+        let mut outer_cell = LayoutCell::new("bank_case");
+        outer_cell.place("gate_case", "G", Point::new(0, 0));
+        tremmet::prim::guard_ring::draw(&mut outer_cell, Rect::new(-1000, -1000, 4000, 3600));
+        let mut db = LayoutDb::default();
+        db.add(tremmet::prim::guard_ring::contact_cell());
+        db.add(inner_cell);
+        db.add(outer_cell);
+        assert!(invariants::rings(&db, "bank_case").is_empty(), "the outer ring encloses the gate");
+        let problems = invariants::rings_per_cell(&db, "bank_case");
+        println!("inner ring with gap {gap} nm: {problems:?}");
         assert_eq!(problems.is_empty(), gap == 0);
     }
 }
