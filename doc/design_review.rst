@@ -11,7 +11,7 @@ findings by their ids (R1 to R11).
 The table gives the case in which the design would fail, the severity, the fix that the plan
 now carries and what covers the finding in the project today. A finding that breaks a binding
 row of the specification is high, and one that only hides an error or slows CI is medium. The
-project is at step 2, Tiler and cdac_half, of the plan's section Order of work, so most covers
+project has built step 2, Tiler and cdac_half, of the plan's section Order of work, so most covers
 name the later step that builds them.
 
 .. list-table::
@@ -133,8 +133,10 @@ name the later step that builds them.
      - Built for step 1. .ci/run runs ``make test`` under ``timeout 3600`` and prints the
        time of each stage. signoff/dac8.toml extracts with ``parasitics = "rc"``, except
        cap_unit, which is extracted with "c" because it has no MOS and Magic's resistance
-       extraction writes no resistor for it (the reason is written in the configuration). The
-       stage times of the later benches come with steps 3 to 5.
+       extraction writes no resistor for it (the reason is written in the configuration).
+       benches/cdac_reset.sp runs with KLU, which took the sign-off's spec check from 447 s to
+       about 60 s in the clean-clone CI on 2 cores. The stage times of the later benches come
+       with steps 3 to 5.
    * - R10
      - An input capacitance of 10 fF at ``bufin`` meets "0.2 % of C_top" yet leaves 0.50 LSB
        at tt and 0.56 LSB at fast for the whole first update, with no room left for linear
@@ -154,20 +156,62 @@ name the later step that builds them.
        fails on any view over 50 KB and is tested one byte past the limit and with a missing
        file. The LEF obstructions are one rectangle per layer.
      - Built for the capacitor half. ``make size-check`` runs checks/view_size.py over every
-       view and one-cell GDS and fails on any file of 51 200 bytes or more. Its pytest tests in
-       checks/test_view_size.py try 51 199 bytes (passes), 51 200 bytes (fails) and a missing
-       file (fails). The array is split into 21 row cells, the bottom-plate via and the bank
-       ring are cells of their own, and every guard ring places its contacts as GDS arrays of
-       one contact cell. The largest one-cell GDS is cdac_half at 28 KB (``tremmet build
-       specs/dac8.spec``), and ``every_one_cell_gds_is_under_its_budget`` holds each one under
-       40 960 bytes. The LEF writer draws one obstruction rectangle per metal layer, which
+       view and one-cell GDS, prints the largest, and fails on any file of 40 960 bytes (80 %
+       of the limit, M3) or more. Its tests in checks/test_view_size.py try one byte under and
+       at 40 960 and 51 200 bytes, a missing file and no file. The array is split into row
+       cells, and the bottom-plate via and the bank ring are cells of their own. The LEF writer
+       draws one obstruction rectangle per metal layer, which
        ``lef_reads_back_equal_to_the_database`` checks.
+
+Found on the drawn half
+-----------------------
+
+Two findings of Design review of the plan (section Found on the drawn half) concern the
+compiler rather than the circuit. M1, the route coupling, belongs to step 3, Linearity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M2
+     - A spec that the reader accepts hangs the compiler. With ``bits 1`` or ``bits 3`` the
+       ground-group count wraps in u32 and the netlister loops over about 4·10⁹ units. With
+       ``bits 9`` or ``bits 10`` the build stops with a message that names no file, line or
+       key.
+     - medium
+     - The array side grows until the offset group holds the split ground unit and the free
+       place (5 × 5 active places at 3 bits), and the tiler gives an even offset group (1 bit)
+       whole pairs. The spec reader refuses a unit too narrow for the Metal4 lanes of its bits
+       and an x pitch too small for the TOP lane, naming the line and the smallest width or
+       pitch. Loop bounds come from the counts of the spec.
+     - ``bits_1_to_10_build_or_name_the_line`` in crates/tremmet/tests/builds.rs builds bits 1
+       to 10 at interleave 1, 2 and 4 on the dac8 unit and pitch. Bits 1 to 8 build, and 9 and
+       10 are refused on the unit line. ``refused_bits_build_on_the_unit_the_message_names``
+       builds 9 and 10 bits on the width and pitch that the message names, and
+       ``layout_invariants_hold_at_every_size`` checks the four invariants at every size. The
+       spec cases ``lanes_narrow``, ``lanes_at_min``, ``top_lane_pitch`` and
+       ``bits_9_dac8_unit`` sit one grid step either side of each limit.
+   * - M3
+     - The driver bank's ring cell was 49 534 bytes of the 51 200-byte limit at 8 bits, because
+       each contact was a boundary of its own. Any wider bank failed.
+     - medium
+     - Every guard ring places its contacts as GDS arrays of one contact cell, and every view
+       stays below 80 % of the limit.
+     - The bank ring is 1 158 bytes, and the largest one-cell GDS is cdac_half at 28 046 bytes
+       (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
+       ``make size-check`` fail at 40 960 bytes. At 10 bits the largest is cdac_tracks at
+       35 706 bytes.
 
 Findings of the project's own runs
 ----------------------------------
 
-Building the capacitor half turned up three more cases. Each was found in a run of the
-extracted half, and the table names that run.
+Building the capacitor half and repairing the compiler turned up these cases. Each was found in a
+run, and the table names that run.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +233,8 @@ extracted half, and the table names that run.
        when RST rises and rises only after a copy of RST, delayed by three long-channel
        inverters, has fallen too. A NAND of D[k] and the enable drives each bit's inverter.
      - The stretch row ``reset_charge`` of signoff/dac8.toml on the bench
-       benches/cdac_reset.sp, run by ``signoff run`` at three corners on the extracted half:
-       −0.0002, −0.0003 and −0.0031 LSB at tt, slow and fast.
+       benches/cdac_reset.sp, run by ``signoff run`` at three corners on the extracted half
+       with KLU: −0.0003, −0.0002 and −0.0035 LSB at tt, slow and fast.
    * - P2
      - The outer Metal4 lanes ran 150 nm inside a plate's edge under the top-plate straps.
        Bit 0 had a lane in all 19 columns for its one unit, and the first extraction put a
@@ -211,5 +255,46 @@ extracted half, and the table names that run.
        plan says.
      - The bench benches/cdac_reset.sp prints ``out0_v``, ``out255_v`` and ``lsb_mv`` at
        each corner. Open under the linearity rows of signoff/pending.
+
+   * - P4
+     - With 1 to 3 bits the TOP lane lies left of the free place's centre, and the Metal5
+       bridge of its via stack was drawn from the centre to the right. At 1 bit the bridge
+       missed both vias and TOP was cut off from the array, and at 2 and 3 bits TopVia1 stood
+       half off the Metal5.
+     - high
+     - The bridge spans both the TopVia1 enclosure and the Via4 pad, on whichever side the
+       lane lies.
+     - ``layout_invariants_hold_at_every_size`` (found by it at 1 bit). A sign-off run of
+       drc, lvs and lef on cdac_half built at each of 1 to 10 bits passed every check.
+   * - P5
+     - At 9 and 10 bits the TOP lane lies beyond the plate, and the Metal5 bridge came within
+       115 nm of the next column's plate (M5.b is 210 nm) at the smallest pitch that the unit
+       alone needs. DRC found it at 10 bits.
+     - medium
+     - The spec reader holds the x pitch to the TOP lane's bridge plus M5.b (5.165 µm at 9
+       bits and 5.575 µm at 10).
+     - The spec case ``top_lane_pitch``, one grid step under 5.165 µm, and the sign-off run of
+       drc at 9 and 10 bits on the smallest width and pitch.
+   * - P6
+     - The GDS check and the Rust check accepted a transistor that lay in the hole of any
+       closed ring. A random draw of 18 layout faults planted into the merged GDS (seed
+       20261219) left three survivors, each a 1 µm gap cut in the own ring of hv_inv_x2,
+       hv_inv_x4 or hv_nand2 with the pSD pulled back, while the bank's ring still enclosed
+       them.
+     - medium
+     - Every p+ polygon whose bounding box encloses a channel must hold it in a hole, so an open
+       ring fails where an outer ring is closed. In the layout database every cell that draws
+       gates must close its own ring around them.
+     - The generated cases of checks/test_gds_invariants.py (a gap in each of the three
+       cells, and a 5 nm gap), ``gapped_ring_inside_a_closed_ring_fails_in_its_own_cell``,
+       and the faults ``ring_gap_x2`` and ``ring_gap_x2_database`` of ``signoff run``.
+   * - P7
+     - Invariant 1 counted only B0 to B7, so a unit moved between the offset and ground groups
+       was caught by LVS alone.
+     - low
+     - Invariant 1 also counts the offset group on BOFF and the active units on VSS against
+       the counts that ``tremmet counts`` derives from the spec.
+     - ``unit_moved_between_offset_and_ground_fails_both_ways``, the counts cases of
+       checks/test_gds_invariants.py, and the fault ``offset_to_ground``.
 
 The tables are kept up to date as each step of the order of work lands.
