@@ -88,10 +88,7 @@ fn merge(args: &[String]) -> Result<(), String> {
     }
     let inputs: Vec<PathBuf> = inputs.iter().map(PathBuf::from).collect();
     let bytes = write::merge::merge(top, &inputs)?;
-    write::files::commit(
-        out.parent().unwrap_or(Path::new(".")),
-        &[(PathBuf::from(out.file_name().ok_or("--out names no file")?), bytes)],
-    )?;
+    write_one(&out, bytes)?;
     println!("tremmet: merged {top} into {}", out.display());
     Ok(())
 }
@@ -104,11 +101,13 @@ fn counts(args: &[String]) -> Result<(), String> {
     };
     let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
     let command = format!("tremmet counts {spec_path} --out {}", out.display());
-    let text = blocks::cdac_half::counts_text(&spec, &command);
-    write::files::commit(
-        out.parent().unwrap_or(Path::new(".")),
-        &[(PathBuf::from(out.file_name().ok_or("--out names no file")?), text.into_bytes())],
-    )?;
+    write_one(&out, blocks::cdac_half::counts_text(&spec, &command).into_bytes())?;
     println!("tremmet: wrote the unit counts of {} into {}", spec.block, out.display());
     Ok(())
+}
+
+/// Writes one file through the staged writer.
+fn write_one(out: &Path, bytes: Vec<u8>) -> Result<(), String> {
+    let name = PathBuf::from(out.file_name().ok_or("--out names no file")?);
+    write::files::commit(out.parent().unwrap_or(Path::new(".")), &[(name, bytes)])
 }
