@@ -134,9 +134,9 @@ name the later step that builds them.
        time of each stage. signoff/dac8.toml extracts with ``parasitics = "rc"``, except
        cap_unit, which is extracted with "c" because it has no MOS and Magic's resistance
        extraction writes no resistor for it (the reason is written in the configuration).
-       benches/cdac_reset.sp runs with KLU, which took the sign-off's spec check from 447 s to
-       about 60 s in the clean-clone CI on 2 cores. The stage times of the later benches come
-       with steps 3 to 5.
+       benches/cdac_reset.sp runs with KLU. In a clean-clone CI run on 2 cores the spec check
+       of ``signoff run`` went from 447 s to 52 s and the whole run from 688 s to 337 s. The
+       stage times of the later benches come with steps 3 to 5.
    * - R10
      - An input capacitance of 10 fF at ``bufin`` meets "0.2 % of C_top" yet leaves 0.50 LSB
        at tt and 0.56 LSB at fast for the whole first update, with no room left for linear
