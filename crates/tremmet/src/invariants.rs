@@ -182,7 +182,7 @@ pub fn units(nets: &mut Nets) -> Vec<Unit> {
 }
 
 /// Invariant 1 on the layout: active units counted by the net of their bottom plate.
-pub fn units_per_bit(units: &[Unit], counts: &Counts) -> Vec<String> {
+pub fn units_per_group(units: &[Unit], counts: &Counts) -> Vec<String> {
     let mut found: BTreeMap<String, u32> = BTreeMap::new();
     let mut problems = Vec::new();
     for u in units.iter().filter(|u| u.top.as_deref() == Some("TOP")) {
@@ -400,9 +400,4 @@ pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, St
         return Err(format!("no subcircuit {subckt}"));
     }
     Ok(out)
-}
-
-/// Invariant 1 on written SPICE, whose units on TOP are all active.
-pub fn spice_bits(units: &BTreeMap<String, u32>, counts: &Counts) -> Vec<String> {
-    group_counts(units, counts)
 }

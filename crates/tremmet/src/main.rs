@@ -61,16 +61,21 @@ fn value<'a>(named: &'a [(String, String)], flag: &str) -> Result<&'a str, Strin
         .ok_or(format!("{flag} is required\n{USAGE}"))
 }
 
-fn build(args: &[String]) -> Result<(), String> {
+/// Reads `SPEC --out PATH` of a subcommand; returns the spec, the output path and the command line.
+fn spec_and_out(verb: &str, args: &[String]) -> Result<(tremmet::spec::Spec, PathBuf, String), String> {
     let (named, rest) = options(args, &["--out"])?;
     let out = PathBuf::from(value(&named, "--out")?);
     let [spec_path] = rest.as_slice() else {
-        return Err(format!("build takes one spec file\n{USAGE}"));
+        return Err(format!("{verb} takes one spec file\n{USAGE}"));
     };
-
-    // read and compile in memory
     let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
-    let command = format!("tremmet build {} --out {}", spec_path, out.display());
+    let command = format!("tremmet {verb} {spec_path} --out {}", out.display());
+    Ok((spec, out, command))
+}
+
+fn build(args: &[String]) -> Result<(), String> {
+    // read and compile in memory
+    let (spec, out, command) = spec_and_out("build", args)?;
     let views = blocks::views(&spec, &command)?;
 
     // write only once every view is made
@@ -94,13 +99,7 @@ fn merge(args: &[String]) -> Result<(), String> {
 }
 
 fn counts(args: &[String]) -> Result<(), String> {
-    let (named, rest) = options(args, &["--out"])?;
-    let out = PathBuf::from(value(&named, "--out")?);
-    let [spec_path] = rest.as_slice() else {
-        return Err(format!("counts takes one spec file\n{USAGE}"));
-    };
-    let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
-    let command = format!("tremmet counts {spec_path} --out {}", out.display());
+    let (spec, out, command) = spec_and_out("counts", args)?;
     write_one(&out, blocks::cdac_half::counts_text(&spec, &command).into_bytes())?;
     println!("tremmet: wrote the unit counts of {} into {}", spec.block, out.display());
     Ok(())

@@ -27,7 +27,7 @@ fn spice_units_per_bit() {
     let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
     println!("written SPICE units per bottom-plate net: {units:?}");
-    report("invariant 1 on the written SPICE", &invariants::spice_bits(&units, &Counts::for_bits(spec.bits)));
+    report("invariant 1 on the written SPICE", &invariants::group_counts(&units, &Counts::for_bits(spec.bits)));
     assert_eq!(units["BOFF"], 53);
     assert_eq!(units["VSS"], 52);
 }
@@ -47,7 +47,7 @@ fn circuit_needs_no_placement() {
     )
     .unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
-    report("circuit from the spec alone", &invariants::spice_bits(&units, &Counts::for_bits(spec.bits)));
+    report("circuit from the spec alone", &invariants::group_counts(&units, &Counts::for_bits(spec.bits)));
 }
 
 #[test]
@@ -58,7 +58,7 @@ fn layout_invariants_hold_on_cdac_half() {
     let units = invariants::units(&mut nets);
     println!("layout database: {} unit capacitors", units.len());
     assert_eq!(units.len(), 441 - 1);
-    report("invariant 1 on the layout", &invariants::units_per_bit(&units, &Counts::for_bits(spec.bits)));
+    report("invariant 1 on the layout", &invariants::units_per_group(&units, &Counts::for_bits(spec.bits)));
     report("invariant 2 on the layout", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
     report("invariant 3 on the layout", &invariants::rings(&layout, "cdac_half"));
     report("invariant 3 in every cell", &invariants::rings_per_cell(&layout, "cdac_half"));
@@ -95,14 +95,14 @@ fn layout_invariants_hold_at_every_size() {
             counts.ground
         );
         let name = format!("{bits} bits");
-        report(&name, &invariants::units_per_bit(&units, &counts));
+        report(&name, &invariants::units_per_group(&units, &counts));
         report(&name, &invariants::centroids_and_ring(&units, bits, spec.pitch));
         report(&name, &invariants::rings(&layout, "cdac_half"));
         report(&name, &invariants::rings_per_cell(&layout, "cdac_half"));
         report(&name, &invariants::branches(&mut nets, bits, spec.pitch.1));
         let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
         let written = invariants::spice_units(&text, "cdac_half").unwrap();
-        report(&name, &invariants::spice_bits(&written, &counts));
+        report(&name, &invariants::group_counts(&written, &counts));
     }
 }
 
@@ -145,9 +145,9 @@ fn small_array_at(pitch: (i64, i64)) -> Vec<Unit> {
 fn unit_count_just_past_the_limit_fails() {
     let counts = Counts::for_bits(2);
     let mut units = small_array();
-    assert!(invariants::units_per_bit(&units, &counts).is_empty());
+    assert!(invariants::units_per_group(&units, &counts).is_empty());
     units.push(unit(7500, 7500, "B1", "TOP"));
-    let problems = invariants::units_per_bit(&units, &counts);
+    let problems = invariants::units_per_group(&units, &counts);
     println!("extra unit: {problems:?}");
     assert_eq!(problems, vec!["bit 1 owns 3 units, expected 2"]);
 }
@@ -162,7 +162,7 @@ fn unit_moved_between_offset_and_ground_fails_both_ways() {
             .find(|u| u.bottom.as_deref() == Some(from) && u.top.as_deref() == Some("TOP"))
             .unwrap();
         moved.bottom = Some(to.to_string());
-        let problems = invariants::units_per_bit(&units, &counts);
+        let problems = invariants::units_per_group(&units, &counts);
         println!("unit moved from {from} to {to}: {problems:?}");
         let (offset, vss) = if from == "BOFF" { (2, 3) } else { (4, 1) };
         assert_eq!(
@@ -180,7 +180,7 @@ fn unit_on_a_net_of_no_group_fails() {
     let counts = Counts::for_bits(2);
     let mut units = small_array();
     units.push(unit(7500, 7500, "B2", "TOP"));
-    let problems = invariants::units_per_bit(&units, &counts);
+    let problems = invariants::units_per_group(&units, &counts);
     println!("unit on B2 of a 2-bit half: {problems:?}");
     assert_eq!(problems, vec!["1 active units hang on B2, which no group owns"]);
 }
