@@ -169,6 +169,7 @@ pub const M1_C1: Rule = rule("M1.c1", 50);
 pub const M1_D: Rule = rule("M1.d", 90_000);
 pub const MN_A: Rule = rule("M2.a", 200);
 pub const MN_B: Rule = rule("M2.b", 210);
+pub const MN_E: Rule = rule("M2.e", 240);
 pub const V1_A: Rule = rule("V1.a", 190);
 pub const V1_B: Rule = rule("V1.b", 220);
 pub const V1_C: Rule = rule("V1.c", 10);
@@ -214,11 +215,11 @@ pub const NEEDED_LAYERS: &[Layer] = &[
 
 /// The smallest unit pitch along one axis for a MIM side of `side` nm.
 ///
-/// Neighbouring bottom plates enclose their MIM by MIM.c and keep M5.b apart, with the room
-/// of one more Metal5 track (M5.a wide, M5.b spaced) between them. The routes themselves run
-/// on Metal4 under the plates.
+/// Neighbouring bottom plates enclose their MIM by MIM.c, and the gap between them holds a
+/// Metal5 shield of M5.a width that keeps M5.e from both wide plates. The routes themselves
+/// run on Metal4 under the plates.
 pub fn min_pitch(side: Nm) -> Nm {
-    side + 2 * MIM_C.value + MN_B.value + MN_A.value + MN_B.value
+    side + 2 * MIM_C.value + 2 * MN_E.value + MN_A.value
 }
 
 /// MIM capacitance of the kit's cap_cmim: area term and fringe term.
@@ -250,7 +251,7 @@ mod tests {
 
     #[test]
     fn default_pitch_fits_the_default_unit() {
-        assert_eq!(min_pitch(3000), 4820);
+        assert_eq!(min_pitch(3000), 4880);
         assert!(min_pitch(3000) <= 5000);
     }
 

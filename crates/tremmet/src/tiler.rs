@@ -47,12 +47,19 @@ pub struct Counts {
 /// Share of the supply that the code range spans, 255/361 in the 8-bit half.
 pub const SWING: f64 = 255.0 / 361.0;
 
-/// Top-plate parasitic in units, round(C_par / C_u), from a hand estimate.
+/// Top-plate parasitic in units, C_par / (C_u + its fringe), as a fixed part (the reset
+/// switch, the via stack and the feed) and a part per active place (the straps over the
+/// shields and the free places).
 ///
-/// The reset switch's drain and the top-plate via stack with its Metal4 track to the
-/// switch come to about 7 fF, half a 13.98 fF unit, which rounds to one unit. The
-/// linearity benches re-balance it from the extracted C_par.
-pub const PARASITIC_UNITS: u32 = 1;
+/// Fitted to the R and C extraction of this array with the 3.0 um unit at sides 9, 13 and 19,
+/// which gave 2.04, 3.01 and 5.15 units.
+pub const PARASITIC_FIXED: f64 = 1.14;
+pub const PARASITIC_PER_PLACE: f64 = 0.0111;
+
+/// round(C_par / C_u) for an active square of `side` places.
+pub fn parasitic_units(side: u64) -> u64 {
+    (PARASITIC_FIXED + PARASITIC_PER_PLACE * (side * side) as f64).round() as u64
+}
 
 impl Counts {
     /// Counts for a resolution of 1 to 10 bits.
@@ -65,19 +72,22 @@ impl Counts {
         let ideal = (levels as f64 / SWING).sqrt();
         let rounded = ((ideal - 1.0) / 2.0).round() as u64 * 2 + 1;
 
-        // smallest odd side whose offset group holds the ground group's split unit and the free place
-        let needed = levels + 2 * (1 + PARASITIC_UNITS as u64);
-        let smallest = (needed as f64).sqrt().ceil() as u64 | 1;
-        let side = rounded.max(smallest).max(3);
+        // smallest odd side whose offset group holds the ground group's split unit and the
+        // free places; the parasitic grows with the side, so a few sides are tried
+        let mut side = rounded.max(3);
+        while levels + 2 * (1 + parasitic_units(side)) > side * side {
+            side += 2;
+        }
+        let parasitic = parasitic_units(side);
         let total = side * side;
         let offset = (total - levels) / 2;
-        let ground = offset - 1 - PARASITIC_UNITS as u64;
+        let ground = offset - 1 - parasitic;
         Counts {
             bits,
             side: side as u32,
             offset: offset as u32,
             ground: ground as u32,
-            free: PARASITIC_UNITS,
+            free: parasitic as u32,
         }
     }
 
@@ -115,6 +125,10 @@ impl Counts {
 pub struct Placement {
     pub size: u32,
     pub places: Vec<Vec<Group>>,
+    /// Free place that holds the top plate's via stack, as (column, row).
+    pub via: (u32, u32),
+    /// Columns whose TopMetal1 straps join the rows of the top plate.
+    pub spines: Vec<u32>,
 }
 
 impl Placement {
@@ -157,6 +171,11 @@ impl Placement {
 /// are handed out from the centre outwards, each to the group furthest behind its share,
 /// so every group spreads over the whole radius.
 pub fn place(counts: &Counts) -> Placement {
+    place_columns(counts).unwrap_or_else(|| place_radial(counts))
+}
+
+/// The radial placement, for arrays too small for whole columns of a bit.
+pub fn place_radial(counts: &Counts) -> Placement {
     let side = counts.side as i64;
     let half = side / 2;
     let size = counts.side + 2;
@@ -167,36 +186,43 @@ pub fn place(counts: &Counts) -> Placement {
 
     // centre and the split pairs
     set(0, 0, Group::Free);
-    let odd = counts.free == 1;
     let mut need: Vec<(Group, u32)> = counts
         .groups()
         .into_iter()
         .map(|g| (g, counts.of(g)))
         .collect();
+    need.push((Group::Free, counts.free - 1));
     let mut take = |g: Group, n: u32| {
         let entry = need.iter_mut().find(|(h, _)| *h == g).expect("group listed");
         entry.1 -= n;
     };
-    set(1, 0, Group::Bit(0));
-    set(-1, 0, Group::Term);
+    set(-1, 0, Group::Bit(0));
+    set(1, 0, Group::Term);
     take(Group::Bit(0), 1);
     take(Group::Term, 1);
-    // an even offset group (1 bit only) takes whole pairs like the bits
-    let split_offset = counts.offset % 2 == 1;
-    if split_offset {
-        set(0, 1, Group::Offset);
-        set(0, -1, Group::Ground);
-        take(Group::Offset, 1);
-        take(Group::Ground, 1);
+
+    // the two odd ones of offset, ground and the other free places share a pair
+    let rest = [
+        (Group::Offset, counts.offset),
+        (Group::Ground, counts.ground),
+        (Group::Free, counts.free - 1),
+    ];
+    let odd: Vec<Group> = rest.iter().filter(|(_, n)| n % 2 == 1).map(|(g, _)| *g).collect();
+    assert!(odd.is_empty() || odd.len() == 2, "the active places less three are even");
+    let split_pair = odd.len() == 2;
+    if split_pair {
+        set(0, 1, odd[0]);
+        set(0, -1, odd[1]);
+        take(odd[0], 1);
+        take(odd[1], 1);
     }
-    assert!(odd, "the tiler leaves exactly one place free, the centre");
 
     // pairs from the centre out
     let mut pairs: Vec<(i64, i64)> = Vec::new();
     for x in -half..=half {
         for y in -half..=half {
             let first = (x, y) > (0, 0);
-            let split = (x, y) == (1, 0) || (split_offset && (x, y) == (0, 1));
+            let split = (x, y) == (1, 0) || (split_pair && (x, y) == (0, 1));
             if first && !split {
                 pairs.push((x, y));
             }
@@ -204,25 +230,177 @@ pub fn place(counts: &Counts) -> Placement {
     }
     pairs.sort_by_key(|&(x, y)| (x * x + y * y, angle_key(x, y)));
 
-    // hand out pairs by largest deficit
-    let total_pairs = pairs.len() as f64;
-    let shares: Vec<f64> = need.iter().map(|(_, n)| *n as f64 / 2.0 / total_pairs).collect();
+    // the centre column and the outer ring go to the groups off the code first
+    let reserved = |&(x, y): &(i64, i64)| x == 0 || x.abs() == half || y.abs() == half;
+    let (outer, inner): (Vec<(i64, i64)>, Vec<(i64, i64)>) = pairs.into_iter().partition(reserved);
+    let off_code = [Group::Offset, Group::Ground, Group::Free];
+    let left = hand_out(&outer, &mut need, |g| off_code.contains(&g), &mut set);
+    let mut rest = inner;
+    rest.extend(left);
+    rest.sort_by_key(|&(x, y)| (x * x + y * y, angle_key(x, y)));
+    let left = hand_out(&rest, &mut need, |_| true, &mut set);
+    assert!(left.is_empty() && need.iter().all(|(_, n)| *n == 0), "pairs and units agree");
+    let centre = size / 2;
+    Placement { size, places, via: (centre, centre), spines: vec![centre] }
+}
+
+/// Places the code bits in as few columns as each needs, so that the lanes under the array
+/// grow with a bit's units and not with its spread.
+///
+/// Bit 0, the termination unit and the next bits that fit share the centre column. The larger
+/// bits, largest first, fill pairs of columns (x, -x) from the outside in, with
+/// point-symmetric pairs of places, so every centroid is the centre. The groups off the code (offset, ground, free) take the
+/// outer ring, where the top plate's rows join, and every place left over. The top plate's
+/// via stack sits at the foot of the centre column in the ring, so its feed leaves the array
+/// at once. Returns None where the array is too small for this.
+pub fn place_columns(counts: &Counts) -> Option<Placement> {
+    let side = counts.side as i64;
+    let half = side / 2;
+    if half < 3 || counts.free < 1 {
+        return None;
+    }
+    let size = counts.side + 2;
+    let mut places = vec![vec![Group::Free; size as usize]; size as usize];
+    let mut filled = vec![vec![false; size as usize]; size as usize];
+    let index = |x: i64, y: i64| ((x + half + 1) as usize, (y + half + 1) as usize);
+    for column in places.iter_mut() {
+        for g in column.iter_mut() {
+            *g = Group::Dummy;
+        }
+    }
+    let put = |places: &mut Vec<Vec<Group>>, filled: &mut Vec<Vec<bool>>, x: i64, y: i64, g: Group| {
+        let (c, r) = index(x, y);
+        assert!(!filled[c][r], "place ({x}, {y}) is taken once");
+        places[c][r] = g;
+        filled[c][r] = true;
+    };
+
+    // centre column: bit 0 and the termination unit, then the smallest bits that fit whole
+    let capacity = (half - 1) as u32;
+    put(&mut places, &mut filled, 0, 1, Group::Bit(0));
+    put(&mut places, &mut filled, 0, -1, Group::Term);
+    let mut y = 2;
+    let mut k = 1;
+    while k < counts.bits && (y - 2) as u32 + (1 << (k - 1)) <= capacity - 1 {
+        for _ in 0..(1u32 << (k - 1)) {
+            put(&mut places, &mut filled, 0, y, Group::Bit(k));
+            put(&mut places, &mut filled, 0, -y, Group::Bit(k));
+            y += 1;
+        }
+        k += 1;
+    }
+
+    // column pairs: larger bits, largest first, each column filled before the next
+    let per_column = (2 * half - 1) as u32;
+    let columns = (half - 1) as u32;
+    let mut free_pairs: Vec<u32> = vec![per_column; columns as usize];
+    let mut next_y: Vec<i64> = vec![-(half - 1); columns as usize];
+    for bit in (k..counts.bits).rev() {
+        let mut pairs = 1u32 << (bit - 1);
+        while pairs > 0 {
+            // the fullest column that still has room, so a bit's remainder stays in one
+            // column; outer columns first, because the spines' straps reach the lanes there
+            let pick = (0..columns as usize)
+                .filter(|&i| free_pairs[i] > 0)
+                .min_by_key(|&i| (free_pairs[i] < pairs.min(per_column), free_pairs[i], std::cmp::Reverse(i)))?;
+            let take = pairs.min(free_pairs[pick]);
+            let x = pick as i64 + 1;
+            for _ in 0..take {
+                let y = next_y[pick];
+                put(&mut places, &mut filled, x, y, Group::Bit(bit));
+                put(&mut places, &mut filled, -x, -y, Group::Bit(bit));
+                next_y[pick] += 1;
+            }
+            free_pairs[pick] -= take;
+            pairs -= take;
+        }
+    }
+
+    // groups off the code: the via place and its partner, the centre, then pairs
+    let mut need = vec![
+        (Group::Offset, counts.offset),
+        (Group::Ground, counts.ground),
+        (Group::Free, counts.free - 1),
+    ];
+    put(&mut places, &mut filled, 0, -half, Group::Free);
+    let odd: Vec<usize> = (0..need.len()).filter(|&i| need[i].1 % 2 == 1).collect();
+    let singles = match odd.len() {
+        0 => {
+            let largest = (0..need.len()).max_by_key(|&i| need[i].1)?;
+            [largest, largest]
+        }
+        2 => [odd[0], odd[1]],
+        _ => return None,
+    };
+    for (i, (x, y)) in singles.into_iter().zip([(0, half), (0, 0)]) {
+        if need[i].1 == 0 {
+            return None;
+        }
+        put(&mut places, &mut filled, x, y, need[i].0);
+        need[i].1 -= 1;
+    }
+    let mut open: Vec<(i64, i64)> = Vec::new();
+    for x in -half..=half {
+        for y in -half..=half {
+            let (c, r) = index(x, y);
+            if (x, y) > (0, 0) && !filled[c][r] {
+                open.push((x, y));
+            }
+        }
+    }
+    let ring = |&(x, y): &(i64, i64)| x.abs() == half || y.abs() == half;
+    open.sort_by_key(|p| (!ring(p), p.0 * p.0 + p.1 * p.1, angle_key(p.0, p.1)));
+    if open.len() as u32 * 2 != need.iter().map(|(_, n)| n).sum::<u32>() {
+        return None;
+    }
+    let mut set = |x: i64, y: i64, g: Group| put(&mut places, &mut filled, x, y, g);
+    let left = hand_out(&open, &mut need, |_| true, &mut set);
+    if !left.is_empty() || need.iter().any(|(_, n)| *n != 0) {
+        return None;
+    }
+    let via = index(0, -half);
+    Some(Placement {
+        size,
+        places,
+        via: (via.0 as u32, via.1 as u32),
+        spines: vec![1, size - 2],
+    })
+}
+
+/// Hands out `pairs` in order, each to the allowed group furthest behind its share, and
+/// returns the pairs that no allowed group still needs.
+fn hand_out(
+    pairs: &[(i64, i64)],
+    need: &mut [(Group, u32)],
+    allowed: impl Fn(Group) -> bool,
+    set: &mut impl FnMut(i64, i64, Group),
+) -> Vec<(i64, i64)> {
+    let total: f64 = need.iter().filter(|(g, _)| allowed(*g)).map(|(_, n)| *n as f64 / 2.0).sum();
+    let shares: Vec<f64> = need.iter().map(|(_, n)| *n as f64 / 2.0 / total.max(1.0)).collect();
     let mut given = vec![0u32; need.len()];
+    let mut left = Vec::new();
     for (index, &(x, y)) in pairs.iter().enumerate() {
         let position = index as f64 + 1.0;
         let pick = (0..need.len())
-            .filter(|&i| given[i] * 2 < need[i].1)
+            .filter(|&i| allowed(need[i].0) && given[i] * 2 < need[i].1)
             .max_by(|&a, &b| {
                 let da = shares[a] * position - given[a] as f64;
                 let db = shares[b] * position - given[b] as f64;
                 da.partial_cmp(&db).unwrap().then(b.cmp(&a))
-            })
-            .expect("pairs and units agree");
-        given[pick] += 1;
-        set(x, y, need[pick].0);
-        set(-x, -y, need[pick].0);
+            });
+        match pick {
+            Some(i) => {
+                given[i] += 1;
+                set(x, y, need[i].0);
+                set(-x, -y, need[i].0);
+            }
+            None => left.push((x, y)),
+        }
     }
-    Placement { size, places }
+    for (entry, g) in need.iter_mut().zip(given) {
+        entry.1 -= 2 * g;
+    }
+    left
 }
 
 /// Orders points of equal radius by angle, with integers only.
@@ -260,27 +438,28 @@ impl fmt::Display for Placement {
 mod tests {
     use super::*;
 
-    /// Side, offset and ground of each resolution, from side^2 = 2^bits - 1 + 2 offset and
-    /// ground = offset - 2, with the side near sqrt((2^bits - 1) / SWING).
-    const SIZES: [(u32, u32, u32, u32); 10] = [
-        (1, 3, 4, 2),
-        (2, 3, 3, 1),
-        (3, 5, 9, 7),
-        (4, 5, 5, 3),
-        (5, 7, 9, 7),
-        (6, 9, 9, 7),
-        (7, 13, 21, 19),
-        (8, 19, 53, 51),
-        (9, 27, 109, 107),
-        (10, 39, 249, 247),
+    /// Side, offset, ground and free places of each resolution, from side^2 = 2^bits - 1 +
+    /// 2 offset and ground = offset - 1 - free, with the side near sqrt((2^bits - 1) / SWING)
+    /// and free = round(1.14 + 0.0111 side^2).
+    const SIZES: [(u32, u32, u32, u32, u32); 10] = [
+        (1, 3, 4, 2, 1),
+        (2, 3, 3, 1, 1),
+        (3, 5, 9, 7, 1),
+        (4, 5, 5, 3, 1),
+        (5, 7, 9, 6, 2),
+        (6, 9, 9, 6, 2),
+        (7, 13, 21, 17, 3),
+        (8, 19, 53, 47, 5),
+        (9, 27, 109, 99, 9),
+        (10, 39, 249, 230, 18),
     ];
 
     #[test]
     fn every_resolution_fills_its_array() {
-        for (bits, side, offset, ground) in SIZES {
+        for (bits, side, offset, ground, free) in SIZES {
             let c = Counts::for_bits(bits);
-            println!("tiler counts: {bits} bits, side {}, offset {}, ground {}", c.side, c.offset, c.ground);
-            assert_eq!((c.side, c.offset, c.ground, c.free), (side, offset, ground, 1), "{bits} bits");
+            println!("tiler counts: {bits} bits, side {}, offset {}, ground {}, free {}", c.side, c.offset, c.ground, c.free);
+            assert_eq!((c.side, c.offset, c.ground, c.free), (side, offset, ground, free), "{bits} bits");
             let used: u32 = c.groups().iter().map(|g| c.of(*g)).sum();
             assert_eq!(used + c.free, c.active(), "{bits} bits");
         }
@@ -294,10 +473,13 @@ mod tests {
             println!("tiler: {bits} bits on {} x {} places\n{p}", p.size, p.size);
             for g in c.groups() {
                 assert_eq!(p.count(g), c.of(g), "{bits} bits, {g}");
+                if c.of(g) == 0 {
+                    continue;
+                }
                 let (x, y) = p.centroid(g).unwrap();
                 assert!((x * x + y * y).sqrt() <= 1.0, "{bits} bits, {g} centroid ({x}, {y})");
             }
-            assert_eq!(p.count(Group::Free), 1);
+            assert_eq!(p.count(Group::Free), c.free);
             assert_eq!(p.count(Group::Dummy), 4 * (c.side + 1));
         }
     }
@@ -306,6 +488,7 @@ mod tests {
     fn even_groups_sit_exactly_at_the_centre() {
         let c = Counts::for_bits(8);
         let p = place(&c);
+        println!("tiler: 8 bits\n{p}");
         for k in 1..8 {
             assert_eq!(p.centroid(Group::Bit(k)), Some((0.0, 0.0)), "bit {k}");
         }

@@ -29,7 +29,7 @@ fn spice_units_per_bit() {
     println!("written SPICE units per bottom-plate net: {units:?}");
     report("invariant 1 on the written SPICE", &invariants::group_counts(&units, &Counts::for_bits(spec.bits)));
     assert_eq!(units["BOFF"], 53);
-    assert_eq!(units["VSS"], 52);
+    assert_eq!(units["VSS"], 48);
 }
 
 #[test]
@@ -57,7 +57,7 @@ fn layout_invariants_hold_on_cdac_half() {
     let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
     let units = invariants::units(&mut nets);
     println!("layout database: {} unit capacitors", units.len());
-    assert_eq!(units.len(), 441 - 1);
+    assert_eq!(units.len(), 441 - 5);
     report("invariant 1 on the layout", &invariants::units_per_group(&units, &Counts::for_bits(spec.bits)));
     report("invariant 2 on the layout", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
     report("invariant 3 on the layout", &invariants::rings(&layout, "cdac_half"));

@@ -18,16 +18,16 @@ const ERROR_CASES: &[(&str, Option<usize>, Option<&str>, &str)] = &[
     ("unit_device.spec", Some(4), Some("unit"), "cap_cmim"),
     ("unit_zero.spec", Some(4), Some("unit"), "above zero"),
     ("mim_below_min.spec", Some(4), Some("unit"), "MIM.a"),
-    ("pitch_small.spec", Some(6), Some("pitch"), "minimum is 3.820 um"),
+    ("pitch_small.spec", Some(6), Some("pitch"), "minimum is 3.880 um"),
     ("off_grid.spec", Some(4), Some("unit"), "5 nm manufacturing grid"),
     ("layer_unknown.spec", Some(7), Some("layers"), "\"Metal7\""),
     ("layer_twice.spec", Some(7), Some("layers"), "given twice"),
     ("layer_missing.spec", Some(7), Some("layers"), "leaves out Metal4"),
-    ("first_error.spec", Some(3), Some("pitch"), "minimum is 4.820 um"),
+    ("first_error.spec", Some(3), Some("pitch"), "minimum is 4.880 um"),
     ("empty.spec", None, None, "empty"),
     ("lanes_narrow.spec", Some(4), Some("unit"), "at least 3.250 um"),
-    ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.165 um"),
-    ("top_lane_pitch.spec", Some(6), Some("pitch"), "TOP lane of 9 bits beside the next plate; the minimum is 5.165 um"),
+    ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.310 um"),
+    ("top_lane_pitch.spec", Some(6), Some("pitch"), "TOP lane of 9 bits beside the next plate; the minimum is 5.310 um"),
 ];
 
 fn root() -> PathBuf {
@@ -100,14 +100,14 @@ fn mim_at_minimum_passes() {
 #[test]
 fn pitch_at_minimum_passes() {
     let read = success(&case("pitch_at_min.spec"));
-    assert_eq!(read.pitch, (4820, 3820));
+    assert_eq!(read.pitch, (4900, 3880));
     println!("spec case pitch_at_min.spec: ok");
 }
 
 #[test]
 fn unit_holding_its_lanes_passes() {
     let read = success(&case("lanes_at_min.spec"));
-    assert_eq!((read.bits, read.unit.w, read.pitch.0), (9, 3250, 5165));
+    assert_eq!((read.bits, read.unit.w, read.pitch.0), (9, 3250, 5310));
     println!("spec case lanes_at_min.spec: ok");
 }
 

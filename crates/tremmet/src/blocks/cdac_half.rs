@@ -208,11 +208,16 @@ pub fn min_unit_width(bits: u32) -> Nm {
 /// The smallest x pitch for a unit of `width` and the lanes of `bits`.
 ///
 /// The TOP lane lies beyond the others, outside the plate at 9 bits and more, and the
-/// Metal5 bridge of the free place's via stack reaches it there, so it must keep M5.b
-/// from the next column's plate.
+/// Metal5 pad of the top plate's via stack sits on it there, so it must keep M5.e from the
+/// next column's plate.
 pub fn min_pitch_x(bits: u32, width: Nm) -> Nm {
-    let bridge = LANE_FIRST + lane(bits, "TOP") as Nm * LANE_PITCH + TRACK / 2 + via::PAD / 2;
-    tech::min_pitch(width).max(bridge + tech::MN_B.value)
+    let pad = LANE_FIRST + lane(bits, "TOP") as Nm * LANE_PITCH + TRACK / 2 + top_pad() / 2;
+    tech::min_pitch(width).max(pad + tech::MN_E.value)
+}
+
+/// Side of the Metal5 pad under the top plate's TopVia1.
+fn top_pad() -> Nm {
+    (TV1_A.value + 2 * TV1_C.value).max(via::PAD)
 }
 const BUS: Nm = 200;
 const BUS_PITCH: Nm = 410;
@@ -222,6 +227,7 @@ struct Frame {
     bits: u32,
     pitch: (Nm, Nm),
     plate: Nm,
+    plate_height: Nm,
     size: u32,
     /// Lower-left corner of place (0, 0).
     origin: Point,
@@ -251,8 +257,13 @@ impl Frame {
         self.origin.y - 3500 - lane(self.bits, net) as Nm * BUS_PITCH
     }
 
+    /// TopVia1 of the via stack, over the TOP lane at the height of the plate's centre.
+    fn top_via_at(&self, column: u32, row: u32) -> Point {
+        Point::new(self.lane_x(column, "TOP"), self.plate_centre(column, row).y)
+    }
+
     fn top_edge(&self) -> Nm {
-        self.place(0, self.size - 1).y + self.plate
+        self.place(0, self.size - 1).y + self.plate_height
     }
 }
 
@@ -261,12 +272,14 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
     let counts = Counts::for_bits(spec.bits);
     let placement = tiler::place(&counts);
     let unit = db.cell("cap_unit").ok_or("cap_unit is drawn before the half")?.clone();
-    let plate = unit.shapes_on(Layer::Metal5).next().expect("unit has a plate").width();
+    let plate_rect = *unit.shapes_on(Layer::Metal5).next().expect("unit has a plate");
+    let plate = plate_rect.width();
     let top_plate = *unit.shapes_on(Layer::TopMetal1).next().expect("unit has a top plate");
     let frame = Frame {
         bits: spec.bits,
         pitch: spec.pitch,
         plate,
+        plate_height: plate_rect.height(),
         size: placement.size,
         origin: Point::new(6000, 0),
         top_plate,
@@ -295,6 +308,7 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
         db.add(row_cell(&frame, &placement, row));
     }
     db.add(tracks_cell(&frame, &placement));
+    db.add(shield_cell(&frame, &placement));
 
     // driver bank below the buses
     let mut half = LayoutCell::new("cdac_half");
@@ -321,11 +335,14 @@ fn row_cell(frame: &Frame, placement: &Placement, row: u32) -> LayoutCell {
         let corner = frame.place(column, row);
         let centre = frame.plate_centre(column, row);
         if group == Group::Free {
-            top_via(&mut cell, frame, column, row);
+            cell.rect(Layer::TopMetal1, frame.top_plate.shift(corner.x, corner.y));
+            if (column, row) == placement.via {
+                top_via(&mut cell, frame, column, row);
+            }
         } else {
             cell.place("cap_unit", &format!("U{column}"), corner);
             let net = bottom_net(group);
-            let at = Point::new(frame.lane_x(column, &net), corner.y + frame.plate / 2);
+            let at = Point::new(frame.lane_x(column, &net), corner.y + frame.plate_height / 2);
             cell.place("cdac_via4", &format!("V{column}"), at);
         }
 
@@ -337,9 +354,12 @@ fn row_cell(frame: &Frame, placement: &Placement, row: u32) -> LayoutCell {
                 cell.rect_nm(Layer::TopMetal1, centre.x, centre.y - strap / 2, end.x, centre.y + strap / 2);
             }
         }
+        // TOP joins its rows in the spine columns only, so no strap of TOP lies over the
+        // bit lanes where they cross the gaps between rows
         if row + 1 < placement.size {
             let up = placement.at(column, row + 1);
-            if is_top(group) == is_top(up) {
+            let spine = placement.spines.contains(&column) || !is_top(group);
+            if is_top(group) == is_top(up) && spine {
                 let end = frame.plate_centre(column, row + 1);
                 cell.rect_nm(Layer::TopMetal1, centre.x - strap / 2, centre.y, centre.x + strap / 2, end.y);
             }
@@ -348,34 +368,23 @@ fn row_cell(frame: &Frame, placement: &Placement, row: u32) -> LayoutCell {
     cell
 }
 
-/// The top plate's way down at the free place: TopVia1, Metal5, Via4 onto the TOP lane.
+/// The top plate's way down at the centre place: TopVia1 over the TOP lane, a Metal5 pad
+/// and Via4 onto the lane.
+///
+/// The cut sits on the plate or on the strap to the right, straight above the lane, so no
+/// Metal5 of TOP crosses the bit lanes.
 fn top_via(cell: &mut LayoutCell, frame: &Frame, column: u32, row: u32) {
-    let centre = frame.plate_centre(column, row);
-    let corner = frame.place(column, row);
-    cell.rect(
-        Layer::TopMetal1,
-        frame.top_plate.shift(corner.x, corner.y),
-    );
-    cell.rect(Layer::TopVia1, Rect::centred(centre, TV1_A.value, TV1_A.value));
-    let lane = frame.lane_x(column, "TOP");
-    let enclosure = TV1_A.value / 2 + TV1_C.value;
-
-    // with few bits the TOP lane lies left of the plate's centre
-    let m5 = Rect::new(
-        (centre.x - enclosure).min(lane - via::PAD / 2),
-        centre.y - enclosure,
-        (centre.x + enclosure).max(lane + via::PAD / 2),
-        centre.y + enclosure,
-    );
-    cell.rect(Layer::Metal5, m5);
-    cell.rect(Layer::Via4, Rect::centred(Point::new(lane, centre.y), via::CUT, via::CUT));
-    cell.rect(Layer::Metal4, Rect::centred(Point::new(lane, centre.y), TRACK, via::PAD));
+    let at = frame.top_via_at(column, row);
+    cell.rect(Layer::TopVia1, Rect::centred(at, TV1_A.value, TV1_A.value));
+    cell.rect(Layer::Metal5, Rect::centred(at, top_pad(), top_pad()));
+    cell.rect(Layer::Via4, Rect::centred(at, via::CUT, via::CUT));
+    cell.rect(Layer::Metal4, Rect::centred(at, TRACK, via::PAD));
 }
 
 /// Metal4 lanes down every column onto the Metal3 buses.
 fn tracks_cell(frame: &Frame, placement: &Placement) -> LayoutCell {
     let mut cell = LayoutCell::new("cdac_tracks");
-    let top = frame.top_edge() - frame.plate / 2 + via::PAD / 2;
+    let top = frame.top_edge() - frame.plate_height / 2 + via::PAD / 2;
     for column in 0..placement.size {
         let used = column_nets(placement, column);
         for net in lane_nets(frame.bits) {
@@ -389,6 +398,68 @@ fn tracks_cell(frame: &Frame, placement: &Placement) -> LayoutCell {
         }
     }
     cell
+}
+
+/// Metal5 at VSS between the plates and under the free places, over the Metal4 lanes.
+///
+/// The TopMetal1 straps of TOP cross the gaps between rows straight above the lanes, so a
+/// strip in every such gap keeps the lanes' coupling to TOP from growing with their length
+/// instead of their units. The strips end on the dummy plates, which carry VSS.
+fn shield_cell(frame: &Frame, placement: &Placement) -> LayoutCell {
+    let mut cell = LayoutCell::new("cdac_shield");
+    let space = tech::MN_E.value;
+    let last = placement.size - 1;
+    let left = frame.place(0, 0).x;
+    let right = frame.place(last, 0).x + frame.plate;
+
+    // strips between rows, joined to the dummy columns
+    for row in 0..last {
+        let below = frame.place(0, row).y + frame.plate_height;
+        let above = frame.place(0, row + 1).y;
+        cell.rect_nm(Layer::Metal5, left, below + space, right, above - space);
+        for column in [0, last] {
+            let x = frame.place(column, 0).x;
+            cell.rect_nm(Layer::Metal5, x, below, x + frame.plate, above);
+        }
+    }
+
+    // free places, around the via stack's pad
+    for column in 0..placement.size {
+        for row in 0..placement.size {
+            if placement.at(column, row) != Group::Free {
+                continue;
+            }
+            let corner = frame.place(column, row);
+            let reach = frame.pitch.1 - frame.plate_height - space;
+            let area = Rect::new(corner.x, corner.y - reach, corner.x + frame.plate, corner.y + frame.plate_height + reach);
+            if (column, row) == placement.via {
+                let hole = Rect::centred(frame.top_via_at(column, row), top_pad(), top_pad()).grow(space);
+                for piece in around(area, hole) {
+                    cell.rect(Layer::Metal5, piece);
+                }
+            } else {
+                cell.rect(Layer::Metal5, area);
+            }
+        }
+    }
+    cell
+}
+
+/// Pieces of `area` outside `hole`, leaving out any narrower than M5.a.
+fn around(area: Rect, hole: Rect) -> Vec<Rect> {
+    let (low, high) = (hole.y0.clamp(area.y0, area.y1), hole.y1.clamp(area.y0, area.y1));
+    let (west, east) = (hole.x0.clamp(area.x0, area.x1), hole.x1.clamp(area.x0, area.x1));
+    let pieces = [
+        (area.x0, area.y0, area.x1, low),
+        (area.x0, high, area.x1, area.y1),
+        (area.x0, low, west, high),
+        (east, low, area.x1, high),
+    ];
+    pieces
+        .into_iter()
+        .filter(|&(x0, y0, x1, y1)| x1 - x0 >= tech::MN_A.value && y1 - y0 >= tech::MN_A.value)
+        .map(|(x0, y0, x1, y1)| Rect::new(x0, y0, x1, y1))
+        .collect()
 }
 
 /// Placed driver or switch, with its cell's pins moved into the half's frame.
@@ -416,6 +487,7 @@ fn half_top(
         half.place(&format!("cdac_row{row}"), &format!("R{row}"), Point::new(0, 0));
     }
     half.place("cdac_tracks", "T", Point::new(0, 0));
+    half.place("cdac_shield", "S", Point::new(0, 0));
 
     let left = frame.origin.x - 3000;
     let lowest_bus = lane_nets(frame.bits)
@@ -626,9 +698,9 @@ fn half_top(
     let drain = switch.pin("D");
     let drain_at = Point::new(drain.x1 - via::PAD / 2, drain.centre().y);
     via::stack_above(half, 1, 4, drain_at);
-    let centre_column = placement.size / 2;
-    let top_lane = frame.lane_x(centre_column, "TOP");
-    let free = frame.plate_centre(centre_column, centre_column);
+    let (via_column, via_row) = placement.via;
+    let top_lane = frame.lane_x(via_column, "TOP");
+    let free = frame.plate_centre(via_column, via_row);
     let jog_y = lowest_bus - 1200;
     half.rect_nm(Layer::Metal4, top_lane - TRACK / 2, jog_y - TRACK / 2, top_lane + TRACK / 2, free.y);
     half.rect_nm(Layer::Metal4, top_lane - TRACK / 2, jog_y - TRACK / 2, drain_at.x + TRACK / 2, jog_y + TRACK / 2);
