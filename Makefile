@@ -7,10 +7,11 @@ SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_inv_long hv_nand2 hv_switch cda
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 COUNTS := $(BUILD)/counts/cdac_half.txt
+OSDI := $(BUILD)/va/dac8.osdi
 
 .PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff clean
 
-all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds) $(COUNTS)
+all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds) $(COUNTS) $(OSDI)
 
 tremmet:
 	cargo build --release --locked
@@ -27,6 +28,11 @@ $(BUILD)/gds/full/%.gds: $(BUILD)/.views
 # unit counts of each group, which the GDS check compares with the layout
 $(COUNTS): $(BUILD)/.views
 	$(TREMMET) counts $(SPEC) --out $@
+
+# compile the behavioural model for ngspice
+$(BUILD)/va/%.osdi: $(BUILD)/.views
+	mkdir -p $(@D)
+	openvaf $(BUILD)/cells/$*/$*.va -o $@
 
 # Python packages of the checks, in a virtual environment of the build
 $(VENV)/.installed: checks/requirements.txt
@@ -51,8 +57,8 @@ gds-invariants: all $(VENV)/.installed
 cargo-test:
 	cargo test --locked
 
-pytest: $(VENV)/.installed
-	$(PYTHON) -m pytest -v checks
+pytest: $(VENV)/.installed $(OSDI)
+	$(PYTHON) -m pytest -v checks benches
 
 signoff: all
 	signoff run signoff/dac8.toml

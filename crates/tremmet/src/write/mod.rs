@@ -5,3 +5,4 @@ pub mod gds;
 pub mod lef;
 pub mod merge;
 pub mod spice;
+pub mod veriloga;
