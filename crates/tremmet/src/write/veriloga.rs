@@ -1,6 +1,6 @@
 //! Verilog-A model of the interleaved DAC
 
-use crate::tiler::{self, Counts};
+use crate::tiler::Counts;
 
 /// Ideal weights of one capacitor half in LSB: the bits, the offset group and the parasitic.
 ///
@@ -12,7 +12,7 @@ pub fn ideal_weights(bits: u32) -> (Vec<f64>, f64, f64) {
     let levels = (1u32 << bits) - 1;
     let weights = (0..bits).map(|k| f64::from(1u32 << k)).collect();
     let offset = f64::from(counts.offset);
-    let parasitic = f64::from(on_top - levels - counts.offset + tiler::PARASITIC_UNITS);
+    let parasitic = f64::from(on_top - levels - counts.offset + counts.free);
     (weights, offset, parasitic)
 }
 
@@ -113,7 +113,7 @@ mod tests {
         let counts = crate::tiler::Counts::for_bits(8);
         assert_eq!(offset, f64::from(counts.offset));
         let total: f64 = weights.iter().sum::<f64>() + offset + parasitic;
-        let expected = counts.active() - counts.free + crate::tiler::PARASITIC_UNITS;
+        let expected = counts.active();
         assert_eq!(total, f64::from(expected));
     }
 }
