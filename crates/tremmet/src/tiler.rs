@@ -2,6 +2,10 @@
 
 use std::fmt;
 
+use crate::geom::Nm;
+use crate::spec::Spec;
+use crate::tech;
+
 /// What a place of the array holds.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Group {
@@ -47,26 +51,44 @@ pub struct Counts {
 /// Share of the supply that the code range spans, 255/361 in the 8-bit half.
 pub const SWING: f64 = 255.0 / 361.0;
 
-/// Top-plate parasitic in units, C_par / (C_u + its fringe), as a fixed part (the reset
-/// switch, the via stack and the feed) and a part per active place (the straps over the
-/// shields and the free places).
+/// Top-plate parasitic beyond the units: a fixed part (the reset switch, the via stack and
+/// the feed) and a part per active place at a 5 um x pitch (the plates and straps of TOP over
+/// the shields between rows), which grows with the x pitch.
 ///
 /// Fitted to the R and C extraction of this array with the 3.0 um unit at sides 9, 13 and 19,
-/// which gave 2.04, 3.01 and 5.15 units.
-pub const PARASITIC_FIXED: f64 = 1.14;
-pub const PARASITIC_PER_PLACE: f64 = 0.0111;
+/// which gave 2.04, 3.01 and 5.15 units, and checked with the 3.6 um unit at a 5.6 um pitch,
+/// where it predicts 3.97 units against 3.89 extracted.
+pub const PARASITIC_FIXED_FF: f64 = 16.4;
+pub const PARASITIC_PER_PLACE_FF: f64 = 0.160;
 
-/// round(C_par / C_u) for an active square of `side` places.
-pub fn parasitic_units(side: u64) -> u64 {
-    (PARASITIC_FIXED + PARASITIC_PER_PLACE * (side * side) as f64).round() as u64
+/// Fringe of one unit's plates to its neighbours' top plates, which the extraction adds to
+/// every unit alike.
+pub const UNIT_FRINGE_FF: f64 = 0.42;
+
+/// round(C_par / C_u) for an active square of `side` places of a `unit_ff` unit at `pitch_x`.
+pub fn parasitic_units(side: u64, unit_ff: f64, pitch_x: Nm) -> u64 {
+    let places = (side * side) as f64;
+    let c_par = PARASITIC_FIXED_FF + PARASITIC_PER_PLACE_FF * places * pitch_x as f64 / 5000.0;
+    (c_par / (unit_ff + UNIT_FRINGE_FF)).round() as u64
 }
 
 impl Counts {
+    /// Counts of a spec's half, with the parasitic of its unit and pitch.
+    pub fn for_spec(spec: &Spec) -> Counts {
+        let unit_ff = tech::cmim_farads(spec.unit.w, spec.unit.l) * 1e15;
+        Counts::new(spec.bits, unit_ff, spec.pitch.0)
+    }
+
+    /// Counts of the dac8 unit (3.0 um, 13.98 fF) at a 5.0 um pitch, for 1 to 10 bits.
+    pub fn for_bits(bits: u32) -> Counts {
+        Counts::new(bits, tech::cmim_farads(3000, 3000) * 1e15, 5000)
+    }
+
     /// Counts for a resolution of 1 to 10 bits.
     ///
     /// The side follows the swing of the 8-bit half, but grows where the offset group
     /// would leave the ground group short; at 3 bits it takes 5 x 5 places instead of 3 x 3.
-    pub fn for_bits(bits: u32) -> Counts {
+    pub fn new(bits: u32, unit_ff: f64, pitch_x: Nm) -> Counts {
         assert!((1..=10).contains(&bits), "the spec reader allows 1 to 10 bits, not {bits}");
         let levels = (1u64 << bits) - 1;
         let ideal = (levels as f64 / SWING).sqrt();
@@ -75,10 +97,10 @@ impl Counts {
         // smallest odd side whose offset group holds the ground group's split unit and the
         // free places; the parasitic grows with the side, so a few sides are tried
         let mut side = rounded.max(3);
-        while levels + 2 * (1 + parasitic_units(side)) > side * side {
+        while levels + 2 * (1 + parasitic_units(side, unit_ff, pitch_x)) > side * side {
             side += 2;
         }
-        let parasitic = parasitic_units(side);
+        let parasitic = parasitic_units(side, unit_ff, pitch_x);
         let total = side * side;
         let offset = (total - levels) / 2;
         let ground = offset - 1 - parasitic;
@@ -162,19 +184,21 @@ impl Placement {
     }
 }
 
-/// Places every group common-centroid in the active square, with a dummy ring around it.
-///
-/// Places are paired by point symmetry about the centre, and each even group takes whole
-/// pairs, so its centroid is the centre exactly. The centre place stays free for the
-/// top-plate via stack. The four odd groups share two split pairs next to the centre: bit 0
-/// and the termination unit on one side, the offset and ground groups on the other. Pairs
-/// are handed out from the centre outwards, each to the group furthest behind its share,
-/// so every group spreads over the whole radius.
+/// Places every group common-centroid in the active square, with a dummy ring around it:
+/// in whole columns where the array is large enough, and radially below that.
 pub fn place(counts: &Counts) -> Placement {
     place_columns(counts).unwrap_or_else(|| place_radial(counts))
 }
 
-/// The radial placement, for arrays too small for whole columns of a bit.
+/// Places every group radially.
+///
+/// Places are paired by point symmetry about the centre, and each even group takes whole
+/// pairs, so its centroid is the centre exactly. The centre place stays free for the
+/// top-plate via stack. The odd groups share split pairs next to the centre: bit 0 and the
+/// termination unit on one side, two of the offset, ground and free groups on the other.
+/// The centre column and the outer ring go to the groups off the code first, then pairs are
+/// handed out from the centre outwards, each to the group furthest behind its share, so
+/// every group spreads over the whole radius.
 pub fn place_radial(counts: &Counts) -> Placement {
     let side = counts.side as i64;
     let half = side / 2;
@@ -491,6 +515,43 @@ mod tests {
         println!("tiler: 8 bits\n{p}");
         for k in 1..8 {
             assert_eq!(p.centroid(Group::Bit(k)), Some((0.0, 0.0)), "bit {k}");
+        }
+    }
+
+    #[test]
+    fn eight_bits_take_whole_columns() {
+        let p = place(&Counts::for_bits(8));
+        let centre = p.size / 2;
+        let columns = |k: u32| -> Vec<u32> {
+            (0..p.size).filter(|&c| (0..p.size).any(|r| p.at(c, r) == Group::Bit(k))).collect()
+        };
+        for k in 0..4 {
+            assert_eq!(columns(k), vec![centre], "bit {k}");
+        }
+        let counts: Vec<usize> = (4..8).map(|k| columns(k).len()).collect();
+        println!("tiler: columns of bits 4 to 7: {counts:?}");
+        assert_eq!(counts, vec![2, 2, 4, 8]);
+        assert_eq!(p.via, (centre, 1));
+        assert_eq!(p.spines, vec![1, p.size - 2]);
+    }
+
+    #[test]
+    fn parasitic_follows_the_unit_and_the_side() {
+        let unit_3_0 = tech::cmim_farads(3000, 3000) * 1e15;
+        let unit_3_6 = tech::cmim_farads(3600, 3600) * 1e15;
+        assert_eq!(parasitic_units(9, unit_3_0, 5000), 2);
+        assert_eq!(parasitic_units(19, unit_3_0, 5000), 5);
+        assert_eq!(parasitic_units(39, unit_3_0, 5000), 18);
+        assert_eq!(parasitic_units(19, unit_3_6, 5600), 4);
+    }
+
+    #[test]
+    fn small_arrays_keep_the_radial_placement() {
+        for bits in 1..=10 {
+            let c = Counts::for_bits(bits);
+            let columns = place_columns(&c).is_some();
+            println!("tiler: {bits} bits, side {}, columns {columns}", c.side);
+            assert_eq!(columns, bits >= 8, "{bits} bits");
         }
     }
 }

@@ -27,7 +27,7 @@ fn spice_units_per_bit() {
     let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
     println!("written SPICE units per bottom-plate net: {units:?}");
-    report("invariant 1 on the written SPICE", &invariants::group_counts(&units, &Counts::for_bits(spec.bits)));
+    report("invariant 1 on the written SPICE", &invariants::group_counts(&units, &Counts::for_spec(&spec)));
     assert_eq!(units["BOFF"], 53);
     assert_eq!(units["VSS"], 48);
 }
@@ -47,7 +47,7 @@ fn circuit_needs_no_placement() {
     )
     .unwrap();
     let units = invariants::spice_units(&text, "cdac_half").unwrap();
-    report("circuit from the spec alone", &invariants::group_counts(&units, &Counts::for_bits(spec.bits)));
+    report("circuit from the spec alone", &invariants::group_counts(&units, &Counts::for_spec(&spec)));
 }
 
 #[test]
@@ -58,7 +58,7 @@ fn layout_invariants_hold_on_cdac_half() {
     let units = invariants::units(&mut nets);
     println!("layout database: {} unit capacitors", units.len());
     assert_eq!(units.len(), 441 - 5);
-    report("invariant 1 on the layout", &invariants::units_per_group(&units, &Counts::for_bits(spec.bits)));
+    report("invariant 1 on the layout", &invariants::units_per_group(&units, &Counts::for_spec(&spec)));
     report("invariant 2 on the layout", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
     report("invariant 3 on the layout", &invariants::rings(&layout, "cdac_half"));
     report("invariant 3 in every cell", &invariants::rings_per_cell(&layout, "cdac_half"));
@@ -82,7 +82,7 @@ fn sized(bits: u32) -> tremmet::spec::Spec {
 fn layout_invariants_hold_at_every_size() {
     for bits in 1..=10 {
         let spec = sized(bits);
-        let counts = Counts::for_bits(bits);
+        let counts = Counts::for_spec(&spec);
         let (layout, circuit) = blocks::databases(&spec).unwrap();
         let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
         let units = invariants::units(&mut nets);

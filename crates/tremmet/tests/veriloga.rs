@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use tremmet::tiler::{Counts, PARASITIC_UNITS};
+use tremmet::tiler::Counts;
 use tremmet::write::veriloga;
 
 /// A fresh scratch folder for one test.
@@ -40,7 +40,7 @@ fn check_text(text: &str, bits: u32) {
     // ideal defaults from the counts
     let counts = Counts::for_bits(bits);
     let on_top: u32 = counts.groups().iter().map(|g| counts.of(*g)).sum();
-    let parasitic = on_top - ((1 << bits) - 1) - counts.offset + PARASITIC_UNITS;
+    let parasitic = on_top - ((1 << bits) - 1) - counts.offset + counts.free;
     for half in ['a', 'b'] {
         for k in 0..bits {
             assert_eq!(default_of(text, &format!("w{half}{k}")), f64::from(1u32 << k));
