@@ -52,7 +52,7 @@ cargo-test:
 	cargo test --locked
 
 pytest: $(VENV)/.installed
-	$(PYTHON) -m pytest -v checks
+	$(PYTHON) -m pytest -v checks benches
 
 signoff: all
 	signoff run signoff/dac8.toml

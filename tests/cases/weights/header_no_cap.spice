@@ -1,0 +1,3 @@
+* tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
