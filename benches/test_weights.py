@@ -55,8 +55,8 @@ def test_garbled_capacitance_fails_with_its_line():
 
 
 def test_missing_subckt_fails():
-    with pytest.raises(weights.BenchError, match=r"measures.log: .subckt cdac_half: not found"):
-        weights.read_netlist(case("measures.log"))
+    with pytest.raises(weights.BenchError, match=r"measures.out: .subckt cdac_half: not found"):
+        weights.read_netlist(case("measures.out"))
 
 
 def test_missing_netlist_fails():
@@ -196,15 +196,15 @@ def test_header_without_capacitor_corner_fails():
 # ngspice log
 
 def test_measures_read():
-    values = weights.read_measures(case("measures.log"), NAMES)
+    values = weights.read_measures(case("measures.out"), NAMES)
     assert values == {"va_c0": 0.488905, "va_c1": 0.4981404, "vb_c0": 0.488905, "vb_c1": 0.4981404}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("measures_failed.log", r"measures_failed.log:15: vb_c1: Error: measure  vb_c1  avg\(TRIG\) : out of interval"),
-    ("measures_missing.log", r"measures_missing.log: vb_c1: measure missing"),
-    ("measures_garbled.log", r"measures_garbled.log:13: va_c1: unparsed value '4.98x404e-01'"),
-    ("measures_aborted.log", r"measures_aborted.log:8: tran: doAnalyses: TRAN:  Timestep too small"),
+    ("measures_failed.out", r"measures_failed.out:15: vb_c1: Error: measure  vb_c1  avg\(TRIG\) : out of interval"),
+    ("measures_missing.out", r"measures_missing.out: vb_c1: measure missing"),
+    ("measures_garbled.out", r"measures_garbled.out:13: va_c1: unparsed value '4.98x404e-01'"),
+    ("measures_aborted.out", r"measures_aborted.out:8: tran: doAnalyses: TRAN:  Timestep too small"),
     ("absent.log", r"absent.log: cannot read the ngspice log"),
 ])
 def test_bad_log_fails(name, message):
