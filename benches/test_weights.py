@@ -39,9 +39,10 @@ def test_top_totals_skip_top_to_top_and_read_continuations():
     assert couplings["top_units"] == 6
 
 
-def test_bit_with_wrong_unit_count_fails():
-    with pytest.raises(weights.BenchError, match=r"half_b1_three_units.spice: B1: 3 cap_cmim units between TOP and B1, expected 2"):
-        couplings_of("half_b1_three_units.spice")
+def test_bit_with_wrong_unit_count_warns_and_counts_its_units(capsys):
+    couplings, _ = couplings_of("half_b1_three_units.spice")
+    assert "half_b1_three_units.spice: B1: 3 cap_cmim units between TOP and B1, expected 2" in capsys.readouterr().err
+    assert couplings["code_units"] == 4
 
 
 def test_missing_top_fails():
