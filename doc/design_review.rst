@@ -11,8 +11,8 @@ findings by their ids (R1 to R11).
 The table gives the case in which the design would fail, the severity, the fix that the plan
 now carries and what covers the finding in the project today. A finding that breaks a binding
 row of the specification is high, and one that only hides an error or slows CI is medium. The
-project has built step 2, Tiler and cdac_half, of the plan's section Order of work, so most covers
-name the later step that builds them.
+project has built steps 2 and 3, Tiler and cdac_half and Linearity, of the plan's section Order
+of work, so most covers name the later step that builds them.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,8 @@ name the later step that builds them.
 Found on the drawn half
 -----------------------
 
-Two findings of Design review of the plan (section Found on the drawn half) concern the
-compiler rather than the circuit. M1, the route coupling, belongs to step 3, Linearity.
+These came from measuring the first drawn half (Design review of the plan, section Found on the
+drawn half).
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,25 @@ compiler rather than the circuit. M1, the route coupling, belongs to step 3, Lin
      - severity
      - fix
      - covered by
+   * - M1
+     - The route coupling from TOP to each bit beyond its units did not scale with the units.
+       The extraction gave 0.920 fF per unit on bit 0 and 0.571 fF on bit 7, because every
+       lane of a bit ran the whole array height for as few as one unit, lanes passed under the
+       TopMetal1 straps of TOP in the gaps between rows, and TOP's feed ran beside two lanes.
+       Bit 7 weighed 127.76 LSB, and the DNL at code 128 was −0.487 LSB at tt and −0.537 LSB
+       at fast before any mismatch, so about a quarter of 40 samples would break ±0.5 LSB.
+     - high
+     - The tiler packs bits 7 to 4 into whole pairs of columns (8, 4, 2 and 2 columns) and
+       bits 0 to 3 into the centre column, so a bit's lanes grow with its units. TOP joins its
+       rows only in the two ring columns, a Metal5 strip at VSS lies in every gap between
+       rows, and the free places hold VSS patches. The offset and ground groups take the ring,
+       and the via stack sits at the foot of the centre column, so TOP's feed leaves the array
+       at once. N_gnd follows the extracted C_par (five free places at 8 bits).
+     - The rows ``half_dnl_corners`` (±0.15 LSB) and ``half_inl_corners`` (±0.3 LSB) on the
+       weights bench in ``signoff run``: −0.024, −0.021 and −0.026 LSB worst DNL at tt, slow and
+       fast. The bench prints each bit's coupling per unit, 0.470 fF on bit 0 to 0.418 fF on
+       bit 7 at tt. The fault ``bit7_dropped_dnl`` must fail ``spec:half_dnl_corners``, and
+       ``eight_bits_take_whole_columns`` holds the column counts.
    * - M2
      - A spec that the reader accepts hangs the compiler. With ``bits 1`` or ``bits 3`` the
        ground-group count wraps in u32 and the netlister loops over about 4·10⁹ units. With
@@ -206,6 +225,34 @@ compiler rather than the circuit. M1, the route coupling, belongs to step 3, Lin
        (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
        ``make size-check`` fail at 40 960 bytes. At 10 bits the largest is cdac_tracks at
        35 706 bytes.
+
+Review of the changed plan
+--------------------------
+
+One finding of the review of the changed plan (Design review of the plan, section Review of the
+changed plan) belongs to step 3. F1 and F2 belong to the buffer and the top level, and the reset
+bench's comparison of solvers covers F4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F3
+     - Half rows at the specification's limits do not hold the M1 target. An array at
+       −0.33 LSB at code 128 passes rows at ±0.5 LSB and then fails 300 samples about one time
+       in three. Two copies of one extracted half differ only by mismatch, so a half-level spur
+       row cannot fail for a layout reason.
+     - high
+     - The project's rows hold each half to ±0.15 LSB DNL and ±0.3 LSB INL at three corners.
+       No half-level spur or SNDR row is written, though the loop prints both. The top-level
+       bench will print each bit's coupling per unit and the gain difference of the halves.
+     - ``half_dnl_corners`` and ``half_inl_corners`` in signoff/dac8.toml. The top-level prints
+       come with step 5 and stay open as ``dac8:spec:dnl`` and its neighbours.
 
 Findings of the project's own runs
 ----------------------------------
@@ -243,18 +290,20 @@ run, and the table names that run.
      - A net has a lane only in the columns that hold its units, and the lanes at the plate's
        edges carry VSS and the offset group, where the fringe only adds to C_par and the
        offset.
-     - The extraction of ``signoff run`` (pex of cdac_half): TOP to B0 0.91 fF. Its effect on
-       DNL is judged by the linearity benches of step 3.
+     - Superseded by the column placement of M1. The weights bench prints the coupling per
+       unit (B0 0.470 fF at tt), and ``half_dnl_corners`` judges its effect.
    * - P3
      - round(C_par/C_u) = 1 came from a hand estimate of 7 fF, but the extracted half has
        about 55 fF of top-plate parasitic besides the units' fringe, about four units. The
        span stays centred (0.489 V and 2.794 V at tt), but the total capacitance is three
        units above the plan's 361.
      - low
-     - Not fixed yet. The linearity step re-balances N_gnd from the extracted C_par, as the
-       plan says.
-     - The bench benches/cdac_reset.sp prints ``out0_v``, ``out255_v`` and ``lsb_mv`` at
-       each corner. Open under the linearity rows of signoff/pending.
+     - round(C_par/C_u) comes from a fit to the extraction of this array at sides 9, 13 and
+       19 (16.4 fF and 0.160 fF per place at a 5 µm pitch), scaled by the unit's capacitance,
+       and sets both the free places and N_gnd (five and 47 at 8 bits).
+     - ``parasitic_follows_the_unit_and_the_side`` and ``every_resolution_fills_its_array``.
+       The weights bench prints offset and parasitic, 53.36 and 53.27 LSB at tt, so mid-scale
+       sits 0.05 LSB from VDD/2.
 
    * - P4
      - With 1 to 3 bits the TOP lane lies left of the free place's centre, and the Metal5
@@ -271,9 +320,9 @@ run, and the table names that run.
        115 nm of the next column's plate (M5.b is 210 nm) at the smallest pitch that the unit
        alone needs. DRC found it at 10 bits.
      - medium
-     - The spec reader holds the x pitch to the TOP lane's bridge plus M5.b (5.165 µm at 9
-       bits and 5.575 µm at 10).
-     - The spec case ``top_lane_pitch``, one grid step under 5.165 µm, and the sign-off run of
+     - The spec reader holds the x pitch to the TOP lane's via pad plus M5.e (5.31 µm at 9
+       bits and 5.72 µm at 10, since the via stack moved onto the lane in step 3).
+     - The spec case ``top_lane_pitch``, one grid step under 5.31 µm, and the sign-off run of
        drc at 9 and 10 bits on the smallest width and pitch.
    * - P6
      - The GDS check and the Rust check accepted a transistor that lay in the hole of any
@@ -296,5 +345,29 @@ run, and the table names that run.
        the counts that ``tremmet counts`` derives from the spec.
      - ``unit_moved_between_offset_and_ground_fails_both_ways``, the counts cases of
        checks/test_gds_invariants.py, and the fault ``offset_to_ground``.
+   * - P8
+     - The shield strips between rows took the plate's width for its height. On the 3.25 µm ×
+       3.0 µm unit of 9 bits they shrank to 70 nm and touched the plates, which the layout
+       trace reported as VSS shorted to B0.
+     - high
+     - The frame keeps the plate's height apart from its width, and the strips, the free
+       places' patches, the lanes' top and the plates' vias use the height.
+     - ``layout_invariants_hold_at_every_size`` (found by it), and the sign-off run of drc, lvs
+       and lef at 9 and 10 bits.
+   * - P9
+     - The weights bench with trapezoidal integration stopped on "Timestep too small" at an
+       RST edge in mismatch sample 2, and left a superposition error of −0.004 to
+       −0.0075 LSB that longer states did not show.
+     - medium
+     - The weights bench integrates with Gear, with KLU at the default tolerances. States of
+       0.4 µs moved no weight by more than 0.0001 LSB against 0.8 µs.
+     - The 40-sample run of the weights bench. The reset bench still uses trapezoidal
+       integration at the corners.
+   * - P10
+     - The LSB checked against VDD·C_u/C_total with the kit's C_u alone was 3 to 5 % off,
+       because every unit carries extracted fringe to TOP that moves with the code.
+     - low
+     - The check counts each code unit's own extracted coupling to TOP into C_u.
+     - The row ``lsb_formula`` (±1 %): −0.006 % at every corner.
 
 The tables are kept up to date as each step of the order of work lands.

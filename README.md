@@ -2,8 +2,8 @@
 
 Tremmet compiles small, very low-power trim and bias DACs for IHP SG13G2 on the 3.3 V rail.
 You describe a block in a short plain-text spec, and Tremmet writes its views: a SPICE
-subcircuit from its own netlister, GDS through gds21 and LEF through lef21. xschem symbols, a
-Verilog-A model and a datasheet will follow. The first block is `dac8`, an 8-bit DAC of two
+subcircuit from its own netlister, GDS through gds21, LEF through lef21 and a Verilog-A model
+for OpenVAF. xschem symbols and a datasheet will follow. The first block is `dac8`, an 8-bit DAC of two
 time-interleaved capacitor halves, a retiming switch and a unity-gain buffer, for 100 kS/s into
 10 pF on a budget of a few µA.
 
@@ -19,6 +19,7 @@ DRC, LVS, extraction and LEF in sign-off:
 | hv_nand2 | two-input NAND of the same devices, series NMOS and parallel PMOS | 4.34 µm × 5.70 µm |
 | hv_switch | top-plate reset switch, sg13_hv_nmos W = 0.6 µm, L = 0.45 µm, in its own ring | 2.87 µm × 2.48 µm |
 | cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
+| dac8.va | behavioural model of the two interleaved halves (not a cell) | |
 
 The sizes are the LEF sizes that `signoff run signoff/dac8.toml` reports in its lef check.
 Everything not built yet is listed in `signoff/pending`, which `make test` prints.
@@ -49,15 +50,19 @@ units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 | bit k | 2^k | VDD when D[k] is high |
 | termination | 1 | VSS |
 | offset | 53 | VDD after reset |
-| ground | 51 | VSS |
-| free | 1 | none; the centre place holds the top plate's via stack |
+| ground | 47 | VSS |
+| free | 5 | none; one holds the top plate's via stack, the others a VSS shield |
 | dummy | 80 | VSS, top plate VSS |
 
-The ground group is N_off − 1 − round(C_par/C_u) units. round(C_par/C_u) = 1 comes from a hand
-estimate of 7 fF (the reset switch's drain and the top plate's via stack and Metal4 track). The
-extraction of this layout by `signoff run` gives about 86 fF from TOP to VSS, of which about
-31 fF is the fringe of the 52 units whose bottom plates are at VSS, so C_par is nearer 55 fF
-(four units). The linearity benches re-balance N_gnd from the extracted C_par.
+The ground group is N_off − 1 − round(C_par/C_u) units, and the free places number
+round(C_par/C_u), so the top plate carries the capacitance of the full active square. C_par is
+the top plate's capacitance beyond the units and their own fringe: a fixed 16.4 fF (the reset
+switch, the via stack and its feed) and 0.160 fF per active place at a 5 µm x pitch (the top
+plate's plates and straps over the shields), which grows with the pitch. These were fitted to
+the extraction of this array at sides 9, 13 and 19, and with the 3.0 µm unit they give five
+units at 8 bits. A 3.6 µm unit at a 5.6 µm pitch gets four, against 3.89 extracted. The
+weights bench shows the range centred: at tt the offset is 53.36 LSB and the rest of the top
+plate 53.27 LSB, so mid-scale sits 0.05 LSB below VDD/2.
 
 The bench benches/cdac_reset.sp checks the order on the extracted half at each corner, with
 KLU as the solver. One
@@ -71,8 +76,8 @@ later. The difference of their settled top plates is the code-dependent reset ch
 | slow | −0.0002 LSB | 8.23 mV | 0.444 V | 2.542 V |
 | fast | −0.0035 LSB | 9.85 mV | 0.534 V | 3.045 V |
 
-At tt, `signoff sim signoff/dac8.toml reset --corner tt` gave these figures for each solver and
-tolerance, one thread each:
+On the first drawn array, `signoff sim signoff/dac8.toml reset --corner tt` gave these figures
+for each solver and tolerance, one thread each:
 
 | solver | tolerances | reset charge difference | offset | analysis time |
 |---|---|---|---|---|
@@ -84,22 +89,103 @@ tolerance, one thread each:
 Every figure agrees within 0.0002 LSB, so the bench runs KLU at the default tolerances. The
 Sparse run at the tight tolerances shared the machine with a CI run, so its time is long.
 
-At tt the LSB agrees within 0.4 % with VDD·C_u/(360·C_u + C_par) = 9.07 mV, for the 360 units
-on the top plate, C_u = 14.58 fF (13.98 fF of the unit and about 0.6 fF of extracted fringe) and
-C_par = 55 fF.
+The tiler places bit 0, the termination unit and bits 1 to 3 in the centre column, and packs
+bits 7 to 4, largest first, into whole pairs of columns (x, −x) from the outside in, so bit 7
+fills eight columns, bit 6 four, and bits 5 and 4 two each. Each pair of places is point
+symmetric about the centre, so every group's centroid lies at the centre. The offset and ground
+groups and the free places fill the outer ring of active places and whatever the bits leave.
+Each bottom plate drops through one Via4 onto its net's Metal4 lane under its column, and every
+lane of a net runs the whole height of the array down to that net's Metal3 bus, so all branches
+of a bit have the same length. A bit therefore has as many lanes as it has columns, which grow
+with its units. Arrays of 7 bits and fewer are too small for whole columns and keep a radial
+placement with the via stack at the centre.
 
-The tiler places every group common-centroid. Places are paired by point symmetry about the
-centre, and each even group takes whole pairs, so its centroid lies exactly at the centre. Bit 0
-and the termination unit sit on either side of the centre, and the offset and ground groups
-above and below it. Each bottom plate drops through one Via4 onto its net's Metal4 lane under
-its column, and every lane of a net runs the whole height of the array down to that net's Metal3
-bus, so all branches of a bit have the same length. The top plates are joined by a TopMetal1
-mesh, and the dummies by a mesh of their own that is tied to VSS outside the corner.
+The top plates are joined by TopMetal1 straps along every row, and the rows are joined only in
+the two ring columns, so no strap of TOP crosses a gap between rows above a bit lane. A Metal5
+strip at VSS lies in every gap between rows, ending on the dummy plates, and each free place
+holds a VSS patch under its TopMetal1 plate. The top plate's via stack sits at the foot of the
+centre column in the ring, so its Metal4 feed leaves the array at once. The dummies are joined
+by a mesh of their own that is tied to VSS outside the corner.
+
+## Linearity of the halves
+
+The weights bench (benches/weights.py, the `weights` bench of `signoff/dac8.toml`) places two
+extracted halves, A and B, so that a mismatch run draws each half's mismatch on its own. Each
+half is reset for 0.2 µs before every state and then settles for 0.2 µs at code 0, at each
+one-hot code and at code 255. The transient runs with KLU at the default tolerances and Gear
+integration, because trapezoidal integration stopped on a too-small timestep at an RST edge in
+a mismatch sample. Doubling every state moved no weight by more than 0.0001 LSB.
+
+The bench writes each half's weights in LSB to weights.txt in its run folder: w_k is the step of
+code 2^k over the half's LSB, (V(255) − V(0))/255, the offset is V(0)/LSB, and the parasitic
+is the rest of VDD/LSB. It also prints each bit's extracted coupling to TOP beyond its units,
+per unit, and checks the LSB against VDD·C_u/C_total, where C_u is the kit's unit at the corner
+with its own extracted coupling to TOP. The row `lsb_formula` holds that within 1 %.
+
+benches/model_loop.py then feeds the weights to the compiled model. Each half steps through
+every code, with a reset before each, and the halves take turns on a coherent sine of 101
+cycles in 1024 samples, on which an ideal 8-bit quantiser gives 49.96 dB. The loop prints the
+end-point DNL and INL of each half and of the interleaved output with their worst codes, the
+SNDR and the image at fs/2 − fin. The project's rows hold each half's DNL within ±0.15 LSB
+(`half_dnl_corners`) and INL within ±0.3 LSB (`half_inl_corners`) at every corner, tighter
+than the specification, so that mismatch and the buffer keep their room. The specification's
+rows for DNL, INL and SNDR wait for the top level, whose bench passes the levels through the
+buffer's transfer.
+
+`signoff sim signoff/dac8.toml weights` gave at the three corners:
+
+| corner | LSB | w7 | DNL of a half | INL of a half | offset | parasitic | LSB against the formula |
+|---|---|---|---|---|---|---|---|
+| tt | 9.126 mV | 127.996 | −0.024 (code 96) to +0.004 LSB | ±0.015 LSB | 53.36 LSB | 53.27 LSB | −0.006 % |
+| slow | 8.307 mV | 127.997 | −0.021 to +0.003 LSB | ±0.014 LSB | 53.33 LSB | 52.82 LSB | −0.005 % |
+| fast | 9.939 mV | 127.996 | −0.026 to +0.004 LSB | ±0.017 LSB | 53.39 LSB | 53.81 LSB | −0.006 % |
+
+The superposition error (the sum of the one-hot steps against code 255) is −0.0012 to −0.0014
+LSB, and the SNDR of the ideal-timing loop is 49.97 dB at every corner. The two halves are
+copies of one extracted netlist, so they differ only under mismatch.
+
+The extracted coupling from TOP to each bit beyond its units, per unit, before and after the
+array was redrawn (tt):
+
+| layout | B0 | B1 | B2 | B3 | B4 | B5 | B6 | B7 |
+|---|---|---|---|---|---|---|---|---|
+| lanes in every column of a bit's units, straps of TOP over every gap | 0.920 | 0.826 | 0.658 | 0.716 | 0.646 | 0.614 | 0.604 | 0.571 fF |
+| bits in whole columns, spines in the ring, shields between rows | 0.470 | 0.451 | 0.430 | 0.421 | 0.421 | 0.415 | 0.418 | 0.418 fF |
+
+The first layout gave w7 = 127.756 and a DNL of −0.487 LSB at code 128 at tt and −0.537 LSB at
+fast. One run of the bench over 40 mismatch samples at tt
+(`signoff sim signoff/dac8.toml weights --samples 40`, 6 minutes on 8 cores) gave these worst
+figures over both halves of every sample:
+
+| figure | worst of 40 samples |
+|---|---|
+| DNL of a half | −0.157 LSB (sample 26) and +0.123 LSB (sample 34) |
+| INL of a half | ±0.092 LSB (sample 26) |
+| DNL of the interleaved output | −0.139 and +0.144 LSB |
+| INL of the interleaved output | −0.107 and +0.093 LSB |
+| SNDR | 49.88 dB |
+| image at fs/2 − fin | −70.9 dBc |
+| gain difference between the halves | −0.030 % and +0.025 % |
+
+These come from the halves alone, with ideal timing and no buffer. The half rows judge the
+corners only, and the specification's 40-sample rows wait for the top level.
+
+## Behavioural model
+
+`make` writes build/cells/dac8/dac8.va, a Verilog-A model of the two halves, and compiles it
+with OpenVAF into build/va/dac8.osdi. Each half takes its weights in LSB as instance parameters
+(wa0 to wa7, offa and para for half A, the same with b for half B), and its top plate sits at
+VSS + (VDD − VSS)·(Σ d_k·w_k + off)/(Σ w_k + off + par) once its reset is released. OUT follows
+the selected half and holds its value on a capacitor while neither SELA nor SELB is high,
+because OpenVAF keeps no variable from one time point to the next. Note that OpenVAF numbers the
+nodes of DA and DB from bit 0, so an instance lists VDD VSS DA[0] .. DA[7] DB[0] .. DB[7] RSTA
+RSTB SELA SELB OUT. Each weight carries `(* type="instance" *)`, without which ngspice refuses
+it on the instance line. The buffer's transfer joins the model with the top level.
 
 ## Commands
 
 ```
-make          # every view of specs/dac8.spec under build/
+make          # every view of specs/dac8.spec under build/, and the compiled model
 make test     # cargo test, pytest, the view-size check, the GDS check and signoff run, then the open items
 ```
 
@@ -118,7 +204,8 @@ a committed view that no longer matches its sources fails the `rebuilt` check of
 | Rust and cargo | the compiler; gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2, the newest versions served |
 | Python 3 with venv (Debian's python3-venv) | the checks in checks/ and their tests, with gdstk, numpy and pytest installed by `make test` |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | layers, rules and device models |
-| Magic, netgen, KLayout, ngspice | called by `signoff` |
+| Magic, netgen, KLayout, ngspice | called by `signoff`; ngspice also runs the model loop |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 
 Only the last line of `signoff run` decides. SIGNOFF PASS is signed off, and nothing else is.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so the block is
@@ -148,42 +235,44 @@ layers     Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1
 | pitch | unit placement pitch in x and y (µm) |
 | layers | metals the block may use; Metal1 to Metal5 and TopMetal1 are needed |
 
-Each pitch must hold the MIM, the Metal5 enclosure of MIM.c on both sides, the Metal5 spacing
-and the room of one more Metal5 track, which is 4.82 µm for a 3.0 µm unit. Each bottom plate
+Each pitch must hold the MIM, the Metal5 enclosure of MIM.c on both sides and a Metal5 shield
+of M5.a width that keeps M5.e (240 nm) from both plates, which is 4.88 µm for a 3.0 µm unit. Each bottom plate
 also carries one Metal4 lane for VSS, every bit and the offset group, 410 nm apart, so the unit
 must be at least 3.25 µm wide at 9 bits and 3.66 µm at 10. The TOP lane lies one lane further,
-and the via stack that reaches it must keep M5.b from the next plate, so the x pitch must be at
-least 5.165 µm at 9 bits and 5.575 µm at 10. Up to 8 bits the dac8 unit and pitch hold every
-lane.
+and the Metal5 pad of the via stack on it must keep M5.e from the next plate, so the x pitch
+must be at least 4.90 µm at 8 bits, 5.31 µm at 9 and 5.72 µm at 10. The dac8 unit and pitch
+hold every lane up to 8 bits.
 
 A bad spec stops the build with an error that names the file, the line and the key, and tells
 you what to change. No file is written:
 
 ```
 tremmet: tests/cases/specs/bits_11.spec:3: bits: 11 is outside the allowed 1 to 10
-tremmet: tests/cases/specs/bits_9_dac8_unit.spec:4: unit: width 3.000 um is too narrow for the 11 Metal4 lanes of 9 bits under each plate; use a width of at least 3.250 um with a pitch x of at least 5.165 um, or fewer bits
+tremmet: tests/cases/specs/bits_9_dac8_unit.spec:4: unit: width 3.000 um is too narrow for the 11 Metal4 lanes of 9 bits under each plate; use a width of at least 3.250 um with a pitch x of at least 5.310 um, or fewer bits
 ```
 
-The array follows from the bits alone. Its active side is near √((2^bits − 1)·361/255), so that
-the code range spans about 255/361 of the supply, and grows where the offset group would leave
-no room for the ground group:
+The array follows from the bits and the unit. Its active side is near √((2^bits − 1)·361/255),
+so that the code range spans about 255/361 of the supply, and grows where the offset group
+would leave no room for the ground group and the free places. With the dac8 unit and pitch:
 
-| bits | active places | offset group | ground group |
-|---|---|---|---|
-| 1 | 3 × 3 | 4 | 2 |
-| 2 | 3 × 3 | 3 | 1 |
-| 3 | 5 × 5 | 9 | 7 |
-| 4 | 5 × 5 | 5 | 3 |
-| 5 | 7 × 7 | 9 | 7 |
-| 6 | 9 × 9 | 9 | 7 |
-| 7 | 13 × 13 | 21 | 19 |
-| 8 | 19 × 19 | 53 | 51 |
-| 9 | 27 × 27 | 109 | 107 |
-| 10 | 39 × 39 | 249 | 247 |
+| bits | active places | offset group | ground group | free places |
+|---|---|---|---|---|
+| 1 | 3 × 3 | 4 | 2 | 1 |
+| 2 | 3 × 3 | 3 | 1 | 1 |
+| 3 | 5 × 5 | 9 | 7 | 1 |
+| 4 | 5 × 5 | 5 | 3 | 1 |
+| 5 | 7 × 7 | 9 | 6 | 2 |
+| 6 | 9 × 9 | 9 | 6 | 2 |
+| 7 | 13 × 13 | 21 | 17 | 3 |
+| 8 | 19 × 19 | 53 | 47 | 5 |
+| 9 | 27 × 27 | 109 | 99 | 9 |
+| 10 | 39 × 39 | 249 | 230 | 18 |
 
 `tremmet counts SPEC --out FILE` writes these counts for the GDS check. cdac_half built at each of
-1 to 10 bits (9 and 10 on their smallest unit and pitch) passed DRC, LVS and LEF in a sign-off run
-of that cell alone. Only dac8 is signed off in CI.
+1 to 10 bits (9 bits on a 3.25 µm unit at a 5.31 µm pitch, 10 bits on a 3.66 µm unit at 5.72 µm)
+passed DRC, LVS and LEF in a sign-off run of the drawn cells (`signoff run --only drc,lvs,lef`
+on a copy of the project with the bits changed in its spec), and so did 8 bits on a 3.6 µm unit
+at a 5.6 µm pitch. Only dac8 is signed off in CI.
 
 ## Views
 
@@ -193,6 +282,8 @@ of that cell alone. Only dac8 is signed off in CI.
 | build/gds/full/CELL.gds | a signed-off cell merged with its subcells (`tremmet merge`), which sign-off reads |
 | build/cells/CELL/CELL.spice | schematic netlist from the circuit database |
 | build/cells/CELL/CELL.lef | abstract: pins on their metal, one obstruction rectangle per metal |
+| build/cells/dac8/dac8.va | Verilog-A model of the two halves |
+| build/va/dac8.osdi | the model compiled by OpenVAF, which the benches load |
 | cells/ | committed copies of build/cells |
 
 The circuit database is made from the spec alone and never reads the layout, so LVS compares two
@@ -234,11 +325,19 @@ project, and each must fail the check that guards it:
 
 | fault | patch on | must fail |
 |---|---|---|
-| one bit-7 unit dropped | tiler | lvs of cdac_half |
+| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.006 LSB at code 128) |
 | one unit moved from bit 6 to bit 5 | netlister | lvs of cdac_half, and `spice_units_per_bit` |
 | reset switch without its ring | hv_switch layout | `checks/gds_invariants.py` |
 | a 1 µm gap in the ring of hv_inv_x2 | hv_inv layout | `checks/gds_invariants.py`, and `layout_invariants_hold_on_cdac_half` |
 | one offset unit given to the ground group | tiler | `checks/gds_invariants.py` |
+
+The scripts of the benches have their own tests in benches/, which `make test` runs with those
+of checks/. They check the FFT against an ideal 8-bit quantiser (49.96 dB), a bit 7 of 127 and of
+129 units against a DNL of −1.0 and +0.992 LSB at code 128, a 1 % gain step between the halves
+against an image at −46.0 dBc, the loop through dac8.va against DNL and INL worked out directly
+from the weights (within 1e-5 LSB), the netlist reader and the LSB formula against hand-written
+netlists, and missing, short or garbled inputs, each of which must fail with its file, line and
+key.
 
 ## Layout notes
 
