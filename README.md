@@ -72,9 +72,9 @@ later. The difference of their settled top plates is the code-dependent reset ch
 
 | corner | reset charge difference | LSB | out(0) | out(255) |
 |---|---|---|---|---|
-| tt | −0.0003 LSB | 9.04 mV | 0.489 V | 2.794 V |
-| slow | −0.0002 LSB | 8.23 mV | 0.444 V | 2.542 V |
-| fast | −0.0035 LSB | 9.85 mV | 0.534 V | 3.045 V |
+| tt | −0.0001 LSB | 9.13 mV | 0.487 V | 2.814 V |
+| slow | +0.000004 LSB | 8.31 mV | 0.443 V | 2.561 V |
+| fast | −0.0034 LSB | 9.94 mV | 0.531 V | 3.065 V |
 
 On the first drawn array, `signoff sim signoff/dac8.toml reset --corner tt` gave these figures
 for each solver and tolerance, one thread each:
