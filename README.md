@@ -140,8 +140,11 @@ buffer's transfer.
 | slow | 8.307 mV | 127.997 | −0.021 to +0.003 LSB | ±0.014 LSB | 53.33 LSB | 52.82 LSB | −0.005 % |
 | fast | 9.939 mV | 127.996 | −0.026 to +0.004 LSB | ±0.017 LSB | 53.39 LSB | 53.81 LSB | −0.006 % |
 
-The superposition error (the sum of the one-hot steps against code 255) is −0.0012 to −0.0014
-LSB, and the SNDR of the ideal-timing loop is 49.97 dB at every corner. The two halves are
+As a second calculation, the bits' extracted capacitances at tt (2^k·13.98 fF plus each bit's
+coupling to TOP) give a DNL of −0.0061 LSB at code 128, against −0.0064 LSB from the measured
+weights. The same sum on the first drawn array gives −0.487 LSB, the value that its bench
+measured. The superposition error (the sum of the one-hot steps against code 255) is −0.0012 to
+−0.0014 LSB, and the SNDR of the ideal-timing loop is 49.97 dB at every corner. The two halves are
 copies of one extracted netlist, so they differ only under mismatch.
 
 The extracted coupling from TOP to each bit beyond its units, per unit, before and after the
