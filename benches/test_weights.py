@@ -4,6 +4,7 @@ import os
 
 import pytest
 
+import linearity
 import weights
 
 CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases", "weights")
@@ -145,17 +146,18 @@ def test_non_positive_lsb_fails():
         weights.half_weights(volts, vdd=3.0)
 
 
-def test_weights_file_keys_in_order():
+def test_weights_file_reads_back_in_the_loop(tmp_path):
     half = weights.half_weights(made_up_volts(short_bit=7), vdd=3.0)
-    text = weights.weights_text("tt", "1", 3.0, {"A": half, "B": half})
-    lines = text.splitlines()
+    path = tmp_path / "weights.txt"
+    weights.write_weights(path, "tt", "1", 3.0, {"A": half, "B": half})
+    text = path.read_text()
     print(text)
-    assert lines[0] == "# cdac_half weights: written by benches/weights.py, corner tt, seed 1"
-    keys = [line.split()[0] for line in lines[1:]]
-    half_keys = ["half", "lsb_v"] + [f"w{k}" for k in range(8)] + ["offset", "parasitic", "superposition"]
-    assert keys == ["vdd", "bits"] + half_keys + half_keys
-    assert "w7 127\n" in text and "superposition -1\n" in text
-    assert "no mismatch" in weights.weights_text("slow", "", 3.0, {"A": half, "B": half}).splitlines()[0]
+    assert text.splitlines()[0] == "# cdac_half weights: written by benches/weights.py, corner tt, seed 1"
+    read = linearity.read_weights(path)
+    assert read.halves["A"].weights[7] == pytest.approx(127.0)
+    assert read.halves["B"].superposition == pytest.approx(-1.0)
+    weights.write_weights(path, "slow", "", 3.0, {"A": half, "B": half})
+    assert "no mismatch" in path.read_text().splitlines()[0]
 
 
 # Kit unit capacitor

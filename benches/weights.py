@@ -9,6 +9,9 @@ import subprocess
 import sys
 from collections import defaultdict
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linearity  # noqa: E402
+
 BITS = 8
 FULL_CODE = (1 << BITS) - 1
 CODES = [0] + [1 << k for k in range(BITS)] + [FULL_CODE]
@@ -248,20 +251,24 @@ def half_weights(volts, vdd, bits=BITS):
     }
 
 
-def weights_text(corner, seed, vdd, halves, bits=BITS):
-    """Weights file; halves maps the half's name to half_weights()."""
+def write_weights(path, corner, seed, vdd, halves, bits=BITS):
+    """Weights file for the model loop; halves maps the half's name to half_weights()."""
     run = f"seed {seed}" if seed else "no mismatch"
-    lines = [
-        f"# cdac_half weights: written by benches/weights.py, corner {corner}, {run}",
-        f"vdd {vdd:.9g}",
-        f"bits {bits}",
-    ]
-    for half, result in halves.items():
-        lines += [f"half {half}", f"lsb_v {result['lsb_v']:.9g}"]
-        lines += [f"w{k} {value:.9g}" for k, value in enumerate(result["w"])]
-        for key in ("offset", "parasitic", "superposition"):
-            lines.append(f"{key} {result[key]:.9g}")
-    return "\n".join(lines) + "\n"
+    data = linearity.Weights(
+        vdd=vdd,
+        bits=bits,
+        halves={
+            half: linearity.Half(
+                lsb_v=result["lsb_v"],
+                weights=result["w"],
+                offset=result["offset"],
+                parasitic=result["parasitic"],
+                superposition=result["superposition"],
+            )
+            for half, result in halves.items()
+        },
+    )
+    linearity.write_weights(path, data, f"cdac_half weights: written by benches/weights.py, corner {corner}, {run}")
 
 
 # Extracted netlist
@@ -543,8 +550,7 @@ def main(argv=None):
             except BenchError as error:
                 fail(log, f"half {half}: {error}")
         weights_file = os.path.join(directory, "weights.txt")
-        with open(weights_file, "w") as handle:
-            handle.write(weights_text(env["SIGNOFF_CORNER"], env["SIGNOFF_SEED"], vdd, halves))
+        write_weights(weights_file, env["SIGNOFF_CORNER"], env["SIGNOFF_SEED"], vdd, halves)
 
         # print figures
         for half, result in halves.items():
