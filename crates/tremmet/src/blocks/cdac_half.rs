@@ -368,8 +368,8 @@ fn row_cell(frame: &Frame, placement: &Placement, row: u32) -> LayoutCell {
     cell
 }
 
-/// The top plate's way down at the centre place: TopVia1 over the TOP lane, a Metal5 pad
-/// and Via4 onto the lane.
+/// The top plate's way down at the via place: TopVia1 over the TOP lane, a Metal5 pad and
+/// Via4 onto the lane.
 ///
 /// The cut sits on the plate or on the strap to the right, straight above the lane, so no
 /// Metal5 of TOP crosses the bit lanes.
