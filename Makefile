@@ -60,8 +60,10 @@ cargo-test:
 pytest: $(VENV)/.installed $(OSDI)
 	$(PYTHON) -m pytest -v checks benches
 
+# print the weights bench's own time at each corner after the run
 signoff: all
 	signoff run signoff/dac8.toml
+	@grep -h "bench took" $(BUILD)/signoff/dac8/spec/weights/*/command.log
 
 # run a make target and print its wall time
 timed = @start=$$(date +%s); echo "== stage $(1)"; $(MAKE) --no-print-directory $(1); status=$$?; \

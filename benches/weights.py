@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -516,6 +517,7 @@ def figure(name, value):
 def main(argv=None):
     argparse.ArgumentParser(description="Weights of both capacitor halves on the extracted cdac_half, run by signoff.").parse_args(argv)
 
+    start = time.monotonic()
     try:
         env = environment()
         directory = env["SIGNOFF_DIR"]
@@ -581,6 +583,7 @@ def main(argv=None):
                 fail(weights_file, str(error))
 
         run_model_loop(weights_file, directory)
+        progress(f"bench took {time.monotonic() - start:.1f} s at {env['SIGNOFF_CORNER']}")
     except BenchError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1
