@@ -135,8 +135,10 @@ of work, so most covers name the later step that builds them.
        cap_unit, which is extracted with "c" because it has no MOS and Magic's resistance
        extraction writes no resistor for it (the reason is written in the configuration).
        benches/cdac_reset.sp runs with KLU. In a clean-clone CI run on 2 cores the spec check
-       of ``signoff run`` went from 447 s to 52 s and the whole run from 688 s to 337 s. The
-       stage times of the later benches come with steps 3 to 5.
+       of ``signoff run`` went from 447 s to 52 s and the whole run from 688 s to 337 s. With
+       the weights bench of step 3 (0.4 µs states, KLU) and its DNL fault, the whole run took
+       583 s on 2 cores: 126 s of pytest, 145 s of spec checks and 211 s of faults. The weights
+       bench's three corners took 48, 44 and 43 s of ngspice analysis, two at a time.
    * - R10
      - An input capacitance of 10 fF at ``bufin`` meets "0.2 % of C_top" yet leaves 0.50 LSB
        at tt and 0.56 LSB at fast for the whole first update, with no room left for linear

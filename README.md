@@ -114,7 +114,9 @@ extracted halves, A and B, so that a mismatch run draws each half's mismatch on 
 half is reset for 0.2 µs before every state and then settles for 0.2 µs at code 0, at each
 one-hot code and at code 255. The transient runs with KLU at the default tolerances and Gear
 integration, because trapezoidal integration stopped on a too-small timestep at an RST edge in
-a mismatch sample. Doubling every state moved no weight by more than 0.0001 LSB.
+a mismatch sample. Doubling every state moved no weight by more than 0.0001 LSB. In a
+clean-clone CI run on 2 cores the three corners took 48, 44 and 43 s of ngspice analysis, two at
+a time, and `make signoff` prints the bench's own time at each corner.
 
 The bench writes each half's weights in LSB to weights.txt in its run folder: w_k is the step of
 code 2^k over the half's LSB, (V(255) − V(0))/255, the offset is V(0)/LSB, and the parasitic
