@@ -106,6 +106,22 @@ fn layout_invariants_hold_at_every_size() {
     }
 }
 
+/// The unit that the buffer study may choose: four free places instead of five.
+#[test]
+fn layout_invariants_hold_on_a_3_6_um_unit() {
+    let text = "block dac8\nbits 8\nunit cap_cmim 3.6 3.6\ninterleave 2\npitch 5.6 5.6\n\
+                layers Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1\n";
+    let spec = tremmet::spec::parse("unit_3_6.spec", text).unwrap_or_else(|e| panic!("{e}"));
+    let counts = Counts::for_spec(&spec);
+    assert_eq!((counts.ground, counts.free), (48, 4));
+    let (layout, _) = blocks::databases(&spec).unwrap();
+    let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
+    let units = invariants::units(&mut nets);
+    report("3.6 um unit", &invariants::units_per_group(&units, &counts));
+    report("3.6 um unit", &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
+    report("3.6 um unit", &invariants::branches(&mut nets, spec.bits, spec.pitch.1));
+}
+
 fn unit(x: i64, y: i64, bottom: &str, top: &str) -> Unit {
     Unit {
         centre: Point::new(x, y),
