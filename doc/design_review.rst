@@ -301,7 +301,7 @@ run, and the table names that run.
        units above the plan's 361.
      - low
      - round(C_par/C_u) comes from a fit to the extraction of this array at sides 9, 13 and
-       19 (16.4 fF and 0.160 fF per place at a 5 µm pitch), scaled by the unit's capacitance,
+       19 (16.4 fF and 0.160 fF per place at a 5 µm y pitch), scaled by the unit's capacitance,
        and sets both the free places and N_gnd (five and 47 at 8 bits).
      - ``parasitic_follows_the_unit_and_the_side`` and ``every_resolution_fills_its_array``.
        The weights bench prints offset and parasitic, 53.36 and 53.27 LSB at tt, so mid-scale

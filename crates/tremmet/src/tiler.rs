@@ -52,12 +52,13 @@ pub struct Counts {
 pub const SWING: f64 = 255.0 / 361.0;
 
 /// Top-plate parasitic beyond the units: a fixed part (the reset switch, the via stack and
-/// the feed) and a part per active place at a 5 um x pitch (the plates and straps of TOP over
-/// the shields between rows), which grows with the x pitch.
+/// the feed) and a part per active place at a 5 um y pitch (the plates and straps of TOP over
+/// the shields between rows), which grows with the y pitch.
 ///
-/// Fitted to the R and C extraction of this array with the 3.0 um unit at sides 9, 13 and 19,
-/// which gave 2.04, 3.01 and 5.15 units, and checked with the 3.6 um unit at a 5.6 um pitch,
-/// where it predicts 3.97 units against 3.89 extracted.
+/// Fitted to the C extraction of this array with the 3.0 um unit at sides 9, 13 and 19, which
+/// gave 2.04, 3.01 and 5.15 units. It predicts 3.97, 9.02 and 14.91 units where the extraction
+/// gave 3.89 for the 3.6 um unit at a 5.6 um pitch, 8.65 at 9 bits (3.25 um at 5.31 x 5.0 um)
+/// and 15.1 at 10 bits (3.66 um at 5.72 x 5.0 um).
 pub const PARASITIC_FIXED_FF: f64 = 16.4;
 pub const PARASITIC_PER_PLACE_FF: f64 = 0.160;
 
@@ -65,10 +66,10 @@ pub const PARASITIC_PER_PLACE_FF: f64 = 0.160;
 /// every unit alike.
 pub const UNIT_FRINGE_FF: f64 = 0.42;
 
-/// round(C_par / C_u) for an active square of `side` places of a `unit_ff` unit at `pitch_x`.
-pub fn parasitic_units(side: u64, unit_ff: f64, pitch_x: Nm) -> u64 {
+/// round(C_par / C_u) for an active square of `side` places of a `unit_ff` unit at `pitch_y`.
+pub fn parasitic_units(side: u64, unit_ff: f64, pitch_y: Nm) -> u64 {
     let places = (side * side) as f64;
-    let c_par = PARASITIC_FIXED_FF + PARASITIC_PER_PLACE_FF * places * pitch_x as f64 / 5000.0;
+    let c_par = PARASITIC_FIXED_FF + PARASITIC_PER_PLACE_FF * places * pitch_y as f64 / 5000.0;
     (c_par / (unit_ff + UNIT_FRINGE_FF)).round() as u64
 }
 
@@ -76,7 +77,7 @@ impl Counts {
     /// Counts of a spec's half, with the parasitic of its unit and pitch.
     pub fn for_spec(spec: &Spec) -> Counts {
         let unit_ff = tech::cmim_farads(spec.unit.w, spec.unit.l) * 1e15;
-        Counts::new(spec.bits, unit_ff, spec.pitch.0)
+        Counts::new(spec.bits, unit_ff, spec.pitch.1)
     }
 
     /// Counts of the dac8 unit (3.0 um, 13.98 fF) at a 5.0 um pitch, for 1 to 10 bits.
@@ -88,7 +89,7 @@ impl Counts {
     ///
     /// The side follows the swing of the 8-bit half, but grows where the offset group
     /// would leave the ground group short; at 3 bits it takes 5 x 5 places instead of 3 x 3.
-    pub fn new(bits: u32, unit_ff: f64, pitch_x: Nm) -> Counts {
+    pub fn new(bits: u32, unit_ff: f64, pitch_y: Nm) -> Counts {
         assert!((1..=10).contains(&bits), "the spec reader allows 1 to 10 bits, not {bits}");
         let levels = (1u64 << bits) - 1;
         let ideal = (levels as f64 / SWING).sqrt();
@@ -97,10 +98,10 @@ impl Counts {
         // smallest odd side whose offset group holds the ground group's split unit and the
         // free places; the parasitic grows with the side, so a few sides are tried
         let mut side = rounded.max(3);
-        while levels + 2 * (1 + parasitic_units(side, unit_ff, pitch_x)) > side * side {
+        while levels + 2 * (1 + parasitic_units(side, unit_ff, pitch_y)) > side * side {
             side += 2;
         }
-        let parasitic = parasitic_units(side, unit_ff, pitch_x);
+        let parasitic = parasitic_units(side, unit_ff, pitch_y);
         let total = side * side;
         let offset = (total - levels) / 2;
         let ground = offset - 1 - parasitic;
@@ -543,6 +544,8 @@ mod tests {
         assert_eq!(parasitic_units(19, unit_3_0, 5000), 5);
         assert_eq!(parasitic_units(39, unit_3_0, 5000), 18);
         assert_eq!(parasitic_units(19, unit_3_6, 5600), 4);
+        assert_eq!(parasitic_units(27, tech::cmim_farads(3250, 3000) * 1e15, 5000), 9);
+        assert_eq!(parasitic_units(39, tech::cmim_farads(3660, 3000) * 1e15, 5000), 15);
     }
 
     #[test]

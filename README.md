@@ -57,10 +57,12 @@ units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 The ground group is N_off − 1 − round(C_par/C_u) units, and the free places number
 round(C_par/C_u), so the top plate carries the capacitance of the full active square. C_par is
 the top plate's capacitance beyond the units and their own fringe: a fixed 16.4 fF (the reset
-switch, the via stack and its feed) and 0.160 fF per active place at a 5 µm x pitch (the top
-plate's plates and straps over the shields), which grows with the pitch. These were fitted to
+switch, the via stack and its feed) and 0.160 fF per active place at a 5 µm y pitch (the top
+plate's plates and straps over the shields), which grows with the y pitch. These were fitted to
 the extraction of this array at sides 9, 13 and 19, and with the 3.0 µm unit they give five
-units at 8 bits. A 3.6 µm unit at a 5.6 µm pitch gets four, against 3.89 extracted. The
+units at 8 bits. The fit predicts 3.97, 9.02 and 14.91 units where the extraction gave 3.89
+for a 3.6 µm unit at a 5.6 µm pitch, 8.65 at 9 bits and 15.1 at 10 bits (each on its smallest
+unit and pitch). The
 weights bench shows the range centred: at tt the offset is 53.36 LSB and the rest of the top
 plate 53.27 LSB, so mid-scale sits 0.05 LSB below VDD/2.
 
@@ -272,6 +274,9 @@ would leave no room for the ground group and the free places. With the dac8 unit
 | 8 | 19 × 19 | 53 | 47 | 5 |
 | 9 | 27 × 27 | 109 | 99 | 9 |
 | 10 | 39 × 39 | 249 | 230 | 18 |
+
+At 9 and 10 bits the wider unit that the lanes need holds more capacitance, so on their smallest
+unit and pitch the free places number 9 and 15, and the ground groups 99 and 233.
 
 `tremmet counts SPEC --out FILE` writes these counts for the GDS check. cdac_half built at each of
 1 to 10 bits (9 bits on a 3.25 µm unit at a 5.31 µm pitch, 10 bits on a 3.66 µm unit at 5.72 µm)
