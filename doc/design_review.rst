@@ -137,8 +137,8 @@ of work, so most covers name the later step that builds them.
        benches/cdac_reset.sp runs with KLU. In a clean-clone CI run on 2 cores the spec check
        of ``signoff run`` went from 447 s to 52 s and the whole run from 688 s to 337 s. With
        the weights bench of step 3 (0.4 µs states, KLU) and its DNL fault, the whole run took
-       583 s on 2 cores: 126 s of pytest, 145 s of spec checks and 211 s of faults. The weights
-       bench's three corners took 48, 44 and 43 s of ngspice analysis, two at a time.
+       639 s on 2 cores: 137 s of pytest, 165 s of spec checks and 215 s of faults. The weights
+       bench took 53.7, 52.1 and 55.5 s at tt, slow and fast, two corners at a time.
    * - R10
      - An input capacitance of 10 fF at ``bufin`` meets "0.2 % of C_top" yet leaves 0.50 LSB
        at tt and 0.56 LSB at fast for the whole first update, with no room left for linear

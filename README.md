@@ -117,8 +117,8 @@ half is reset for 0.2 µs before every state and then settles for 0.2 µs at cod
 one-hot code and at code 255. The transient runs with KLU at the default tolerances and Gear
 integration, because trapezoidal integration stopped on a too-small timestep at an RST edge in
 a mismatch sample. Doubling every state moved no weight by more than 0.0001 LSB. In a
-clean-clone CI run on 2 cores the three corners took 48, 44 and 43 s of ngspice analysis, two at
-a time, and `make signoff` prints the bench's own time at each corner.
+clean-clone CI run on 2 cores the bench took 53.7, 52.1 and 55.5 s at tt, slow and fast, two
+corners at a time, and `make signoff` prints these times after the run.
 
 The bench writes each half's weights in LSB to weights.txt in its run folder: w_k is the step of
 code 2^k over the half's LSB, (V(255) − V(0))/255, the offset is V(0)/LSB, and the parasitic
