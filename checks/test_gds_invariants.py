@@ -130,34 +130,25 @@ def test_one_unit_past_the_ground_count_fails():
     assert "invariant 1 (units per group): FAIL, VSS holds 9 active units, expected 8" in lines[1]
 
 
-def test_one_unit_moved_from_a_bit_to_ground_fails():
-    valid = gds_cases.draw_half("valid.gds")
-    moved = places_of(valid, "B2")[0]
-    problems, case, lines = problems_of("bit_to_ground.gds", assign={moved: "VSS"})
-    assert problems == [
+@pytest.mark.parametrize("source, target, name, expected", [
+    ("B2", "VSS", "bit_to_ground.gds", [
         "invariant 1: B2 owns 3 units, expected 4",
         "invariant 1: VSS holds 9 active units, expected 8 (ground 7 and termination 1)",
-    ]
-
-
-def test_one_unit_moved_from_offset_to_ground_fails():
-    valid = gds_cases.draw_half("valid.gds")
-    moved = places_of(valid, "BOFF")[0]
-    problems, case, lines = problems_of("offset_to_ground.gds", assign={moved: "VSS"})
-    assert problems == [
+    ]),
+    ("BOFF", "VSS", "offset_to_ground.gds", [
         "invariant 1: BOFF owns 8 units, expected 9",
         "invariant 1: VSS holds 9 active units, expected 8 (ground 7 and termination 1)",
-    ]
-
-
-def test_one_unit_moved_from_ground_to_offset_fails():
-    valid = gds_cases.draw_half("valid.gds")
-    moved = places_of(valid, "VSS")[0]
-    problems, case, lines = problems_of("ground_to_offset.gds", assign={moved: "BOFF"})
-    assert problems == [
+    ]),
+    ("VSS", "BOFF", "ground_to_offset.gds", [
         "invariant 1: BOFF owns 10 units, expected 9",
         "invariant 1: VSS holds 7 active units, expected 8 (ground 7 and termination 1)",
-    ]
+    ]),
+])
+def test_one_unit_moved_between_groups_fails(source, target, name, expected):
+    valid = gds_cases.draw_half("valid.gds")
+    moved = places_of(valid, source)[0]
+    problems, case, lines = problems_of(name, assign={moved: target})
+    assert problems == expected
 
 
 def test_units_on_no_group_net_fail():

@@ -251,26 +251,29 @@ fn missing_dummy_fails_in_either_order() {
     }
 }
 
+/// A gate in its own closed ring, with a `gap` nm cut in the middle of ring side `side`.
+fn gate_in_ring(name: &str, side: usize, gap: i64) -> tremmet::layout::LayoutCell {
+    use tremmet::tech::Layer;
+    let mut cell = tremmet::layout::LayoutCell::new(name);
+    cell.rect_nm(Layer::Activ, 1000, 1000, 2000, 1600);
+    cell.rect_nm(Layer::GatPoly, 1400, 800, 1600, 1800);
+    let ring = tremmet::prim::guard_ring::draw(&mut cell, Rect::new(0, 0, 3000, 2600));
+    if gap > 0 {
+        let cut = ring.sides[side];
+        cell.shapes.retain(|s| !(s.layer == Layer::Activ && s.rect == cut));
+        cell.rect_nm(Layer::Activ, cut.x0, cut.y0, cut.x1, cut.centre().y);
+        cell.rect_nm(Layer::Activ, cut.x0, cut.centre().y + gap, cut.x1, cut.y1);
+    }
+    cell
+}
+
 #[test]
 fn ring_with_a_gap_fails_and_a_closed_ring_passes() {
-    use tremmet::layout::{LayoutCell, LayoutDb};
-    use tremmet::tech::Layer;
+    use tremmet::layout::LayoutDb;
     for gap in [0, 5] {
-        let mut cell = LayoutCell::new("ring_case");
-        cell.rect_nm(Layer::Activ, 1000, 1000, 2000, 1600);
-        cell.rect_nm(Layer::GatPoly, 1400, 800, 1600, 1800);
-        let inner = Rect::new(0, 0, 3000, 2600);
-        let ring = tremmet::prim::guard_ring::draw(&mut cell, inner);
-        if gap > 0 {
-            // cut the right side
-            let side = ring.sides[3];
-            cell.shapes.retain(|s| !(s.layer == Layer::Activ && s.rect == side));
-            cell.rect_nm(Layer::Activ, side.x0, side.y0, side.x1, side.centre().y);
-            cell.rect_nm(Layer::Activ, side.x0, side.centre().y + gap, side.x1, side.y1);
-        }
         let mut db = LayoutDb::default();
         db.add(tremmet::prim::guard_ring::contact_cell());
-        db.add(cell);
+        db.add(gate_in_ring("ring_case", 3, gap));
         let problems = invariants::rings(&db, "ring_case");
         println!("ring with gap {gap} nm: {problems:?}");
         assert_eq!(problems.is_empty(), gap == 0);
@@ -280,25 +283,13 @@ fn ring_with_a_gap_fails_and_a_closed_ring_passes() {
 #[test]
 fn gapped_ring_inside_a_closed_ring_fails_in_its_own_cell() {
     use tremmet::layout::{LayoutCell, LayoutDb};
-    use tremmet::tech::Layer;
     for gap in [0, 5] {
-        let mut inner_cell = LayoutCell::new("gate_case");
-        inner_cell.rect_nm(Layer::Activ, 1000, 1000, 2000, 1600);
-        inner_cell.rect_nm(Layer::GatPoly, 1400, 800, 1600, 1800);
-        let ring = tremmet::prim::guard_ring::draw(&mut inner_cell, Rect::new(0, 0, 3000, 2600));
-        if gap > 0 {
-            // cut the left side
-            let side = ring.sides[2];
-            inner_cell.shapes.retain(|s| !(s.layer == Layer::Activ && s.rect == side));
-            inner_cell.rect_nm(Layer::Activ, side.x0, side.y0, side.x1, side.centre().y);
-            inner_cell.rect_nm(Layer::Activ, side.x0, side.centre().y + gap, side.x1, side.y1);
-        }
         let mut outer_cell = LayoutCell::new("bank_case");
         outer_cell.place("gate_case", "G", Point::new(0, 0));
         tremmet::prim::guard_ring::draw(&mut outer_cell, Rect::new(-1000, -1000, 4000, 3600));
         let mut db = LayoutDb::default();
         db.add(tremmet::prim::guard_ring::contact_cell());
-        db.add(inner_cell);
+        db.add(gate_in_ring("gate_case", 2, gap));
         db.add(outer_cell);
         assert!(invariants::rings(&db, "bank_case").is_empty(), "the outer ring encloses the gate");
         let problems = invariants::rings_per_cell(&db, "bank_case");
