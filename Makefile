@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 COUNTS := $(BUILD)/counts/cdac_half.txt
 OSDI := $(BUILD)/va/dac8.osdi
 
-.PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff clean
+.PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff gmid clean
 
 all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds) $(COUNTS) $(OSDI)
 
@@ -49,7 +49,7 @@ views: all
 	cp -r $(BUILD)/cells cells
 
 size-check: all $(VENV)/.installed
-	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds)
+	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds) $(wildcard gmid/tables/*)
 
 gds-invariants: all $(VENV)/.installed
 	$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/cdac_half.gds --counts $(COUNTS)
@@ -58,7 +58,12 @@ cargo-test:
 	cargo test --locked
 
 pytest: $(VENV)/.installed $(OSDI)
-	$(PYTHON) -m pytest -v checks benches
+	$(PYTHON) -m pytest -v checks benches gmid
+
+# gm/ID tables of the HV devices, committed under gmid/tables; neither make nor make test runs this
+gmid: $(VENV)/.installed
+	$(PYTHON) gmid/sweep.py --tables gmid/tables --runs $(BUILD)/gmid
+	$(PYTHON) gmid/check_theory.py gmid/tables
 
 # print the weights bench's own time at each corner after the run
 signoff: all
