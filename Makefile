@@ -3,15 +3,15 @@
 SPEC ?= specs/dac8.spec
 BUILD := build
 TREMMET := target/release/tremmet
-SIGNED := cap_unit hv_inv hv_inv_x2 hv_inv_x4 hv_inv_long hv_nand2 hv_switch cdac_half
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 COUNTS := $(BUILD)/counts/cdac_half.txt
 OSDI := $(BUILD)/va/dac8.osdi
+FULL := $(BUILD)/gds/full/.merged
 
 .PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff clean
 
-all: $(foreach cell,$(SIGNED),$(BUILD)/gds/full/$(cell).gds) $(COUNTS) $(OSDI)
+all: $(FULL) $(COUNTS) $(OSDI)
 
 tremmet:
 	cargo build --release --locked
@@ -21,9 +21,12 @@ $(BUILD)/.views: tremmet $(SPEC)
 	$(TREMMET) build $(SPEC) --out $(BUILD)
 	touch $@
 
-# merge each signed-off cell with its subcells
-$(BUILD)/gds/full/%.gds: $(BUILD)/.views
-	$(TREMMET) merge --top $* --out $@ $(wildcard $(BUILD)/gds/cells/*.gds)
+# merge each signed cell with its subcells; the compiler lists them in signed.txt
+$(FULL): $(BUILD)/.views
+	for cell in $$(grep -v '^#' $(BUILD)/signed.txt); do \
+		$(TREMMET) merge --top $$cell --out $(BUILD)/gds/full/$$cell.gds $(BUILD)/gds/cells/*.gds || exit 1; \
+	done
+	touch $@
 
 # unit counts of each group, which the GDS check compares with the layout
 $(COUNTS): $(BUILD)/.views

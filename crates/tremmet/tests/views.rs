@@ -5,7 +5,7 @@ use lef21::{LefGeometry, LefLibrary, LefShape};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use tremmet::blocks::{self, SIGNED};
+use tremmet::blocks::{self, registry};
 use tremmet::geom::{Point, Rect};
 use tremmet::layout::LayoutDb;
 use tremmet::write::{gds, lef, spice};
@@ -174,7 +174,7 @@ fn lef_rects(geometries: &[lef21::LefLayerGeometries]) -> BTreeMap<String, Vec<R
 fn lef_reads_back_equal_to_the_database() {
     let (layout, _) = blocks::databases(&dac8()).unwrap();
     let dir = scratch("lef");
-    for name in SIGNED {
+    for name in registry::signed_cells() {
         println!("lef read-back: {name}");
         let text = lef::text(lef::abstract_of(&layout, name).unwrap(), "# test\n").unwrap();
         let path = dir.join(format!("{name}.lef"));
@@ -275,7 +275,7 @@ fn circuit_unit_follows_the_spec_alone() {
 #[test]
 fn every_signed_cell_starts_at_the_origin() {
     let (layout, _) = blocks::databases(&dac8()).unwrap();
-    for name in SIGNED {
+    for name in registry::signed_cells() {
         let extent = layout.extent(name).unwrap();
         assert_eq!((extent.x0, extent.y0), (0, 0), "{name}");
     }
@@ -294,7 +294,7 @@ fn build_writes_every_view_with_its_header() {
     let out = scratch("build");
     let result = tremmet(&["build", "specs/dac8.spec", "--out", out.to_str().unwrap()]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    for name in SIGNED {
+    for name in registry::signed_cells() {
         for ext in ["spice", "lef"] {
             let path = out.join(format!("cells/{name}/{name}.{ext}"));
             let text = std::fs::read_to_string(&path).unwrap();

@@ -3,9 +3,7 @@
 use crate::circuit::Subckt;
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
-use crate::prim::hv_inv::{self, InvSize};
-use crate::prim::hv_nand2::{self, NandSize};
-use crate::prim::hv_switch::{self, SwitchSize};
+use crate::prim::hv_inv::InvSize;
 use crate::prim::{guard_ring, via};
 use crate::spec::Spec;
 use crate::tech::{self, Layer, TM1_A, TV1_A, TV1_C, TV1_D};
@@ -124,24 +122,6 @@ pub fn delay_size() -> InvSize {
         wp: 1200,
         l: 5000,
     }
-}
-
-/// Inverters and gates below cdac_half, by cell name.
-pub fn leaf_inverters() -> Vec<(&'static str, InvSize)> {
-    let mut out: Vec<(&str, InvSize)> = DRIVERS.iter().map(|(n, s)| (*n, driver_size(*s))).collect();
-    out.push((DELAY, delay_size()));
-    out
-}
-
-/// Subcircuits below cdac_half.
-pub fn leaf_circuits() -> Vec<Subckt> {
-    let mut out: Vec<Subckt> = leaf_inverters()
-        .iter()
-        .map(|(name, size)| hv_inv::circuit(name, size))
-        .collect();
-    out.push(hv_nand2::circuit("hv_nand2", &NandSize::default()));
-    out.push(hv_switch::circuit("hv_switch", &SwitchSize::default()));
-    out
 }
 
 /// Lane of a net under a column, counted from the column's left edge.
@@ -295,10 +275,6 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
             plate as f64 / 1000.0
         ));
     }
-
-    // gate and switch
-    db.add(hv_nand2::layout("hv_nand2", &NandSize::default()));
-    db.add(hv_switch::layout("hv_switch", &SwitchSize::default()));
 
     // leaf vias
     db.add(via_cell());
