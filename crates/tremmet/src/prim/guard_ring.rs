@@ -2,7 +2,7 @@
 
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::LayoutCell;
-use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, PSD_C1};
+use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, GRID, PSD_C1};
 
 /// Width of the ring's Activ and Metal1: one contact and its enclosure.
 pub const WIDTH: Nm = CNT_A.value + 2 * CNT_C.value;
@@ -35,7 +35,7 @@ fn sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
     ]
 }
 
-/// Contact offsets from `start` that fit in `length` with `margin` at both ends.
+/// Contact offsets from `start` that fit in `length` with `margin` at both ends, on the grid.
 fn row(length: Nm, margin: Nm) -> Vec<Nm> {
     let room = length - 2 * margin;
     if room < CNT_A.value {
@@ -43,7 +43,7 @@ fn row(length: Nm, margin: Nm) -> Vec<Nm> {
     }
     let count = (room + CNT_B.value) / PITCH;
     let span = count * PITCH - CNT_B.value;
-    let first = margin + (room - span) / 2;
+    let first = margin + (room - span) / 2 / GRID * GRID;
     (0..count).map(|i| first + i * PITCH).collect()
 }
 
