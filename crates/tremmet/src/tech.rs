@@ -143,6 +143,8 @@ pub const ACT_B: Rule = rule("Act.b", 210);
 pub const GAT_A: Rule = rule("Gat.a", 130);
 pub const GAT_B: Rule = rule("Gat.b", 180);
 pub const GAT_D: Rule = rule("Gat.d", 70);
+pub const GAT_A3: Rule = rule("Gat.a3", 450);
+pub const GAT_A4: Rule = rule("Gat.a4", 400);
 pub const CNT_A: Rule = rule("Cnt.a", 160);
 pub const CNT_B: Rule = rule("Cnt.b", 180);
 pub const CNT_C: Rule = rule("Cnt.c", 70);
@@ -161,6 +163,7 @@ pub const NW_C1: Rule = rule("NW.c1", 620);
 pub const NW_D1: Rule = rule("NW.d1", 620);
 pub const NW_E: Rule = rule("NW.e", 240);
 pub const NW_F: Rule = rule("NW.f", 240);
+pub const LU_A: Rule = rule("LU.a", 20_000);
 
 // Back end
 pub const M1_A: Rule = rule("M1.a", 160);

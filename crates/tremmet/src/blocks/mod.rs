@@ -15,7 +15,7 @@ pub fn databases(spec: &Spec) -> Result<(LayoutDb, CircuitDb), String> {
     let mut circuit = CircuitDb::default();
     for entry in registry::cells() {
         entry.make.layout(entry.name, spec, &mut layout)?;
-        if let Some(subckt) = entry.make.circuit(entry.name, spec) {
+        if let Some(subckt) = entry.make.circuit(entry.name, spec)? {
             circuit.add(subckt);
         }
     }

@@ -6,6 +6,10 @@ use crate::layout::LayoutDb;
 use crate::prim::hv_inv::{self, InvSize};
 use crate::prim::hv_nand2::{self, NandSize};
 use crate::prim::hv_switch::{self, SwitchSize};
+use crate::prim::matched::Pattern;
+use crate::prim::mirror::{self, MirrorSize};
+use crate::prim::mos::Polarity;
+use crate::prim::pair::{self, PairSize};
 use crate::prim::{cap_unit, guard_ring};
 use crate::spec::Spec;
 
@@ -18,6 +22,8 @@ pub enum Make {
     Inverter(InvSize),
     Nand(NandSize),
     Switch(SwitchSize),
+    Pair(PairSize),
+    Mirror(MirrorSize),
     /// The capacitor half, which adds its rows, lanes and bank ring below itself.
     Half,
 }
@@ -45,8 +51,34 @@ pub fn cells() -> Vec<Entry> {
         signed(cdac_half::DELAY, Make::Inverter(cdac_half::delay_size())),
         signed("hv_nand2", Make::Nand(NandSize::default())),
         signed("hv_switch", Make::Switch(SwitchSize::default())),
+        signed("pair_n", Make::Pair(pair_size(Polarity::N))),
+        signed("pair_p", Make::Pair(pair_size(Polarity::P))),
+        signed("mirror_n", Make::Mirror(mirror_size(Polarity::N))),
+        signed("mirror_p", Make::Mirror(mirror_size(Polarity::P))),
         signed("cdac_half", Make::Half),
     ]
+}
+
+/// The example pairs: four fingers of 1.0 um by 1.0 um on each side, common-centroid.
+pub fn pair_size(polarity: Polarity) -> PairSize {
+    PairSize {
+        polarity,
+        w: 1000,
+        l: 1000,
+        fingers: 4,
+        pattern: Pattern::CommonCentroid,
+    }
+}
+
+/// The example mirrors: 1:4 in units of two fingers of 1.0 um by 2.0 um, common-centroid.
+pub fn mirror_size(polarity: Polarity) -> MirrorSize {
+    MirrorSize {
+        polarity,
+        w: 1000,
+        l: 2000,
+        ratio: vec![1, 4],
+        pattern: Pattern::CommonCentroid,
+    }
 }
 
 /// Names of the signed cells, in the order of the registry.
@@ -63,20 +95,24 @@ impl Make {
             Make::Inverter(size) => db.add(hv_inv::layout(name, size)),
             Make::Nand(size) => db.add(hv_nand2::layout(name, size)),
             Make::Switch(size) => db.add(hv_switch::layout(name, size)),
+            Make::Pair(size) => db.add(pair::layout(name, size)?),
+            Make::Mirror(size) => db.add(mirror::layout(name, size)?),
             Make::Half => cdac_half::layout(spec, db)?,
         }
         Ok(())
     }
 
     /// The cell's schematic, made from the spec and the sizes alone.
-    pub fn circuit(&self, name: &str, spec: &Spec) -> Option<Subckt> {
-        match self {
-            Make::RingContact => None,
-            Make::CapUnit => Some(cap_unit::circuit(&spec.unit)),
-            Make::Inverter(size) => Some(hv_inv::circuit(name, size)),
-            Make::Nand(size) => Some(hv_nand2::circuit(name, size)),
-            Make::Switch(size) => Some(hv_switch::circuit(name, size)),
-            Make::Half => Some(cdac_half::circuit(spec)),
-        }
+    pub fn circuit(&self, name: &str, spec: &Spec) -> Result<Option<Subckt>, String> {
+        Ok(Some(match self {
+            Make::RingContact => return Ok(None),
+            Make::CapUnit => cap_unit::circuit(&spec.unit),
+            Make::Inverter(size) => hv_inv::circuit(name, size),
+            Make::Nand(size) => hv_nand2::circuit(name, size),
+            Make::Switch(size) => hv_switch::circuit(name, size),
+            Make::Pair(size) => pair::circuit(name, size)?,
+            Make::Mirror(size) => mirror::circuit(name, size)?,
+            Make::Half => cdac_half::circuit(spec),
+        }))
     }
 }

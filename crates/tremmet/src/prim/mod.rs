@@ -5,5 +5,8 @@ pub mod guard_ring;
 pub mod hv_inv;
 pub mod hv_nand2;
 pub mod hv_switch;
+pub mod matched;
+pub mod mirror;
 pub mod mos;
+pub mod pair;
 pub mod via;
