@@ -95,14 +95,17 @@ impl Nets {
             }
         }
 
-        // names from ports and net labels
-        let mut named: Vec<(String, Point)> = top.pins.iter().map(|p| (p.name.clone(), p.rect.centre())).collect();
-        named.extend(db.flat_labels(cell).into_iter().map(|l| (l.text, l.at)));
-        for (name, at) in named {
+        // names from ports on their own metal and from net labels on any metal
+        let mut named: Vec<(String, Point, Option<Layer>)> =
+            top.pins.iter().map(|p| (p.name.clone(), p.rect.centre(), Some(p.layer))).collect();
+        named.extend(db.flat_labels(cell).into_iter().map(|l| (l.text, l.at, None)));
+        for (name, at, layer) in named {
             let hits: Vec<usize> = (0..nets.shapes.len())
                 .filter(|&i| {
                     let s = &nets.shapes[i];
-                    s.layer.info().metal && s.rect.contains(&Rect::new(at.x, at.y, at.x, at.y))
+                    s.layer.info().metal
+                        && layer.is_none_or(|l| l == s.layer)
+                        && s.rect.contains(&Rect::new(at.x, at.y, at.x, at.y))
                 })
                 .collect();
             let Some(&first) = hits.first() else {
@@ -400,4 +403,188 @@ pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, St
         return Err(format!("no subcircuit {subckt}"));
     }
     Ok(out)
+}
+
+/// One gate finger as a layout holds it: its channel and the nets of its gate and of the
+/// diffusions on its two sides.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Finger {
+    pub channel: Rect,
+    pub gate: Option<String>,
+    pub left: Option<String>,
+    pub right: Option<String>,
+}
+
+/// A transistor's terminals as (gate, one diffusion, the other), the diffusions in name order,
+/// so that a finger and its mirror image count as the same device.
+pub type Terminals = (String, String, String);
+
+fn terminals(gate: &str, one: &str, other: &str) -> Terminals {
+    let (a, b) = if one <= other { (one, other) } else { (other, one) };
+    (gate.to_string(), a.to_string(), b.to_string())
+}
+
+impl Finger {
+    pub fn terminals(&self) -> Result<Terminals, String> {
+        let name = |net: &Option<String>, what: &str| {
+            net.clone().ok_or(format!("finger at {} has no net on its {what}", self.channel))
+        };
+        Ok(terminals(&name(&self.gate, "gate")?, &name(&self.left, "left diffusion")?, &name(&self.right, "right diffusion")?))
+    }
+}
+
+/// Every finger of a cell, by the centre of its channel, with nets named by the cell's ports.
+pub fn fingers(db: &LayoutDb, cell: &str) -> Result<Vec<Finger>, String> {
+    let mut nets = Nets::trace(db, cell)?;
+    let flat = db.flat_shapes(cell);
+    let activs: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::Activ).map(|s| s.rect).collect();
+    let contacts: Vec<usize> = (0..nets.shapes.len()).filter(|&i| nets.shapes[i].layer == Layer::Cont).collect();
+    let mut out: Vec<Finger> = Vec::new();
+    for activ in &activs {
+        let polys: Vec<usize> = (0..nets.shapes.len())
+            .filter(|&i| nets.shapes[i].layer == Layer::GatPoly && nets.shapes[i].rect.overlaps(activ))
+            .collect();
+        for poly in polys {
+            let g = nets.shapes[poly].rect;
+            let channel = Rect::new(activ.x0.max(g.x0), activ.y0.max(g.y0), activ.x1.min(g.x1), activ.y1.min(g.y1));
+            if out.iter().any(|f| f.channel == channel) {
+                continue;
+            }
+
+            // nearest contact on the Activ at each side
+            let on_activ = |r: &Rect| r.y0 >= activ.y0 && r.y1 <= activ.y1 && r.x0 >= activ.x0 && r.x1 <= activ.x1;
+            let left = contacts
+                .iter()
+                .copied()
+                .filter(|&i| on_activ(&nets.shapes[i].rect) && nets.shapes[i].rect.x1 <= channel.x0)
+                .max_by_key(|&i| nets.shapes[i].rect.x1);
+            let right = contacts
+                .iter()
+                .copied()
+                .filter(|&i| on_activ(&nets.shapes[i].rect) && nets.shapes[i].rect.x0 >= channel.x1)
+                .min_by_key(|&i| nets.shapes[i].rect.x0);
+            out.push(Finger {
+                channel,
+                gate: nets.name_of(poly),
+                left: left.and_then(|i| nets.name_of(i)),
+                right: right.and_then(|i| nets.name_of(i)),
+            });
+        }
+    }
+    out.sort_by_key(|f| (f.channel.centre().x, f.channel.centre().y));
+    Ok(out)
+}
+
+/// Fingers of each transistor, counted by its terminals.
+pub fn fingers_per_device(fingers: &[Finger]) -> Result<BTreeMap<Terminals, u32>, String> {
+    let mut out = BTreeMap::new();
+    for f in fingers {
+        *out.entry(f.terminals()?).or_default() += 1;
+    }
+    Ok(out)
+}
+
+/// Centroids of the fingers on each gate net against those on the first, along x and y: each
+/// must lie within one grid step of it. A net with no finger is a problem too.
+pub fn common_centroid(fingers: &[Finger], gates: &[&str]) -> Vec<String> {
+    let mut problems = Vec::new();
+    let mut centroids: Vec<(&str, f64, f64)> = Vec::new();
+    for gate in gates {
+        let on: Vec<&Finger> = fingers.iter().filter(|f| f.gate.as_deref() == Some(gate)).collect();
+        if on.is_empty() {
+            problems.push(format!("no finger has its gate on {gate}"));
+            continue;
+        }
+        let n = on.len() as f64;
+        let x = on.iter().map(|f| (f.channel.x0 + f.channel.x1) as f64 / 2.0).sum::<f64>() / n;
+        let y = on.iter().map(|f| (f.channel.y0 + f.channel.y1) as f64 / 2.0).sum::<f64>() / n;
+        centroids.push((gate, x, y));
+    }
+    if let Some(&(first, x0, y0)) = centroids.first() {
+        for &(gate, x, y) in &centroids[1..] {
+            let (dx, dy) = (x - x0, y - y0);
+            if dx.abs() > tech::GRID as f64 || dy.abs() > tech::GRID as f64 {
+                problems.push(format!(
+                    "the centroid of {gate} lies ({:.4}, {:.4}) um from that of {first}, more than one grid step",
+                    dx / 1000.0,
+                    dy / 1000.0
+                ));
+            }
+        }
+    }
+    problems
+}
+
+/// One MOS element of written SPICE: its name, nodes (d g s b), model and finger count.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct SpiceMos {
+    pub name: String,
+    pub nodes: Vec<String>,
+    pub model: String,
+    pub ng: u32,
+}
+
+/// The kit's MOS elements of `subckt` in written SPICE. A MOS element without four nodes or
+/// without a whole ng fails, naming its line and key.
+pub fn spice_mos(text: &str, subckt: &str) -> Result<Vec<SpiceMos>, String> {
+    let mut out = Vec::new();
+    let mut inside = false;
+    let mut found = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().map(|w| w.to_ascii_lowercase()) {
+            Some(w) if w == ".subckt" => {
+                inside = words.get(1) == Some(&subckt);
+                found |= inside;
+            }
+            Some(w) if w == ".ends" => inside = false,
+            Some(w) if inside && w.starts_with('x') => {
+                let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
+                let model = plain[plain.len() - 1];
+                if model != tech::HV_NMOS && model != tech::HV_PMOS {
+                    continue;
+                }
+                let place = format!("line {}: {}", number + 1, words[0]);
+                if plain.len() != 6 {
+                    return Err(format!("{place}: {model} needs four nodes, not {}", plain.len().saturating_sub(2)));
+                }
+                let ng = words
+                    .iter()
+                    .find_map(|p| p.strip_prefix("ng="))
+                    .ok_or(format!("{place}: no ng"))?;
+                let ng = ng.parse::<u32>().map_err(|_| format!("{place}: ng={ng} is not a whole number of fingers"))?;
+                out.push(SpiceMos {
+                    name: words[0][1..].to_string(),
+                    nodes: plain[1..5].iter().map(|n| n.to_string()).collect(),
+                    model: model.to_string(),
+                    ng,
+                });
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        return Err(format!("no subcircuit {subckt}"));
+    }
+    Ok(out)
+}
+
+/// Fingers per transistor in the layout against ng in the SPICE, both counted by terminals.
+pub fn finger_counts(layout: &BTreeMap<Terminals, u32>, spice: &[SpiceMos]) -> Vec<String> {
+    let mut written: BTreeMap<Terminals, u32> = BTreeMap::new();
+    for m in spice {
+        *written.entry(terminals(&m.nodes[1], &m.nodes[0], &m.nodes[2])).or_default() += m.ng;
+    }
+    let mut problems = Vec::new();
+    let keys: std::collections::BTreeSet<&Terminals> = layout.keys().chain(written.keys()).collect();
+    for key in keys {
+        let (drawn, wanted) = (layout.get(key).copied().unwrap_or(0), written.get(key).copied().unwrap_or(0));
+        if drawn != wanted {
+            problems.push(format!(
+                "gate {} between {} and {}: {wanted} fingers in the SPICE, {drawn} in the layout",
+                key.0, key.1, key.2
+            ));
+        }
+    }
+    problems
 }
