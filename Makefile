@@ -60,7 +60,7 @@ gds-invariants: all $(VENV)/.installed
 cargo-test:
 	cargo test --locked
 
-pytest: $(VENV)/.installed $(OSDI)
+pytest: $(VENV)/.installed $(OSDI) $(FULL)
 	$(PYTHON) -m pytest -v checks benches
 
 # print the weights bench's own time at each corner after the run

@@ -13,7 +13,8 @@ CASE_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__
 # kit layers the cases draw on
 CASE_LAYERS = [
     "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
-    "Metal1.drawing", "Metal1.text", "Metal3.drawing", "Via3.drawing", "Metal4.drawing", "Via4.drawing",
+    "Metal1.drawing", "Metal1.text", "Metal3.drawing", "Metal3.text", "Via3.drawing", "Metal4.drawing",
+    "Metal4.text", "Via4.drawing",
     "Metal5.drawing", "Metal5.text", "MIM.drawing", "Vmim.drawing", "TopMetal1.drawing", "TopMetal1.text",
     "TEXT.drawing",
 ]

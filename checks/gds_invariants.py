@@ -232,15 +232,17 @@ class Half:
                     for shape in lower[1:] + upper:
                         self.nets.join(lower[0].node, shape.node)
 
-        # name nets from text on the TEXT layer and on metal pin and text purposes
-        texts = {kit["TEXT.drawing"]} | {kit[f"{metal}.{purpose}"] for metal in METALS for purpose in ("pin", "text")}
+        # name nets from text on the TEXT layer, on any metal, and on metal pin and text
+        # purposes, on their own metal only
+        texts = {kit["TEXT.drawing"]: None}
+        texts.update({kit[f"{metal}.{purpose}"]: metal for metal in METALS for purpose in ("pin", "text")})
         self.names = {}
         self.label_places = {}
         for label in self.labels:
             if (label.layer, label.texttype) not in texts:
                 continue
             point = (round(label.origin[0]), round(label.origin[1]))
-            root = self.label_net(label.text, point)
+            root = self.label_net(label.text, point, texts[(label.layer, label.texttype)])
             self.names.setdefault(root, set()).add(label.text)
             self.label_places.setdefault(label.text, {}).setdefault(root, point)
 
@@ -255,15 +257,16 @@ class Half:
         """Formats a point in database units as um."""
         return f"({self.um(point[0]):.3f}, {self.um(point[1]):.3f}) um"
 
-    def label_net(self, text, point):
-        """Returns the net under a label's point; no metal or two nets there is an error."""
+    def label_net(self, text, point, metal=None):
+        """Returns the net under a label's point, on its own metal if it has one; no metal or
+        two nets there is an error."""
         roots = {}
-        for name in METALS:
+        for name in [metal] if metal else METALS:
             for shape in self.index[name].near(point + point):
                 if locate(point, shape) != "out":
                     roots.setdefault(self.nets.root(shape.node), []).append(name)
         if not roots:
-            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no metal")
+            raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on no {metal or 'metal'}")
         if len(roots) > 1:
             metals = ", ".join(sorted({name for names in roots.values() for name in names}, key=METALS.index))
             raise CheckError(f"{self.path}: label {text} at {self.where(point)} lies on metals of "

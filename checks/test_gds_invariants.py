@@ -5,6 +5,7 @@ import subprocess
 import sys
 import time
 
+import gdstk
 import pytest
 
 import gds_cases
@@ -400,6 +401,23 @@ def test_ambiguous_bit_label_exits_2():
     assert f"label B1 at ({x:.3f}, {y:.3f}) um lies on metals of 2 different nets" in result.stderr
 
 
+def test_metal_label_names_its_own_metal_only():
+    valid = gds_cases.draw_half("valid.gds")
+    x = valid["tracks"][("B0", 2)][0]
+    y = valid["buses"]["B1"]
+
+    # on the bus's own Metal3 the label is plain, on the track's Metal4 it names B0's net B1
+    bus_case = gds_cases.draw_half("label_on_bus_metal.gds", extra_labels=[("B1", "Metal3.text", x, y)])
+    assert gds_invariants.check(bus_case["path"], COUNTS) == []
+    track_case = gds_cases.draw_half("label_on_track_metal.gds", extra_labels=[("B1", "Metal4.text", x, y)])
+    problems = gds_invariants.check(track_case["path"], COUNTS)
+    print(problems)
+    assert any("B0 and B1 are one net" in problem for problem in problems)
+    off_case = gds_cases.draw_half("label_off_its_metal.gds", extra_labels=[("B1", "Metal1.text", x, y)])
+    with pytest.raises(gds_invariants.CheckError, match=rf"label B1 at \({x:.3f}, {y:.3f}\) um lies on no Metal1"):
+        gds_invariants.check(off_case["path"], COUNTS)
+
+
 def test_label_on_no_metal_is_an_error():
     case = gds_cases.draw_half("label_off_metal.gds", extra_labels=[("VSS", "TEXT.drawing", 1.0, 1.0)])
     with pytest.raises(gds_invariants.CheckError, match=r"label VSS at \(1.000, 1.000\) um lies on no metal"):
@@ -512,3 +530,39 @@ def test_full_size_half_passes_in_seconds():
     assert ("invariant 1 (units per group): pass, B0=1 B1=2 B2=4 B3=8 B4=16 B5=32 B6=64 B7=128 BOFF=53 VSS=52, "
             "360 active, 80 dummies") in lines
     assert seconds < 30
+
+
+BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build")
+
+
+def signed_cells():
+    """The signed cells as the compiler lists them for make, in build/signed.txt."""
+    with open(os.path.join(BUILD, "signed.txt"), encoding="utf-8") as stream:
+        return [line.strip() for line in stream if line.strip() and not line.startswith("#")]
+
+
+@pytest.mark.parametrize("cell", signed_cells())
+def test_every_transistor_of_a_signed_cell_lies_in_a_closed_ring(cell):
+    half = gds_invariants.Half(os.path.join(BUILD, "gds", "full", f"{cell}.gds"))
+    problems, summary = gds_invariants.guard_rings(half, [], {}, {})
+    print(f"{cell}: {summary}")
+    assert problems == []
+
+
+@pytest.mark.parametrize("cell", ["pair_p", "mirror_n"])
+def test_primitive_without_a_ring_side_fails(cell):
+    library = gdstk.read_gds(os.path.join(BUILD, "gds", "full", f"{cell}.gds"))
+    top = library.top_level()[0].flatten()
+    activ = kit_layers.layers(["Activ.drawing"])["Activ.drawing"]
+    sides = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == activ]
+    left = min(sides, key=lambda polygon: (polygon.bounding_box()[0][0], polygon.bounding_box()[1][0]))
+    top.remove(left)
+    path = gds_cases.case_path(f"{cell}_ring_side_removed.gds")
+    cut = gdstk.Library(unit=library.unit, precision=library.precision)
+    cut.add(top)
+    cut.write_gds(path)
+    problems, summary = gds_invariants.guard_rings(gds_invariants.Half(path), [], {}, {})
+    print(f"{cell} without its left ring side: {summary}, {len(problems)} problems, first: {problems[0]}")
+    transistors = 12 if cell.startswith("mirror") else 10
+    assert len(problems) == transistors
+    assert all("lies in an open guard ring" in problem for problem in problems)
