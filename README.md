@@ -7,8 +7,9 @@ for OpenVAF. xschem symbols and a datasheet will follow. The first block is `dac
 time-interleaved capacitor halves, a retiming switch and a unity-gain buffer, for 100 kS/s into
 10 pF on a budget of a few µA.
 
-Today the compiler draws the capacitor half of `dac8` and its cells, and each is clean in
-DRC, LVS, extraction and LEF in sign-off:
+Today the compiler draws the capacitor half of `dac8` and its cells, and the matched pair and
+current mirror that the buffer will be built from. Each is clean in DRC, LVS, extraction and LEF
+in sign-off:
 
 | cell | contents | size |
 |---|---|---|
@@ -18,6 +19,8 @@ DRC, LVS, extraction and LEF in sign-off:
 | hv_inv_long | delay inverter, L = 5 µm | 8.06 µm × 5.70 µm |
 | hv_nand2 | two-input NAND of the same devices, series NMOS and parallel PMOS | 4.34 µm × 5.70 µm |
 | hv_switch | top-plate reset switch, sg13_hv_nmos W = 0.6 µm, L = 0.45 µm, in its own ring | 2.87 µm × 2.48 µm |
+| pair_n, pair_p | matched pair, common-centroid, see [Matched primitives](#matched-primitives) | 16.00 µm × 5.96 µm, 17.62 µm × 5.96 µm |
+| mirror_n, mirror_p | current mirror 1:4, common-centroid | 31.14 µm × 5.36 µm, 32.79 µm × 5.36 µm |
 | cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
 | dac8.va | behavioural model of the two interleaved halves (not a cell) | |
 
@@ -189,6 +192,54 @@ nodes of DA and DB from bit 0, so an instance lists VDD VSS DA[0] .. DA[7] DB[0]
 RSTB SELA SELB OUT. Each weight carries `(* type="instance" *)`, without which ngspice refuses
 it on the instance line. The buffer's transfer joins the model with the top level.
 
+## Matched primitives
+
+The pair and the mirror are each one row of thick-oxide fingers on a single Activ, with a dummy
+finger at each end, inside a closed p+ guard ring. The fingers come in units of two about a
+shared drain, so neighbouring units share their source diffusion and every unit carries current
+in both directions. The two gates of a unit are joined in poly above its drain and rise on
+Metal1 to their own Metal2 bus above the row. Every diffusion drops on Metal1 to its net's
+Metal2 bus below the row, the source bus nearest. A dummy's gate and both of its diffusions are
+on the source, so it is off. The mirror's IN bus below is joined to its gate bus above by a
+Metal2 link past the right end of the row.
+
+An NMOS row sits on the substrate, which the ring ties to VSS. A PMOS row has its own NWell,
+tied by an n+ strip at each end of the row to the source bus, so the well of an input pair
+follows its tail and the gates see less capacitance. The substrate ring around the well is VSS.
+Every part of a PMOS row must lie within 20 µm of a tie (LU.a), and the compiler refuses a
+longer row.
+
+| cell | devices | fingers, left to right | ports |
+|---|---|---|---|
+| pair_n | MA and MB, sg13_hv_nmos, 4 fingers each of W = 1.0 µm, L = 1.0 µm | d A A B B B B A A d | GA GB DA DB S VSS |
+| pair_p | the same in sg13_hv_pmos | d A A B B B B A A d | GA GB DA DB S VSS |
+| mirror_n | MREF of 2 fingers and MOUT of 8, sg13_hv_nmos, W = 1.0 µm, L = 2.0 µm | d O O O O R R O O O O d | IN OUT S VSS |
+| mirror_p | the same in sg13_hv_pmos | d O O O O R R O O O O d | IN OUT S VSS |
+
+In the finger column, d is a dummy, R a finger of the reference and O one of the output.
+
+| port | function |
+|---|---|
+| GA, GB | gates of A and B |
+| DA, DB | drains of A and B |
+| IN | drain and gate of the reference, and every gate of the mirror |
+| OUT | drain of the output (OUT1, OUT2 and so on for a mirror of several outputs) |
+| S | common source, and the well of a PMOS row |
+| VSS | substrate ring |
+
+A mirror's ratio is counted in units, so the 1:4 mirrors hold 2 and 8 fingers. A common-centroid
+row is a palindrome of units and takes at most one device with an odd count, in its centre.
+An interdigitated row takes the units in turn instead. A generator gives its own sizes to
+`prim::pair::PairSize` or `prim::mirror::MirrorSize`, and the example cells take theirs from
+`pair_size` and `mirror_size` in the registry.
+
+Each device is written as one element with w summed over its fingers and ng set to their count,
+and the two dummies as one more with every terminal on S, which sign-off drops as shorted. The
+tests in crates/tremmet/tests/primitives.rs trace every primitive and check that each
+transistor lies in a closed ring, that the centroids of A and B, and of the reference and the
+output, agree within one grid step (5 nm), that the mirror's ratio counted from the layout is
+the schematic's, and that the fingers of each device in the layout equal its ng in the SPICE.
+
 ## Commands
 
 ```
@@ -284,12 +335,35 @@ passed DRC, LVS and LEF in a sign-off run of the drawn cells (`signoff run --onl
 on a copy of the project with the bits changed in its spec), and so did 8 bits on a 3.6 µm unit
 at a 5.6 µm pitch. Only dac8 is signed off in CI.
 
+## Source tree
+
+| path | contents |
+|---|---|
+| crates/tremmet/src/blocks/registry.rs | the cell registry: each cell's name, how its layout and schematic are made, and whether it is signed |
+| crates/tremmet/src/blocks/cdac_half.rs | the capacitor half and its driver bank |
+| crates/tremmet/src/prim/ | primitives: unit capacitor, inverter, NAND, switch, guard ring, MOS rows, pair and mirror |
+| crates/tremmet/src/tiler.rs | common-centroid placement of the capacitor groups |
+| crates/tremmet/src/spec.rs | spec reader |
+| crates/tremmet/src/invariants.rs | layout invariants traced on the databases and the written SPICE |
+| crates/tremmet/src/write/ | GDS, LEF, SPICE and Verilog-A writers, and the GDS merge |
+| crates/tremmet/tests/ | tests of the compiler |
+| checks/, benches/ | the GDS and view-size checks, the benches of the half and the model loop, with their tests |
+| signoff/ | sign-off configuration and open items |
+| tests/cases/, tests/faults/ | test inputs and planted faults |
+
+A new cell is one more entry in the registry. The build then writes its views and lists it in
+build/signed.txt, from which `make` merges its GDS, and the tests take their cells from the
+registry. signoff/dac8.toml lists its cells by hand, and the test
+`signoff_lists_the_signed_cells_and_the_pending_ones` holds that list equal to the registry's
+signed cells and the cells that signoff/pending still holds open under `dac8:drc`.
+
 ## Views
 
 | path | contents |
 |---|---|
 | build/gds/cells/CELL.gds | one cell per file |
 | build/gds/full/CELL.gds | a signed-off cell merged with its subcells (`tremmet merge`), which sign-off reads |
+| build/signed.txt | the signed cells, one a line, which `make` merges |
 | build/cells/CELL/CELL.spice | schematic netlist from the circuit database |
 | build/cells/CELL/CELL.lef | abstract: pins on their metal, one obstruction rectangle per metal |
 | build/cells/dac8/dac8.va | Verilog-A model of the two halves |
@@ -328,7 +402,9 @@ build/venv/bin/python checks/gds_invariants.py build/gds/full/cdac_half.gds --co
 It finds every p+ ring around a transistor and fails on a gap in it, even where an outer ring
 still encloses the transistor. The bottom-plate buses carry net labels (B0 to B7, BOFF, VSS) on
 the TEXT layer (63/0). Only texts on a metal layer become ports in sign-off, so LVS still
-matches the 12 ports of cdac_half.
+matches the 12 ports of cdac_half. A net label on the TEXT layer names whatever metal lies
+under it, and a port's label names its own metal only, as in sign-off. The pytest of the check
+also runs its ring check on the merged GDS of every cell in build/signed.txt.
 
 The planted faults under tests/faults are patches that `signoff run` applies to a copy of the
 project, and each must fail the check that guards it:
