@@ -187,7 +187,7 @@ impl Matched {
         if linked > 1 {
             return fail(format!("{linked} nets are both gate and drain; the row links one"));
         }
-        order(&self.units(), self.pattern).map(|_| ()).or_else(|e| fail(e))
+        order(&self.units(), self.pattern).map(|_| ()).or_else(fail)
     }
 
     fn units(&self) -> Vec<u32> {

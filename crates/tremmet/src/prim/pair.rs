@@ -20,7 +20,7 @@ pub struct PairSize {
 
 /// A and B on gates GA and GB and drains DA and DB, with the common source S.
 pub fn matched(size: &PairSize) -> Result<Matched, String> {
-    if size.fingers == 0 || size.fingers % 2 != 0 {
+    if size.fingers == 0 || !size.fingers.is_multiple_of(2) {
         return Err(format!("a pair needs an even number of fingers per device, not {}", size.fingers));
     }
     let device = |name: &str, side: &str| Device {
