@@ -242,12 +242,15 @@ impl Matched {
         let row = mos::row(&mut cell, self.polarity, self.w, self.l, fingers.len() as u32, 0, 0);
         let oxide = cell.rect(Layer::ThickGateOx, mos::thick_oxide_row(&row));
 
-        // drains between the two fingers of a unit, the source everywhere else
+        // drains between the two fingers of a unit, the source everywhere else; the source bus
+        // runs between the first drain's bus and the others' to keep the drains apart
         let bottom_nets = {
-            let mut nets = vec![self.source.clone()];
-            nets.extend(self.drains());
+            let drains = self.drains();
+            let mut nets = vec![drains[0].clone(), self.source.clone()];
+            nets.extend(drains[1..].iter().cloned());
             nets
         };
+        let source_bus = 1;
         let diffusion_nets: Vec<&str> = (0..row.diffusions.len())
             .map(|j| match fingers.get(j) {
                 Some(Some(device)) if j % 2 == 0 => self.devices[*device].drain.as_str(),
@@ -293,7 +296,7 @@ impl Matched {
 
         // NWell with a tie at each end of a PMOS row, tied to the source bus
         if self.polarity == Polarity::P {
-            self.well(&mut cell, &row, &oxide, &mut spans[0])?;
+            self.well(&mut cell, &row, &oxide, &mut spans[source_bus])?;
         }
 
         // a net on both a gate and a drain joins its two buses past the row's right end

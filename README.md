@@ -199,8 +199,9 @@ finger at each end, inside a closed p+ guard ring. The fingers come in units of 
 shared drain, so neighbouring units share their source diffusion and every unit carries current
 in both directions. The two gates of a unit are joined in poly above its drain and rise on
 Metal1 to their own Metal2 bus above the row. Every diffusion drops on Metal1 to its net's
-Metal2 bus below the row, the source bus nearest. A dummy's gate and both of its diffusions are
-on the source, so it is off. The mirror's IN bus below is joined to its gate bus above by a
+Metal2 bus below the row. The source bus runs between the bus of the first drain and those of
+the others, which keeps the coupling between DA and DB of pair_n to 0.05 fF in extraction. A
+dummy's gate and both of its diffusions are on the source, so it is off. The mirror's IN bus below is joined to its gate bus above by a
 Metal2 link past the right end of the row.
 
 An NMOS row sits on the substrate, which the ring ties to VSS. A PMOS row has its own NWell,
