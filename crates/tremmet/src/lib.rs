@@ -4,6 +4,7 @@ pub mod blocks;
 pub mod circuit;
 pub mod geom;
 pub mod invariants;
+pub mod sizing;
 pub mod layout;
 pub mod prim;
 pub mod spec;

@@ -2,6 +2,7 @@
 
 use crate::blocks::cdac_half;
 use crate::geom::{fmt_um, um, Nm};
+use crate::sizing::{self, Sizing};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 use std::fmt;
@@ -25,6 +26,9 @@ pub struct Spec {
     pub interleave: u32,
     pub pitch: (Nm, Nm),
     pub layers: Vec<Layer>,
+    /// The buffer's size file, as the spec names it and as read; a spec without one builds no buffer.
+    pub buffer: Option<(String, usize)>,
+    pub sizing: Option<Sizing>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -51,7 +55,7 @@ impl fmt::Display for SpecError {
 impl std::error::Error for SpecError {}
 
 /// Every key of a spec, in the order missing ones are reported
-const KEYS: &[&str] = &["block", "bits", "unit", "interleave", "pitch", "layers"];
+const KEYS: &[&str] = &["block", "bits", "unit", "interleave", "pitch", "layers", "buffer"];
 
 /// Key list as the messages give it
 const KEY_LIST: &str = "block, bits, unit, interleave, pitch and layers";
@@ -62,6 +66,20 @@ pub fn read(path: &Path) -> Result<Spec, SpecError> {
     let text = std::fs::read_to_string(path).map_err(|error| file_error(&file, &error))?;
     let mut spec = parse(&file, &text)?;
     spec.path = path.to_path_buf();
+
+    // Read the buffer's size file beside the spec
+    if let Some((name, line)) = &spec.buffer {
+        let sizes = path.parent().unwrap_or(Path::new(".")).join(name);
+        if !sizes.is_file() {
+            return Err(SpecError {
+                file: file.clone(),
+                line: Some(*line),
+                key: Some("buffer".to_string()),
+                message: format!("size file {} does not exist", sizes.display()),
+            });
+        }
+        spec.sizing = Some(sizing::read(&sizes)?);
+    }
     Ok(spec)
 }
 
@@ -104,6 +122,7 @@ struct Fields {
     interleave: Option<u32>,
     pitch: Option<(Nm, Nm)>,
     layers: Option<Vec<Layer>>,
+    buffer: Option<(String, usize)>,
 }
 
 /// Where an error is, for its message
@@ -154,7 +173,7 @@ fn read_line(file: &str, line: usize, raw: &str, fields: &mut Fields) -> Result<
 
     // Check the key
     let Some(&known) = KEYS.iter().find(|&&k| k == key) else {
-        return Err(place.fail(format!("unknown key; a spec takes {KEY_LIST}")));
+        return Err(place.fail(format!("unknown key; a spec takes {KEY_LIST}, and may name a buffer")));
     };
     if let Some(first) = fields.first.get(known) {
         return Err(place.fail(format!("repeated key; first given on line {first}")));
@@ -172,6 +191,12 @@ fn store(place: &Place, values: &[&str], fields: &mut Fields) -> Result<(), Spec
         "unit" => fields.unit = Some(read_unit(place, values)?),
         "interleave" => fields.interleave = Some(read_interleave(place, values)?),
         "pitch" => fields.pitch = Some(read_pitch(place, values)?),
+        "buffer" => {
+            let [name] = values else {
+                return Err(place.count("one size file", values));
+            };
+            fields.buffer = Some((name.to_string(), place.line));
+        }
         _ => fields.layers = Some(read_layers(place, values)?),
     }
     Ok(())
@@ -187,6 +212,8 @@ fn finish(file: &str, fields: Fields) -> Result<Spec, SpecError> {
         interleave: given(file, "interleave", fields.interleave)?,
         pitch: given(file, "pitch", fields.pitch)?,
         layers: given(file, "layers", fields.layers)?,
+        buffer: fields.buffer,
+        sizing: None,
     })
 }
 

@@ -198,6 +198,7 @@ pub const GRID: Nm = 5;
 pub const CAP_CMIM: &str = "cap_cmim";
 pub const HV_NMOS: &str = "sg13_hv_nmos";
 pub const HV_PMOS: &str = "sg13_hv_pmos";
+pub const RPPD: &str = "rppd";
 
 /// Unit devices that a spec may name.
 pub const UNIT_DEVICES: &[&str] = &[CAP_CMIM];

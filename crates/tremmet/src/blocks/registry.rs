@@ -1,6 +1,6 @@
 //! Cell registry
 
-use crate::blocks::cdac_half;
+use crate::blocks::{buf_ab, cdac_half};
 use crate::circuit::Subckt;
 use crate::layout::LayoutDb;
 use crate::prim::hv_inv::{self, InvSize};
@@ -20,6 +20,8 @@ pub enum Make {
     Switch(SwitchSize),
     /// The capacitor half, which adds its rows, lanes and bank ring below itself.
     Half,
+    /// The buffer, sized by the spec's size file; a spec without one has no buffer.
+    Buffer,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -46,6 +48,7 @@ pub fn cells() -> Vec<Entry> {
         signed("hv_nand2", Make::Nand(NandSize::default())),
         signed("hv_switch", Make::Switch(SwitchSize::default())),
         signed("cdac_half", Make::Half),
+        signed("buf_ab", Make::Buffer),
     ]
 }
 
@@ -64,6 +67,7 @@ impl Make {
             Make::Nand(size) => db.add(hv_nand2::layout(name, size)),
             Make::Switch(size) => db.add(hv_switch::layout(name, size)),
             Make::Half => cdac_half::layout(spec, db)?,
+            Make::Buffer => {}
         }
         Ok(())
     }
@@ -77,6 +81,7 @@ impl Make {
             Make::Nand(size) => Some(hv_nand2::circuit(name, size)),
             Make::Switch(size) => Some(hv_switch::circuit(name, size)),
             Make::Half => Some(cdac_half::circuit(spec)),
+            Make::Buffer => spec.sizing.as_ref().map(buf_ab::circuit),
         }
     }
 }
