@@ -62,7 +62,7 @@ pub const NETS: &[(&str, [&str; 4])] = &[
     ("MC2", ["vcn", "vcn", "VSS", "VSS"]),
     // gate of the switch, two PMOS diodes below VDDR
     ("MV1", ["vr1", "vr1", "VDDR", "VDDR"]),
-    ("MV2", ["vref", "vref", "vr1", "vr1"]),
+    ("MV2", ["vref", "vref", "vr1", "VDDR"]),
     ("MV3", ["vref", "vn3", "VSS", "VSS"]),
     ("MV4", ["vn3", "vn3", "VSS", "VSS"]),
     ("MV5", ["vn3", "pref", "VDDR", "VDDR"]),
