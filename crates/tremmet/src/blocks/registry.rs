@@ -1,6 +1,6 @@
 //! Cell registry
 
-use crate::blocks::cdac_half;
+use crate::blocks::{buf_ab, cdac_half};
 use crate::circuit::Subckt;
 use crate::layout::LayoutDb;
 use crate::prim::hv_inv::{self, InvSize};
@@ -26,6 +26,8 @@ pub enum Make {
     Mirror(MirrorSize),
     /// The capacitor half, which adds its rows, lanes and bank ring below itself.
     Half,
+    /// The buffer, sized by the spec's size file; a spec without one has no buffer.
+    Buffer,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -56,6 +58,7 @@ pub fn cells() -> Vec<Entry> {
         signed("mirror_n", Make::Mirror(mirror_size(Polarity::N))),
         signed("mirror_p", Make::Mirror(mirror_size(Polarity::P))),
         signed("cdac_half", Make::Half),
+        signed("buf_ab", Make::Buffer),
     ]
 }
 
@@ -98,6 +101,7 @@ impl Make {
             Make::Pair(size) => db.add(pair::layout(name, size)?),
             Make::Mirror(size) => db.add(mirror::layout(name, size)?),
             Make::Half => cdac_half::layout(spec, db)?,
+            Make::Buffer => {}
         }
         Ok(())
     }
@@ -113,6 +117,10 @@ impl Make {
             Make::Pair(size) => pair::circuit(name, size)?,
             Make::Mirror(size) => mirror::circuit(name, size)?,
             Make::Half => cdac_half::circuit(spec),
+            Make::Buffer => match &spec.sizing {
+                Some(sizing) => buf_ab::circuit(sizing),
+                None => return Ok(None),
+            },
         }))
     }
 }
