@@ -9,7 +9,7 @@ COUNTS := $(BUILD)/counts/cdac_half.txt
 OSDI := $(BUILD)/va/dac8.osdi
 FULL := $(BUILD)/gds/full/.merged
 
-.PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff gmid clean
+.PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff gmid sizing clean
 
 all: $(FULL) $(COUNTS) $(OSDI)
 
@@ -67,6 +67,11 @@ pytest: $(VENV)/.installed $(OSDI)
 gmid: $(VENV)/.installed
 	$(PYTHON) gmid/sweep.py --tables gmid/tables --runs $(BUILD)/gmid
 	$(PYTHON) gmid/check_theory.py gmid/tables
+
+# buffer sizes from their needs and the gm/ID tables, committed as specs/buf_ab.sizing; neither make
+# nor make test runs this
+sizing: $(VENV)/.installed
+	$(PYTHON) gmid/size_buf.py specs/buf_ab.needs --tables gmid/tables --out specs/buf_ab.sizing
 
 # print the weights bench's own time at each corner after the run
 signoff: all

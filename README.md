@@ -275,12 +275,75 @@ frequency at which |id/ig| = 1, and gm and Cgg from the drain and gate admittanc
 The unity current gain lies above gm/(2π Cgg) because the drain's capacitive current adds to
 gm at that frequency.
 
+## Buffer sizing
+
+The buffer `buf_ab` is a class-AB rail-to-rail follower for 10 pF with a β-multiplier reference
+on VDDR. Its topology is fixed, and the compiler draws and netlists it from the size file
+specs/buf_ab.sizing. `gmid/size_buf.py` writes that file from the needs in specs/buf_ab.needs
+and the gm/ID tables:
+
+```
+make sizing    # gmid/size_buf.py specs/buf_ab.needs --tables gmid/tables --out specs/buf_ab.sizing
+make           # views of the new sizes
+```
+
+The script chooses three counts and keeps every other device as drawn: B, the output mirror
+ratio (MUP, MDN and MDNC have 2B fingers of the W = 1 µm, L = 2 µm unit against 2 in each
+diode), mtail, the fingers of the tail MTP (W = 1 µm, L = 4 µm, so I_B = mtail/2 · I_ref), and
+the segments of RREF. It tries B from 4 to 10 and, for each B, mtail from 6 to 30, and takes
+the first choice that meets every need. It then prints each estimate against its need and
+writes the size file, whose first line names the command.
+
+| need | unit | value | estimate |
+|---|---|---|---|
+| load | pF | 10 | capacitance on OUT |
+| iref | µA | 0.09 | I_ref at tt, which sets the segments of RREF |
+| ugb | MHz | 0.5 | B · gm1 / (2π C_L) at slow, with 20 % margin, gm1 from gm/ID of the weaker pair at I_B/2 in 4 µm, L = 1 µm |
+| slew | V/µs | 1.5 | B · I_B / (1 − A) / C_L at slow, A = 0.7 |
+| quiescent | µA | 3.7 | VDD current at tt, I_B · (3 + B/2) |
+| reference | µA | 0.4 | VDDR current at tt, 3.5 I_ref |
+| gain | dB | 60 | (gm/ID)_in / (1/V_A,n + 1/V_A,p) at fast |
+| cin | fF | 4.47 | Cgg of M1N and M1P at fast |
+
+I_ref is the weak-inversion current n·V_T·ln 8 / R of MR1 and MR2, with n from the
+subthreshold slope of the NMOS tables at L = 3 and 5 µm, interpolated to 4 µm, and R from the
+rppd sheet resistance (260, 286 and 234 Ω/sq at tt, slow and fast) plus 35 Ω·µm/w for each
+contact head. The quiescent current counts, in the N region, the tail twice, the cross branch
+I_B/2, the output B·I_B/2 and the rectifier's two copies of I_B/4. The VDDR current counts MR3
+and MR4 at I_ref and MC1, MV5 and MV1 at I_ref/2 each. Both currents are scaled to the hand
+design measured at tt (3.58 µA on VDD and 0.284 µA on VDDR for mtail = 14, B = 6 and 40
+segments), because MR1 sits in moderate inversion (gm/ID about 16 /V) and the weak-inversion
+I_ref runs about 11 % low. V_A is ID/gds at the output fingers' current (I_B/4 per µm,
+L = 2 µm), and the NMOS side is multiplied by gm/gds of its cascode. The slew estimate takes an
+effective boost gain of 0.7 against the drawn 7/4 · 1/2 = 0.875. The current at fast is
+printed but not judged.
+
+When no choice meets the needs, the script writes nothing and exits with 1. It names each need
+that no choice meets, then each need that is out of reach of the choices that meet the others,
+with its best estimate and the choice that gives it, and the needs that then trade against it.
+A bad needs file or table stops it with the file, the line and the key.
+
+`make sizing` on the committed tables refuses the project's needs, so specs/buf_ab.sizing is
+still the hand design. It printed:
+
+| need | reason | best estimate | at |
+|---|---|---|---|
+| cin | out of reach of every choice | 18.77 fF against at most 4.47 fF | B = 4, mtail = 6 |
+| quiescent | out of reach of the choices that meet the others | 6.39 µA against at most 3.7 µA | B = 10, mtail = 15 |
+| ugb | out of reach within 3.7 µA | 0.507 MHz against at least 0.6 MHz | B = 10, mtail = 8 |
+| slew | out of reach within 3.7 µA | 0.842 V/µs against at least 1.5 V/µs | B = 9, mtail = 9 |
+
+With 0.09 µA the reference takes 32 segments (0.820 MΩ at tt), and I_ref is 0.693 times its
+tt value at slow and 1.553 times at fast. The same estimates for the hand design (mtail = 14, B = 6,
+40 segments) give 0.398 MHz, 0.699 V/µs, 3.58 µA, 0.284 µA, 71.1 dB and 20.4 fF.
+
 ## Commands
 
 ```
 make          # every view of specs/dac8.spec under build/, and the compiled model
 make test     # cargo test, pytest, the view-size check, the GDS check and signoff run, then the open items
 make gmid     # gm/ID tables of the HV devices into gmid/tables, with their theory check
+make sizing   # sizes of buf_ab from specs/buf_ab.needs into specs/buf_ab.sizing
 ```
 
 `make test` installs the Python packages of the checks (checks/requirements.txt) into a virtual
