@@ -34,6 +34,9 @@ pub enum Layer {
     TopVia2,
     TopMetal2,
     PrBoundary,
+    SalBlock,
+    ExtBlock,
+    PolyRes,
 }
 
 pub struct LayerInfo {
@@ -90,6 +93,9 @@ pub const LAYERS: &[LayerInfo] = &[
     info(Layer::TopVia2, "TopVia2", 133, false, false),
     info(Layer::TopMetal2, "TopMetal2", 134, true, true),
     info(Layer::PrBoundary, "prBoundary", 189, false, false),
+    info(Layer::SalBlock, "SalBlock", 28, false, false),
+    info(Layer::ExtBlock, "EXTBlock", 111, false, false),
+    info(Layer::PolyRes, "PolyRes", 128, false, false),
 ];
 
 impl Layer {

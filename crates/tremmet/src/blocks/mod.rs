@@ -7,6 +7,7 @@ use crate::write::{gds, lef, spice, veriloga};
 use std::path::PathBuf;
 
 pub mod buf_ab;
+pub mod buf_ab_layout;
 pub mod cdac_half;
 pub mod registry;
 

@@ -1,6 +1,6 @@
 //! Cell registry
 
-use crate::blocks::{buf_ab, cdac_half};
+use crate::blocks::{buf_ab, buf_ab_layout, cdac_half};
 use crate::circuit::Subckt;
 use crate::layout::LayoutDb;
 use crate::prim::hv_inv::{self, InvSize};
@@ -67,7 +67,11 @@ impl Make {
             Make::Nand(size) => db.add(hv_nand2::layout(name, size)),
             Make::Switch(size) => db.add(hv_switch::layout(name, size)),
             Make::Half => cdac_half::layout(spec, db)?,
-            Make::Buffer => {}
+            Make::Buffer => {
+                if let Some(sizing) = &spec.sizing {
+                    buf_ab_layout::layout(sizing, db)?;
+                }
+            }
         }
         Ok(())
     }

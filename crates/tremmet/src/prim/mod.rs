@@ -6,4 +6,5 @@ pub mod hv_inv;
 pub mod hv_nand2;
 pub mod hv_switch;
 pub mod mos;
+pub mod rppd;
 pub mod via;
