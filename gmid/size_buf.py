@@ -334,9 +334,9 @@ GROUPS = [
         ("MBST2", "pmos", 1.0, 2.0, 9),
     ]),
     ("input pairs and the switch that hands the tail to the N pair", [
-        ("M1P", "pmos", 8.0, 0.5, 1),
-        ("M2P", "pmos", 8.0, 0.5, 1),
-        ("MSW", "pmos", 8.0, 0.5, 1),
+        ("M1P", "pmos", 4.0, 0.5, 2),
+        ("M2P", "pmos", 4.0, 0.5, 2),
+        ("MSW", "pmos", 4.0, 0.5, 2),
         ("MSWD", "nmos", 2.0, 2.0, 1),
         ("MTN", "nmos", 2.0, 2.0, 1),
         ("M1N", "nmos", PAIR_W_UM, PAIR_L_UM, 1),

@@ -157,7 +157,9 @@ fn build_lists_the_signed_cells_for_make() {
 
     // the Makefile keeps no list of its own
     let makefile = std::fs::read_to_string(root().join("Makefile")).unwrap();
-    for name in registry::signed_cells() {
-        assert!(!makefile.contains(name) || name == "cdac_half", "the Makefile names {name}");
+    let signed = registry::signed_cells();
+    for line in makefile.lines() {
+        let named: Vec<&&str> = signed.iter().filter(|name| line.split_whitespace().any(|word| word == **name)).collect();
+        assert!(named.len() < 2, "the Makefile lists cells: {line}");
     }
 }

@@ -1,6 +1,6 @@
 //! Cell registry
 
-use crate::blocks::{buf_ab, cdac_half};
+use crate::blocks::{buf_ab, buf_ab_layout, cdac_half};
 use crate::circuit::Subckt;
 use crate::layout::LayoutDb;
 use crate::prim::hv_inv::{self, InvSize};
@@ -101,7 +101,11 @@ impl Make {
             Make::Pair(size) => db.add(pair::layout(name, size)?),
             Make::Mirror(size) => db.add(mirror::layout(name, size)?),
             Make::Half => cdac_half::layout(spec, db)?,
-            Make::Buffer => {}
+            Make::Buffer => {
+                if let Some(sizing) = &spec.sizing {
+                    buf_ab_layout::layout(sizing, db)?;
+                }
+            }
         }
         Ok(())
     }

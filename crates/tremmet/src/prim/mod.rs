@@ -9,4 +9,5 @@ pub mod matched;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod rppd;
 pub mod via;
