@@ -64,6 +64,26 @@ const BAR_MIN: Nm = 600;
 /// Length of a pin from the right edge.
 const PIN_LENGTH: Nm = 1000;
 
+/// The input's tracks, spine and pin keep an empty place on each side, because its
+/// capacitance loads the DAC's top plate.
+const QUIET: &str = "INP";
+
+/// Places of a route along its channel or the spines, with one left empty on each side of
+/// the quiet net.
+fn slots(nets: &[String]) -> Vec<Nm> {
+    let mut at = 0;
+    let mut out = Vec::new();
+    for (i, net) in nets.iter().enumerate() {
+        let quiet = net == QUIET || (i > 0 && nets[i - 1] == QUIET);
+        if quiet && i > 0 {
+            at += 1;
+        }
+        out.push(at);
+        at += 1;
+    }
+    out
+}
+
 /// A place on a net that a Metal3 drop can reach anywhere from `lo` to `hi` along x.
 #[derive(Clone, Debug)]
 struct Terminal {
@@ -290,13 +310,17 @@ struct Track {
 fn channel(index: usize, terminals: &[Terminal], top: Nm) -> Result<(LayoutCell, Vec<Track>, Nm), String> {
     let mut cell = LayoutCell::new(&format!("buf_ab_route{index}"));
     let xs = columns(terminals)?;
-    let mut tracks: Vec<Track> = Vec::new();
+    let mut nets: Vec<String> = Vec::new();
     for t in terminals {
-        if !tracks.iter().any(|k| k.net == t.net) {
-            let y = top - tracks.len() as Nm * TRACK_PITCH;
-            tracks.push(Track { net: t.net.clone(), y, cuts: Vec::new() });
+        if !nets.contains(&t.net) {
+            nets.push(t.net.clone());
         }
     }
+    let mut tracks: Vec<Track> = nets
+        .iter()
+        .zip(slots(&nets))
+        .map(|(net, slot)| Track { net: net.clone(), y: top - slot * TRACK_PITCH, cuts: Vec::new() })
+        .collect();
     for (t, &x) in terminals.iter().zip(&xs) {
         let at = Point::new(x, t.y);
         if t.metal1 {
@@ -309,7 +333,7 @@ fn channel(index: usize, terminals: &[Terminal], top: Nm) -> Result<(LayoutCell,
         via::cut(&mut cell, 2, Point::new(x, track.y));
         track.cuts.push(x);
     }
-    let bottom = top - (tracks.len() as Nm - 1) * TRACK_PITCH;
+    let bottom = tracks.iter().map(|t| t.y).min().expect("a band has terminals");
     Ok((cell, tracks, bottom))
 }
 
@@ -398,12 +422,13 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
         }
     }
     let first_spine = right + 1500;
+    let places = slots(&spine_nets);
     let spine_x: BTreeMap<String, Nm> = spine_nets
         .iter()
-        .enumerate()
-        .map(|(i, net)| (net.clone(), first_spine + i as Nm * COLUMN_PITCH))
+        .zip(&places)
+        .map(|(net, place)| (net.clone(), first_spine + place * COLUMN_PITCH))
         .collect();
-    let edge = first_spine + spine_nets.len() as Nm * COLUMN_PITCH + PIN_LENGTH;
+    let edge = first_spine + (places[places.len() - 1] + 1) * COLUMN_PITCH + PIN_LENGTH;
 
     // tracks, each to its spine if it has one
     let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
@@ -425,7 +450,7 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
         let slot = slots.entry(band).or_insert(0);
         let (low, high) = band_spans[band];
         let y = low + 1000 + *slot * TRACK_PITCH;
-        *slot += 1;
+        *slot += if *port == QUIET { 2 } else { 1 };
         if y + 1000 > high {
             return Err(format!("band {band} has no room for the port {port}"));
         }
@@ -473,6 +498,15 @@ mod tests {
         let mut sorted = xs.clone();
         sorted.sort();
         assert!(sorted.windows(2).all(|p| p[1] - p[0] >= COLUMN_PITCH));
+    }
+
+    #[test]
+    fn quiet_net_keeps_an_empty_place_on_each_side() {
+        let nets = |names: &[&str]| names.iter().map(|n| n.to_string()).collect::<Vec<_>>();
+        assert_eq!(slots(&nets(&["a", "b", "c"])), vec![0, 1, 2]);
+        assert_eq!(slots(&nets(&["a", QUIET, "b"])), vec![0, 2, 4]);
+        assert_eq!(slots(&nets(&[QUIET, "a"])), vec![0, 2]);
+        assert_eq!(slots(&nets(&["a", QUIET])), vec![0, 2]);
     }
 
     #[test]
