@@ -189,6 +189,77 @@ nodes of DA and DB from bit 0, so an instance lists VDD VSS DA[0] .. DA[7] DB[0]
 RSTB SELA SELB OUT. Each weight carries `(* type="instance" *)`, without which ngspice refuses
 it on the instance line. The buffer's transfer joins the model with the top level.
 
+## Buffer benches
+
+The unity-gain buffer buf_ab drives the block's output into 10 pF. Three benches of
+`signoff/dac8.toml` measure it alone, each with the 10 pF load at OUT and both supplies at the
+corner's VDD. Its ports are fixed:
+
+| port | use |
+|---|---|
+| INP | non-inverting input (`bufin` in the block) |
+| INM | inverting input, tied to OUT in the block |
+| OUT | output, 10 pF load |
+| VDD | supply of the amplifier |
+| VDDR | supply of the bias reference only, tied to VDD in the block, so that a bench can measure its current apart |
+| VSS | ground |
+
+The input range is VDD/2 ± (0.353·VDD + 2 LSB) with an LSB of 9.04 mV, which is 0.467 V to
+2.833 V at 3.3 V.
+
+| bench | kind | circuit and analysis | figures |
+|---|---|---|---|
+| buffer_dc | command, benches/buffer_dc.py | follower, INP swept over the range in 512 steps, KLU with reltol=1e-6 and vntol=1e-9 | gain_db, inl_lsb (least and greatest), range_err_mv (low end and top), iq_ua, iref_ua |
+| buffer_ac | command, benches/buffer_ac.py | loop broken at INM (1 GH from OUT, 1 F from the AC source) at the low end, the middle and the top of the range, and a follower at mid-range, 1 Hz to 1 GHz | ugb_mhz and pm_deg (least of the three), cin_ff (at 1 kHz), loop_gain_db (at 1 Hz, each point) |
+| buffer_slew | deck, benches/buffer_slew.sp | follower, INP from 0.5 V to 2.5 V and back with 10 ns edges, 15 µs at each level, KLU | slew_up_vus, slew_down_vus (20 % to 80 % of the 2 V step), islew_ua and iload_ua (VDD and load current halfway up) |
+
+gain_db is the least open-loop gain A = s/(1 − s) over the range, from the follower's slope s in
+central differences. The slope also carries any change of the offset with the input, so with a
+common-mode gain A_cm it gives (A + A_cm)/(1 − A_cm). It equals the open-loop gain of
+loop_gain_db only where the offset stays flat, and over the handover between the input pairs it
+is far lower. This is the error that INL sees. inl_lsb is the end-point INL of the transfer in
+LSB of 9.04 mV, and iq_ua and iref_ua are the largest VDD and VDDR currents over the sweep.
+cin_ff comes from the imaginary part of the AC current into INP of the follower.
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| buffer_gain | buffer_dc.gain_db | ≥ 60 dB | every corner |
+| buffer_ugb | buffer_ac.ugb_mhz | ≥ 0.5 MHz | slow |
+| buffer_pm | buffer_ac.pm_deg | ≥ 60° | every corner |
+| buffer_slew_up, buffer_slew_down | buffer_slew.slew_up_vus, slew_down_vus | ≥ 1.5 V/µs | every corner |
+| buffer_iq | buffer_dc.iq_ua | ≤ 3.7 µA | tt |
+| buffer_iref | buffer_dc.iref_ua | ≤ 0.4 µA | tt |
+| buffer_cin | buffer_ac.cin_ff | ≤ 4.0 fF | fast |
+| buffer_inl | buffer_dc.inl_lsb | ±0.7 LSB | 40 mismatch samples at tt |
+
+The need states the slew rates at the slow corner only, but the rows hold them at every corner.
+Until the buffer has a layout, run a bench on its schematic:
+
+```
+signoff sim signoff/dac8.toml buffer_dc --schematic --corner tt
+```
+
+A script exits non-zero and prints no figure when ngspice fails, when its table is missing,
+short or garbled, when the sweep misses the range or holds fewer than 256 points, when the
+follower's slope is zero or negative, and when a loop gain does not fall through unity exactly
+once. Note that a point that ngspice finds only by its transient fallback can sit some µV off
+the DC solution, so the script counts these points on stderr. A slope of 1 or more leaves the
+gain there unresolved, and such points are counted and left out.
+
+The benches were checked on a provisional buf_ab with ideal bias elements, its boost gate tied
+to VDD, at tt with `signoff sim ... --schematic --corner tt`:
+
+| check | bench result | hand result |
+|---|---|---|
+| gain from the slope against loop_gain_db at 1 Hz | 65.65, 19.81 and 63.49 dB at the low end, middle and top | 68.63, 71.97 and 61.02 dB. With A_cm of −0.416 and +0.243 at the ends, (A + A_cm)/(1 − A_cm) gives 65.61 and 63.44 dB. The middle lies in the pair handover |
+| unity-gain frequency against Gm/(2π·10 pF), with Gm twice the pair's series gm times the mirror ratio of 5 from the .op | 0.398, 0.516 and 0.551 MHz | 0.400, 0.531 and 0.657 MHz. At the top the N side's output mirror gives a gm ratio of 3.9, not 5 |
+| rising slew rate against I/C_L, with the load current halfway up | 0.342 V/µs | 3.52 µA / 10 pF = 0.352 V/µs |
+
+C_in is to be checked against the sum of the extracted capacitances on the INP net once
+`signoff extract signoff/dac8.toml buf_ab` can write build/extracted/buf_ab.spice.
+On this machine (8 cores) one run at tt took 10.4 s for buffer_dc, 2.3 s for buffer_ac and
+5.3 s for buffer_slew, and the 40 mismatch samples of buffer_dc with `signoff sim` 37 s.
+
 ## Commands
 
 ```
@@ -348,6 +419,9 @@ against an image at −46.0 dBc, the loop through dac8.va against DNL and INL wo
 from the weights (within 1e-5 LSB), the netlist reader and the LSB formula against hand-written
 netlists, and missing, short or garbled inputs, each of which must fail with its file, line and
 key.
+The buffer benches are tested under ngspice on a behavioural buf_ab of gain 1000 with poles at
+1 kHz and 1.5 MHz, 3 fF at INP and a slew limit of 2 V/µs, against 60 dB, the exact unity-gain
+frequency and phase margin of its two poles, 3 fF and 2 V/µs.
 
 ## Layout notes
 
