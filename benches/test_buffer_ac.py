@@ -176,7 +176,6 @@ def test_frequency_that_stops_rising_fails():
 
 # Whole bench under ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_bench_on_the_behavioural_buffer(tmp_path):
     shutil.copy(case("header.spice"), tmp_path / "header.spice")
     shutil.copy(case("ideal_buf_ab.spice"), tmp_path / "cells.spice")

@@ -213,7 +213,6 @@ def figures_of(stdout):
     return found
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_bench_on_the_behavioural_buffer(tmp_path):
     result = run_bench(tmp_path, case("ideal_buf_ab.spice"))
     print(result.stdout, result.stderr)
@@ -226,7 +225,6 @@ def test_bench_on_the_behavioural_buffer(tmp_path):
     assert figures["iref_ua"] == pytest.approx([0.33], rel=1e-6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_bench_without_the_cell_fails_and_prints_nothing(tmp_path):
     result = run_bench(tmp_path, case("header.spice"))
     print(result.stderr)

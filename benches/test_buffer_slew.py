@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -31,7 +30,6 @@ def test_deck_loads_neither_models_nor_the_cell():
     assert "{vdd}" in text and ".options klu" in text
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_slew_of_the_behavioural_buffer(tmp_path):
     values = run_deck(tmp_path)
     expected = 318e-6 / 159.155e-12 / 1e6
