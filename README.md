@@ -247,12 +247,12 @@ the DC solution, so the script counts these points on stderr. A slope of 1 or mo
 gain there unresolved, and such points are counted and left out.
 
 The benches were checked on a provisional buf_ab with ideal bias elements, its boost gate tied
-to VDD, at tt with `signoff sim ... --schematic --corner tt`:
+to VDD, with `signoff sim signoff/dac8.toml BENCH --schematic --corner tt`:
 
 | check | bench result | hand result |
 |---|---|---|
 | gain from the slope against loop_gain_db at 1 Hz | 65.65, 19.81 and 63.49 dB at the low end, middle and top | 68.63, 71.97 and 61.02 dB. With A_cm of −0.416 and +0.243 at the ends, (A + A_cm)/(1 − A_cm) gives 65.61 and 63.44 dB. The middle lies in the pair handover |
-| unity-gain frequency against Gm/(2π·10 pF), with Gm twice the pair's series gm times the mirror ratio of 5 from the .op | 0.398, 0.516 and 0.551 MHz | 0.400, 0.531 and 0.657 MHz. At the top the N side's output mirror gives a gm ratio of 3.9, not 5 |
+| unity-gain frequency against Gm/(2π·10 pF), with Gm = 10·gm1·gm2/(gm1 + gm2) for each conducting pair, from the .op gm of its two devices and the output mirrors' ratio of 5 | 0.398, 0.516 and 0.551 MHz | 0.400, 0.531 and 0.657 MHz. At the top the N side's output mirror gives a gm ratio of 3.9, not 5 |
 | rising slew rate against I/C_L, with the load current halfway up | 0.342 V/µs | 3.52 µA / 10 pF = 0.352 V/µs |
 
 C_in is to be checked against the sum of the extracted capacitances on the INP net once
