@@ -68,6 +68,7 @@ pub const DEVICES: &[(&str, Kind)] = &[
     ("MNBCC", Nmos),
     ("MDN", Nmos),
     ("MDNC", Nmos),
+    ("MDNC2", Nmos),
     ("MRX1", Pmos),
     ("MRY2", Pmos),
     ("MRX2", Nmos),

@@ -35,7 +35,10 @@ pub const NETS: &[(&str, [&str; 4])] = &[
     ("MNBC", ["nbc", "dnbt", "VSS", "VSS"]),
     // output stage
     ("MUP", ["OUT", "dpa", "VDD", "VDD"]),
-    ("MDNC", ["OUT", "vcn", "dc", "VSS"]),
+    // two cascodes on the NMOS side; the upper one, gated at vref, keeps the drain field of
+    // each below 2 V at the top of the range, where impact ionisation set the output conductance
+    ("MDNC2", ["OUT", "vref", "dc2", "VSS"]),
+    ("MDNC", ["dc2", "vcn", "dc", "VSS"]),
     ("MDN", ["dc", "dnat", "VSS", "VSS"]),
     // rectifier on copies of the output devices
     ("MRX1", ["rx", "dpa", "VDD", "VDD"]),
