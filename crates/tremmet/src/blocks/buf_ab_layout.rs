@@ -28,6 +28,7 @@ pub const BANDS: &[&[(&str, &[&str])]] = &[
         ],
     )],
     &[("VSS", &["MDNC", "MDN"])],
+    &[("VSS", &["MDNC2"])],
     &[("VSS", &["MR1", "MR2", "MS3", "MV3", "MV4"])],
 ];
 
