@@ -8,49 +8,60 @@ use crate::sizing::{Kind, Sizing};
 use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, GRID, M1_B, M1_C1, NW_C1, NW_E, TGO_B, TGO_C};
 use std::collections::BTreeMap;
 
-/// Devices by body, side by side in a band; bands run from the top of the cell down, and
-/// the reference resistor stands beside the first. A body of VSS is the substrate, any
-/// other body an NWell tied to that net.
+/// Devices by body, side by side in a band; bands run from the top of the cell down, their
+/// right edges aligned, and the reference resistor lies on its side below the last. A body
+/// of VSS is the substrate, any other body an NWell tied to that net.
+///
+/// The order keeps the devices of each high-impedance node above one another: the PMOS
+/// mirror over the input pairs and the NMOS mirror under them.
 pub const BANDS: &[&[(&str, &[&str])]] = &[
-    &[("VSS", &["MS2", "MC2"])],
     &[("VDD", &["MLIM", "MTP"])],
-    &[("VDD", &["MBST1", "MBST2", "DRY", "DRZ"])],
-    &[("VDD", &["DPB", "MPBC", "MRX1", "MRY2", "DPA", "MUP"])],
+    &[("VDD", &["DRZ", "MBST2", "MBST1", "DRY", "MRY2", "MRX1"])],
+    &[("VDD", &["MUP", "MPBC", "DPA", "DPB"])],
     &[
-        ("VDDR", &["MR3", "MR4", "MC1", "MV5", "MS1", "MV1", "MV2"]),
-        ("cp", &["MSW", "M1P", "M2P"]),
+        ("VSS", &["MRXY", "DRX", "MRX2C", "MRX2", "MRY1C", "MRY1", "MSWD", "MTN"]),
+        ("cp", &["MSW", "M2P", "M1P"]),
+        ("VSS", &["M1N", "M2N"]),
     ],
-    &[(
-        "VSS",
-        &[
-            "MRX2C", "MRX2", "DRX", "MRY1C", "MRY1", "MRXY", "MSWD", "MTN", "DNAC", "DNA", "DNBC", "DNB", "MNBCC",
-            "MNBC", "M1N", "M2N",
-        ],
-    )],
-    &[("VSS", &["MDNC", "MDN"])],
+    &[("VSS", &["MNBC", "DNB", "DNBC", "MNBCC", "DNAC", "DNA", "MDN"])],
+    &[("VSS", &["MDNC"])],
     &[("VSS", &["MDNC2"])],
-    &[("VSS", &["MR1", "MR2", "MS3", "MV3", "MV4"])],
+    &[("VDDR", &["MR3", "MR4", "MC1", "MV5", "MS1", "MV1", "MV2"]), ("VSS", &["MC2"])],
+    &[("VSS", &["MS2", "MS3", "MR1", "MR2", "MV3", "MV4"])],
 ];
 
 /// Name of the cell of the reference resistor.
 pub const RESISTOR_CELL: &str = "buf_ab_rref";
 
+/// Metal1 added beyond each end of the resistor, so that the drop from the far end can pass
+/// the near one.
+const HEAD_REACH: [Nm; 2] = [600, 1500];
+
+/// A rectangle turned a quarter counter-clockwise about the origin.
+fn turn(r: Rect) -> Rect {
+    Rect::new(-r.y1, r.x0, -r.y0, r.x1)
+}
+
 /// Activ to Activ between devices of one body, and between bodies.
 const DEVICE_GAP: Nm = 1000;
 const GROUP_GAP: Nm = 3000;
 
-/// Width of every Metal2 and Metal3 line of the routing.
+/// Width of every Metal2, Metal3 and Metal4 line of the routing.
 const LINE: Nm = 200;
 
 /// Centre of a cut to the end of the line over it: half the cut and the endcap.
 const VIA_END: Nm = 145;
 
-/// Metal2 under a Via1 and Via2 stack: LINE wide and long enough for M2.d.
+/// Metal2 under a Via1 and Via2 stack, and Metal3 between a Via2 and a Via3: LINE wide and
+/// long enough for the minimum area.
 const PAD_LENGTH: Nm = 720;
 
-/// Pitch of the Metal3 drops in a band and of the spines, and of the Metal2 tracks.
+/// Pitch of the Metal3 drops and of the Metal4 spines, and of the Metal2 tracks.
 const COLUMN_PITCH: Nm = 450;
 const TRACK_PITCH: Nm = 500;
+
+/// Space kept between two lines of one metal that follow each other along a column.
+const END_SPACE: Nm = COLUMN_PITCH - LINE;
 
 /// Space around everything a ring holds.
 const RING_CLEAR: Nm = 600;
@@ -58,32 +69,17 @@ const RING_CLEAR: Nm = 600;
 /// From a band's lowest shape to the first track, and from the last track to the next band.
 const CHANNEL_CLEAR: Nm = 700;
 
-/// Metal1 bar over a gate strip.
-const BAR_HEIGHT: Nm = 250;
-const BAR_MIN: Nm = 600;
-
-/// Length of a pin from the right edge.
+/// Length of a pin, and the space from the bands' right edge to the pins.
 const PIN_LENGTH: Nm = 1000;
+const EDGE_CLEAR: Nm = 1500;
 
-/// The input's tracks, spine and pin keep an empty place on each side, because its
-/// capacitance loads the DAC's top plate.
+/// The input is wired in its own band above the gate bars, on no channel or spine,
+/// because its capacitance loads the DAC's top plate.
 const QUIET: &str = "INP";
 
-/// Places of a route along its channel or the spines, with one left empty on each side of
-/// the quiet net.
-fn slots(nets: &[String]) -> Vec<Nm> {
-    let mut at = 0;
-    let mut out = Vec::new();
-    for (i, net) in nets.iter().enumerate() {
-        let quiet = net == QUIET || (i > 0 && nets[i - 1] == QUIET);
-        if quiet && i > 0 {
-            at += 1;
-        }
-        out.push(at);
-        at += 1;
-    }
-    out
-}
+/// From the top of a band's devices to the quiet line, and from a spine to its start.
+const QUIET_RISE: Nm = 350;
+const QUIET_CLEAR: Nm = 1000;
 
 /// A place on a net that a Metal3 drop can reach anywhere from `lo` to `hi` along x.
 #[derive(Clone, Debug)]
@@ -106,17 +102,40 @@ impl Terminal {
             metal1,
         }
     }
+
+    fn shift(&self, dx: Nm, dy: Nm) -> Terminal {
+        Terminal { lo: self.lo + dx, hi: self.hi + dx, y: self.y + dy, ..self.clone() }
+    }
+
+    /// Lowest y of the Metal2 pad under a drop from Metal1.
+    fn pad_bottom(&self) -> Nm {
+        if self.metal1 {
+            self.y + VIA_END - PAD_LENGTH
+        } else {
+            self.y
+        }
+    }
+}
+
+/// The Metal2 line of the quiet net above a band, and the stubs down to its gate bars.
+#[derive(Clone, Debug)]
+struct Quiet {
+    y: Nm,
+    /// Centre x and lower end of each stub.
+    stubs: Vec<(Nm, Nm)>,
 }
 
 /// A drawn band and the terminals its drops start from, in its own frame.
 struct Band {
     cell: LayoutCell,
     terminals: Vec<Terminal>,
-    ring: Rect,
+    /// Outer edge of the ring, or of the resistor.
+    outline: Rect,
     /// Lowest y of any shape, pads included.
     bottom: Nm,
     top: Nm,
     right: Nm,
+    quiet: Option<Quiet>,
 }
 
 fn nets_of(name: &str) -> Result<[&'static str; 4], String> {
@@ -126,7 +145,8 @@ fn nets_of(name: &str) -> Result<[&'static str; 4], String> {
         .ok_or(format!("buf_ab has no device {name}"))
 }
 
-/// One contact per finger on a poly strip above the row, under a Metal1 bar that a Via1 can land on.
+/// One contact per finger on a poly strip above the row, under a Metal1 bar over the whole
+/// Activ, so that a drop can land anywhere along the device.
 fn gate_strip(cell: &mut LayoutCell, row: &mos::Row) -> (Rect, Rect) {
     let top_of_diffusions = row.diffusions.iter().map(|d| d.y1).max().expect("a row has diffusions");
     let contact_y = (row.activ.y1 + CNT_E.value).max(top_of_diffusions + M1_B.value);
@@ -140,22 +160,11 @@ fn gate_strip(cell: &mut LayoutCell, row: &mos::Row) -> (Rect, Rect) {
     cell.rect(Layer::GatPoly, strip);
 
     // contacts and bar
-    let mut first = Nm::MAX;
-    let mut last = Nm::MIN;
     for channel in &row.channels {
         let x = (channel.centre().x - CNT_A.value / 2) / GRID * GRID;
         cell.rect_nm(Layer::Cont, x, contact_y, x + CNT_A.value, contact_y + CNT_A.value);
-        first = first.min(x);
-        last = last.max(x + CNT_A.value);
     }
-    let centre = (x0 + x1) / 2 / GRID * GRID;
-    let bar = cell.rect_nm(
-        Layer::Metal1,
-        (first - M1_C1.value).min(centre - BAR_MIN / 2),
-        contact_y,
-        (last + M1_C1.value).max(centre + BAR_MIN / 2),
-        contact_y + BAR_HEIGHT,
-    );
+    let bar = cell.rect_nm(Layer::Metal1, row.activ.x0, contact_y, row.activ.x1, contact_y + CNT_A.value + 2 * M1_C1.value);
     (bar, strip)
 }
 
@@ -224,6 +233,25 @@ fn well(cell: &mut LayoutCell, body: &str, activ: Rect, oxide: Rect) -> Terminal
     Terminal::on(body, metal, true)
 }
 
+/// Joins the quiet net's gate bars by Metal2 stubs to one line above the band's devices, at
+/// the point of each bar nearest the others.
+fn quiet_line(cell: &mut LayoutCell, bars: &[Terminal]) -> Quiet {
+    let top = cell.own_extent().expect("a band holds devices").y1;
+    let y = top + QUIET_RISE;
+    let middle = bars.iter().map(|t| t.lo + t.hi).sum::<Nm>() / (2 * bars.len() as Nm) / GRID * GRID;
+    let mut stubs = Vec::new();
+    for bar in bars {
+        let x = middle.clamp(bar.lo, bar.hi);
+        cell.rect(Layer::Via1, Rect::centred(Point::new(x, bar.y), via::CUT, via::CUT));
+        cell.rect_nm(Layer::Metal2, x - LINE / 2, bar.y - VIA_END, x + LINE / 2, y + LINE / 2);
+        stubs.push((x, bar.y - VIA_END));
+    }
+    let first = stubs.iter().map(|s| s.0).min().expect("the quiet net has a bar");
+    let last = stubs.iter().map(|s| s.0).max().expect("the quiet net has a bar");
+    cell.rect_nm(Layer::Metal2, first - LINE / 2, y - LINE / 2, last + LINE / 2, y + LINE / 2);
+    Quiet { y, stubs }
+}
+
 /// Draws one band of device groups inside its own ring.
 fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Band, String> {
     let mut cell = LayoutCell::new(&format!("buf_ab_band{index}"));
@@ -260,89 +288,127 @@ fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Ban
         }
     }
 
+    // quiet net's gates to their line
+    let (bars, mut terminals): (Vec<Terminal>, Vec<Terminal>) = terminals.into_iter().partition(|t| t.net == QUIET);
+    if let Some(t) = bars.iter().find(|t| !t.metal1) {
+        return Err(format!("{QUIET} may reach only gates, but band {index} has it on a bus at y = {} nm", t.y));
+    }
+    let quiet = (!bars.is_empty()).then(|| quiet_line(&mut cell, &bars));
+
     // ring around everything, grounded by a drop from its lower side
     let inner = cell.own_extent().expect("a band holds devices").grow(RING_CLEAR);
     let ring = guard_ring::draw(&mut cell, inner);
     terminals.push(Terminal::on("VSS", ring.sides[0], true));
+    let bottom = terminals.iter().map(Terminal::pad_bottom).min().expect("a band has terminals").min(ring.outer.y0);
     Ok(Band {
         cell,
         terminals,
-        ring: ring.outer,
-        bottom: ring.outer.y0 - PAD_LENGTH / 2,
+        outline: ring.outer,
+        bottom,
         top: ring.outer.y1,
         right: ring.outer.x1,
+        quiet,
     })
 }
 
-/// Places the drops of a band's terminals along x, no two closer than the column pitch.
-///
-/// The terminals are taken by the end of their range, and each gets the least x in its range
-/// that keeps the pitch from those already placed, trying its range's start and a pitch on
-/// either side of every placed drop.
-fn columns(terminals: &[Terminal]) -> Result<Vec<Nm>, String> {
-    let mut order: Vec<usize> = (0..terminals.len()).collect();
-    order.sort_by_key(|&i| (terminals[i].hi, terminals[i].lo));
-    let mut placed: Vec<Option<Nm>> = vec![None; terminals.len()];
-    let mut taken: Vec<Nm> = Vec::new();
-    for i in order {
-        let t = &terminals[i];
-        let mut candidates: Vec<Nm> = vec![t.lo];
-        candidates.extend(taken.iter().flat_map(|p| [p - COLUMN_PITCH, p + COLUMN_PITCH]));
-        let x = candidates
-            .into_iter()
-            .filter(|x| t.lo <= *x && *x <= t.hi)
-            .filter(|x| taken.iter().all(|p| (p - x).abs() >= COLUMN_PITCH))
-            .min()
-            .ok_or(format!("no column for the drop of {} between {} and {} nm", t.net, t.lo, t.hi))?;
-        placed[i] = Some(x);
-        taken.push(x);
-    }
-    Ok(placed.into_iter().map(|x| x.expect("every terminal is placed")).collect())
+/// A vertical line that may lie anywhere from `lo` to `hi`, over y0 to y1.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Column {
+    lo: Nm,
+    hi: Nm,
+    y0: Nm,
+    y1: Nm,
 }
 
-/// A Metal2 track of a channel and the x of every cut on it.
+impl Column {
+    fn fixed(x: Nm, y0: Nm, y1: Nm) -> Column {
+        Column { lo: x, hi: x, y0, y1 }
+    }
+
+    /// Two lines placed at xa and xb would come too close.
+    fn clash(&self, xa: Nm, other: &Column, xb: Nm) -> bool {
+        (xa - xb).abs() < COLUMN_PITCH && self.y0 < other.y1 + END_SPACE && other.y0 < self.y1 + END_SPACE
+    }
+}
+
+/// Places each column at an x in its range, clear of the fixed ones and of each other.
+///
+/// The columns are taken by the end of their range, and each gets the least x in its range
+/// that keeps the pitch from those already placed beside it, trying its range's start and a
+/// pitch on either side of every placed column. The error gives the index of a column
+/// that found no place.
+fn columns(items: &[Column], fixed: &[(Nm, Column)]) -> Result<Vec<Nm>, usize> {
+    let mut order: Vec<usize> = (0..items.len()).collect();
+    order.sort_by_key(|&i| (items[i].hi, items[i].lo));
+    let mut placed: Vec<(Nm, Column)> = fixed.to_vec();
+    let mut out: Vec<Option<Nm>> = vec![None; items.len()];
+    for i in order {
+        let c = &items[i];
+        let beside: Vec<&(Nm, Column)> = placed.iter().filter(|(_, p)| c.y0 < p.y1 + END_SPACE && p.y0 < c.y1 + END_SPACE).collect();
+        let mut candidates = vec![c.lo];
+        candidates.extend(beside.iter().flat_map(|(x, _)| [x - COLUMN_PITCH, x + COLUMN_PITCH]));
+        let x = candidates
+            .into_iter()
+            .filter(|x| c.lo <= *x && *x <= c.hi)
+            .filter(|x| beside.iter().all(|(p, other)| !c.clash(*x, other, *p)))
+            .min()
+            .ok_or(i)?;
+        out[i] = Some(x);
+        placed.push((x, *c));
+    }
+    Ok(out.into_iter().map(|x| x.expect("every column is placed")).collect())
+}
+
+/// Rows of a channel's tracks: spans that do not overlap share a row, first fit in order of
+/// their left ends. Returns the row of each span.
+fn pack(spans: &[(Nm, Nm)]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..spans.len()).collect();
+    order.sort_by_key(|&i| spans[i]);
+    let mut ends: Vec<Nm> = Vec::new();
+    let mut out = vec![0; spans.len()];
+    for i in order {
+        let (x0, x1) = spans[i];
+        let row = match ends.iter().position(|&end| end + COLUMN_PITCH <= x0) {
+            Some(row) => row,
+            None => {
+                ends.push(Nm::MIN);
+                ends.len() - 1
+            }
+        };
+        ends[row] = x1;
+        out[i] = row;
+    }
+    out
+}
+
+/// Reach of a track along its channel from the ranges of its terminals, with its end caps
+/// and its minimum length.
+fn reach(terminals: &[&Terminal]) -> (Nm, Nm) {
+    let x0 = terminals.iter().map(|t| t.lo).min().expect("a track has terminals") - VIA_END;
+    let x1 = terminals.iter().map(|t| t.hi).max().expect("a track has terminals") + VIA_END;
+    (x0, x1.max(x0 + PAD_LENGTH))
+}
+
+/// The drop of a terminal to its track, as a column.
+fn drop_column(t: &Terminal, track: Nm) -> Column {
+    Column { lo: t.lo, hi: t.hi, y0: track - VIA_END, y1: t.y + VIA_END }
+}
+
+/// The Metal3 pad of a spine on a track, as a column.
+fn spine_pad(x: Nm, track: Nm) -> (Nm, Column) {
+    (x, Column::fixed(x, track - PAD_LENGTH / 2, track + PAD_LENGTH / 2))
+}
+
+/// Draws a Metal2 track from x0 to x1, at least long enough for the minimum area.
+fn draw_track(cell: &mut LayoutCell, y: Nm, x0: Nm, x1: Nm) {
+    cell.rect_nm(Layer::Metal2, x0, y - LINE / 2, x1.max(x0 + PAD_LENGTH), y + LINE / 2);
+}
+
+/// A net's track in one channel.
 struct Track {
     net: String,
     y: Nm,
     cuts: Vec<Nm>,
-}
-
-/// Draws a band's drops and its channel's tracks in their own cell, in the frame of the top.
-fn channel(index: usize, terminals: &[Terminal], top: Nm) -> Result<(LayoutCell, Vec<Track>, Nm), String> {
-    let mut cell = LayoutCell::new(&format!("buf_ab_route{index}"));
-    let xs = columns(terminals)?;
-    let mut nets: Vec<String> = Vec::new();
-    for t in terminals {
-        if !nets.contains(&t.net) {
-            nets.push(t.net.clone());
-        }
-    }
-    let mut tracks: Vec<Track> = nets
-        .iter()
-        .zip(slots(&nets))
-        .map(|(net, slot)| Track { net: net.clone(), y: top - slot * TRACK_PITCH, cuts: Vec::new() })
-        .collect();
-    for (t, &x) in terminals.iter().zip(&xs) {
-        let at = Point::new(x, t.y);
-        if t.metal1 {
-            cell.rect(Layer::Via1, Rect::centred(at, via::CUT, via::CUT));
-            cell.rect(Layer::Metal2, Rect::centred(at, LINE, PAD_LENGTH));
-        }
-        via::cut(&mut cell, 2, at);
-        let track = tracks.iter_mut().find(|k| k.net == t.net).expect("every net has a track");
-        cell.rect_nm(Layer::Metal3, x - LINE / 2, track.y - VIA_END, x + LINE / 2, t.y + VIA_END);
-        via::cut(&mut cell, 2, Point::new(x, track.y));
-        track.cuts.push(x);
-    }
-    let bottom = tracks.iter().map(|t| t.y).min().expect("a band has terminals");
-    Ok((cell, tracks, bottom))
-}
-
-/// Draws a track from its first cut to its last, at least long enough for M2.d.
-fn draw_track(cell: &mut LayoutCell, y: Nm, cuts: &[Nm]) {
-    let x0 = cuts.iter().min().expect("a track has cuts") - VIA_END;
-    let x1 = (cuts.iter().max().expect("a track has cuts") + VIA_END).max(x0 + PAD_LENGTH);
-    cell.rect_nm(Layer::Metal2, x0, y - LINE / 2, x1, y + LINE / 2);
 }
 
 /// Every layout cell of buf_ab, buf_ab last.
@@ -355,124 +421,260 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
         }
     }
 
-    // reference resistor
+    // reference resistor, turned a quarter so that its segments run along x and both ends
+    // lie at its right
     let resistor = sizing.get("RREF");
     let mut rref = LayoutCell::new(RESISTOR_CELL);
     let drawn = rppd::draw(&mut rref, um(resistor.w), um(resistor.l), resistor.n as usize);
+    for shape in &mut rref.shapes {
+        shape.rect = turn(shape.rect);
+    }
+    let ends = [(RESISTOR.0, turn(drawn.first), HEAD_REACH[0]), (RESISTOR.1, turn(drawn.last), HEAD_REACH[1])];
+    for (_, head, reach) in &ends {
+        rref.rect_nm(Layer::Metal1, head.x0, head.y0, head.x1 + reach, head.y1);
+    }
     let rref_extent = rref.own_extent().expect("the resistor has shapes");
     db.add(rref);
 
-    // bands, then their channels below them
-    let mut top = LayoutCell::new("buf_ab");
-    let mut y = 0;
-    let mut all_tracks: Vec<(usize, Track)> = Vec::new();
-    let mut band_spans: Vec<(Nm, Nm)> = Vec::new();
-    let mut right: Nm = 0;
+    // bands, and the resistor in one of its own below them
+    let mut bands = Vec::new();
     for (index, groups) in BANDS.iter().enumerate() {
-        let mut b = band(sizing, index, groups)?;
-        let mut bottom = b.bottom;
-        let mut band_top = b.top;
-
-        // the resistor beside the first band, its lower heads level with the ring
-        if index == 0 {
-            let at = Point::new(b.right + 2000, b.ring.y0 - rref_extent.y0);
-            b.cell.place(RESISTOR_CELL, "RREF", at);
-            let first = drawn.first.shift(at.x, at.y);
-            let last = drawn.last.shift(at.x, at.y);
-            b.terminals.push(Terminal::on(RESISTOR.0, first, true));
-            b.terminals.push(Terminal::on(RESISTOR.1, last, true));
-            bottom = bottom.min(first.centre().y - PAD_LENGTH / 2);
-            band_top = band_top.max(at.y + rref_extent.y1);
-            b.right = at.x + rref_extent.x1;
-        }
-        right = right.max(b.right);
-
-        // place the band with its top at y
-        let origin = y - band_top;
-        let name = b.cell.name.clone();
-        db.add(b.cell);
-        top.place(&name, &format!("B{index}"), Point::new(0, origin));
-        let terminals: Vec<Terminal> = b
-            .terminals
-            .into_iter()
-            .map(|t| Terminal { y: t.y + origin, ..t })
-            .collect();
-        band_spans.push((origin + bottom, y));
-        let (route, tracks, last) = channel(index, &terminals, origin + bottom - CHANNEL_CLEAR)?;
-        let route_name = route.name.clone();
-        db.add(route);
-        top.place(&route_name, &format!("R{index}"), Point::new(0, 0));
-        all_tracks.extend(tracks.into_iter().map(|t| (index, t)));
-        y = last - CHANNEL_CLEAR;
+        bands.push(band(sizing, index, groups)?);
+    }
+    let mut cell = LayoutCell::new(&format!("buf_ab_band{}", BANDS.len()));
+    cell.place(RESISTOR_CELL, "RREF", Point::new(0, 0));
+    let terminals: Vec<Terminal> = ends
+        .iter()
+        .map(|(net, head, reach)| Terminal::on(net, Rect::new(head.x0, head.y0, head.x1 + reach, head.y1), true))
+        .collect();
+    bands.push(Band {
+        cell,
+        bottom: terminals.iter().map(Terminal::pad_bottom).min().expect("the resistor has ends").min(rref_extent.y0),
+        terminals,
+        outline: rref_extent,
+        top: rref_extent.y1,
+        right: rref_extent.x1,
+        quiet: None,
+    });
+    let quiet_bands: Vec<usize> = (0..bands.len()).filter(|&i| bands[i].quiet.is_some()).collect();
+    if quiet_bands.len() != 1 {
+        return Err(format!("the gates of {QUIET} lie in {} bands, not one", quiet_bands.len()));
     }
 
-    // spines for nets on more than one channel and for the ports, inputs nearest
+    // right edges aligned
+    let right = bands.iter().map(|b| b.right).max().expect("buf_ab has bands");
+    let edge = right + EDGE_CLEAR + PIN_LENGTH;
+    let shifts: Vec<Nm> = bands.iter().map(|b| right - b.right).collect();
+    let left = bands.iter().zip(&shifts).map(|(b, shift)| b.outline.x0 + shift).min().expect("buf_ab has bands");
+
+    // channels of every net, and the nets on more than one
     let mut channels_of: BTreeMap<String, Vec<usize>> = BTreeMap::new();
-    for (index, t) in &all_tracks {
-        channels_of.entry(t.net.clone()).or_default().push(*index);
-    }
-    let mut spine_nets: Vec<String> = PORTS.iter().map(|p| p.to_string()).collect();
-    for (net, channels) in &channels_of {
-        if channels.len() > 1 && !spine_nets.contains(net) {
-            spine_nets.push(net.clone());
+    for (index, b) in bands.iter().enumerate() {
+        for t in &b.terminals {
+            let list = channels_of.entry(t.net.clone()).or_default();
+            if !list.contains(&index) {
+                list.push(index);
+            }
         }
     }
     for port in PORTS {
-        if !channels_of.contains_key(*port) {
+        if *port != QUIET && !channels_of.contains_key(*port) {
             return Err(format!("port {port} of buf_ab reaches no device"));
         }
     }
-    let first_spine = right + 1500;
-    let places = slots(&spine_nets);
-    let spine_x: BTreeMap<String, Nm> = spine_nets
-        .iter()
-        .zip(&places)
-        .map(|(net, place)| (net.clone(), first_spine + place * COLUMN_PITCH))
-        .collect();
-    let edge = first_spine + (places[places.len() - 1] + 1) * COLUMN_PITCH + PIN_LENGTH;
+    let spine_nets: Vec<String> = channels_of.iter().filter(|(_, c)| c.len() > 1).map(|(n, _)| n.clone()).collect();
 
-    // tracks, each to its spine if it has one
-    let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
-    for (_, t) in &all_tracks {
-        let mut cuts = t.cuts.clone();
-        if let Some(&x) = spine_x.get(&t.net) {
-            cuts.push(x);
-            via::cut(&mut top, 2, Point::new(x, t.y));
-            let span = spans.entry(t.net.clone()).or_insert((t.y, t.y));
-            *span = (span.0.min(t.y), span.1.max(t.y));
-        }
-        draw_track(&mut top, t.y, &cuts);
+    // the channel whose track carries each port out to the edge: the one reaching furthest right
+    let mut pin_channel: BTreeMap<String, usize> = BTreeMap::new();
+    for port in PORTS.iter().filter(|p| **p != QUIET) {
+        let best = channels_of[*port]
+            .iter()
+            .max_by_key(|&&k| bands[k].terminals.iter().filter(|t| t.net == *port).map(|t| t.hi + shifts[k]).max())
+            .expect("a port has a channel");
+        pin_channel.insert(port.to_string(), *best);
     }
 
-    // ports on Metal2 at the right edge, each level with the band above its highest track
-    let mut slots: BTreeMap<usize, Nm> = BTreeMap::new();
-    for port in PORTS {
-        let band = *channels_of[*port].iter().min().expect("a port has a channel");
-        let slot = slots.entry(band).or_insert(0);
-        let (low, high) = band_spans[band];
-        let y = low + 1000 + *slot * TRACK_PITCH;
-        *slot += if *port == QUIET { 2 } else { 1 };
-        if y + 1000 > high {
-            return Err(format!("band {band} has no room for the port {port}"));
+    // rows of each channel: local tracks packed nearest the band, spine tracks below them
+    let mut rows_of: Vec<BTreeMap<String, usize>> = Vec::new();
+    for (index, b) in bands.iter().enumerate() {
+        let mut nets: Vec<String> = Vec::new();
+        for t in &b.terminals {
+            if !nets.contains(&t.net) {
+                nets.push(t.net.clone());
+            }
         }
-        let x = spine_x[*port];
-        via::cut(&mut top, 2, Point::new(x, y));
-        let stub = top.rect_nm(Layer::Metal2, x - VIA_END, y - LINE / 2, edge, y + LINE / 2);
-        let span = spans.get_mut(*port).expect("a port has a span");
-        *span = (span.0.min(y), span.1.max(y));
+        let (spined, local): (Vec<String>, Vec<String>) = nets.into_iter().partition(|n| spine_nets.contains(n));
+        let spans: Vec<(Nm, Nm)> = local
+            .iter()
+            .map(|net| {
+                let own: Vec<&Terminal> = b.terminals.iter().filter(|t| t.net == *net).collect();
+                let (x0, x1) = reach(&own);
+                let x1 = if pin_channel.get(net) == Some(&index) { edge - shifts[index] } else { x1 };
+                (x0, x1)
+            })
+            .collect();
+        let packed = pack(&spans);
+        let local_rows = packed.iter().max().map_or(0, |r| r + 1);
+        let mut rows: BTreeMap<String, usize> = local.into_iter().zip(packed).collect();
+        for (i, net) in spined.into_iter().enumerate() {
+            rows.insert(net, local_rows + i);
+        }
+        rows_of.push(rows);
+    }
+
+    // bands from the top down, each with its channel below
+    let mut top = LayoutCell::new("buf_ab");
+    let mut y = 0;
+    let mut tracks: Vec<Vec<Track>> = Vec::new();
+    let mut terminals: Vec<Vec<Terminal>> = Vec::new();
+    let mut quiet: Option<Quiet> = None;
+    let mut bands_drawn = Vec::new();
+    for (index, b) in bands.into_iter().enumerate() {
+        let origin = Point::new(shifts[index], y - b.top);
+        let first_track = origin.y + b.bottom - CHANNEL_CLEAR;
+        let rows = &rows_of[index];
+        tracks.push(
+            rows.iter()
+                .map(|(net, row)| Track { net: net.clone(), y: first_track - *row as Nm * TRACK_PITCH, cuts: Vec::new() })
+                .collect(),
+        );
+        let last_row = rows.values().max().copied().unwrap_or(0) as Nm;
+        y = first_track - last_row * TRACK_PITCH - CHANNEL_CLEAR;
+        terminals.push(b.terminals.iter().map(|t| t.shift(origin.x, origin.y)).collect());
+        if let Some(q) = &b.quiet {
+            quiet = Some(Quiet {
+                y: q.y + origin.y,
+                stubs: q.stubs.iter().map(|(x, low)| (x + origin.x, low + origin.y)).collect(),
+            });
+        }
+        top.place(&b.cell.name, &format!("B{index}"), origin);
+        bands_drawn.push(b.cell);
+    }
+    for cell in bands_drawn {
+        db.add(cell);
+    }
+    let quiet = quiet.expect("one band holds the quiet net");
+    let quiet_start = quiet.stubs.iter().map(|s| s.0).min().expect("the quiet net has a stub");
+    let quiet_fixed: Vec<(Nm, Column)> = quiet.stubs.iter().map(|&(x, low)| (x, Column::fixed(x, low, quiet.y + LINE / 2))).collect();
+
+    let track_y = |tracks: &[Vec<Track>], k: usize, net: &str| tracks[k].iter().find(|t| t.net == net).map(|t| t.y);
+    let drops = |k: usize, tracks: &[Vec<Track>]| -> Vec<Column> {
+        terminals[k]
+            .iter()
+            .map(|t| drop_column(t, track_y(tracks, k, &t.net).expect("every net of a channel has a track")))
+            .collect()
+    };
+
+    // spines on Metal4 near the middle of their nets' terminals, clear of each other, of
+    // the quiet line, and of the drops of every channel they land on
+    let mut fixed: Vec<Vec<(Nm, Column)>> = vec![quiet_fixed; tracks.len()];
+    let mut spines: Vec<(String, Nm, Nm, Nm)> = Vec::new();
+    let mut order = spine_nets.clone();
+    order.sort_by_key(|n| std::cmp::Reverse(channels_of[n].len()));
+    for net in &order {
+        let channels = &channels_of[net];
+        let ys: Vec<Nm> = channels.iter().map(|&k| track_y(&tracks, k, net).expect("spine net has tracks")).collect();
+        let (low, high) = (*ys.iter().min().expect("a spine has tracks"), *ys.iter().max().expect("a spine has tracks"));
+        let mut middles: Vec<Nm> = channels
+            .iter()
+            .flat_map(|&k| terminals[k].iter().filter(|t| t.net == *net).map(|t| (t.lo + t.hi) / 2))
+            .collect();
+        middles.sort();
+        let target = middles[middles.len() / 2] / GRID * GRID;
+        let crosses_quiet = low - VIA_END < quiet.y + LINE && quiet.y - LINE < high + VIA_END;
+        let fits = |x: Nm| -> bool {
+            if x < left || x > right {
+                return false;
+            }
+            if crosses_quiet && x + COLUMN_PITCH > quiet_start - QUIET_CLEAR {
+                return false;
+            }
+            let clear_of_spines = spines.iter().all(|(_, sx, slow, shigh)| {
+                (sx - x).abs() >= COLUMN_PITCH || low > shigh + END_SPACE + VIA_END || *slow > high + END_SPACE + VIA_END
+            });
+            clear_of_spines
+                && channels.iter().zip(&ys).all(|(&k, &ty)| {
+                    let mut with = fixed[k].clone();
+                    with.push(spine_pad(x, ty));
+                    columns(&drops(k, &tracks), &with).is_ok()
+                })
+        };
+        let step = 5 * GRID;
+        let x = (0..4000)
+            .flat_map(|i| [target + i * step, target - (i + 1) * step])
+            .find(|&x| fits(x))
+            .ok_or(format!("no place for the spine of {net} near x = {target} nm"))?;
+        for (&k, &ty) in channels.iter().zip(&ys) {
+            fixed[k].push(spine_pad(x, ty));
+        }
+        spines.push((net.clone(), x, low, high));
+    }
+
+    // drops of each band to its tracks, and the spines' stacks on them
+    for (k, band_tracks) in tracks.iter_mut().enumerate() {
+        let mut route = LayoutCell::new(&format!("buf_ab_route{k}"));
+        let items: Vec<Column> = terminals[k]
+            .iter()
+            .map(|t| drop_column(t, band_tracks.iter().find(|r| r.net == t.net).expect("net has a track").y))
+            .collect();
+        let xs = columns(&items, &fixed[k]).map_err(|i| {
+            let t = &terminals[k][i];
+            format!("band {k} has no column for the drop of {} between {} and {} nm", t.net, t.lo, t.hi)
+        })?;
+        for (t, &x) in terminals[k].iter().zip(&xs) {
+            let at = Point::new(x, t.y);
+            if t.metal1 {
+                route.rect(Layer::Via1, Rect::centred(at, via::CUT, via::CUT));
+                route.rect_nm(Layer::Metal2, x - LINE / 2, t.pad_bottom(), x + LINE / 2, t.y + VIA_END);
+            }
+            via::cut(&mut route, 2, at);
+            let track = band_tracks.iter_mut().find(|r| r.net == t.net).expect("net has a track");
+            route.rect_nm(Layer::Metal3, x - LINE / 2, track.y - VIA_END, x + LINE / 2, t.y + VIA_END);
+            via::cut(&mut route, 2, Point::new(x, track.y));
+            track.cuts.push(x);
+        }
+        for (net, x, ..) in &spines {
+            if let Some(track) = band_tracks.iter_mut().find(|r| r.net == *net) {
+                let at = Point::new(*x, track.y);
+                via::cut(&mut route, 2, at);
+                via::cut(&mut route, 3, at);
+                route.rect(Layer::Metal3, Rect::centred(at, LINE, PAD_LENGTH));
+                track.cuts.push(*x);
+            }
+        }
+        for track in band_tracks.iter() {
+            let x0 = track.cuts.iter().min().expect("a track has cuts") - VIA_END;
+            let mut x1 = track.cuts.iter().max().expect("a track has cuts") + VIA_END;
+            if pin_channel.get(&track.net) == Some(&k) {
+                x1 = edge;
+            }
+            draw_track(&mut route, track.y, x0, x1);
+        }
+        let name = route.name.clone();
+        db.add(route);
+        top.place(&name, &format!("R{k}"), Point::new(0, 0));
+    }
+
+    // spines
+    for (_, x, low, high) in &spines {
+        top.rect_nm(Layer::Metal4, x - LINE / 2, low - VIA_END, x + LINE / 2, high + VIA_END);
+    }
+
+    // quiet line out to the edge, and the pins at the right ends of their tracks
+    let quiet_end = quiet.stubs.iter().map(|s| s.0).max().expect("the quiet net has a stub");
+    top.rect_nm(Layer::Metal2, quiet_end - LINE / 2, quiet.y - LINE / 2, edge, quiet.y + LINE / 2);
+    for port in PORTS {
+        let y = match pin_channel.get(*port) {
+            Some(&k) => track_y(&tracks, k, port).expect("a port has a track"),
+            None => quiet.y,
+        };
         let (direction, usage) = match *port {
             "INP" | "INM" => (Direction::Input, Use::Analog),
             "OUT" => (Direction::Output, Use::Analog),
             "VSS" => (Direction::Inout, Use::Ground),
             _ => (Direction::Inout, Use::Power),
         };
-        top.pin(port, Layer::Metal2, Rect::new(edge - PIN_LENGTH, stub.y0, edge, stub.y1), direction, usage);
-    }
-
-    // spines
-    for (net, (low, high)) in &spans {
-        let x = spine_x[net];
-        top.rect_nm(Layer::Metal3, x - LINE / 2, low - VIA_END, x + LINE / 2, high + VIA_END);
+        top.pin(port, Layer::Metal2, Rect::new(edge - PIN_LENGTH, y - LINE / 2, edge, y + LINE / 2), direction, usage);
     }
 
     db.add(top);
@@ -484,17 +686,17 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
 mod tests {
     use super::*;
 
-    fn terminal(lo: Nm, hi: Nm) -> Terminal {
-        Terminal { net: "n".into(), lo, hi, y: 0, metal1: false }
+    fn free(lo: Nm, hi: Nm) -> Column {
+        Column { lo, hi, y0: 0, y1: 1000 }
     }
 
     #[test]
     fn columns_keep_their_pitch_inside_their_ranges() {
-        let terminals = vec![terminal(0, 2000), terminal(0, 400), terminal(450, 450), terminal(1000, 5000)];
-        let xs = columns(&terminals).unwrap();
+        let items = vec![free(0, 2000), free(0, 400), free(450, 450), free(1000, 5000)];
+        let xs = columns(&items, &[]).unwrap();
         println!("columns: {xs:?}");
-        for (t, x) in terminals.iter().zip(&xs) {
-            assert!(t.lo <= *x && *x <= t.hi);
+        for (c, x) in items.iter().zip(&xs) {
+            assert!(c.lo <= *x && *x <= c.hi);
         }
         let mut sorted = xs.clone();
         sorted.sort();
@@ -502,19 +704,29 @@ mod tests {
     }
 
     #[test]
-    fn quiet_net_keeps_an_empty_place_on_each_side() {
-        let nets = |names: &[&str]| names.iter().map(|n| n.to_string()).collect::<Vec<_>>();
-        assert_eq!(slots(&nets(&["a", "b", "c"])), vec![0, 1, 2]);
-        assert_eq!(slots(&nets(&["a", QUIET, "b"])), vec![0, 2, 4]);
-        assert_eq!(slots(&nets(&[QUIET, "a"])), vec![0, 2]);
-        assert_eq!(slots(&nets(&["a", QUIET])), vec![0, 2]);
+    fn columns_refuse_a_crowded_range() {
+        let result = columns(&[free(0, 400), free(0, 400)], &[]);
+        println!("{result:?}");
+        assert_eq!(result, Err(1));
     }
 
     #[test]
-    fn columns_refuse_a_crowded_range() {
-        let terminals = vec![terminal(0, 400), terminal(0, 400)];
-        let error = columns(&terminals).unwrap_err();
-        println!("{error}");
-        assert!(error.contains("no column"));
+    fn columns_keep_clear_of_fixed_ones_only_where_they_meet_along_y() {
+        let fixed = [(500, Column::fixed(500, 0, 1000))];
+        let xs = columns(&[free(300, 2000)], &fixed).unwrap();
+        println!("beside a fixed column: {xs:?}");
+        assert_eq!(xs, vec![950]);
+        let above = Column { lo: 300, hi: 2000, y0: 1000 + END_SPACE, y1: 3000 };
+        assert_eq!(columns(&[above], &fixed).unwrap(), vec![300]);
+        let touching = Column { y0: 1000 + END_SPACE - 5, ..above };
+        assert_eq!(columns(&[touching], &fixed).unwrap(), vec![950]);
+    }
+
+    #[test]
+    fn tracks_share_a_row_only_when_apart() {
+        let spans = [(0, 1000), (1000 + COLUMN_PITCH, 3000), (500, 2000), (3000 + COLUMN_PITCH - 5, 4000)];
+        let rows = pack(&spans);
+        println!("rows: {rows:?}");
+        assert_eq!(rows, vec![0, 0, 1, 1]);
     }
 }
