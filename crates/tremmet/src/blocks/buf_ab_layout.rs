@@ -81,6 +81,15 @@ const QUIET: &str = "INP";
 const QUIET_RISE: Nm = 350;
 const QUIET_CLEAR: Nm = 1000;
 
+/// High-impedance nodes, which set the slew and the non-dominant poles. Their spines keep a
+/// wider pitch from every other spine.
+const NODES: &[&str] = &["dpa", "dnat", "dnbt", "dpb", "ry", "rz", "rx", "cp", "cn"];
+const NODE_PITCH: Nm = 3 * COLUMN_PITCH;
+
+fn high_impedance(net: &str) -> bool {
+    NODES.contains(&net)
+}
+
 /// A place on a net that a Metal3 drop can reach anywhere from `lo` to `hi` along x.
 #[derive(Clone, Debug)]
 struct Terminal {
@@ -180,9 +189,10 @@ fn device(cell: &mut LayoutCell, sizing: &Sizing, name: &str, x: Nm) -> Result<(
     let row = mos::row(cell, polarity, um(size.w), um(size.l), size.n, x, 0);
     let (bar, strip) = gate_strip(cell, &row);
 
-    // sources on even diffusions to the lower bus, drains to the upper one
-    let bus_of: Vec<Option<usize>> = (0..row.diffusions.len()).map(|i| Some(if i % 2 == 0 { 1 } else { 0 })).collect();
-    let buses = mos::strap_down(cell, &row, &bus_of, 2);
+    // sources on even diffusions to the lowest bus, drains to the upper one; the bus between
+    // stays empty to halve the coupling of the two along the row
+    let bus_of: Vec<Option<usize>> = (0..row.diffusions.len()).map(|i| Some(if i % 2 == 0 { 2 } else { 0 })).collect();
+    let buses = mos::strap_down(cell, &row, &bus_of, 3);
     let x0 = row.diffusions[0].centre().x - via::PAD / 2;
     let x1 = row.diffusions[row.diffusions.len() - 1].centre().x + via::PAD / 2;
     let mut bus = |index: usize| {
@@ -190,7 +200,7 @@ fn device(cell: &mut LayoutCell, sizing: &Sizing, name: &str, x: Nm) -> Result<(
         cell.rect_nm(Layer::Metal2, x0, y - mos::BUS / 2, x1, y + mos::BUS / 2)
     };
     let drain = bus(0);
-    let source = bus(1);
+    let source = bus(2);
     cell.label(name, row.activ.centre());
 
     let terminals = vec![
@@ -589,8 +599,9 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
             if crosses_quiet && x + COLUMN_PITCH > quiet_start - QUIET_CLEAR {
                 return false;
             }
-            let clear_of_spines = spines.iter().all(|(_, sx, slow, shigh)| {
-                (sx - x).abs() >= COLUMN_PITCH || low > shigh + END_SPACE + VIA_END || *slow > high + END_SPACE + VIA_END
+            let clear_of_spines = spines.iter().all(|(other, sx, slow, shigh)| {
+                let pitch = if high_impedance(net) || high_impedance(other) { NODE_PITCH } else { COLUMN_PITCH };
+                (sx - x).abs() >= pitch || low > shigh + END_SPACE + VIA_END || *slow > high + END_SPACE + VIA_END
             });
             clear_of_spines
                 && channels.iter().zip(&ys).all(|(&k, &ty)| {
