@@ -125,6 +125,11 @@ impl Nets {
         Ok(nets)
     }
 
+    /// A number that every shape of one net shares, named or not.
+    pub fn net_of(&mut self, i: usize) -> usize {
+        self.find(i)
+    }
+
     /// Name of the net of shape `i`, or None for an unnamed net.
     pub fn name_of(&mut self, i: usize) -> Option<String> {
         let root = self.find(i);

@@ -4,7 +4,9 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use tremmet::geom::{um, Nm, Rect};
 use tremmet::invariants;
-use tremmet::layout::LayoutDb;
+use tremmet::blocks::buf_ab_layout::DUMMY;
+use tremmet::invariants::Nets;
+use tremmet::layout::{Label, LayoutDb};
 use tremmet::sizing::{self, Kind, Sizing};
 use tremmet::tech::Layer;
 
@@ -21,6 +23,7 @@ fn drawn(sizing: &Sizing) -> LayoutDb {
 }
 
 /// Gates of each labelled device as the flattened layout holds them: (w, l) of every gate.
+/// A gate on an Activ that holds several devices belongs to the label nearest it along x.
 fn gates_by_device(db: &LayoutDb) -> BTreeMap<String, Vec<(Nm, Nm)>> {
     let shapes = db.flat_shapes("buf_ab");
     let on = |layer: Layer| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
@@ -28,27 +31,15 @@ fn gates_by_device(db: &LayoutDb) -> BTreeMap<String, Vec<(Nm, Nm)>> {
     let labels = db.flat_labels("buf_ab");
     let mut out: BTreeMap<String, Vec<(Nm, Nm)>> = BTreeMap::new();
     for a in &activ {
-        let gates: Vec<(Nm, Nm)> = poly
-            .iter()
-            .filter(|g| g.overlaps(a))
-            .map(|g| {
-                let channel = Rect::new(a.x0.max(g.x0), a.y0.max(g.y0), a.x1.min(g.x1), a.y1.min(g.y1));
-                (channel.height(), channel.width())
-            })
-            .collect();
-        if gates.is_empty() {
-            continue;
+        let inside: Vec<&Label> = labels.iter().filter(|l| a.contains(&Rect::new(l.at.x, l.at.y, l.at.x, l.at.y))).collect();
+        for g in poly.iter().filter(|g| g.overlaps(a)) {
+            let channel = Rect::new(a.x0.max(g.x0), a.y0.max(g.y0), a.x1.min(g.x1), a.y1.min(g.y1));
+            let name = match inside.iter().min_by_key(|l| (l.at.x - channel.centre().x).abs()) {
+                Some(label) => label.text.clone(),
+                None => format!("unlabelled Activ at {a}"),
+            };
+            out.entry(name).or_default().push((channel.height(), channel.width()));
         }
-        let names: Vec<&str> = labels
-            .iter()
-            .filter(|l| a.contains(&Rect::new(l.at.x, l.at.y, l.at.x, l.at.y)))
-            .map(|l| l.text.as_str())
-            .collect();
-        let name = match names.as_slice() {
-            [one] => one.to_string(),
-            _ => format!("unlabelled Activ at {a} ({} labels)", names.len()),
-        };
-        out.entry(name).or_default().extend(gates);
     }
     out
 }
@@ -73,7 +64,7 @@ fn finger_problems(gates: &BTreeMap<String, Vec<(Nm, Nm)>>, sizing: &Sizing) -> 
         }
     }
     for name in gates.keys() {
-        if !sizing.devices.contains_key(name) {
+        if name != DUMMY && !sizing.devices.contains_key(name) {
             problems.push(format!("{name} holds gates but is no device of the size file"));
         }
     }
@@ -117,4 +108,146 @@ fn finger_check_finds_a_changed_count_and_length() {
     assert!(problems.iter().any(|p| p.starts_with("MUP has 12 fingers, the size file 13")));
     assert!(problems.iter().any(|p| p.starts_with("MC2 has a gate of")));
     assert_eq!(problems.len(), 2);
+}
+
+/// Sizes of a larger output stage and N pair than the size file's.
+fn other_sizes() -> Sizing {
+    let mut sizing = sizes();
+    for (name, fingers) in [("MUP", 16), ("MDN", 16), ("MDNC", 32), ("MDNC2", 32)] {
+        sizing.devices.get_mut(name).unwrap().n = fingers;
+    }
+    for name in ["M1N", "M2N"] {
+        sizing.devices.get_mut(name).unwrap().w = 8.0;
+    }
+    sizing
+}
+
+#[test]
+fn layout_follows_other_sizes() {
+    let sizing = other_sizes();
+    let db = drawn(&sizing);
+    let problems = finger_problems(&gates_by_device(&db), &sizing);
+    let rings = invariants::rings(&db, "buf_ab");
+    for p in problems.iter().chain(&rings) {
+        println!("buf_ab at other sizes: {p}");
+    }
+    assert!(problems.is_empty() && rings.is_empty());
+    println!("buf_ab: MUP and MDN of 16 fingers, MDNC and MDNC2 of 32 and the N pair 8 um wide drawn as given");
+}
+
+/// The layout traced from its pins alone, as the device labels name no metal.
+fn traced(db: &LayoutDb) -> Nets {
+    let mut bare = db.clone();
+    for cell in &mut bare.cells {
+        cell.labels.clear();
+    }
+    Nets::trace(&bare, "buf_ab").unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// The nets of the diffusion contacts inside each device's Activ.
+fn diffusion_nets(db: &LayoutDb, nets: &mut Nets, devices: &[&str]) -> BTreeMap<String, Vec<usize>> {
+    let labels = db.flat_labels("buf_ab");
+    let activs: Vec<Rect> = db.flat_shapes("buf_ab").into_iter().filter(|s| s.layer == Layer::Activ).map(|s| s.rect).collect();
+    let mut out = BTreeMap::new();
+    for name in devices {
+        let label = labels.iter().find(|l| l.text == *name).unwrap_or_else(|| panic!("{name} has no label"));
+        let at = Rect::new(label.at.x, label.at.y, label.at.x, label.at.y);
+        let activ = *activs.iter().find(|a| a.contains(&at)).expect("label on an Activ");
+        let contacts: Vec<Rect> = nets.shapes.iter().filter(|s| s.layer == Layer::Cont && activ.contains(&s.rect)).map(|s| s.rect).collect();
+        let mut found: Vec<usize> = Vec::new();
+        for c in contacts {
+            let metal = (0..nets.shapes.len()).find(|&i| nets.shapes[i].layer == Layer::Metal1 && nets.shapes[i].rect.contains(&c));
+            let net = nets.net_of(metal.expect("a contact under Metal1"));
+            if !found.contains(&net) {
+                found.push(net);
+            }
+        }
+        out.insert(name.to_string(), found);
+    }
+    out
+}
+
+#[test]
+fn output_cascodes_stand_in_series_from_out_to_ground() {
+    for (label, sizing) in [("size file", sizes()), ("other sizes", other_sizes())] {
+        let db = drawn(&sizing);
+        let mut nets = traced(&db);
+        let stack = diffusion_nets(&db, &mut nets, &["MUP", "MDNC2", "MDNC", "MDN"]);
+        let named = |nets: &mut Nets, name: &str| {
+            let pin = (0..nets.shapes.len()).find(|&i| nets.name_of(i).as_deref() == Some(name)).expect("port traced");
+            nets.net_of(pin)
+        };
+        let (out, vss) = (named(&mut nets, "OUT"), named(&mut nets, "VSS"));
+        let shared = |a: &str, b: &str| -> Vec<usize> { stack[a].iter().filter(|n| stack[b].contains(n)).copied().collect() };
+        println!("{label}: diffusion nets {stack:?}, OUT {out}, VSS {vss}");
+        for name in ["MDNC2", "MDNC", "MDN"] {
+            assert_eq!(stack[name].len(), 2, "{name} has a drain and a source");
+        }
+        assert!(stack["MUP"].contains(&out) && stack["MDNC2"].contains(&out), "MUP and MDNC2 drive OUT");
+        let dc2 = shared("MDNC2", "MDNC");
+        let dc = shared("MDNC", "MDN");
+        assert!(dc2.len() == 1 && dc2[0] != out && dc2[0] != vss, "MDNC2 sits on MDNC through dc2 alone");
+        assert!(dc.len() == 1 && dc[0] != dc2[0] && dc[0] != vss, "MDNC sits on MDN through dc alone");
+        assert!(stack["MDN"].contains(&vss) && !stack["MDNC"].contains(&vss));
+    }
+    println!("buf_ab: OUT - MDNC2 - dc2 - MDNC - dc - MDN - VSS");
+}
+
+#[test]
+fn p_pair_shares_one_row_between_dummies() {
+    let db = drawn(&sizes());
+    let labels = db.flat_labels("buf_ab");
+    let m1p = labels.iter().find(|l| l.text == "M1P").expect("M1P labelled");
+    let shapes = db.flat_shapes("buf_ab");
+    let at = Rect::new(m1p.at.x, m1p.at.y, m1p.at.x, m1p.at.y);
+    let row = shapes.iter().find(|s| s.layer == Layer::Activ && s.rect.contains(&at)).expect("M1P on an Activ").rect;
+    let mut inside: Vec<&Label> = labels.iter().filter(|l| row.contains(&Rect::new(l.at.x, l.at.y, l.at.x, l.at.y))).collect();
+    inside.sort_by_key(|l| l.at.x);
+    let order: Vec<&str> = inside.iter().map(|l| l.text.as_str()).collect();
+    println!("P pair row, left to right: {order:?}");
+    assert_eq!(order, vec![DUMMY, "M2P", "M1P", DUMMY]);
+}
+
+#[test]
+fn input_wiring_is_short_and_alone() {
+    let db = drawn(&sizes());
+    let mut nets = traced(&db);
+    let count = nets.shapes.len();
+    let on_net: Vec<bool> = (0..count).map(|i| nets.name_of(i).as_deref() == Some("INP")).collect();
+    let shapes = nets.shapes.clone();
+    let inp: Vec<&Rect> = (0..count).filter(|&i| on_net[i] && shapes[i].layer == Layer::Metal2).map(|i| &shapes[i].rect).collect();
+
+    // only Metal1 and Metal2 above the gates
+    let upper: Vec<Layer> = (0..count).filter(|&i| on_net[i]).map(|i| shapes[i].layer).filter(|l| matches!(l, Layer::Metal3 | Layer::Metal4 | Layer::Via2 | Layer::Via3)).collect();
+    assert!(upper.is_empty(), "INP reaches {upper:?}");
+
+    // Metal2 length, and the nearest Metal2 of another net alongside it
+    let length: Nm = inp.iter().map(|r| r.width().max(r.height())).sum();
+    let mut nearest = Nm::MAX;
+    for (i, other) in shapes.iter().enumerate() {
+        if on_net[i] || other.layer != Layer::Metal2 {
+            continue;
+        }
+        for r in &inp {
+            let dx = (other.rect.x0 - r.x1).max(r.x0 - other.rect.x1).max(0);
+            let dy = (other.rect.y0 - r.y1).max(r.y0 - other.rect.y1).max(0);
+            nearest = nearest.min(dx.max(dy));
+        }
+    }
+    println!("INP: {} um of Metal2 in {} pieces, nearest other Metal2 {} nm away", length as f64 / 1000.0, inp.len(), nearest);
+    assert!(length < 25_000, "INP Metal2 runs {length} nm");
+    assert!(nearest >= 500, "another net's Metal2 lies {nearest} nm from INP");
+
+    // exactly the gates of M1N and M1P
+    let sizing = sizes();
+    let fingers = sizing.get("M1N").n + sizing.get("M1P").n;
+    let activs: Vec<Rect> = db.flat_shapes("buf_ab").into_iter().filter(|s| s.layer == Layer::Activ).map(|s| s.rect).collect();
+    let channels = (0..count)
+        .filter(|&i| on_net[i] && shapes[i].layer == Layer::GatPoly)
+        .map(|i| activs.iter().filter(|a| a.overlaps(&shapes[i].rect)).count())
+        .sum::<usize>();
+    let gates = gates_by_device(&db);
+    println!("INP: {channels} gate crossings, M1N and M1P hold {fingers} fingers");
+    assert_eq!(channels, fingers as usize);
+    assert_eq!(gates["M1N"].len() + gates["M1P"].len(), fingers as usize);
 }

@@ -211,6 +211,78 @@ fn device(cell: &mut LayoutCell, sizing: &Sizing, name: &str, x: Nm) -> Result<(
     Ok((terminals, row.activ, strip))
 }
 
+/// Pairs that share one row with a dummy finger at each end when they can, the input
+/// device next to the N pair.
+const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
+
+/// Name of the dummies' label.
+pub const DUMMY: &str = "MDUMMY";
+
+/// Two devices can share a row: one size, an even count of fingers and one source.
+fn pairs(sizing: &Sizing, names: [&str; 2]) -> bool {
+    let [a, b] = names.map(|n| sizing.get(n));
+    let sources = names.map(|n| nets_of(n).map(|nets| nets[2]).ok());
+    a.kind == b.kind && a.w == b.w && a.l == b.l && a.n == b.n && a.n % 2 == 0 && sources[0].is_some() && sources[0] == sources[1]
+}
+
+/// Draws two devices of one size in a row, each its own units of two fingers about a drain
+/// so that they share the source diffusion between them, and a dummy finger at each end
+/// with its gate on the source. Returns the terminals, the Activ and the highest strip.
+fn pair_row(cell: &mut LayoutCell, sizing: &Sizing, names: [&str; 2], x: Nm) -> Result<(Vec<Terminal>, Rect, Rect), String> {
+    let size = sizing.get(names[0]);
+    let polarity = match size.kind {
+        Kind::Nmos => mos::Polarity::N,
+        Kind::Pmos => mos::Polarity::P,
+        Kind::Rppd => return Err(format!("{} is a resistor, not a transistor", names[0])),
+    };
+    let nets = [nets_of(names[0])?, nets_of(names[1])?];
+    let source = nets[0][2];
+    let fingers = size.n as usize;
+    let total = 2 * fingers + 2;
+    let row = mos::row(cell, polarity, um(size.w), um(size.l), total as u32, x, 0);
+
+    // drains on the odd diffusions inside each device, every other diffusion on the source
+    let device_of = |finger: usize| (1..=2 * fingers).contains(&finger).then(|| (finger - 1) / fingers);
+    let drain_of = |diffusion: usize| match (device_of(diffusion.saturating_sub(1)), device_of(diffusion)) {
+        (Some(a), Some(b)) if a == b && (diffusion - 1 - a * fingers) % 2 == 1 => Some(a),
+        _ => None,
+    };
+    let bus_of: Vec<Option<usize>> = (0..row.diffusions.len()).map(|j| Some(if drain_of(j).is_some() { 0 } else { 2 })).collect();
+    let buses = mos::strap_down(cell, &row, &bus_of, 3);
+
+    // each drain bus over its own device, the source bus over the whole row
+    let centre = |j: usize| row.diffusions[j].centre().x;
+    let mut terminals = Vec::new();
+    for (device, name) in names.iter().enumerate() {
+        let drains: Vec<usize> = (0..row.diffusions.len()).filter(|&j| drain_of(j) == Some(device)).collect();
+        let (first, last) = (drains[0], drains[drains.len() - 1]);
+        let y = buses[0].y;
+        let bus = cell.rect_nm(Layer::Metal2, centre(first) - PAD_LENGTH / 2, y - mos::BUS / 2, centre(last) + PAD_LENGTH / 2, y + mos::BUS / 2);
+        terminals.push(Terminal::on(nets[device][0], bus, false));
+
+        // the strip's bar made as tall as a lone device's, for the Via1 of the drop
+        let bar = mos::gate_strip(cell, &row, 1 + device * fingers, (device + 1) * fingers);
+        let bar = cell.rect_nm(Layer::Metal1, bar.x0, bar.y0, bar.x1, bar.y0 + CNT_A.value + 2 * M1_C1.value);
+        terminals.push(Terminal::on(nets[device][1], bar, true));
+        cell.label(name, Point::new((centre(first) + centre(last)) / 2, row.activ.centre().y));
+    }
+    let y = buses[2].y;
+    let bus = cell.rect_nm(Layer::Metal2, centre(0) - via::PAD / 2, y - mos::BUS / 2, centre(total) + via::PAD / 2, y + mos::BUS / 2);
+    terminals.push(Terminal::on(source, bus, false));
+
+    // dummies tied to the outer diffusions
+    let mut top = Nm::MIN;
+    for (finger, diffusion) in [(0, 0), (total - 1, total)] {
+        let bar = mos::gate_strip(cell, &row, finger, finger);
+        let outer = row.diffusions[diffusion];
+        cell.rect_nm(Layer::Metal1, outer.x0, outer.y1, outer.x1, bar.y1);
+        cell.rect_nm(Layer::Metal1, outer.x0.min(bar.x0), bar.y0, outer.x1.max(bar.x1), bar.y1);
+        cell.label(DUMMY, Point::new(row.channels[finger].centre().x, row.activ.centre().y));
+        top = top.max(bar.y0 + CNT_A.value + CNT_D.value);
+    }
+    Ok((terminals, row.activ, Rect::new(row.activ.x0, row.activ.y1, row.activ.x1, top)))
+}
+
 /// Width of a device's row.
 fn device_width(sizing: &Sizing, name: &str) -> Nm {
     let size = sizing.get(name);
@@ -270,16 +342,32 @@ fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Ban
     for (body, names) in groups {
         let mut activs = Vec::new();
         let mut strips = Vec::new();
-        for name in *names {
-            let (own, activ, strip) = device(&mut cell, sizing, name, x)?;
-            let [.., device_body] = nets_of(name)?;
-            if device_body != *body {
-                return Err(format!("{name} has its body on {device_body}, not on {body} of its band"));
+        let mut at = 0;
+        while at < names.len() {
+            for name in &names[at..(at + 2).min(names.len())] {
+                let [.., device_body] = nets_of(name)?;
+                if device_body != *body {
+                    return Err(format!("{name} has its body on {device_body}, not on {body} of its band"));
+                }
             }
+
+            // a matched pair shares one row, or each device has its own
+            let pair = names.get(at + 1).map(|next| [names[at], *next]).filter(|p| PAIRS.contains(p) && pairs(sizing, *p));
+            let (own, activ, strip, width, step) = match pair {
+                Some(p) => {
+                    let (own, activ, strip) = pair_row(&mut cell, sizing, p, x)?;
+                    (own, activ, strip, activ.width(), 2)
+                }
+                None => {
+                    let (own, activ, strip) = device(&mut cell, sizing, names[at], x)?;
+                    (own, activ, strip, device_width(sizing, names[at]), 1)
+                }
+            };
             terminals.extend(own);
             activs.push(activ);
             strips.push(strip);
-            x += device_width(sizing, name) + DEVICE_GAP;
+            x += width + DEVICE_GAP;
+            at += step;
         }
         x += GROUP_GAP - DEVICE_GAP;
 
