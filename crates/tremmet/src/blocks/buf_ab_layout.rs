@@ -457,6 +457,30 @@ fn columns(items: &[Column], fixed: &[(Nm, Column)]) -> Result<Vec<Nm>, usize> {
     Ok(out.into_iter().map(|x| x.expect("every column is placed")).collect())
 }
 
+/// Places each column as near as it can to the x it wants, narrow ranges first, which
+/// shortens the tracks but can fail where `columns` would not.
+fn columns_near(items: &[Column], fixed: &[(Nm, Column)], wanted: &[Nm]) -> Result<Vec<Nm>, usize> {
+    let mut order: Vec<usize> = (0..items.len()).collect();
+    order.sort_by_key(|&i| (items[i].hi - items[i].lo, items[i].hi));
+    let mut placed: Vec<(Nm, Column)> = fixed.to_vec();
+    let mut out: Vec<Option<Nm>> = vec![None; items.len()];
+    for i in order {
+        let c = &items[i];
+        let beside: Vec<&(Nm, Column)> = placed.iter().filter(|(_, p)| c.y0 < p.y1 + END_SPACE && p.y0 < c.y1 + END_SPACE).collect();
+        let mut candidates = vec![wanted[i].clamp(c.lo, c.hi), c.lo, c.hi];
+        candidates.extend(beside.iter().flat_map(|(x, _)| [x - COLUMN_PITCH, x + COLUMN_PITCH]));
+        let x = candidates
+            .into_iter()
+            .filter(|x| c.lo <= *x && *x <= c.hi)
+            .filter(|x| beside.iter().all(|(p, other)| !c.clash(*x, other, *p)))
+            .min_by_key(|x| ((x - wanted[i]).abs(), *x))
+            .ok_or(i)?;
+        out[i] = Some(x);
+        placed.push((x, *c));
+    }
+    Ok(out.into_iter().map(|x| x.expect("every column is placed")).collect())
+}
+
 /// Rows of a channel's tracks: spans that do not overlap share a row, first fit in order of
 /// their left ends. Returns the row of each span.
 fn pack(spans: &[(Nm, Nm)]) -> Vec<usize> {
@@ -716,7 +740,18 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
             .iter()
             .map(|t| drop_column(t, band_tracks.iter().find(|r| r.net == t.net).expect("net has a track").y))
             .collect();
-        let xs = columns(&items, &fixed[k]).map_err(|i| {
+        let wanted: Vec<Nm> = terminals[k]
+            .iter()
+            .map(|t| match spines.iter().find(|(net, ..)| *net == t.net) {
+                Some((_, x, ..)) => *x,
+                None => {
+                    let mut middles: Vec<Nm> = terminals[k].iter().filter(|o| o.net == t.net).map(|o| (o.lo + o.hi) / 2).collect();
+                    middles.sort();
+                    middles[middles.len() / 2]
+                }
+            })
+            .collect();
+        let xs = columns_near(&items, &fixed[k], &wanted).or_else(|_| columns(&items, &fixed[k])).map_err(|i| {
             let t = &terminals[k][i];
             format!("band {k} has no column for the drop of {} between {} and {} nm", t.net, t.lo, t.hi)
         })?;
@@ -819,6 +854,17 @@ mod tests {
         assert_eq!(columns(&[above], &fixed).unwrap(), vec![300]);
         let touching = Column { y0: 1000 + END_SPACE - 5, ..above };
         assert_eq!(columns(&[touching], &fixed).unwrap(), vec![950]);
+    }
+
+    #[test]
+    fn columns_come_near_what_they_want() {
+        let items = vec![free(0, 5000), free(0, 5000), free(2000, 2100)];
+        let xs = columns_near(&items, &[], &[3000, 3000, 3000]).unwrap();
+        println!("wanted at 3000: {xs:?}");
+        assert_eq!(xs[2], 2100);
+        let mut others = vec![xs[0], xs[1]];
+        others.sort();
+        assert_eq!(others, vec![2550, 3000]);
     }
 
     #[test]
