@@ -334,6 +334,35 @@ fn quiet_line(cell: &mut LayoutCell, bars: &[Terminal]) -> Quiet {
     Quiet { y, stubs }
 }
 
+/// Replaces each column of evenly spaced contacts with one array of the ring's contact cell,
+/// which keeps the GDS of a band of wide devices under the view size limit.
+fn contact_arrays(cell: &mut LayoutCell) {
+    let pitch = CNT_A.value + CNT_B.value;
+    let square = |r: &Rect| r.width() == CNT_A.value && r.height() == CNT_A.value;
+    let mut columns: BTreeMap<Nm, Vec<Nm>> = BTreeMap::new();
+    for shape in cell.shapes.iter().filter(|s| s.layer == Layer::Cont && square(&s.rect)) {
+        columns.entry(shape.rect.x0).or_default().push(shape.rect.y0);
+    }
+    let mut arrayed: Vec<Point> = Vec::new();
+    for (x, mut ys) in columns {
+        ys.sort();
+        let mut start = 0;
+        for end in 1..=ys.len() {
+            if end < ys.len() && ys[end] - ys[end - 1] == pitch {
+                continue;
+            }
+            let count = end - start;
+            if count > 1 {
+                let name = format!("CONT_{x}_{}", ys[start]);
+                cell.place_array(guard_ring::CONTACT, &name, Point::new(x, ys[start]), (1, count as u32), (pitch, pitch));
+                arrayed.extend(ys[start..end].iter().map(|&y| Point::new(x, y)));
+            }
+            start = end;
+        }
+    }
+    cell.shapes.retain(|s| !(s.layer == Layer::Cont && arrayed.contains(&Point::new(s.rect.x0, s.rect.y0)) && square(&s.rect)));
+}
+
 /// Draws one band of device groups inside its own ring.
 fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Band, String> {
     let mut cell = LayoutCell::new(&format!("buf_ab_band{index}"));
@@ -395,6 +424,7 @@ fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Ban
 
     // ring around everything, grounded by a drop from its lower side
     let inner = cell.own_extent().expect("a band holds devices").grow(RING_CLEAR);
+    contact_arrays(&mut cell);
     let ring = guard_ring::draw(&mut cell, inner);
     terminals.push(Terminal::on("VSS", ring.sides[0], true));
     let bottom = terminals.iter().map(Terminal::pad_bottom).min().expect("a band has terminals").min(ring.outer.y0);
@@ -865,6 +895,22 @@ mod tests {
         let mut others = vec![xs[0], xs[1]];
         others.sort();
         assert_eq!(others, vec![2550, 3000]);
+    }
+
+    #[test]
+    fn contact_columns_become_arrays() {
+        let pitch = CNT_A.value + CNT_B.value;
+        let mut cell = LayoutCell::new("c");
+        for y in [0, pitch, 2 * pitch, 5 * pitch] {
+            cell.rect_nm(Layer::Cont, 100, y, 100 + CNT_A.value, y + CNT_A.value);
+        }
+        cell.rect_nm(Layer::Cont, 900, 0, 900 + CNT_A.value, CNT_A.value);
+        contact_arrays(&mut cell);
+        let single: Vec<Rect> = cell.shapes_on(Layer::Cont).copied().collect();
+        let arrays: Vec<(Point, u32, u32)> = cell.instances.iter().map(|i| (i.origin, i.columns, i.rows)).collect();
+        println!("single contacts {single:?}, arrays {arrays:?}");
+        assert_eq!(arrays, vec![(Point::new(100, 0), 1, 3)]);
+        assert_eq!(single.len(), 2);
     }
 
     #[test]
