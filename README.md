@@ -460,6 +460,76 @@ C_in is to be checked against the sum of the extracted capacitances on the INP n
 On this machine (8 cores) one run at tt took 10.4 s for buffer_dc, 2.3 s for buffer_ac and
 5.3 s for buffer_slew, and the 40 mismatch samples of buffer_dc with `signoff sim` 37 s.
 
+## Buffer layout
+
+The compiler draws buf_ab from specs/buf_ab.sizing, so a change of a count, a width or a
+length needs no hand edit of the floorplan. The devices stand side by side in bands, which
+`BANDS` in crates/tremmet/src/blocks/buf_ab_layout.rs lists from the top of the cell down,
+each band in its own closed guard ring and each group of one body under its own thick oxide
+and NWell. The bands are aligned at their right edges, where the pins lie, and the reference
+resistor lies on its side in a band of its own at the bottom.
+
+| band | devices |
+|---|---|
+| 0 | MLIM, MTP |
+| 1 | DRZ, MBST2, MBST1, DRY, MRY2, MRX1 |
+| 2 | MUP, MPBC, DPA, DPB |
+| 3 | the N half of the rectifier, MSWD and MTN; MSW and the P pair on the well cp; the N pair |
+| 4 | MNBC, DNB, DNBC, MNBCC, DNAC, DNA, MDN |
+| 5, 6 | MDNC, MDNC2 |
+| 7 | the reference's PMOS on VDDR, MC2 |
+| 8 | MS2, MS3, MR1, MR2, MV3, MV4 |
+| 9 | RREF |
+
+Every gate bar, drain bus and source bus drops on Metal3 to a Metal2 track in the channel
+below its band. Tracks whose spans do not overlap share a row, and a net on more than one
+channel joins its tracks through a Metal4 spine near the middle of its terminals. Each drop
+lands as near as it can to its net's spine, which keeps the tracks short. The drain and
+source buses of a device keep an empty bus position between them, and the spines of the
+high-impedance nodes (dpa, dnat, dnbt, dpb, ry, rz, rx, cp and cn) keep 1.35 µm from every
+other spine.
+
+The input is wired apart from all of this. M1P stands at the right end of the P pair and M1N
+just right of it, at the right of band 3. Their gate bars rise on Metal2 to one line above
+the band's devices, which runs straight out to the INP pin. INP has no track, spine or Metal3,
+and no spine may cross it.
+
+M2P and M1P share one Activ with a dummy finger at each end, in the order d B B A A d, so
+each unit has its drain in the middle and the two devices share a source diffusion. A
+common-centroid order needs two units (four fingers) per device, which the present sizes do
+not give. M1N and M2N have one finger each, so they stand side by side as two rows of the same
+orientation, source on the left, without dummies. A pair of other sizes is drawn as two
+devices side by side.
+
+### Extracted capacitance
+
+`checks/net_caps.py` sums the capacitors of an extracted netlist between each named net and
+every other net, and names the largest couplings:
+
+```
+signoff extract signoff/dac8.toml buf_ab
+build/venv/bin/python checks/net_caps.py build/extracted/buf_ab.spice INP dpa dnat ry rz
+```
+
+A missing netlist, a capacitor line without a numeric value, a netlist without capacitors and
+a net without a capacitor each stop it with exit 1. The total it prints equals the sign-off
+figure buf_ab.wiring_fF. The previous layout drew the earlier sizes, without MDNC2.
+
+| figure | previous layout | this layout |
+|---|---|---|
+| cell | 88.09 µm × 140.83 µm | 83.77 µm × 136.34 µm |
+| buf_ab.wiring_fF | 1247.3 fF | 751.3 fF |
+| INP | 16.29 fF | 4.04 fF |
+| dpa | 59.94 fF | 36.69 fF |
+| dnat | 87.69 fF | 34.28 fF |
+| ry | 86.99 fF | 31.03 fF |
+| rz | 67.30 fF | 21.75 fF |
+
+Most of what remains on the gate nodes belongs to the gates themselves. In the extraction of
+mirror_p, the gate net IN couples 10.0 fF to its well over ten fingers of W = 1 µm and
+L = 2 µm, and dpa (16 such fingers) couples 14.5 fF to VDD, dnat (16) 19.4 fF to VSS. Of the
+4.04 fF on INP, 1.26 fF is to cp, the well under M1P.
+
 ## Commands
 
 ```
@@ -563,13 +633,14 @@ at a 5.6 µm pitch. Only dac8 is signed off in CI.
 |---|---|
 | crates/tremmet/src/blocks/registry.rs | the cell registry: each cell's name, how its layout and schematic are made, and whether it is signed |
 | crates/tremmet/src/blocks/cdac_half.rs | the capacitor half and its driver bank |
+| crates/tremmet/src/blocks/buf_ab.rs, buf_ab_layout.rs | the buffer's schematic and its layout from the size file |
 | crates/tremmet/src/prim/ | primitives: unit capacitor, inverter, NAND, switch, guard ring, MOS rows, pair and mirror |
 | crates/tremmet/src/tiler.rs | common-centroid placement of the capacitor groups |
 | crates/tremmet/src/spec.rs | spec reader |
 | crates/tremmet/src/invariants.rs | layout invariants traced on the databases and the written SPICE |
 | crates/tremmet/src/write/ | GDS, LEF, SPICE and Verilog-A writers, and the GDS merge |
 | crates/tremmet/tests/ | tests of the compiler |
-| checks/, benches/ | the GDS and view-size checks, the benches of the half and the model loop, with their tests |
+| checks/, benches/ | the GDS, view-size and net capacitance checks, the benches of the half and the model loop, with their tests |
 | signoff/ | sign-off configuration and open items |
 | tests/cases/, tests/faults/ | test inputs and planted faults |
 
