@@ -215,8 +215,8 @@ fn device(cell: &mut LayoutCell, sizing: &Sizing, name: &str, x: Nm) -> Result<(
 /// device next to the N pair.
 const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
 
-/// Name of the dummies' label.
-pub const DUMMY: &str = "MDUMMY";
+/// Label of the dummies, the matched primitives' name for them.
+pub use crate::prim::matched::DUMMY;
 
 /// Two devices can share a row: one size, an even count of fingers and one source.
 fn pairs(sizing: &Sizing, names: [&str; 2]) -> bool {
