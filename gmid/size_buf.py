@@ -14,7 +14,6 @@ import tables  # noqa: E402
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
-PAIR = {NMOS: "N", PMOS: "P"}
 SCRIPT = "gmid/size_buf.py"
 
 
@@ -101,12 +100,21 @@ MULTIPLIER_K = 8
 REFERENCE_L_UM = 4.0
 REFERENCE_FINGERS = 2
 
-PAIR_W_UM = 4.0
-PAIR_L_UM = 1.0
+# input pairs: w and l of one finger in um, and the finger count
+Pair = collections.namedtuple("Pair", "label w_um l_um fingers")
+PAIRS = {
+    NMOS: Pair("N", 6.0, 1.0, 1),
+    PMOS: Pair("P", 6.0, 0.5, 2),
+}
 MIRROR_L_UM = 2.0
 
-# Boost loop gain is 9/5 * 1/2 = 0.9 as drawn; a held falling slew at slow measured 0.85
-# (2.0 uA of boost on 2.37 uA in the down diode). The estimate keeps 0.7 as its margin.
+# MDNC and MDNC2 are stacked on MDN with twice its fingers. The upper one keeps the drain of
+# each NMOS below about 2 V at the top of the range, where impact ionisation had set the
+# output conductance with a single cascode.
+CASCODES = 2
+
+# Boost loop gain is 9/5 * 1/2 = 0.9 as drawn, and a held falling slew at slow measured 0.84
+# to 0.85 (2.0 uA of boost on 2.37 uA in the down diode). The estimate keeps 0.7 as its margin.
 BOOST_GAIN = 0.7
 UGB_MARGIN = 1.2
 
@@ -167,8 +175,12 @@ def worst(values):
     return min(values, key=lambda key: values[key])
 
 
-def pair_density(tail):
-    return tail / 2 / PAIR_W_UM
+def pair_width(device):
+    return PAIRS[device].w_um * PAIRS[device].fingers
+
+
+def pair_density(device, tail):
+    return tail / 2 / pair_width(device)
 
 
 def estimate(reference, segments, mtail, output, load, folder):
@@ -179,8 +191,10 @@ def estimate(reference, segments, mtail, output, load, folder):
     tail = {corner: mtail / 2 * reference.current(corner, segments) for corner in tables.CORNERS}
 
     # bandwidth of the weaker pair at slow
-    density = pair_density(tail["slow"])
-    gm = {device: look(device, "slow", PAIR_L_UM, "gm_id", density) * tail["slow"] / 2 for device in PAIR}
+    gm = {
+        device: look(device, "slow", pair.l_um, "gm_id", pair_density(device, tail["slow"])) * tail["slow"] / 2
+        for device, pair in PAIRS.items()
+    }
     ugb = output * gm[worst(gm)] / (2 * math.pi * load)
 
     # slew at slow with the boosted tail
@@ -191,21 +205,26 @@ def estimate(reference, segments, mtail, output, load, folder):
     vddr = reference_formula(reference.current("tt", segments)) * reference_scale(reference)
     rise = reference.current("fast", segments) / reference.current("tt", segments)
 
-    # gain of the weaker pair at fast into the output fingers, each at a quarter of the tail
-    density = pair_density(tail["fast"])
-    gm_id = {device: look(device, "fast", PAIR_L_UM, "gm_id", density) for device in PAIR}
+    # gain of the weaker pair at fast into the output fingers
+    density = {device: pair_density(device, tail["fast"]) for device in PAIRS}
+    gm_id = {device: look(device, "fast", pair.l_um, "gm_id", density[device]) for device, pair in PAIRS.items()}
     finger = tail["fast"] / 4
     early = {
         device: look(device, "fast", MIRROR_L_UM, "gm_gds", finger) / look(device, "fast", MIRROR_L_UM, "gm_id", finger)
-        for device in PAIR
+        for device in PAIRS
     }
-    cascode = look(NMOS, "fast", MIRROR_L_UM, "gm_gds", finger)
+
+    # each cascode finger carries half of an MDN finger
+    cascode = look(NMOS, "fast", MIRROR_L_UM, "gm_gds", finger / 2) ** CASCODES
     gain = gm_id[worst(gm_id)] / (1 / (early[NMOS] * cascode) + 1 / early[PMOS])
 
     # gate capacitance of both input devices at fast
-    cin = sum(look(device, "fast", PAIR_L_UM, "cgg_w", density) * PAIR_W_UM * 1e-15 for device in PAIR)
+    cin = sum(
+        look(device, "fast", pair.l_um, "cgg_w", density[device]) * pair_width(device) * 1e-15
+        for device, pair in PAIRS.items()
+    )
     return Estimate(ugb, slew, quiescent, vddr, (quiescent * rise, vddr * rise), 20 * math.log10(gain), cin,
-                    (PAIR[worst(gm)], PAIR[worst(gm_id)]))
+                    (PAIRS[worst(gm)].label, PAIRS[worst(gm_id)].label))
 
 
 def quiescent_formula(tail, output):
@@ -324,6 +343,9 @@ def choose(candidates, needs):
 
 # Size file
 
+NPAIR = PAIRS[NMOS]
+PPAIR = PAIRS[PMOS]
+
 # group label, then each device: name, type, w and l in um, and its count, where a word names
 # the chosen value
 GROUPS = [
@@ -334,13 +356,13 @@ GROUPS = [
         ("MBST2", "pmos", 1.0, 2.0, 9),
     ]),
     ("input pairs and the switch that hands the tail to the N pair", [
-        ("M1P", "pmos", 4.0, 0.5, 2),
-        ("M2P", "pmos", 4.0, 0.5, 2),
-        ("MSW", "pmos", 4.0, 0.5, 2),
+        ("M1P", "pmos", PPAIR.w_um, PPAIR.l_um, PPAIR.fingers),
+        ("M2P", "pmos", PPAIR.w_um, PPAIR.l_um, PPAIR.fingers),
+        ("MSW", "pmos", PPAIR.w_um, PPAIR.l_um, PPAIR.fingers),
         ("MSWD", "nmos", 2.0, 2.0, 1),
         ("MTN", "nmos", 2.0, 2.0, 1),
-        ("M1N", "nmos", PAIR_W_UM, PAIR_L_UM, 1),
-        ("M2N", "nmos", PAIR_W_UM, PAIR_L_UM, 1),
+        ("M1N", "nmos", NPAIR.w_um, NPAIR.l_um, NPAIR.fingers),
+        ("M2N", "nmos", NPAIR.w_um, NPAIR.l_um, NPAIR.fingers),
     ]),
     ("mirrors", [
         ("DPA", "pmos", 1.0, MIRROR_L_UM, 2),
@@ -354,7 +376,8 @@ GROUPS = [
         ("MNBC", "nmos", 1.0, MIRROR_L_UM, 2),
         ("MNBCC", "nmos", 1.0, MIRROR_L_UM, 2),
         ("MDN", "nmos", 1.0, MIRROR_L_UM, "output"),
-        ("MDNC", "nmos", 1.0, MIRROR_L_UM, "output"),
+        ("MDNC", "nmos", 1.0, MIRROR_L_UM, "cascode"),
+        ("MDNC2", "nmos", 1.0, MIRROR_L_UM, "cascode"),
     ]),
     ("rectifier", [
         ("MRX1", "pmos", 1.0, MIRROR_L_UM, 1),
@@ -389,7 +412,7 @@ GROUPS = [
 
 
 def size_text(command, mtail, output, segments):
-    chosen = {"mtail": mtail, "output": 2 * output, "segments": segments}
+    chosen = {"mtail": mtail, "output": 2 * output, "cascode": 4 * output, "segments": segments}
     lines = [
         f"# generated by {command}",
         "# device type w_um l_um n",

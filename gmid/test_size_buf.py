@@ -45,7 +45,7 @@ def test_writer_gives_the_committed_file_for_the_hand_choice():
 
 
 @pytest.mark.xfail(strict=True, reason="the project's needs refuse every choice: cin is above its bound at any "
-                   "choice, and within 3.7 uA the UGB and slew at slow stay below their needs")
+                   "choice, and within 3.7 uA the slew at slow stays below its need")
 def test_project_needs_give_the_committed_file(capsys, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "buf_ab.sizing"
@@ -68,14 +68,15 @@ def test_reachable_needs_write_every_device_and_the_command(capsys, tmp_path):
     committed = read(SIZES).splitlines()
     assert [line.split()[:2] for line in written[1:]] == [line.split()[:2] for line in committed[1:]]
     counts = {line.split()[0]: line.split()[4] for line in written if not line.startswith("#")}
-    assert (counts["MTP"], counts["MUP"], counts["MDN"], counts["MDNC"], counts["RREF"]) == ("9", "18", "18", "18", "32")
+    assert (counts["MTP"], counts["MUP"], counts["MDN"], counts["MDNC"], counts["MDNC2"], counts["RREF"]) == (
+        "9", "18", "18", "36", "36", "32")
 
 
 # Limits
 
 @pytest.mark.parametrize("name", [
-    "ugb_0.4228.needs", "slew_0.8424.needs", "quiescent_3.410.needs", "reference_0.356.needs",
-    "gain_71.4.needs", "cin_19.5.needs",
+    "ugb_0.5271.needs", "slew_0.8424.needs", "quiescent_3.410.needs", "reference_0.356.needs",
+    "gain_73.8.needs", "cin_27.4.needs",
 ])
 def test_need_just_within_its_reach_passes(capsys, tmp_path, name):
     code, _, _ = run(capsys, case(name), tmp_path / "buf_ab.sizing")
@@ -84,12 +85,12 @@ def test_need_just_within_its_reach_passes(capsys, tmp_path, name):
 
 
 @pytest.mark.parametrize("name, line, key, best", [
-    ("ugb_0.423.needs", 4, "ugb", "out of reach; best UGB at slow 0.50743 MHz"),
+    ("ugb_0.5272.needs", 4, "ugb", "out of reach; best UGB at slow 0.63254 MHz"),
     ("slew_0.8425.needs", 5, "slew", "out of reach; best slew at slow 0.84249 V/us"),
     ("quiescent_3.409.needs", 6, "quiescent", "out of reach; best VDD current at tt 3.4095 uA"),
     ("reference_0.354.needs", 7, "reference", "out of reach of every choice; best VDDR current at tt 0.355 uA"),
-    ("gain_71.5.needs", 8, "gain", "out of reach; best open-loop gain at fast 71.492 dB"),
-    ("cin_19.4.needs", 9, "cin", "out of reach; best Cgg of both input devices at fast 19.494 fF"),
+    ("gain_73.9.needs", 8, "gain", "out of reach; best open-loop gain at fast 73.857 dB"),
+    ("cin_27.3.needs", 9, "cin", "out of reach; best Cgg of both input devices at fast 27.359 fF"),
 ])
 def test_need_just_past_its_reach_fails_naming_it(capsys, tmp_path, name, line, key, best):
     code, _, err = run(capsys, case(name), tmp_path / "buf_ab.sizing")
@@ -178,10 +179,10 @@ def test_missing_table_fails_naming_it(capsys, tmp_path):
 
 def test_garbled_table_number_fails_naming_file_line_and_key(capsys, tmp_path):
     folder = copied_tables(tmp_path)
-    shutil.copy(os.path.join(ROOT, "tests", "cases", "gmid", "garbled_number.txt"), folder / "sg13_hv_pmos_slow_l1.txt")
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "gmid", "garbled_number.txt"), folder / "sg13_hv_pmos_slow_l0.6.txt")
     code, _, err = run(capsys, case("reachable.needs"), tmp_path / "buf_ab.sizing", str(folder))
     assert code == 1
-    assert f"sizing: {folder / 'sg13_hv_pmos_slow_l1.txt'}:54: id_w: unreadable value '2.3x-9'" in err
+    assert f"sizing: {folder / 'sg13_hv_pmos_slow_l0.6.txt'}:54: id_w: unreadable value '2.3x-9'" in err
 
 
 @pytest.mark.parametrize("name, message", [
