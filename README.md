@@ -340,22 +340,25 @@ make           # views of the new sizes
 ```
 
 The script chooses three counts and keeps every other device as drawn: B, the output mirror
-ratio (MUP, MDN and MDNC have 2B fingers of the W = 1 µm, L = 2 µm unit against 2 in each
-diode), mtail, the fingers of the tail MTP (W = 1 µm, L = 4 µm, so I_B = mtail/2 · I_ref), and
-the segments of RREF. It tries B from 4 to 10 and, for each B, mtail from 6 to 30, and takes
-the first choice that meets every need. It then prints each estimate against its need and
-writes the size file, whose first line names the command.
+ratio (MUP and MDN have 2B fingers of the W = 1 µm, L = 2 µm unit against 2 in each diode, and
+the two NMOS cascodes MDNC and MDNC2 have 4B), mtail, the fingers of the tail MTP (W = 1 µm,
+L = 4 µm, so I_B = mtail/2 · I_ref), and the segments of RREF. The input pairs are fixed. M1N
+and M2N are 6 µm wide at L = 1 µm, and M1P and M2P have two fingers of 6 µm at L = 0.5 µm,
+which the P tables give by interpolation between 0.45 and 0.6 µm. The script tries B from 4
+to 10 and, for each B, mtail from 6 to 30, and takes the first choice that meets every need. It
+then prints each estimate against its need and writes the size file, whose first line names the
+command.
 
 | need | unit | value | estimate |
 |---|---|---|---|
 | load | pF | 10 | capacitance on OUT |
 | iref | µA | 0.09 | I_ref at tt, which sets the segments of RREF |
-| ugb | MHz | 0.5 | B · gm1 / (2π C_L) at slow, with 20 % margin, gm1 from gm/ID of the weaker pair at I_B/2 in 4 µm, L = 1 µm |
+| ugb | MHz | 0.5 | B · gm1 / (2π C_L) at slow, with 20 % margin, gm1 from gm/ID of the weaker pair at I_B/2 over its total width |
 | slew | V/µs | 1.5 | B · I_B / (1 − A) / C_L at slow, A = 0.7 |
 | quiescent | µA | 3.7 | VDD current at tt, I_B · (3 + B/2) |
 | reference | µA | 0.4 | VDDR current at tt, 3.5 I_ref |
 | gain | dB | 60 | (gm/ID)_in / (1/V_A,n + 1/V_A,p) at fast |
-| cin | fF | 4.47 | Cgg of M1N and M1P at fast |
+| cin | fF | 4.47 | Cgg of M1N (6 µm) and M1P (12 µm) at fast |
 
 I_ref is the weak-inversion current n·V_T·ln 8 / R of MR1 and MR2, with n from the
 subthreshold slope of the NMOS tables at L = 3 and 5 µm, interpolated to 4 µm, and R from the
@@ -366,28 +369,38 @@ and MR4 at I_ref and MC1, MV5 and MV1 at I_ref/2 each. Both currents are scaled 
 design measured at tt (3.58 µA on VDD and 0.284 µA on VDDR for mtail = 14, B = 6 and 40
 segments), because MR1 sits in moderate inversion (gm/ID about 16 /V) and the weak-inversion
 I_ref runs about 11 % low. V_A is ID/gds at the output fingers' current (I_B/4 per µm,
-L = 2 µm), and the NMOS side is multiplied by gm/gds of its cascode. The slew estimate takes an
-effective boost gain of 0.7 against the drawn 7/4 · 1/2 = 0.875. The current at fast is
-printed but not judged.
+L = 2 µm), and the NMOS side is multiplied by gm/gds of each of its two cascodes, whose fingers
+carry I_B/8. Note that the tables hold no impact ionisation, which sets the output conductance
+of the HV NMOS at the top of the range, so the gain estimate runs high. For the hand design it
+gives 73.9 dB against a loop gain of 64.5 dB at fast at the top of the range. The slew estimate
+takes an effective boost gain of 0.7 against the drawn 9/5 · 1/2 = 0.9 (MBST1 and MBST2 have 9
+fingers, DRY and DRZ 5), because a held slew at slow measured 0.84 to 0.85. The current at fast
+is printed but not judged.
 
 When no choice meets the needs, the script writes nothing and exits with 1. It names each need
 that no choice meets, then each need that is out of reach of the choices that meet the others,
 with its best estimate and the choice that gives it, and the needs that then trade against it.
 A bad needs file or table stops it with the file, the line and the key.
 
-`make sizing` on the committed tables refuses the project's needs, so specs/buf_ab.sizing is
-still the hand design. It printed:
+The run of 2026-12-20 at commit eb6ec38, `gmid/size_buf.py specs/buf_ab.needs --tables
+gmid/tables --out specs/buf_ab.sizing` (the command of `make sizing`) on the committed tables,
+refuses the project's needs, so specs/buf_ab.sizing is still the hand design. It printed:
 
 | need | reason | best estimate | at |
 |---|---|---|---|
-| cin | out of reach of every choice | 18.77 fF against at most 4.47 fF | B = 4, mtail = 6 |
+| cin | out of reach of every choice | 26.76 fF against at most 4.47 fF | B = 4, mtail = 6 |
+| slew | out of reach of the choices that meet the others | 0.842 V/µs against at least 1.5 V/µs | B = 9, mtail = 9 |
 | quiescent | out of reach of the choices that meet the others | 6.39 µA against at most 3.7 µA | B = 10, mtail = 15 |
-| ugb | out of reach within 3.7 µA | 0.507 MHz against at least 0.6 MHz | B = 10, mtail = 8 |
-| slew | out of reach within 3.7 µA | 0.842 V/µs against at least 1.5 V/µs | B = 9, mtail = 9 |
+
+The Cgg of the 6 µm N device and the 12 µm P device, overlaps included, is about six times the
+cin need at any choice. Slew and quiescent current trade directly. Within 3.7 µA the slew
+stops at 0.842 V/µs, and 1.5 V/µs takes 6.39 µA. The UGB need is met within 3.7 µA, because
+the 12 µm P pair at L = 0.5 µm gives 0.633 MHz at B = 9, mtail = 9, above the 0.6 MHz that the
+need asks for with its margin.
 
 With 0.09 µA the reference takes 32 segments (0.820 MΩ at tt), and I_ref is 0.693 times its
 tt value at slow and 1.553 times at fast. The same estimates for the hand design (mtail = 14, B = 6,
-40 segments) give 0.398 MHz, 0.699 V/µs, 3.58 µA, 0.284 µA, 71.1 dB and 20.4 fF.
+40 segments) give 0.516 MHz, 0.699 V/µs, 3.58 µA, 0.284 µA, 73.9 dB and 28.2 fF.
 
 ## Buffer benches
 
