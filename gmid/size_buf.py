@@ -113,8 +113,9 @@ MIRROR_L_UM = 2.0
 # output conductance with a single cascode.
 CASCODES = 2
 
-# Boost loop gain is 9/5 * 1/2 = 0.9 as drawn, and a held falling slew at slow measured 0.84
-# to 0.85 (2.0 uA of boost on 2.37 uA in the down diode). The estimate keeps 0.7 as its margin.
+# Boost loop gain is 16/8 * 1/2 = 1.0 as drawn, so a full slew is held by MLIM; at 9/5 * 1/2 a
+# held falling slew at slow measured 0.84 to 0.85 (2.0 uA of boost on 2.37 uA in the down
+# diode). The estimate keeps 0.7 as its margin.
 BOOST_GAIN = 0.7
 UGB_MARGIN = 1.2
 
@@ -352,8 +353,8 @@ GROUPS = [
     ("amplifier: tail, boost and its limit", [
         ("MTP", "pmos", 1.0, 4.0, "mtail"),
         ("MLIM", "pmos", 4.0, 0.5, 10),
-        ("MBST1", "pmos", 1.0, 2.0, 9),
-        ("MBST2", "pmos", 1.0, 2.0, 9),
+        ("MBST1", "pmos", 1.0, 2.0, 16),
+        ("MBST2", "pmos", 1.0, 2.0, 16),
     ]),
     ("input pairs and the switch that hands the tail to the N pair", [
         ("M1P", "pmos", PPAIR.w_um, PPAIR.l_um, PPAIR.fingers),
@@ -388,8 +389,8 @@ GROUPS = [
         ("MRY1C", "nmos", 1.0, MIRROR_L_UM, 1),
         ("DRX", "nmos", 1.0, MIRROR_L_UM, 1),
         ("MRXY", "nmos", 1.0, MIRROR_L_UM, 1),
-        ("DRY", "pmos", 1.0, MIRROR_L_UM, 5),
-        ("DRZ", "pmos", 1.0, MIRROR_L_UM, 5),
+        ("DRY", "pmos", 1.0, MIRROR_L_UM, 8),
+        ("DRZ", "pmos", 1.0, MIRROR_L_UM, 8),
     ]),
     ("reference on VDDR", [
         ("MR1", "nmos", 1.0, REFERENCE_L_UM, 1),

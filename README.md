@@ -373,9 +373,9 @@ L = 2 µm), and the NMOS side is multiplied by gm/gds of each of its two cascode
 carry I_B/8. Note that the tables hold no impact ionisation, which sets the output conductance
 of the HV NMOS at the top of the range, so the gain estimate runs high. For the hand design it
 gives 73.9 dB against a loop gain of 64.5 dB at fast at the top of the range. The slew estimate
-takes an effective boost gain of 0.7 against the drawn 9/5 · 1/2 = 0.9 (MBST1 and MBST2 have 9
-fingers, DRY and DRZ 5), because a held slew at slow measured 0.84 to 0.85. The current at fast
-is printed but not judged.
+takes an effective boost gain of 0.7 against the drawn 16/8 · 1/2 = 1.0 (MBST1 and MBST2 have
+16 fingers, DRY and DRZ 8), because a held slew at slow measured 0.84 to 0.85 when the drawn
+gain was 0.9. The current at fast is printed but not judged.
 
 When no choice meets the needs, the script writes nothing and exits with 1. It names each need
 that no choice meets, then each need that is out of reach of the choices that meet the others,
