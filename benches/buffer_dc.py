@@ -116,10 +116,10 @@ def dc_figures(path, table, vdd):
     vin, vout = table["v(inp)"], table["v(out)"]
     check_sweep(path, vin, vdd)
     gain_db, where = least_gain(path, vin, vout)
-    progress(BENCH, f"least gain {gain_db:.2f} dB at INP = {where:.4f} V")
+    progress(BENCH, f"least gain from the follower's slope {gain_db:.2f} dB at INP = {where:.4f} V")
     inl_low, inl_high = end_point_inl(vin, vout)
     return {
-        "gain_db": [gain_db],
+        "follower_gain_db": [gain_db],
         "inl_lsb": [inl_low, inl_high],
         "range_err_mv": [1e3 * (vout[0] - vin[0]), 1e3 * (vout[-1] - vin[-1])],
         "iq_ua": [1e6 * max(-current for current in table["i(vdd)"])],

@@ -218,7 +218,7 @@ def test_bench_on_the_behavioural_buffer(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     figures = figures_of(result.stdout)
-    assert figures["gain_db"] == pytest.approx([60.0], abs=0.01)
+    assert figures["follower_gain_db"] == pytest.approx([60.0], abs=0.01)
     assert figures["inl_lsb"] == pytest.approx([0.0, 0.0], abs=0.001)
     assert figures["range_err_mv"] == pytest.approx([-1e3 * 0.46702 / 1001, -1e3 * 2.83298 / 1001], rel=1e-3)
     assert figures["iq_ua"] == pytest.approx([3.3], rel=1e-6)

@@ -409,21 +409,26 @@ The input range is VDD/2 ± (0.353·VDD + 2 LSB) with an LSB of 9.04 mV, which i
 
 | bench | kind | circuit and analysis | figures |
 |---|---|---|---|
-| buffer_dc | command, benches/buffer_dc.py | follower, INP swept over the range in 512 steps, KLU with reltol=1e-6 and vntol=1e-9 | gain_db, inl_lsb (least and greatest), range_err_mv (low end and top), iq_ua, iref_ua |
-| buffer_ac | command, benches/buffer_ac.py | loop broken at INM (1 GH from OUT, 1 F from the AC source) at the low end, the middle and the top of the range, and a follower at mid-range, 1 Hz to 1 GHz | ugb_mhz and pm_deg (least of the three), cin_ff (at 1 kHz), loop_gain_db (at 1 Hz, each point) |
+| buffer_dc | command, benches/buffer_dc.py | follower, INP swept over the range in 512 steps, KLU with reltol=1e-6 and vntol=1e-9 | follower_gain_db, inl_lsb (least and greatest), range_err_mv (low end and top), iq_ua, iref_ua |
+| buffer_ac | command, benches/buffer_ac.py | follower swept from the low end of the range, then the loop broken at INM (1 GH from OUT, 1 F from the AC source) at seven inputs spread evenly over the range with both ends, and the follower driven at INP at mid-range, 1 Hz to 1 GHz | gain_db, ugb_mhz and pm_deg (least of the seven), cin_ff (at 1 kHz), loop_gain_db (at 1 Hz, each input) |
 | buffer_slew | deck, benches/buffer_slew.sp | follower, INP from 0.5 V to 2.5 V and back with 10 ns edges, 15 µs at each level, KLU | slew_up_vus, slew_down_vus (20 % to 80 % of the 2 V step), islew_ua and iload_ua (VDD and load current halfway up) |
 
-gain_db is the least open-loop gain A = s/(1 − s) over the range, from the follower's slope s in
-central differences. The slope also carries any change of the offset with the input, so with a
-common-mode gain A_cm it gives (A + A_cm)/(1 − A_cm). It equals the open-loop gain of
-loop_gain_db only where the offset stays flat, and over the handover between the input pairs it
-is far lower. This is the error that INL sees. inl_lsb is the end-point INL of the transfer in
-LSB of 9.04 mV, and iq_ua and iref_ua are the largest VDD and VDDR currents over the sweep.
-cin_ff comes from the imaginary part of the AC current into INP of the follower.
+gain_db is the open-loop gain, read as the loop gain at 1 Hz with the loop broken at INM, and
+it is the least of the seven inputs. ugb_mhz and pm_deg are the least over the same inputs.
+cin_ff comes from the imaginary part of the AC current into INP of the follower. inl_lsb is the
+end-point INL of the transfer in LSB of 9.04 mV, and iq_ua and iref_ua are the largest VDD and
+VDDR currents over the sweep.
+
+follower_gain_db is printed for comparison and judged by no row. It is the least A = s/(1 − s)
+over the range, from the follower's slope s in central differences. The slope also carries any
+change of the offset with the input, so with a common-mode gain A_cm it gives
+(A + A_cm)/(1 − A_cm). It equals the loop gain only where the offset stays flat. Over the
+handover between the input pairs the offset steps by a fraction of a mV over some tens of mV, and
+the slope reads far lower than the loop gain. The INL row already judges that error.
 
 | row | figure | limit | corners |
 |---|---|---|---|
-| buffer_gain | buffer_dc.gain_db | ≥ 60 dB | every corner |
+| buffer_gain | buffer_ac.gain_db | ≥ 60 dB | every corner |
 | buffer_ugb | buffer_ac.ugb_mhz | ≥ 0.5 MHz | slow |
 | buffer_pm | buffer_ac.pm_deg | ≥ 60° | every corner |
 | buffer_slew_up, buffer_slew_down | buffer_slew.slew_up_vus, slew_down_vus | ≥ 1.5 V/µs | every corner |
@@ -433,32 +438,106 @@ cin_ff comes from the imaginary part of the AC current into INP of the follower.
 | buffer_inl | buffer_dc.inl_lsb | ±0.7 LSB | 40 mismatch samples at tt |
 
 The need states the slew rates at the slow corner only, but the rows hold them at every corner.
-Until the buffer has a layout, run a bench on its schematic:
+Run a bench on the extracted netlist, or add `--schematic` for the schematic:
 
 ```
-signoff sim signoff/dac8.toml buffer_dc --schematic --corner tt
+signoff sim signoff/dac8.toml buffer_ac --corner slow
 ```
 
-A script exits non-zero and prints no figure when ngspice fails, when its table is missing,
-short or garbled, when the sweep misses the range or holds fewer than 256 points, when the
-follower's slope is zero or negative, and when a loop gain does not fall through unity exactly
-once. Note that a point that ngspice finds only by its transient fallback can sit some µV off
-the DC solution, so the script counts these points on stderr. A slope of 1 or more leaves the
-gain there unresolved, and such points are counted and left out.
+Each run leaves its decks, logs and tables in
+build/signoff/dac8.sim.BENCH/spec/BENCH/CORNER/, and command.log holds what the script printed.
 
-The benches were checked on a provisional buf_ab with ideal bias elements, its boost gate tied
-to VDD, with `signoff sim signoff/dac8.toml BENCH --schematic --corner tt`:
+### Operating points
+
+ngspice finds no operating point for the buffer at mid-range when it starts from scratch. At
+slow, gmin and source stepping fail there, and the transient op that ngspice tries next ran for
+more than ten minutes on the broken loop.
+buffer_ac therefore finds every operating point in two passes. The first run sweeps the follower
+from the low end of the range, where the operating point converges from scratch, to the top in
+192 steps, and writes every vector to an ASCII raw file. Each AC run then gives the node voltages
+at its own input as `.nodeset` and converges in a few Newton iterations. The node names come from
+the raw file, so the extracted netlist's nets are covered as they are. Inner nodes of the compact
+models (names with `#`) are left out.
+
+The transient op is off in every run of buffer_ac (`optran` with a step of 0), so a run that does
+not converge ends after the Newton iterations (itl1 = 100, itl2 = 50), dynamic gmin stepping and
+source stepping, and the bench fails. Each AC run also writes its operating point, and OUT must
+lie within 50 mV of INP. The AC runs keep the default sparse solver, because KLU cannot add the
+diagonal element that `.nodeset` needs on some nodes of the schematic and aborts the op.
+
+buffer_dc sweeps from the low end and needs no node set. At reltol=1e-6 its first point converges
+only by the transient op at slow, even when it starts from a node set, so buffer_dc and the slew
+deck keep it, and buffer_dc counts such points on stderr.
+
+A script exits non-zero and prints no figure when ngspice fails, when a table or the raw file is
+missing, short or garbled, when an input of the loop runs is not a point of the sweep, when an
+operating point is not the follower's, when the sweep misses the range or holds fewer than 256
+points, when the follower's slope is zero or negative, and when a loop gain does not fall through
+unity exactly once. A slope of 1 or more leaves the follower's gain there unresolved, and such
+points are counted and left out.
+
+### Results on buf_ab
+
+These figures come from `signoff sim signoff/dac8.toml buffer_dc buffer_ac buffer_slew --corner
+tt,slow,fast --samples 0` on the extracted netlist:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain_db (dB) | 61.91 | 65.10 | 57.77 |
+| loop_gain_db, low end to top (dB) | 70.88, 73.29, 73.32, 73.88, 72.28, 68.61, 61.91 | 71.81, 73.66, 74.71, 74.21, 73.10, 70.55, 65.10 | 67.45, 72.14, 72.45, 71.69, 71.00, 65.66, 57.77 |
+| follower_gain_db (dB) | 48.99 | 50.33 | 47.00 |
+| ugb_mhz | 0.539 | 0.503 | 0.597 |
+| pm_deg | 78.42 | 78.93 | 75.84 |
+| cin_ff | 21.18 | 21.77 | 14.72 |
+| slew_up_vus, slew_down_vus | 1.666, 1.447 | 1.490, 1.267 | 2.336, 1.676 |
+| iq_ua, iref_ua | 3.619, 0.282 | 2.619, 0.211 | 5.333, 0.412 |
+
+The loop gain is least at the top of the range at every corner, where the N pair carries the
+input alone, and it misses 60 dB at fast.
+
+TIMING_TABLE
+
+### Input capacitance
+
+cin_ff was checked once against the capacitance on INP at fast and mid-range (1.8 V). The
+extracted netlist of `signoff extract signoff/dac8.toml buf_ab` holds 16.29 fF from the INP net
+to 22 other nets. The gm/ID tables give the input gates at their bias in the follower. The P pair
+(W = 8 µm, L = 0.5 µm, VSG = 0.368 V) has C_gg = 10.06 fF, of which C_gd = 1.39 fF. The N pair
+(W = 4 µm, L = 1 µm) is off at mid-range (0.42 nA), and at that current the table gives
+C_gg = 7.97 fF, of which C_gs = 1.63 fF.
+
+| part | plain sum | seen in the follower |
+|---|---|---|
+| wiring on INP, extracted | 16.29 fF | 9.55 fF |
+| P pair gates, tables | 10.06 fF | 1.43 fF |
+| N pair gates, tables | 7.97 fF | 7.57 fF |
+| total | 34.31 fF | 18.55 fF |
+| cin_ff, extracted | | 14.72 fF |
+| cin_ff, schematic | | 7.29 fF |
+
+The plain sum is an upper bound. In the follower a capacitance to a node that moves with INP
+carries less current, by the fraction 1 − v/v(INP) taken from the AC node voltages at 1 kHz.
+INM and OUT follow INP exactly, the P pair's common source (cp, which is also its bulk) follows
+at 0.995 and the N pair's tail (cn) at 0.244. The largest fixed couplings are 2.82 fF to dnat,
+2.78 fF to VSS and 1.57 fF to dpa. The tables overstate the gates by 3.8 fF. Of this, 2.84 fF
+is on the N pair, because the tables hold VSB = 0 while the pair sits at VSB = 1.32 V. The rest
+is overlap, because the tables' devices carry the schematic's pre-layout overlap capacitance,
+which the extracted devices leave to the wiring. With the simulator's own device capacitances
+(C_gg of 2.90 fF for the N pair) the gates give 5.19 fF and the total 14.74 fF, within 0.2 % of
+cin_ff. The layout's wiring alone is more than twice
+the 4.0 fF limit.
+
+### Provisional cell
+
+The benches were first checked on a provisional buf_ab with ideal bias elements, its boost gate
+tied to VDD, with `signoff sim signoff/dac8.toml BENCH --schematic --corner tt` and the loop
+broken at the low end, the middle and the top:
 
 | check | bench result | hand result |
 |---|---|---|
-| gain from the slope against loop_gain_db at 1 Hz | 65.65, 19.81 and 63.49 dB at the low end, middle and top | 68.63, 71.97 and 61.02 dB. With A_cm of −0.416 and +0.243 at the ends, (A + A_cm)/(1 − A_cm) gives 65.61 and 63.44 dB. The middle lies in the pair handover |
+| gain from the slope against the loop gain at 1 Hz | 65.65, 19.81 and 63.49 dB at the low end, middle and top | 68.63, 71.97 and 61.02 dB. With A_cm of −0.416 and +0.243 at the ends, (A + A_cm)/(1 − A_cm) gives 65.61 and 63.44 dB. The middle lies in the pair handover |
 | unity-gain frequency against Gm/(2π·10 pF), with Gm = 10·gm1·gm2/(gm1 + gm2) for each conducting pair, from the .op gm of its two devices and the output mirrors' ratio of 5 | 0.398, 0.516 and 0.551 MHz | 0.400, 0.531 and 0.657 MHz. At the top the N side's output mirror gives a gm ratio of 3.9, not 5 |
 | rising slew rate against I/C_L, with the load current halfway up | 0.342 V/µs | 3.52 µA / 10 pF = 0.352 V/µs |
-
-C_in is to be checked against the sum of the extracted capacitances on the INP net once
-`signoff extract signoff/dac8.toml buf_ab` can write build/extracted/buf_ab.spice.
-On this machine (8 cores) one run at tt took 10.4 s for buffer_dc, 2.3 s for buffer_ac and
-5.3 s for buffer_slew, and the 40 mismatch samples of buffer_dc with `signoff sim` 37 s.
 
 ## Commands
 
