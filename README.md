@@ -492,10 +492,21 @@ tt,slow,fast --samples 0` on the extracted netlist:
 | slew_up_vus, slew_down_vus | 1.666, 1.447 | 1.490, 1.267 | 2.336, 1.676 |
 | iq_ua, iref_ua | 3.619, 0.282 | 2.619, 0.211 | 5.333, 0.412 |
 
-The loop gain is least at the top of the range at every corner, where the N pair carries the
-input alone, and it misses 60 dB at fast.
+The loop gain is least at the top of the range at every corner, and it misses 60 dB at fast. On
+the schematic (`--schematic`) gain_db is 61.91, 65.10 and 57.78 dB and cin_ff is 12.83, 13.38 and
+7.29 fF at tt, slow and fast.
 
-TIMING_TABLE
+Each bench was also run alone at each corner with `signoff sim signoff/dac8.toml BENCH --corner
+CORNER --samples 0`, on 8 cores loaded by other runs (load average 9 to 10). The table gives the
+wall time of the command, with the bench's own time in parentheses (the script's "bench took"
+line, or ngspice's elapsed time for the slew deck). buffer_dc at slow with its 40 mismatch
+samples took 13.7 minutes.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| buffer_dc | 26.6 s (18.9 s) | 26.3 s (19.1 s) | 13.2 s (6.8 s) |
+| buffer_ac | 51.6 s (44.7 s) | 51.5 s (45.3 s) | 53.2 s (46.9 s) |
+| buffer_slew | 59.1 s (52.3 s) | 69.8 s (60.6 s) | 58.1 s (51.4 s) |
 
 ### Input capacitance
 
