@@ -528,15 +528,14 @@ C_gg = 7.97 fF, of which C_gs = 1.63 fF.
 
 The plain sum is an upper bound. In the follower a capacitance to a node that moves with INP
 carries less current, by the fraction 1 − v/v(INP) taken from the AC node voltages at 1 kHz.
-INM and OUT follow INP exactly, the P pair's common source (cp, which is also its bulk) follows
-at 0.995 and the N pair's tail (cn) at 0.244. The largest fixed couplings are 2.82 fF to dnat,
-2.78 fF to VSS and 1.57 fF to dpa. The tables overstate the gates by 3.8 fF. Of this, 2.84 fF
-is on the N pair, because the tables hold VSB = 0 while the pair sits at VSB = 1.32 V. The rest
-is overlap, because the tables' devices carry the schematic's pre-layout overlap capacitance,
-which the extracted devices leave to the wiring. With the simulator's own device capacitances
-(C_gg of 2.90 fF for the N pair) the gates give 5.19 fF and the total 14.74 fF, within 0.2 % of
-cin_ff. The layout's wiring alone is more than twice
-the 4.0 fF limit.
+INM and OUT follow INP to within 0.1 %, the P pair's common source (cp, which is also its bulk)
+follows at 0.995 and the N pair's tail (cn) at 0.244. The largest fixed couplings are 2.82 fF to
+dnat, 2.78 fF to VSS and 1.57 fF to dpa. The tables overstate the gates by 3.8 fF, 2.84 fF of it
+on the N pair, mostly because the tables hold VSB = 0 while the pair sits at VSB = 1.32 V. The
+tables' devices also carry the schematic's pre-layout overlap capacitance, which the extracted
+devices leave to the wiring. With the simulator's own device capacitances (C_gg of 2.90 fF for
+the N pair) the gates give 5.19 fF and the total 14.74 fF, within 0.2 % of cin_ff. The layout's
+wiring alone is more than twice the 4.0 fF limit.
 
 ### Provisional cell
 
