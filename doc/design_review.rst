@@ -11,7 +11,7 @@ findings by their ids (R1 to R11).
 The table gives the case in which the design would fail, the severity, the fix that the plan
 now carries and what covers the finding in the project today. A finding that breaks a binding
 row of the specification is high, and one that only hides an error or slows CI is medium. The
-project has built steps 2 and 3, Tiler and cdac_half and Linearity, of the plan's section Order
+project has built steps 2 to 4, Tiler and cdac_half, Linearity and Buffer, of the plan's section Order
 of work, so most covers name the later step that builds them.
 
 .. list-table::
@@ -34,10 +34,11 @@ of work, so most covers name the later step that builds them.
        at least 60 dB over it. The transistor-level carry bench also judges 0→1, 1→2, 253→254
        and 254→255. The retiming switch is a transmission gate, because an NMOS alone cannot
        pass 3.07 V at 3.6 V (Vth about 1.0 V with body effect).
-     - Not built yet. It comes with step 4, Buffer (the buf_ab range bench at three corners),
-       and step 5, Top (the dynamic bench at three corners with the carry codes 0→1, 1→2,
-       253→254 and 254→255). Open in ``signoff/pending`` as ``dac8:spec:dnl_carry`` and the
-       buf_ab cells.
+     - Built for the buffer. ``buffer_gain`` holds the loop gain at 1 Hz to 60 dB at seven
+       inputs over VDD/2 ± (0.353·VDD + 2 LSB), ends included, at every corner. The sign-off
+       run of 2026-12-20 gave 66.2, 66.5 and 65.1 dB at slow, tt and fast, least at the top of
+       the range. The carry bench with 0→1, 1→2, 253→254 and 254→255, and the retiming switch,
+       come with step 5 and stay open as ``dac8:spec:dnl_carry`` and the retime_sw cells.
    * - R2
      - The dnl, inl and sndr rows see only the capacitor weights. The step where the buffer
        hands over between its N and P input pairs lies near codes 24 and 220, away from the
@@ -96,9 +97,13 @@ of work, so most covers name the later step that builds them.
        At tt the buffer draws at most 3.7 µA and the reference at most 0.4 µA. Class-AB
        (adaptive) input biasing gives the slew at slow, the gm/ID sizing is done at slow with
        the current checked at fast, and the budget has a slow column.
-     - Not built yet. It comes with step 4, Buffer (rppd β-multiplier, buffer and reference
-       currents at three corners). Open as ``dac8:spec:supply_current`` and
-       ``dac8:spec:settling``.
+     - Built for the buffer. The reference is a β-multiplier with rppd (RREF, 40 segments) on its
+       own supply VDDR. Rows ``buffer_iq`` (≤ 3.7 µA) and ``buffer_iref`` (≤ 0.4 µA) at tt gave
+       3.63 and 0.291 µA. At slow and fast the buffer draws 2.63 and 5.36 µA and the reference
+       0.206 and 0.413 µA (``signoff sim`` of buffer_dc), against the plan's 2.7, 5.3, 0.3 and
+       0.58 µA, so the buffer is 1.2 % over its fast budget. The slew at slow is 2.23 and 1.59
+       V/µs. Supply current and settling at the block stay open as ``dac8:spec:supply_current``
+       and ``dac8:spec:settling``.
    * - R7
      - A top-plate wire 40 fF heavier on half B is a gain step of 0.79 %. Its image at
        fs/2 − fin is −48.1 dBc, which alone breaks the SNDR row, yet a model with one set of
@@ -118,8 +123,13 @@ of work, so most covers name the later step that builds them.
      - The slewing current flows through the input devices (class-AB or adaptive input
        biasing) and scales with their width. Fault 3 is simulated at three corners before
        the buffer is frozen, and the design is never slowed to catch it.
-     - Not built yet. It comes with step 4, Buffer (fault 3 at three corners before the
-       buffer is frozen). Open as a brief row for fault 3.
+     - Not met. The buffer slews by adaptive tails: a rectifier adds the difference of the up and
+       down currents to the tail until MLIM holds it. That current does not depend on the
+       input devices' width, and a quarter-width input device still carries it at the overdrive
+       of a large step. Fault 3 (tests/faults/quarter_pair.patch) gives 2.28 and 1.60 V/µs at
+       slow against 2.23 and 1.59 V/µs for the design, so its entries against
+       ``buffer_slew_up`` and ``buffer_slew_down`` stand in signoff/pending as misses. The
+       design was not slowed to catch it. Its settling entry comes with step 5.
    * - R9
      - The plan allowed 120 minutes with "c" parasitics, where the specification asks for 60
        minutes and R and C. Magic's rc extraction of every faulted copy, 40 samples run again
@@ -148,8 +158,12 @@ of work, so most covers name the later step that builds them.
        4.0 fF. Linear settling goes to 0.25 LSB (6.9 τ), which needs τ ≤ 0.45 µs at slow. The
        buffer's input devices are small (W = 2 µm, L = 0.45 µm has C_gb ≈ 0.6 fF), and the
        load-compensated single stage is dropped.
-     - Not built yet. It comes with step 5, Top (the dynamic bench prints ``cin_ff`` from the
-       extracted netlist). Open as ``dac8:spec:settling``.
+     - Not met for the buffer alone. Row ``buffer_cin`` (≤ 4.0 fF at fast) gave 10.2 fF on the
+       extracted buf_ab: 4.04 fF of input wiring and about 6 fF of the gates of inputs sized for
+       the INL row (F1), most of it the N pair's gate to substrate. Three recorded attempts
+       (README, Buffer, section Attempts) gave 14.7, 10.2 and 6.24 fF, the last with the INL
+       row failing. It stands in signoff/pending with its best figure, and the memory error it
+       causes comes with the dynamic bench of step 5.
    * - R11
      - A half of 441 units in one cell is a GDS of about 100 KB, twice the 50 KB limit. The
        sign-off refuses a layout that places cells its file does not hold.
@@ -223,17 +237,16 @@ drawn half).
      - medium
      - Every guard ring places its contacts as GDS arrays of one contact cell, and every view
        stays below 80 % of the limit.
-     - The bank ring is 1 158 bytes, and the largest one-cell GDS is cdac_half at 28 046 bytes
-       (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
+     - The bank ring is 1 158 bytes, and the largest one-cell GDS is buf_ab_band1 at 28 456
+       bytes, next to cdac_half at 28 082 bytes (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
        ``make size-check`` fail at 40 960 bytes. At 10 bits the largest is cdac_tracks at
        35 706 bytes.
 
 Review of the changed plan
 --------------------------
 
-One finding of the review of the changed plan (Design review of the plan, section Review of the
-changed plan) belongs to step 3. F1 and F2 belong to the buffer and the top level, and the reset
-bench's comparison of solvers covers F4.
+F3 belongs to step 3 and F1 to step 4 of the order of work, the buffer. F2 belongs to the top
+level, and the reset bench's comparison of solvers covers F4.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +257,17 @@ bench's comparison of solvers covers F4.
      - severity
      - fix
      - covered by
+   * - F1
+     - The buffer's N-to-P offset step has no INL budget. Input devices of 0.9 µm² give a step
+       of σ ≈ 12.4 mV (1.37 LSB), about 0.4 of which shows after the end-point fit, so 40
+       samples fail ±1 LSB with about 95 % probability while the half rows pass.
+     - high
+     - The buffer's own transfer INL within ±0.7 LSB over 40 samples, a systematic step below
+       1 mV, PMOS wells on their own source, inputs of 4 to 7 µm².
+     - Built. Row ``buffer_inl`` (±0.7 LSB, 40 samples at tt) gave −0.634 / +0.577 LSB on the
+       extracted buf_ab with inputs of 6 µm², and the nominal transfer is within ±0.023 LSB at
+       every corner. Most of the step came from the cross mirrors, not the input pairs (P12).
+       The top-level rows inl and dnl come with step 5.
    * - F3
      - Half rows at the specification's limits do not hold the M1 target. An array at
        −0.33 LSB at code 128 passes rows at ±0.5 LSB and then fails 300 samples about one time
@@ -371,5 +395,42 @@ run, and the table names that run.
      - low
      - The check counts each code unit's own extracted coupling to TOP into C_u.
      - The row ``lsb_formula`` (±1 %): −0.006 % at every corner.
+
+   * - P11
+     - At the top of the range at fast the loop gain was 57.8 dB with one NMOS output cascode.
+       With OUT held, 34.5 nS of the output conductance flowed from OUT through the cascode's
+       drain to the substrate and not through its channel: the HV NMOS's impact ionisation at
+       2.8 V across the cascode, which no cascode gain removes.
+     - high
+     - A second NMOS cascode MDNC2, gated at vref, splits the voltage so that each drain stays
+       below about 2 V.
+     - ``buffer_gain``: 65.1 dB at fast, 66.2 dB at slow and 66.5 dB at tt on the extracted
+       buf_ab.
+   * - P12
+     - The pairs' hand-over step, which the INL row sees, came mostly from the cross mirrors
+       (DNB to MNBC, DPB to MPBC). In weak inversion two 2 µm² devices mismatch in current by
+       several percent, and the error moves the offset of one region only, while the output
+       mirrors' errors cancel between the regions.
+     - medium
+     - The cross mirrors grew to two fingers of 2 µm × 4 µm.
+     - ``buffer_inl`` over 40 samples: the worst schematic INL went from 0.70 to 0.61 LSB, and
+       the extracted cell gave −0.634 / +0.577 LSB.
+   * - P13
+     - ngspice finds no operating point of the buffer at mid-range from scratch at slow, and
+       its transient op then ran for more than ten minutes.
+     - medium
+     - buffer_ac sweeps the follower from the low end and gives every node's voltage as
+       ``.nodeset`` to each AC run, with the transient op off and the Newton iterations
+       bounded, so a run that does not converge fails at once.
+     - benches/test_buffer_ac.py, with a cell that has no DC solution among its cases.
+   * - P14
+     - The boost loop of the drawn gain 9/5 · 1/2 gave a falling slew at slow of 1.46 V/µs on
+       the extracted cell, because the NMOS wide-swing cascodes starve the diode and its copies
+       at the slewing current.
+     - medium
+     - The drawn loop gain is 16/8 · 1/2 = 1.0, so a full slew runs at MLIM's current. Near
+       balance the rectifier stays in its dead zone, and sweeps of the follower up and down
+       over the whole supply at three corners gave the same largest current both ways.
+     - ``buffer_slew_down``: 1.59 V/µs at slow on the extracted cell.
 
 The tables are kept up to date as each step of the order of work lands.

@@ -327,6 +327,98 @@ transistor lies in a closed ring, that the centroids of A and B, and of the refe
 output, agree within one grid step (5 nm), that the mirror's ratio counted from the layout is
 the schematic's, and that the fingers of each device in the layout equal its ng in the SPICE.
 
+## Buffer
+
+`buf_ab` is a single-stage rail-to-rail follower for 10 pF, with class-AB slewing and its own
+bias reference. The 10 pF load is its compensation. Its sizes come from specs/buf_ab.sizing
+(see Buffer sizing), and the compiler draws and netlists it from that file.
+
+### Circuit
+
+Two input pairs cover the range. The P pair (M1P, M2P, wells on their common source cp) takes
+the tail at the low end, and the N pair (M1N, M2N) at the top. The tail MTP feeds cp, and the
+switch MSW, gated at vref, hands it to the N pair through the mirror MSWD and MTN once the
+input rises above about vref. So one pair at a time carries the whole tail, and the
+transconductance stays nearly flat over the range.
+
+Each pair's drains go to diodes. The up diode DPA collects the N pair's M1N current and, through
+the cross mirror DNB to MNBC, the P pair's M2P current. The down diode DNA collects M1P and,
+through DPB to MPBC, M2N. DPA drives the output PMOS MUP and DNA the output NMOS MDN, each 6
+times the diode. The NMOS side has wide-swing cascodes at vcn (DNAC, DNBC, MNBCC, MDNC) and a
+second output cascode MDNC2 at vref. At the top of the range the HV NMOS's impact ionisation
+sets the output conductance once a drain sees more than about 2 V, and MDNC2 splits that
+voltage.
+
+The slewing current comes from the tail. A full-wave rectifier compares copies of the up and
+down currents (MRX1, MRX2, MRY1, MRY2 with DRX, DRY and, through MRXY, DRZ), and MBST1 and
+MBST2 add 16/8 · 1/2 = 1.0 times the difference to the tail. In a large step the tail grows
+until MLIM, a PMOS on the reference's gate, holds it, and the pair steers all of it to one
+side. Near balance the rectifier sits in its dead zone and adds nothing, so the quiescent
+current and the small-signal loop are those of the plain amplifier.
+
+The reference on VDDR is a β-multiplier of MR1 and MR2 (1 : 8 fingers) with RREF, 40 rppd
+segments of 0.5 µm by 49 µm in series. MR3 and MR4 mirror it, and its PMOS gate pref biases
+MTP and MLIM. MS1, MS3 and MS2 start it: MS1, a PMOS with its gate on its source, leaks s1
+high only while the reference is off, and MS2 then pulls pref down. MC1 and MC2 make vcn, and
+two PMOS diodes MV1 and MV2 below VDDR with the sink MV3 make vref.
+
+### Figures
+
+`signoff run signoff/dac8.toml -v` on the extracted buf_ab (2026-12-20), every row met but C_in:
+
+| figure | slow | tt | fast | row |
+|---|---|---|---|---|
+| loop gain at 1 Hz, least of 7 inputs over the range | 66.2 dB | 66.5 dB | 65.1 dB | ≥ 60 dB |
+| unity-gain frequency, least of the 7 | 0.542 MHz | 0.576 MHz | 0.648 MHz | ≥ 0.5 MHz at slow |
+| phase margin, least of the 7 | 76.2° | 73.8° | 70.5° | ≥ 60° |
+| slew rate, rising and falling | 2.23, 1.59 V/µs | 2.33, 2.62 V/µs | 2.86, 2.90 V/µs | ≥ 1.5 V/µs |
+| C_in at INP, mid-range | 17.9 fF | 17.1 fF | 10.2 fF | ≤ 4.0 fF at fast, unmet |
+| quiescent current, VDD, largest over the range | 2.63 µA | 3.63 µA | 5.36 µA | ≤ 3.7 µA at tt |
+| reference current, VDDR | 0.206 µA | 0.291 µA | 0.413 µA | ≤ 0.4 µA at tt |
+| transfer INL, end-point, nominal | −0.012 / +0.004 LSB | −0.015 / +0.007 LSB | −0.022 / +0.023 LSB | |
+| transfer INL, 40 mismatch samples at tt | | −0.634 / +0.577 LSB (samples 23 and 4) | | ±0.7 LSB |
+
+The rows judge the currents and the transfer at tt only, so the slow and fast columns of those
+three lines come from `signoff sim signoff/dac8.toml buffer_dc --corner slow --samples 0` and
+`--corner fast` on the same build. Against the plan's budget (buffer 2.7, 3.7 and 5.3 µA,
+reference 0.3, 0.4 and 0.58 µA at slow, tt and fast) the buffer is 1.2 % over at fast, and
+everything else is inside.
+
+Hand checks of the figures that sign-off takes as printed are in Buffer benches. At slow the
+load current halfway up the rising step is 24.7 µA, which is 2.47 V/µs on 10 pF, against the
+2.23 V/µs averaged from 20 % to 80 %.
+
+### Attempts
+
+Each row below was an attempt at the rows of the buffer, in the order they were made, with its
+figures from sign-off or `signoff sim` on the extracted cell.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | first drawn buffer: inputs of 4 µm², boost 9/5 · 1/2, one NMOS output cascode, INP wired across the cell (16.3 fF) | slew at slow 1.49 and 1.27 V/µs, loop gain 57.8 dB at fast at the top of the range, C_in 14.7 fF at fast, INL −0.91 / +0.81 LSB over 40 samples |
+| 2 | second NMOS output cascode MDNC2, MDNC of 24 fingers, inputs of 6 µm², cross mirrors of 2 × 4 µm in two fingers, the input wired next to its pin (4.04 fF), boost 16/8 · 1/2 | every buffer row met but C_in, 10.2 fF at fast |
+| 3 | inputs of 3 µm² on the layout of attempt 2 | C_in 6.24 fF at fast, INL −0.77 / +0.92 LSB over 40 samples, so the INL row fails |
+
+The pairs' hand-over step came mostly from the cross mirrors DNB to MNBC and DPB to MPBC, not
+from the input pairs: in weak inversion a mirror of two 2 µm² devices has a current mismatch
+of several percent, which moves the offset of one region and not the other. At 16 µm² per
+device the worst schematic INL over 40 samples went from 0.70 to 0.61 LSB.
+
+C_in stays out of reach. The INP wiring alone is 4.04 fF, and inputs sized for the INL row add
+about 6 fF of gate, most of it the N pair's gate-to-substrate capacitance, which the follower
+does not bootstrap. It stands in signoff/pending with its best figure. The plan's other lever,
+a unit of 3.6 µm, raises the bound to about 5.8 fF, which is still below attempt 3.
+
+### Fault 3
+
+The quarter-width fault sets both input pairs to a quarter of their width (tests/faults/
+quarter_pair.patch). It gives 2.28 and 1.60 V/µs at slow against 2.23 and 1.59 V/µs for the
+design, so neither slew row fails, and both fault entries stand in signoff/pending as misses.
+The slewing tail is I_B/(1 − A) until MLIM holds it, which does not depend on the input
+devices' width. A quarter-width input device still carries that current at the overdrive a
+large step gives it. The plan expected adaptive biasing to make the slewing current scale with
+the width (design review R8), and for this loop that does not hold.
+
 ## Buffer sizing
 
 The buffer `buf_ab` is a class-AB rail-to-rail follower for 10 pF with a β-multiplier reference
@@ -489,42 +581,26 @@ points, when the follower's slope is zero or negative, and when a loop gain does
 unity exactly once. A slope of 1 or more leaves the follower's gain there unresolved, and such
 points are counted and left out.
 
-### Results on buf_ab
+### Hand checks on buf_ab
 
-These figures come from `signoff sim signoff/dac8.toml buffer_dc buffer_ac buffer_slew --corner
-tt,slow,fast --samples 0` on the extracted netlist:
+The figures are in Buffer, section Figures. Each kind of figure that sign-off takes as printed
+was compared once with a hand calculation:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| gain_db (dB) | 61.91 | 65.10 | 57.77 |
-| loop_gain_db, low end to top (dB) | 70.88, 73.29, 73.32, 73.88, 72.28, 68.61, 61.91 | 71.81, 73.66, 74.71, 74.21, 73.10, 70.55, 65.10 | 67.45, 72.14, 72.45, 71.69, 71.00, 65.66, 57.77 |
-| follower_gain_db (dB) | 48.99 | 50.33 | 47.00 |
-| ugb_mhz | 0.539 | 0.503 | 0.597 |
-| pm_deg | 78.42 | 78.93 | 75.84 |
-| cin_ff | 21.18 | 21.77 | 14.72 |
-| slew_up_vus, slew_down_vus | 1.666, 1.447 | 1.490, 1.267 | 2.336, 1.676 |
-| iq_ua, iref_ua | 3.619, 0.282 | 2.619, 0.211 | 5.333, 0.412 |
+| figure | bench | hand |
+|---|---|---|
+| unity-gain frequency at slow, low end (0.423 V), schematic | 0.591 MHz (`signoff sim signoff/dac8.toml buffer_ac --corner slow --schematic`) | Gm = ½ (gm(M2P)·(gm(MUP)/gm(DPA))·(gm(MNBC)/gm(DNB)) + gm(M1P)·gm(MDN)/gm(DNA)) = 37.9 µS from the .op, so Gm/(2π·10 pF) = 0.602 MHz |
+| rising slew at slow, extracted | 2.23 V/µs from 20 % to 80 % | 24.7 µA into the load halfway up, so 2.47 V/µs |
+| loop gain against the follower's slope | see above | (A + A_cm)/(1 − A_cm) |
+| C_in | see Input capacitance | sum of the extracted and device capacitances |
 
-The loop gain is least at the top of the range at every corner, and it misses 60 dB at fast. On
-the schematic (`--schematic`) gain_db is 61.91, 65.10 and 57.78 dB and cin_ff is 12.83, 13.38 and
-7.29 fF at tt, slow and fast.
-
-Each bench was also run alone at each corner with `signoff sim signoff/dac8.toml BENCH --corner
-CORNER --samples 0`, on 8 cores loaded by other runs (load average 9 to 10). The table gives the
-wall time of the command, with the bench's own time in parentheses (the script's "bench took"
-line, or ngspice's elapsed time for the slew deck). buffer_dc at slow with its 40 mismatch
-samples took 13.7 minutes.
-
-| bench | tt | slow | fast |
-|---|---|---|---|
-| buffer_dc | 26.6 s (18.9 s) | 26.3 s (19.1 s) | 13.2 s (6.8 s) |
-| buffer_ac | 51.6 s (44.7 s) | 51.5 s (45.3 s) | 53.2 s (46.9 s) |
-| buffer_slew | 59.1 s (52.3 s) | 69.8 s (60.6 s) | 58.1 s (51.4 s) |
+On 8 cores loaded by other runs, buffer_ac took 52 to 57 s per corner, buffer_slew 61 s, and
+buffer_dc 21 to 35 s per run, so its 40 mismatch samples at tt take about 17 minutes of one
+core (`signoff run signoff/dac8.toml -v`, 2026-12-20).
 
 ### Input capacitance
 
-cin_ff was checked once against the capacitance on INP at fast and mid-range (1.8 V). The
-extracted netlist of `signoff extract signoff/dac8.toml buf_ab` holds 16.29 fF from the INP net
+cin_ff was checked once against the capacitance on INP at fast and mid-range (1.8 V), on the
+first drawn buffer (attempt 1 in Buffer, section Attempts, with 4 µm² inputs). Its extracted netlist of `signoff extract signoff/dac8.toml buf_ab` holds 16.29 fF from the INP net
 to 22 other nets. The gm/ID tables give the input gates at their bias in the follower. The P pair
 (W = 8 µm, L = 0.5 µm, VSG = 0.368 V) has C_gg = 10.06 fF, of which C_gd = 1.39 fF. The N pair
 (W = 4 µm, L = 1 µm) is off at mid-range (0.42 nA), and at that current the table gives
@@ -549,18 +625,6 @@ tables' devices also carry the schematic's pre-layout overlap capacitance, which
 devices leave to the wiring. With the simulator's own device capacitances (C_gg of 2.90 fF for
 the N pair) the gates give 5.19 fF and the total 14.74 fF, within 0.2 % of cin_ff. The layout's
 wiring alone is more than twice the 4.0 fF limit.
-
-### Provisional cell
-
-The benches were first checked on a provisional buf_ab with ideal bias elements, its boost gate
-tied to VDD, with `signoff sim signoff/dac8.toml BENCH --schematic --corner tt` and the loop
-broken at the low end, the middle and the top:
-
-| check | bench result | hand result |
-|---|---|---|
-| gain from the slope against the loop gain at 1 Hz | 65.65, 19.81 and 63.49 dB at the low end, middle and top | 68.63, 71.97 and 61.02 dB. With A_cm of −0.416 and +0.243 at the ends, (A + A_cm)/(1 − A_cm) gives 65.61 and 63.44 dB. The middle lies in the pair handover |
-| unity-gain frequency against Gm/(2π·10 pF), with Gm = 10·gm1·gm2/(gm1 + gm2) for each conducting pair, from the .op gm of its two devices and the output mirrors' ratio of 5 | 0.398, 0.516 and 0.551 MHz | 0.400, 0.531 and 0.657 MHz. At the top the N side's output mirror gives a gm ratio of 3.9, not 5 |
-| rising slew rate against I/C_L, with the load current halfway up | 0.342 V/µs | 3.52 µA / 10 pF = 0.352 V/µs |
 
 ## Buffer layout
 
@@ -769,8 +833,8 @@ The circuit database is made from the spec alone and never reads the layout, so 
 independent descriptions. Every generated file says so in its first line, with the command that
 made it. Every view must stay under 50 KB. `make size-check` prints the largest view and fails at
 80 % of that limit (40,960 bytes), which leaves room for a wider bank. Guard rings place their
-contacts as GDS arrays of one contact cell, so the largest one-cell GDS at 8 bits is cdac_half
-at 28,046 bytes.
+contacts as GDS arrays of one contact cell, so the largest one-cell GDS of `make` is
+buf_ab_band1 at 28,456 bytes, next to cdac_half at 28,082 bytes.
 
 ## Checks
 
