@@ -122,7 +122,7 @@ UGB_MARGIN = 1.2
 OUTPUT_RANGE = range(4, 11)
 TAIL_RANGE = range(6, 31)
 
-# Both currents are calibrated to the hand design measured in ngspice at tt (mtail 14, B 6,
+# Both currents are calibrated to the committed sizes measured in ngspice at tt (mtail 14, B 6,
 # 40 segments): 3.58 uA on VDD in the N region and 0.284 uA on VDDR. The weak-inversion
 # I_ref runs low because MR1 sits in moderate inversion.
 HAND = {"mtail": 14, "output": 6, "segments": 40}
@@ -461,7 +461,7 @@ def size(needs_path, folder):
     report("I_ref against tt: " + ", ".join(
         f"{corner} {reference.current(corner, segments) / tt:.3f}" for corner in tables.CORNERS))
     report(f"currents scaled by {quiescent_scale(reference):.3f} (VDD) and {reference_scale(reference):.3f} (VDDR) "
-           f"to the hand design at tt")
+           f"to the committed sizes at tt")
 
     # every choice of B and mtail
     candidates = []

@@ -463,7 +463,7 @@ segments), because MR1 sits in moderate inversion (gm/ID about 16 /V) and the we
 I_ref runs about 11 % low. V_A is ID/gds at the output fingers' current (I_B/4 per µm,
 L = 2 µm), and the NMOS side is multiplied by gm/gds of each of its two cascodes, whose fingers
 carry I_B/8. Note that the tables hold no impact ionisation, which sets the output conductance
-of the HV NMOS at the top of the range, so the gain estimate runs high. For the hand design it
+of the HV NMOS at the top of the range, so the gain estimate runs high. For the committed sizes it
 gives 73.9 dB against a loop gain of 64.5 dB at fast at the top of the range. The slew estimate
 takes an effective boost gain of 0.7 against the drawn 16/8 · 1/2 = 1.0 (MBST1 and MBST2 have
 16 fingers, DRY and DRZ 8), because a held slew at slow measured 0.84 to 0.85 when the drawn
@@ -476,7 +476,7 @@ A bad needs file or table stops it with the file, the line and the key.
 
 The run of 2026-12-20 at commit eb6ec38, `gmid/size_buf.py specs/buf_ab.needs --tables
 gmid/tables --out specs/buf_ab.sizing` (the command of `make sizing`) on the committed tables,
-refuses the project's needs, so specs/buf_ab.sizing is still the hand design. It printed:
+refuses the project's needs, so specs/buf_ab.sizing still holds the sizes chosen from ngspice runs. It printed:
 
 | need | reason | best estimate | at |
 |---|---|---|---|
@@ -491,7 +491,7 @@ the 12 µm P pair at L = 0.5 µm gives 0.633 MHz at B = 9, mtail = 9, above the 
 need asks for with its margin.
 
 With 0.09 µA the reference takes 32 segments (0.820 MΩ at tt), and I_ref is 0.693 times its
-tt value at slow and 1.553 times at fast. The same estimates for the hand design (mtail = 14, B = 6,
+tt value at slow and 1.553 times at fast. The same estimates for the committed sizes (mtail = 14, B = 6,
 40 segments) give 0.516 MHz, 0.699 V/µs, 3.58 µA, 0.284 µA, 73.9 dB and 28.2 fF.
 
 ## Buffer benches
@@ -812,7 +812,7 @@ at a 5.6 µm pitch. Only dac8 is signed off in CI.
 
 A new cell is one more entry in the registry. The build then writes its views and lists it in
 build/signed.txt, from which `make` merges its GDS, and the tests take their cells from the
-registry. signoff/dac8.toml lists its cells by hand, and the test
+registry. signoff/dac8.toml lists its cells itself, and the test
 `signoff_lists_the_signed_cells_and_the_pending_ones` holds that list equal to the registry's
 signed cells and the cells that signoff/pending still holds open under `dac8:drc`.
 
