@@ -73,10 +73,12 @@ gmid: $(VENV)/.installed
 sizing: $(VENV)/.installed
 	$(PYTHON) gmid/size_buf.py specs/buf_ab.needs --tables gmid/tables --out specs/buf_ab.sizing
 
-# print the weights bench's own time at each corner after the run
+# print each bench's own time at each corner and sample after the run
 signoff: all
 	signoff run signoff/dac8.toml
-	@grep -h "bench took" $(BUILD)/signoff/dac8/spec/weights/*/command.log
+	@grep -h "bench took" $(BUILD)/signoff/dac8/spec/*/*/command.log | sort
+	@for run in $(BUILD)/signoff/dac8/spec/*/*/run.log; do \
+		echo "$$run: $$(grep -h 'Total elapsed time' $$run)"; done
 
 # run a make target and print its wall time
 timed = @start=$$(date +%s); echo "== stage $(1)"; $(MAKE) --no-print-directory $(1); status=$$?; \
