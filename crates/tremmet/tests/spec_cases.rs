@@ -28,6 +28,8 @@ const ERROR_CASES: &[(&str, Option<usize>, Option<&str>, &str)] = &[
     ("lanes_narrow.spec", Some(4), Some("unit"), "at least 3.250 um"),
     ("bits_9_dac8_unit.spec", Some(4), Some("unit"), "at least 3.250 um with a pitch x of at least 5.310 um"),
     ("top_lane_pitch.spec", Some(6), Some("pitch"), "TOP lane of 9 bits beside the next plate; the minimum is 5.310 um"),
+    ("buffer_missing_file.spec", Some(8), Some("buffer"), "no_such.sizing does not exist"),
+    ("buffer_two_files.spec", Some(8), Some("buffer"), "takes one size file, got 2"),
 ];
 
 fn root() -> PathBuf {
@@ -73,6 +75,16 @@ fn error_cases_name_file_line_and_key() {
         assert!(text.contains(word), "{text} lacks {word:?}");
         println!("spec case {name}: ok");
     }
+}
+
+#[test]
+fn garbled_size_file_is_named_with_its_line_and_device() {
+    let error = failure(&case("buffer_bad_sizing.spec"));
+    let text = error.to_string();
+    println!("spec case buffer_bad_sizing.spec: {text}");
+    assert!(error.file.ends_with("garbled.sizing"), "{text}");
+    assert_eq!((error.line, error.key.as_deref()), (Some(21), Some("MUP")), "{text}");
+    assert!(text.contains("w '1.o' is not a number"), "{text}");
 }
 
 #[test]
