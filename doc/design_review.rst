@@ -147,8 +147,12 @@ of work, so most covers name the later step that builds them.
        benches/cdac_reset.sp runs with KLU. In a clean-clone CI run on 2 cores the spec check
        of ``signoff run`` went from 447 s to 52 s and the whole run from 688 s to 337 s. With
        the weights bench of step 3 (0.4 µs states, KLU) and its DNL fault, the whole run took
-       639 s on 2 cores: 137 s of pytest, 165 s of spec checks and 215 s of faults. The weights
-       bench took 53.7, 52.1 and 55.5 s at tt, slow and fast, two corners at a time.
+       639 s on 2 cores: 137 s of pytest, 165 s of spec checks and 215 s of faults. With the
+       buffer of step 4, its three benches and the two entries of fault 3, a clean-clone CI run
+       under ``taskset -c 0,1`` took 1643 s: 76 s of cargo test, 123 s of pytest, 939 s of spec
+       checks and 466 s of faults. buffer_dc took 19 to 78 s for each of its 41 runs (tt and 40
+       samples), buffer_ac 53 s and buffer_slew 60 to 76 s at each corner, and the weights bench
+       51 to 53 s.
    * - R10
      - An input capacitance of 10 fF at ``bufin`` meets "0.2 % of C_top" yet leaves 0.50 LSB
        at tt and 0.56 LSB at fast for the whole first update, with no room left for linear
