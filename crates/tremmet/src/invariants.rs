@@ -382,6 +382,21 @@ pub fn branches(nets: &mut Nets, bits: u32, pitch: Nm) -> Vec<String> {
 /// first node is TOP, counted by their second node.
 pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, String> {
     let mut out = BTreeMap::new();
+    for (number, words) in subckt_elements(text, subckt)? {
+        let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
+        if plain.len() < 3 {
+            return Err(format!("line {number}: element without nodes"));
+        }
+        if plain[plain.len() - 1] == tech::CAP_CMIM && plain[1] == "TOP" {
+            *out.entry(plain[2].to_string()).or_default() += 1;
+        }
+    }
+    Ok(out)
+}
+
+/// The element lines of `subckt` in written SPICE, as their line numbers and words.
+fn subckt_elements<'a>(text: &'a str, subckt: &str) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
+    let mut out = Vec::new();
     let mut inside = false;
     let mut found = false;
     for (number, line) in text.lines().enumerate() {
@@ -392,15 +407,7 @@ pub fn spice_units(text: &str, subckt: &str) -> Result<BTreeMap<String, u32>, St
                 found |= inside;
             }
             Some(w) if w == ".ends" => inside = false,
-            Some(w) if inside && w.starts_with('x') => {
-                let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
-                if plain.len() < 3 {
-                    return Err(format!("line {}: element without nodes", number + 1));
-                }
-                if plain[plain.len() - 1] == tech::CAP_CMIM && plain[1] == "TOP" {
-                    *out.entry(plain[2].to_string()).or_default() += 1;
-                }
-            }
+            Some(w) if inside && w.starts_with('x') => out.push((number + 1, words)),
             _ => {}
         }
     }
@@ -533,43 +540,27 @@ pub struct SpiceMos {
 /// without a whole ng fails, naming its line and key.
 pub fn spice_mos(text: &str, subckt: &str) -> Result<Vec<SpiceMos>, String> {
     let mut out = Vec::new();
-    let mut inside = false;
-    let mut found = false;
-    for (number, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.first().map(|w| w.to_ascii_lowercase()) {
-            Some(w) if w == ".subckt" => {
-                inside = words.get(1) == Some(&subckt);
-                found |= inside;
-            }
-            Some(w) if w == ".ends" => inside = false,
-            Some(w) if inside && w.starts_with('x') => {
-                let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
-                let model = plain[plain.len() - 1];
-                if model != tech::HV_NMOS && model != tech::HV_PMOS {
-                    continue;
-                }
-                let place = format!("line {}: {}", number + 1, words[0]);
-                if plain.len() != 6 {
-                    return Err(format!("{place}: {model} needs four nodes, not {}", plain.len().saturating_sub(2)));
-                }
-                let ng = words
-                    .iter()
-                    .find_map(|p| p.strip_prefix("ng="))
-                    .ok_or(format!("{place}: no ng"))?;
-                let ng = ng.parse::<u32>().map_err(|_| format!("{place}: ng={ng} is not a whole number of fingers"))?;
-                out.push(SpiceMos {
-                    name: words[0][1..].to_string(),
-                    nodes: plain[1..5].iter().map(|n| n.to_string()).collect(),
-                    model: model.to_string(),
-                    ng,
-                });
-            }
-            _ => {}
+    for (number, words) in subckt_elements(text, subckt)? {
+        let plain: Vec<&str> = words.iter().copied().filter(|p| !p.contains('=')).collect();
+        let model = plain[plain.len() - 1];
+        if model != tech::HV_NMOS && model != tech::HV_PMOS {
+            continue;
         }
-    }
-    if !found {
-        return Err(format!("no subcircuit {subckt}"));
+        let place = format!("line {number}: {}", words[0]);
+        if plain.len() != 6 {
+            return Err(format!("{place}: {model} needs four nodes, not {}", plain.len().saturating_sub(2)));
+        }
+        let ng = words
+            .iter()
+            .find_map(|p| p.strip_prefix("ng="))
+            .ok_or(format!("{place}: no ng"))?;
+        let ng = ng.parse::<u32>().map_err(|_| format!("{place}: ng={ng} is not a whole number of fingers"))?;
+        out.push(SpiceMos {
+            name: words[0][1..].to_string(),
+            nodes: plain[1..5].iter().map(|n| n.to_string()).collect(),
+            model: model.to_string(),
+            ng,
+        });
     }
     Ok(out)
 }
