@@ -251,3 +251,95 @@ fn input_wiring_is_short_and_alone() {
     assert_eq!(channels, fingers as usize);
     assert_eq!(gates["M1N"].len() + gates["M1P"].len(), fingers as usize);
 }
+
+/// Each band placed in buf_ab: its cell's name and its extent in buf_ab.
+fn placed_bands(db: &LayoutDb) -> Vec<(String, Rect)> {
+    let top = db.cell("buf_ab").expect("buf_ab drawn");
+    top.instances
+        .iter()
+        .filter(|i| i.cell.starts_with("buf_ab_band"))
+        .map(|i| (i.cell.clone(), i.span(&db.extent(&i.cell).expect("a band has shapes"))))
+        .collect()
+}
+
+/// A row of a folded band is named after its band with a letter.
+fn is_row(name: &str) -> bool {
+    name.ends_with(|c: char| c.is_ascii_lowercase())
+}
+
+/// Width of the bands' block, and the widest band drawn whole.
+fn widths(bands: &[(String, Rect)]) -> (Nm, Nm) {
+    let x0 = bands.iter().map(|(_, r)| r.x0).min().expect("bands placed");
+    let x1 = bands.iter().map(|(_, r)| r.x1).max().expect("bands placed");
+    let whole = bands.iter().filter(|(n, _)| !is_row(n)).map(|(_, r)| r.width()).max().expect("a band stays whole");
+    (x1 - x0, whole)
+}
+
+fn boost_sizes(boost: u32, diode: u32) -> Sizing {
+    let mut sizing = sizes();
+    for (name, fingers) in [("MBST1", boost), ("MBST2", boost), ("DRY", diode), ("DRZ", diode)] {
+        sizing.devices.get_mut(name).unwrap().n = fingers;
+    }
+    sizing
+}
+
+#[test]
+fn long_band_folds_with_its_matched_devices_stacked() {
+    let db = drawn(&sizes());
+    let bands = placed_bands(&db);
+    let rows: Vec<&(String, Rect)> = bands.iter().filter(|(n, _)| is_row(n)).collect();
+    let (block, whole) = widths(&bands);
+    println!("rows {rows:?}, block {block} nm wide, widest whole band {whole} nm");
+    assert_eq!(rows.len(), 2);
+    assert!(rows.iter().all(|(_, r)| r.width() <= whole));
+    assert_eq!(block, whole);
+
+    // upper device straight over its partner, on an Activ of the same span
+    let labels = db.flat_labels("buf_ab");
+    let activs: Vec<Rect> = db.flat_shapes("buf_ab").into_iter().filter(|s| s.layer == Layer::Activ).map(|s| s.rect).collect();
+    let activ_of = |name: &str| {
+        let label = labels.iter().find(|l| l.text == name).unwrap_or_else(|| panic!("{name} has no label"));
+        *activs.iter().find(|a| a.contains(&Rect::new(label.at.x, label.at.y, label.at.x, label.at.y))).expect("label on an Activ")
+    };
+    for (upper, lower) in [("MBST2", "MBST1"), ("DRZ", "DRY")] {
+        let (a, b) = (activ_of(upper), activ_of(lower));
+        println!("{upper} at {a}, {lower} at {b}");
+        assert_eq!((a.x0, a.x1, a.height()), (b.x0, b.x1, b.height()));
+        assert!(a.y0 > b.y1);
+    }
+}
+
+#[test]
+fn short_band_stays_in_one_row() {
+    let sizing = boost_sizes(4, 2);
+    let db = drawn(&sizing);
+    let bands = placed_bands(&db);
+    let labels = db.flat_labels("buf_ab");
+    let ys: Vec<Nm> = ["DRZ", "MBST2", "MBST1", "DRY", "MRY2", "MRX1"]
+        .iter()
+        .map(|name| labels.iter().find(|l| l.text == *name).expect("device labelled").at.y)
+        .collect();
+    println!("boost of 4 fingers: bands {:?}, label y {ys:?}", bands.iter().map(|(n, _)| n).collect::<Vec<_>>());
+    assert!(bands.iter().all(|(n, _)| !is_row(n)));
+    assert!(ys.iter().all(|y| *y == ys[0]));
+    assert!(finger_problems(&gates_by_device(&db), &sizing).is_empty());
+}
+
+#[test]
+fn longer_band_folds_into_more_rows() {
+    let sizing = boost_sizes(40, 16);
+    let db = drawn(&sizing);
+    let bands = placed_bands(&db);
+    let rows: Vec<&(String, Rect)> = bands.iter().filter(|(n, _)| is_row(n)).collect();
+    let (block, whole) = widths(&bands);
+    let problems = finger_problems(&gates_by_device(&db), &sizing);
+    let rings = invariants::rings(&db, "buf_ab");
+    for p in problems.iter().chain(&rings) {
+        println!("buf_ab with a boost of 40 fingers: {p}");
+    }
+    println!("boost of 40 fingers: {} rows, block {block} nm wide, widest whole band {whole} nm", rows.len());
+    assert!(problems.is_empty() && rings.is_empty());
+    assert!(rows.len() >= 3);
+    let widest_row = rows.iter().map(|(_, r)| r.width()).max().expect("rows");
+    assert_eq!(block, whole.max(widest_row));
+}

@@ -13,7 +13,8 @@ use std::collections::BTreeMap;
 /// of VSS is the substrate, any other body an NWell tied to that net.
 ///
 /// The order keeps the devices of each high-impedance node above one another: the PMOS
-/// mirror over the input pairs and the NMOS mirror under them.
+/// mirror over the input pairs and the NMOS mirror under them. The boost band is mirrored
+/// about its middle, so that when it is folded there each device stands over its partner.
 pub const BANDS: &[&[(&str, &[&str])]] = &[
     &[("VDD", &["MLIM", "MTP"])],
     &[("VDD", &["DRZ", "MBST2", "MBST1", "DRY", "MRY2", "MRX1"])],
@@ -363,45 +364,61 @@ fn contact_arrays(cell: &mut LayoutCell) {
     cell.shapes.retain(|s| !(s.layer == Layer::Cont && arrayed.contains(&Point::new(s.rect.x0, s.rect.y0)) && square(&s.rect)));
 }
 
+/// Devices of one body side by side, as `BANDS` lists them or as a fold leaves them.
+type Group = (&'static str, Vec<&'static str>);
+
+/// The devices of a group in the rows they stand in: a matched pair shares one row, and
+/// every other device has its own.
+fn units(sizing: &Sizing, names: &[&'static str]) -> Vec<Vec<&'static str>> {
+    let mut out = Vec::new();
+    let mut at = 0;
+    while at < names.len() {
+        let pair = names.get(at + 1).map(|next| [names[at], *next]).filter(|p| PAIRS.contains(p) && pairs(sizing, *p));
+        let unit = match pair {
+            Some(p) => p.to_vec(),
+            None => vec![names[at]],
+        };
+        at += unit.len();
+        out.push(unit);
+    }
+    out
+}
+
 /// Draws one band of device groups inside its own ring.
-fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Band, String> {
-    let mut cell = LayoutCell::new(&format!("buf_ab_band{index}"));
+fn band(sizing: &Sizing, name: &str, groups: &[Group]) -> Result<Band, String> {
+    let mut cell = LayoutCell::new(name);
     let mut terminals = Vec::new();
     let mut x = 0;
     for (body, names) in groups {
+        for device_name in names {
+            let [.., device_body] = nets_of(device_name)?;
+            if device_body != *body {
+                return Err(format!("{device_name} has its body on {device_body}, not on {body} of its band"));
+            }
+        }
+
         let mut activs = Vec::new();
         let mut strips = Vec::new();
-        let mut at = 0;
-        while at < names.len() {
-            for name in &names[at..(at + 2).min(names.len())] {
-                let [.., device_body] = nets_of(name)?;
-                if device_body != *body {
-                    return Err(format!("{name} has its body on {device_body}, not on {body} of its band"));
+        for unit in units(sizing, names) {
+            let (own, activ, strip, width) = match unit[..] {
+                [a, b] => {
+                    let (own, activ, strip) = pair_row(&mut cell, sizing, [a, b], x)?;
+                    (own, activ, strip, activ.width())
                 }
-            }
-
-            // a matched pair shares one row, or each device has its own
-            let pair = names.get(at + 1).map(|next| [names[at], *next]).filter(|p| PAIRS.contains(p) && pairs(sizing, *p));
-            let (own, activ, strip, width, step) = match pair {
-                Some(p) => {
-                    let (own, activ, strip) = pair_row(&mut cell, sizing, p, x)?;
-                    (own, activ, strip, activ.width(), 2)
-                }
-                None => {
-                    let (own, activ, strip) = device(&mut cell, sizing, names[at], x)?;
-                    (own, activ, strip, device_width(sizing, names[at]), 1)
+                _ => {
+                    let (own, activ, strip) = device(&mut cell, sizing, unit[0], x)?;
+                    (own, activ, strip, device_width(sizing, unit[0]))
                 }
             };
             terminals.extend(own);
             activs.push(activ);
             strips.push(strip);
             x += width + DEVICE_GAP;
-            at += step;
         }
         x += GROUP_GAP - DEVICE_GAP;
 
         // thick oxide over the group's devices and strips
-        let activ = Rect::bounding(activs.iter()).ok_or(format!("band {index} has an empty group"))?;
+        let activ = Rect::bounding(activs.iter()).ok_or(format!("{name} has an empty group"))?;
         let strip_top = strips.iter().map(|s| s.y1).max().expect("a group has strips");
         let oxide = cell.rect_nm(
             Layer::ThickGateOx,
@@ -418,7 +435,7 @@ fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Ban
     // quiet net's gates to their line
     let (bars, mut terminals): (Vec<Terminal>, Vec<Terminal>) = terminals.into_iter().partition(|t| t.net == QUIET);
     if let Some(t) = bars.iter().find(|t| !t.metal1) {
-        return Err(format!("{QUIET} may reach only gates, but band {index} has it on a bus at y = {} nm", t.y));
+        return Err(format!("{QUIET} may reach only gates, but {name} has it on a bus at y = {} nm", t.y));
     }
     let quiet = (!bars.is_empty()).then(|| quiet_line(&mut cell, &bars));
 
@@ -439,23 +456,141 @@ fn band(sizing: &Sizing, index: usize, groups: &[(&str, &[&str])]) -> Result<Ban
     })
 }
 
-/// A vertical line that may lie anywhere from `lo` to `hi`, over y0 to y1.
+/// A fold adds a ring and a channel to the height, so only a band longer than this many times
+/// every band left whole is folded.
+const FOLD_RATIO: f64 = 1.25;
+
+/// Which bands to fold, taken from the longest down: each that can be folded and is longer
+/// than FOLD_RATIO times the next. The longest band left whole then sets the width.
+fn folded(widths: &[Nm], foldable: &[bool]) -> Vec<bool> {
+    let mut order: Vec<usize> = (0..widths.len()).collect();
+    order.sort_by_key(|&i| (std::cmp::Reverse(widths[i]), i));
+    let mut out = vec![false; widths.len()];
+    for pair in order.windows(2) {
+        let (longest, next) = (pair[0], pair[1]);
+        if !foldable[longest] || widths[longest] as f64 <= FOLD_RATIO * widths[next] as f64 {
+            break;
+        }
+        out[longest] = true;
+    }
+    out
+}
+
+/// Cuts a run of `count` units into the fewest rows of consecutive units that fit in `limit`,
+/// or in the widest unit where one alone is wider, and of those cuts the one whose widest row
+/// is narrowest. `width(a, b)` is the width of a row of units a to b - 1. Returns the end of
+/// each row.
+fn split(count: usize, limit: Nm, width: impl Fn(usize, usize) -> Nm) -> Vec<usize> {
+    let bound = (0..count).map(|i| width(i, i + 1)).fold(limit, Nm::max);
+
+    // every cut into a given number of rows, by the ends of the rows
+    fn cuts(start: usize, count: usize, rows: usize, ends: &mut Vec<usize>, each: &mut dyn FnMut(&[usize])) {
+        if rows == 1 {
+            ends.push(count);
+            each(ends);
+            ends.pop();
+            return;
+        }
+        for end in start + 1..=count - (rows - 1) {
+            ends.push(end);
+            cuts(end, count, rows - 1, ends, each);
+            ends.pop();
+        }
+    }
+
+    for rows in 1..=count {
+        let mut best: Option<(Nm, Vec<usize>)> = None;
+        cuts(0, count, rows, &mut Vec::new(), &mut |ends| {
+            let starts = std::iter::once(0).chain(ends.iter().copied());
+            let widest = starts.zip(ends).map(|(a, &b)| width(a, b)).max().expect("a cut has rows");
+            if widest <= bound && best.as_ref().map_or(true, |(w, _)| widest < *w) {
+                best = Some((widest, ends.to_vec()));
+            }
+        });
+        if let Some((_, ends)) = best {
+            return ends;
+        }
+    }
+    unreachable!("one unit a row fits the widest unit")
+}
+
+/// The groups of a row that holds units a to b - 1 of a band, run backwards when `back`.
+fn row_groups(units: &[(usize, Vec<&'static str>)], bodies: &[&'static str], a: usize, b: usize, back: bool) -> Vec<Group> {
+    let mut picked: Vec<&(usize, Vec<&'static str>)> = units[a..b].iter().collect();
+    if back {
+        picked.reverse();
+    }
+    let mut out: Vec<(usize, Vec<&'static str>)> = Vec::new();
+    for (group, names) in picked {
+        match out.last_mut() {
+            Some((last, devices)) if last == group => devices.extend(names),
+            _ => out.push((*group, names.clone())),
+        }
+    }
+    out.into_iter().map(|(group, names)| (bodies[group], names)).collect()
+}
+
+/// Draws a band folded into rows that fit in `limit`, from the top down. The last unit's row
+/// is at the bottom and each row above runs back over the one below it, so that devices
+/// either side of a fold stand one above the other.
+fn fold(sizing: &Sizing, index: usize, groups: &[Group], limit: Nm) -> Result<Vec<Band>, String> {
+    let name = format!("buf_ab_band{index}");
+    let bodies: Vec<&'static str> = groups.iter().map(|g| g.0).collect();
+    let units: Vec<(usize, Vec<&'static str>)> = groups
+        .iter()
+        .enumerate()
+        .flat_map(|(g, (_, names))| units(sizing, names).into_iter().map(move |u| (g, u)))
+        .collect();
+
+    // width of every run of units
+    let count = units.len();
+    let mut widths = vec![vec![0; count + 1]; count + 1];
+    for a in 0..count {
+        for b in a + 1..=count {
+            widths[a][b] = band(sizing, &name, &row_groups(&units, &bodies, a, b, false))?.outline.width();
+        }
+    }
+    let ends = split(count, limit, |a, b| widths[a][b]);
+
+    let mut rows = Vec::new();
+    let starts = std::iter::once(0).chain(ends.iter().copied());
+    for (row, (a, &b)) in starts.zip(&ends).enumerate() {
+        let back = (ends.len() - 1 - row) % 2 == 1;
+        let letter = (b'a' + row as u8) as char;
+        rows.push(band(sizing, &format!("{name}{letter}"), &row_groups(&units, &bodies, a, b, back))?);
+    }
+    Ok(rows)
+}
+
+/// A vertical line that may lie anywhere from `lo` to `hi`, over y0 to y1. A wide column
+/// belongs to a high-impedance node.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 struct Column {
     lo: Nm,
     hi: Nm,
     y0: Nm,
     y1: Nm,
+    wide: bool,
 }
 
 impl Column {
     fn fixed(x: Nm, y0: Nm, y1: Nm) -> Column {
-        Column { lo: x, hi: x, y0, y1 }
+        Column { lo: x, hi: x, y0, y1, wide: false }
+    }
+
+    /// Two lines placed at xa and xb would come closer than `pitch` along a common stretch.
+    fn within(&self, xa: Nm, other: &Column, xb: Nm, pitch: Nm) -> bool {
+        (xa - xb).abs() < pitch && self.y0 < other.y1 + END_SPACE && other.y0 < self.y1 + END_SPACE
     }
 
     /// Two lines placed at xa and xb would come too close.
     fn clash(&self, xa: Nm, other: &Column, xb: Nm) -> bool {
-        (xa - xb).abs() < COLUMN_PITCH && self.y0 < other.y1 + END_SPACE && other.y0 < self.y1 + END_SPACE
+        self.within(xa, other, xb, COLUMN_PITCH)
+    }
+
+    /// A wide line at xa or xb would come nearer the other than NODE_PITCH.
+    fn crowds(&self, xa: Nm, other: &Column, xb: Nm) -> bool {
+        (self.wide || other.wide) && self.within(xa, other, xb, NODE_PITCH)
     }
 }
 
@@ -488,7 +623,8 @@ fn columns(items: &[Column], fixed: &[(Nm, Column)]) -> Result<Vec<Nm>, usize> {
 }
 
 /// Places each column as near as it can to the x it wants, narrow ranges first, which
-/// shortens the tracks but can fail where `columns` would not.
+/// shortens the tracks but can fail where `columns` would not. A wide column keeps
+/// NODE_PITCH from the others where its range leaves room for it, and COLUMN_PITCH where not.
 fn columns_near(items: &[Column], fixed: &[(Nm, Column)], wanted: &[Nm]) -> Result<Vec<Nm>, usize> {
     let mut order: Vec<usize> = (0..items.len()).collect();
     order.sort_by_key(|&i| (items[i].hi - items[i].lo, items[i].hi));
@@ -498,12 +634,12 @@ fn columns_near(items: &[Column], fixed: &[(Nm, Column)], wanted: &[Nm]) -> Resu
         let c = &items[i];
         let beside: Vec<&(Nm, Column)> = placed.iter().filter(|(_, p)| c.y0 < p.y1 + END_SPACE && p.y0 < c.y1 + END_SPACE).collect();
         let mut candidates = vec![wanted[i].clamp(c.lo, c.hi), c.lo, c.hi];
-        candidates.extend(beside.iter().flat_map(|(x, _)| [x - COLUMN_PITCH, x + COLUMN_PITCH]));
+        candidates.extend(beside.iter().flat_map(|(x, _)| [x - COLUMN_PITCH, x + COLUMN_PITCH, x - NODE_PITCH, x + NODE_PITCH]));
         let x = candidates
             .into_iter()
             .filter(|x| c.lo <= *x && *x <= c.hi)
             .filter(|x| beside.iter().all(|(p, other)| !c.clash(*x, other, *p)))
-            .min_by_key(|x| ((x - wanted[i]).abs(), *x))
+            .min_by_key(|x| (beside.iter().any(|(p, other)| c.crowds(*x, other, *p)), (x - wanted[i]).abs(), *x))
             .ok_or(i)?;
         out[i] = Some(x);
         placed.push((x, *c));
@@ -541,14 +677,21 @@ fn reach(terminals: &[&Terminal]) -> (Nm, Nm) {
     (x0, x1.max(x0 + PAD_LENGTH))
 }
 
-/// The drop of a terminal to its track, as a column.
-fn drop_column(t: &Terminal, track: Nm) -> Column {
-    Column { lo: t.lo, hi: t.hi, y0: track - VIA_END, y1: t.y + VIA_END }
+/// Length of a net's tracks in all with its spine at x. Each channel is given by the
+/// greatest left end and the least right end of its terminals, since its track runs from the
+/// spine to the nearest point of each terminal.
+fn track_length(reaches: &[(Nm, Nm)], x: Nm) -> Nm {
+    reaches.iter().map(|&(lo, hi)| x.max(lo) - x.min(hi)).sum()
 }
 
-/// The Metal3 pad of a spine on a track, as a column.
-fn spine_pad(x: Nm, track: Nm) -> (Nm, Column) {
-    (x, Column::fixed(x, track - PAD_LENGTH / 2, track + PAD_LENGTH / 2))
+/// The drop of a terminal to its track, as a column.
+fn drop_column(t: &Terminal, track: Nm) -> Column {
+    Column { lo: t.lo, hi: t.hi, y0: track - VIA_END, y1: t.y + VIA_END, wide: high_impedance(&t.net) }
+}
+
+/// The Metal3 pad of a net's spine on a track, as a column.
+fn spine_pad(net: &str, x: Nm, track: Nm) -> (Nm, Column) {
+    (x, Column { wide: high_impedance(net), ..Column::fixed(x, track - PAD_LENGTH / 2, track + PAD_LENGTH / 2) })
 }
 
 /// Draws a Metal2 track from x0 to x1, at least long enough for the minimum area.
@@ -588,18 +731,14 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
     let rref_extent = rref.own_extent().expect("the resistor has shapes");
     db.add(rref);
 
-    // bands, and the resistor in one of its own below them
-    let mut bands = Vec::new();
-    for (index, groups) in BANDS.iter().enumerate() {
-        bands.push(band(sizing, index, groups)?);
-    }
+    // the resistor in a band of its own below the others
     let mut cell = LayoutCell::new(&format!("buf_ab_band{}", BANDS.len()));
     cell.place(RESISTOR_CELL, "RREF", Point::new(0, 0));
     let terminals: Vec<Terminal> = ends
         .iter()
         .map(|(net, head, reach)| Terminal::on(net, Rect::new(head.x0, head.y0, head.x1 + reach, head.y1), true))
         .collect();
-    bands.push(Band {
+    let resistor_band = Band {
         cell,
         bottom: terminals.iter().map(Terminal::pad_bottom).min().expect("the resistor has ends").min(rref_extent.y0),
         terminals,
@@ -607,16 +746,61 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
         top: rref_extent.y1,
         right: rref_extent.x1,
         quiet: None,
-    });
+    };
+
+    // every band drawn whole, for its width. The input's band and a band of one device are
+    // never folded.
+    let groups: Vec<Vec<Group>> = BANDS.iter().map(|b| b.iter().map(|(body, names)| (*body, names.to_vec())).collect()).collect();
+    let mut wholes = Vec::new();
+    let mut widths = Vec::new();
+    let mut foldable = Vec::new();
+    for (index, band_groups) in groups.iter().enumerate() {
+        let whole = band(sizing, &format!("buf_ab_band{index}"), band_groups)?;
+        let rows: usize = band_groups.iter().map(|(_, names)| units(sizing, names).len()).sum();
+        widths.push(whole.outline.width());
+        foldable.push(rows > 1 && whole.quiet.is_none());
+        wholes.push(whole);
+    }
+    widths.push(resistor_band.outline.width());
+    foldable.push(false);
+    let folds = folded(&widths, &foldable);
+    let limit = (0..widths.len()).filter(|&i| !folds[i]).map(|i| widths[i]).max().expect("some band stays whole");
+
+    // bands from the top down, the rows of a fold under one index
+    let mut bands = Vec::new();
+    let mut fold_of: Vec<Option<usize>> = Vec::new();
+    for (index, whole) in wholes.into_iter().enumerate() {
+        if folds[index] {
+            let rows = fold(sizing, index, &groups[index], limit)?;
+            fold_of.extend(rows.iter().map(|_| Some(index)));
+            bands.extend(rows);
+        } else {
+            bands.push(whole);
+            fold_of.push(None);
+        }
+    }
+    bands.push(resistor_band);
+    fold_of.push(None);
     let quiet_bands: Vec<usize> = (0..bands.len()).filter(|&i| bands[i].quiet.is_some()).collect();
     if quiet_bands.len() != 1 {
         return Err(format!("the gates of {QUIET} lie in {} bands, not one", quiet_bands.len()));
     }
 
-    // right edges aligned
+    // right edges aligned, and the rows of a fold aligned at the fold with their widest row
+    // at the others' right edge
     let right = bands.iter().map(|b| b.right).max().expect("buf_ab has bands");
     let edge = right + EDGE_CLEAR + PIN_LENGTH;
-    let shifts: Vec<Nm> = bands.iter().map(|b| right - b.right).collect();
+    let span = |fold: usize| -> Nm {
+        (0..bands.len()).filter(|&k| fold_of[k] == Some(fold)).map(|k| bands[k].right - bands[k].outline.x0).max().expect("a fold has rows")
+    };
+    let shifts: Vec<Nm> = bands
+        .iter()
+        .zip(&fold_of)
+        .map(|(b, fold)| match fold {
+            Some(f) => right - span(*f) - b.outline.x0,
+            None => right - b.right,
+        })
+        .collect();
     let left = bands.iter().zip(&shifts).map(|(b, shift)| b.outline.x0 + shift).min().expect("buf_ab has bands");
 
     // channels of every net, and the nets on more than one
@@ -702,6 +886,7 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
         top.place(&b.cell.name, &format!("B{index}"), origin);
         bands_drawn.push(b.cell);
     }
+    let names: Vec<String> = bands_drawn.iter().map(|c| c.name.clone()).collect();
     for cell in bands_drawn {
         db.add(cell);
     }
@@ -732,6 +917,13 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
             .flat_map(|&k| terminals[k].iter().filter(|t| t.net == *net).map(|t| (t.lo + t.hi) / 2))
             .collect();
         middles.sort();
+        let reaches: Vec<(Nm, Nm)> = channels
+            .iter()
+            .map(|&k| {
+                let own = terminals[k].iter().filter(|t| t.net == *net);
+                (own.clone().map(|t| t.lo).max().expect("a channel has terminals"), own.map(|t| t.hi).min().expect("a channel has terminals"))
+            })
+            .collect();
         let target = middles[middles.len() / 2] / GRID * GRID;
         let crosses_quiet = low - VIA_END < quiet.y + LINE && quiet.y - LINE < high + VIA_END;
         let fits = |x: Nm| -> bool {
@@ -748,17 +940,20 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
             clear_of_spines
                 && channels.iter().zip(&ys).all(|(&k, &ty)| {
                     let mut with = fixed[k].clone();
-                    with.push(spine_pad(x, ty));
+                    with.push(spine_pad(net, x, ty));
                     columns(&drops(k, &tracks), &with).is_ok()
                 })
         };
+        // shortest tracks first, and of equal ones the nearest the target
         let step = 5 * GRID;
-        let x = (0..4000)
-            .flat_map(|i| [target + i * step, target - (i + 1) * step])
+        let mut candidates: Vec<Nm> = (0..4000).flat_map(|i| [target + i * step, target - (i + 1) * step]).collect();
+        candidates.sort_by_key(|&x| track_length(&reaches, x));
+        let x = candidates
+            .into_iter()
             .find(|&x| fits(x))
             .ok_or(format!("no place for the spine of {net} near x = {target} nm"))?;
         for (&k, &ty) in channels.iter().zip(&ys) {
-            fixed[k].push(spine_pad(x, ty));
+            fixed[k].push(spine_pad(net, x, ty));
         }
         spines.push((net.clone(), x, low, high));
     }
@@ -783,7 +978,7 @@ pub fn layout(sizing: &Sizing, db: &mut LayoutDb) -> Result<(), String> {
             .collect();
         let xs = columns_near(&items, &fixed[k], &wanted).or_else(|_| columns(&items, &fixed[k])).map_err(|i| {
             let t = &terminals[k][i];
-            format!("band {k} has no column for the drop of {} between {} and {} nm", t.net, t.lo, t.hi)
+            format!("{} has no column for the drop of {} between {} and {} nm", names[k], t.net, t.lo, t.hi)
         })?;
         for (t, &x) in terminals[k].iter().zip(&xs) {
             let at = Point::new(x, t.y);
@@ -851,7 +1046,7 @@ mod tests {
     use super::*;
 
     fn free(lo: Nm, hi: Nm) -> Column {
-        Column { lo, hi, y0: 0, y1: 1000 }
+        Column { lo, hi, y0: 0, y1: 1000, wide: false }
     }
 
     #[test]
@@ -880,7 +1075,7 @@ mod tests {
         let xs = columns(&[free(300, 2000)], &fixed).unwrap();
         println!("beside a fixed column: {xs:?}");
         assert_eq!(xs, vec![950]);
-        let above = Column { lo: 300, hi: 2000, y0: 1000 + END_SPACE, y1: 3000 };
+        let above = Column { lo: 300, hi: 2000, y0: 1000 + END_SPACE, y1: 3000, wide: false };
         assert_eq!(columns(&[above], &fixed).unwrap(), vec![300]);
         let touching = Column { y0: 1000 + END_SPACE - 5, ..above };
         assert_eq!(columns(&[touching], &fixed).unwrap(), vec![950]);
@@ -911,6 +1106,90 @@ mod tests {
         println!("single contacts {single:?}, arrays {arrays:?}");
         assert_eq!(arrays, vec![(Point::new(100, 0), 1, 3)]);
         assert_eq!(single.len(), 2);
+    }
+
+    #[test]
+    fn only_a_band_past_the_ratio_folds() {
+        let both = [true, true];
+        let at = folded(&[100_000, 80_000], &both);
+        let past = folded(&[100_005, 80_000], &both);
+        let swapped = folded(&[80_000, 100_005], &both);
+        println!("at the ratio {at:?}, one step past {past:?}, in the other order {swapped:?}");
+        assert_eq!(at, vec![false, false]);
+        assert_eq!(past, vec![true, false]);
+        assert_eq!(swapped, vec![false, true]);
+    }
+
+    #[test]
+    fn folds_stop_at_a_band_that_cannot_fold() {
+        let stopped = folded(&[300_000, 200_000, 100_000], &[false, true, true]);
+        let chained = folded(&[300_000, 200_000, 100_000], &[true, true, true]);
+        println!("longest fixed {stopped:?}, all foldable {chained:?}");
+        assert_eq!(stopped, vec![false, false, false]);
+        assert_eq!(chained, vec![true, true, false]);
+    }
+
+    /// Width of a row of units of the given widths, 1000 nm apart.
+    fn row_width(units: &[Nm]) -> impl Fn(usize, usize) -> Nm + '_ {
+        move |a, b| units[a..b].iter().sum::<Nm>() + 1000 * (b - a - 1) as Nm
+    }
+
+    #[test]
+    fn split_takes_the_fewest_rows_then_the_narrowest() {
+        let boost = [20_000, 40_000, 40_000, 20_000, 3_000, 3_000];
+        let ends = split(boost.len(), 81_000, row_width(&boost));
+        println!("boost band in 81 um: rows end at {ends:?}");
+        assert_eq!(ends, vec![2, 6]);
+
+        let even = [10_000; 4];
+        let ends = split(even.len(), 31_000, row_width(&even));
+        println!("four equal units in 31 um: rows end at {ends:?}");
+        assert_eq!(ends, vec![2, 4]);
+        assert_eq!(split(even.len(), 43_000, row_width(&even)), vec![4]);
+        assert_eq!(split(even.len(), 42_999, row_width(&even)), vec![2, 4]);
+    }
+
+    #[test]
+    fn split_lets_a_unit_wider_than_the_limit_stand_alone() {
+        let units = [50_000, 90_000, 50_000];
+        let ends = split(units.len(), 60_000, row_width(&units));
+        println!("a 90 um unit in 60 um: rows end at {ends:?}");
+        assert_eq!(ends, vec![1, 2, 3]);
+        let units = [20_000, 90_000, 20_000, 30_000];
+        assert_eq!(split(units.len(), 60_000, row_width(&units)), vec![1, 2, 4]);
+    }
+
+    #[test]
+    fn a_row_that_runs_back_keeps_its_groups_together() {
+        let units = vec![(0, vec!["A"]), (0, vec!["B"]), (1, vec!["C", "D"]), (2, vec!["E"])];
+        let bodies = ["VDD", "VSS", "VDD"];
+        let forward = row_groups(&units, &bodies, 1, 4, false);
+        let back = row_groups(&units, &bodies, 0, 3, true);
+        println!("forward {forward:?}, back {back:?}");
+        assert_eq!(forward, vec![("VDD", vec!["B"]), ("VSS", vec!["C", "D"]), ("VDD", vec!["E"])]);
+        assert_eq!(back, vec![("VSS", vec!["C", "D"]), ("VDD", vec!["B", "A"])]);
+    }
+
+    #[test]
+    fn track_length_runs_from_the_spine_to_the_nearest_point() {
+        let reaches = [(0, 1000), (5000, 4000)];
+        for (x, length) in [(500, 4500), (1000, 4000), (4000, 4000), (4500, 4500), (6000, 7000), (-1000, 7000)] {
+            println!("spine at {x}: {} nm of track", track_length(&reaches, x));
+            assert_eq!(track_length(&reaches, x), length);
+        }
+    }
+
+    #[test]
+    fn a_wide_column_keeps_the_node_pitch_where_it_has_room() {
+        let fixed = [(0, Column::fixed(0, 0, 1000))];
+        let roomy = Column { wide: true, ..free(0, 5000) };
+        let tight = Column { wide: true, ..free(0, 1000) };
+        let plain = free(0, 5000);
+        let xs: Vec<Nm> = [roomy, tight, plain].iter().map(|c| columns_near(&[*c], &fixed, &[0]).unwrap()[0]).collect();
+        println!("wide with room {}, wide in 1 um {}, plain {}", xs[0], xs[1], xs[2]);
+        assert_eq!(xs, vec![NODE_PITCH, COLUMN_PITCH, COLUMN_PITCH]);
+        let beside_wide = [(0, Column { wide: true, ..Column::fixed(0, 0, 1000) })];
+        assert_eq!(columns_near(&[plain], &beside_wide, &[0]).unwrap(), vec![NODE_PITCH]);
     }
 
     #[test]

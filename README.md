@@ -647,13 +647,30 @@ resistor lies on its side in a band of its own at the bottom.
 | 8 | MS2, MS3, MR1, MR2, MV3, MV4 |
 | 9 | RREF |
 
+A band much longer than the others is folded into rows, so that the cell is as wide as the
+longest band drawn whole. The compiler first draws every band whole. Taken from the longest
+down, a band is folded while it is more than 1.25 times as long as the next one, because each
+fold adds a ring and a channel to the height. The input's band (3), the resistor and a band
+of one device are never folded. The fold cuts the band between devices into the fewest rows
+that fit in the longest band left whole, where a device longer than that gets a row of its
+own, and of those cuts it takes the one whose longest row is shortest. The last row stays at
+the bottom, and each row above runs back over the one below it with their left ends aligned,
+as a strip folded over, so that the devices either side of a cut stand one above the other.
+Every row is a band with its own ring and channel, named after its band with a letter.
+
+At the present sizes only band 1 is folded, as it is 128.90 µm long against 81.02 µm for
+band 7. Band 1a holds MBST2 and DRZ, and band 1b below it MBST1, DRY, MRY2 and MRX1, so MBST2
+stands straight over MBST1 and DRZ over DRY, each pair on Activs of the same span and in the
+same orientation. The cell is then as wide as band 7 and its pins.
+
 Every gate bar, drain bus and source bus drops on Metal3 to a Metal2 track in the channel
 below its band. Tracks whose spans do not overlap share a row, and a net on more than one
-channel joins its tracks through a Metal4 spine near the middle of its terminals. Each drop
-lands as near as it can to its net's spine, which keeps the tracks short. The drain and
-source buses of a device keep an empty bus position between them, and the spines of the
-high-impedance nodes (dpa, dnat, dnbt, dpb, ry, rz, rx, cp and cn) keep 1.35 µm from every
-other spine.
+channel joins its tracks through a Metal4 spine. The spine stands where the net's tracks are
+shortest in all, and of such places the one nearest the middle of its terminals. Each drop
+lands as near as it can to its net's spine. The drain and source buses of a device keep an
+empty bus position between them. The spines of the high-impedance nodes (dpa, dnat, dnbt,
+dpb, ry, rz, rx, cp and cn) keep 1.35 µm from every other spine, and their drops keep the same
+distance from other drops wherever the bar or bus is long enough for it.
 
 The input is wired apart from all of this. M1P stands at the right end of the P pair and M1N
 just right of it, at the right of band 3. Their gate bars rise on Metal2 to one line above
@@ -674,27 +691,57 @@ every other net, and names the largest couplings:
 
 ```
 signoff extract signoff/dac8.toml buf_ab
-build/venv/bin/python checks/net_caps.py build/extracted/buf_ab.spice INP dpa dnat ry rz
+build/venv/bin/python checks/net_caps.py build/extracted/buf_ab.spice INP dpa dnat ry rz rx cp
 ```
 
 A missing netlist, a capacitor line without a numeric value, a netlist without capacitors and
 a net without a capacitor each stop it with exit 1. The total it prints equals the sign-off
-figure buf_ab.wiring_fF. The previous layout drew the earlier sizes, without MDNC2.
+figure buf_ab.wiring_fF.
 
-| figure | previous layout | this layout |
+The first drawn buffer (attempt 1) was 88.09 µm × 140.83 µm, with 1247.3 fF of wiring and
+16.29 fF on INP. With the boost devices at 9 and 5 fingers the cell was 83.77 µm × 136.34 µm
+with 751.3 fF of wiring. At 16 and 8 fingers band 1 in one row made it 131.37 µm wide, and the
+fold brings it back to the width of band 7. Both columns below are of the present sizes, from
+`make all && signoff run signoff/dac8.toml --only drc,lvs,pex,lef` (which passes drc, lvs, pex
+and lef for buf_ab) and the commands above:
+
+| figure | band 1 in one row | band 1 folded |
 |---|---|---|
-| cell | 88.09 µm × 140.83 µm | 83.77 µm × 136.34 µm |
-| buf_ab.wiring_fF | 1247.3 fF | 751.3 fF |
-| INP | 16.29 fF | 4.04 fF |
-| dpa | 59.94 fF | 36.69 fF |
-| dnat | 87.69 fF | 34.28 fF |
-| ry | 86.99 fF | 31.03 fF |
-| rz | 67.30 fF | 21.75 fF |
+| cell | 131.37 µm × 138.355 µm | 83.49 µm × 147.715 µm |
+| buf_ab.area_um2 | 18,176 µm² | 12,333 µm² |
+| buf_ab.wiring_fF | 800.2 fF | 785.0 fF |
+| INP | 4.03 fF | 4.03 fF |
+| dpa | 35.97 fF | 34.95 fF |
+| dnat | 33.02 fF | 29.02 fF |
+| ry | 41.16 fF | 35.32 fF |
+| rz | 36.04 fF | 34.97 fF |
+| rx | 13.97 fF | 13.76 fF |
+| cp | 46.73 fF | 40.80 fF |
+
+The input's band and its wiring are the same in both. The fold shortens the tracks of the
+boost band, most of all cp, whose track ran 53 µm along both boost devices in one row. With
+the fold alone, on the earlier routing, rz rose to 40.44 fF and rx to 14.49 fF. The spine of
+rz grew by the added row and stood 1.35 µm from that of ry, and rz coupled 4.16 fF to cp and
+1.85 fF to rx. The spines now stand where the tracks are shortest, and the drops of the
+high-impedance nodes keep the wider pitch, which brings every node below its figure in one
+row.
+
+`signoff sim signoff/dac8.toml buffer_slew --corner slow` and `signoff sim signoff/dac8.toml
+buffer_ac --corner fast` gave these figures on the extracted cell of each layout:
+
+| figure | band 1 in one row | band 1 folded | row |
+|---|---|---|---|
+| slew rate at slow, rising | 2.228 V/µs | 2.259 V/µs | ≥ 1.5 V/µs |
+| slew rate at slow, falling | 1.589 V/µs | 1.718 V/µs | ≥ 1.5 V/µs |
+| loop gain at fast, least of the 7 | 65.06 dB | 65.06 dB | ≥ 60 dB |
+| unity-gain frequency at fast, least of the 7 | 0.648 MHz | 0.665 MHz | |
+| phase margin at fast, least of the 7 | 70.50° | 70.54° | ≥ 60° |
+| C_in at INP at fast | 10.22 fF | 10.23 fF | ≤ 4.0 fF, unmet |
 
 Most of what remains on the gate nodes belongs to the gates themselves. In the extraction of
 mirror_p, the gate net IN couples 10.0 fF to its well over ten fingers of W = 1 µm and
 L = 2 µm, and dpa (16 such fingers) couples 14.5 fF to VDD, dnat (16) 19.4 fF to VSS. Of the
-4.04 fF on INP, 1.26 fF is to cp, the well under M1P.
+4.03 fF on INP, 1.26 fF is to cp, the well under M1P.
 
 ## Commands
 
@@ -834,7 +881,7 @@ independent descriptions. Every generated file says so in its first line, with t
 made it. Every view must stay under 50 KB. `make size-check` prints the largest view and fails at
 80 % of that limit (40,960 bytes), which leaves room for a wider bank. Guard rings place their
 contacts as GDS arrays of one contact cell, so the largest one-cell GDS of `make` is
-buf_ab_band1 at 28,456 bytes, next to cdac_half at 28,082 bytes.
+cdac_half at 28,082 bytes, next to buf_ab_band3 at 19,552 bytes.
 
 ## Checks
 
