@@ -99,9 +99,9 @@ of work, so most covers name the later step that builds them.
        the current checked at fast, and the budget has a slow column.
      - Built for the buffer. The reference is a β-multiplier with rppd (RREF, 40 segments) on its
        own supply VDDR. Rows ``buffer_iq`` (≤ 3.7 µA) and ``buffer_iref`` (≤ 0.4 µA) at tt gave
-       3.63 and 0.291 µA. At slow and fast the buffer draws 2.63 and 5.36 µA and the reference
+       3.63 and 0.283 µA. At slow and fast the buffer draws 2.63 and 5.36 µA and the reference
        0.206 and 0.413 µA (``signoff sim`` of buffer_dc), against the plan's 2.7, 5.3, 0.3 and
-       0.58 µA, so the buffer is 1.2 % over its fast budget. The slew at slow is 2.23 and 1.59
+       0.58 µA, so the buffer is 1.2 % over its fast budget. The slew at slow is 2.26 and 1.72
        V/µs. Supply current and settling at the block stay open as ``dac8:spec:supply_current``
        and ``dac8:spec:settling``.
    * - R7
@@ -126,8 +126,8 @@ of work, so most covers name the later step that builds them.
      - Not met. The buffer slews by adaptive tails: a rectifier adds the difference of the up and
        down currents to the tail until MLIM holds it. That current does not depend on the
        input devices' width, and a quarter-width input device still carries it at the overdrive
-       of a large step. Fault 3 (tests/faults/quarter_pair.patch) gives 2.28 and 1.60 V/µs at
-       slow against 2.23 and 1.59 V/µs for the design, so its entries against
+       of a large step. Fault 3 (tests/faults/quarter_pair.patch) gives 2.30 and 1.73 V/µs at
+       slow against 2.26 and 1.72 V/µs for the design, so its entries against
        ``buffer_slew_up`` and ``buffer_slew_down`` stand in signoff/pending as misses. The
        design was not slowed to catch it. Its settling entry comes with step 5.
    * - R9
@@ -241,8 +241,8 @@ drawn half).
      - medium
      - Every guard ring places its contacts as GDS arrays of one contact cell, and every view
        stays below 80 % of the limit.
-     - The bank ring is 1 158 bytes, and the largest one-cell GDS is buf_ab_band1 at 28 456
-       bytes, next to cdac_half at 28 082 bytes (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
+     - The bank ring is 1 158 bytes, and the largest one-cell GDS is cdac_half at 28 082
+       bytes (``tremmet build specs/dac8.spec``). ``every_one_cell_gds_is_under_its_budget`` and
        ``make size-check`` fail at 40 960 bytes. At 10 bits the largest is cdac_tracks at
        35 706 bytes.
 
@@ -268,7 +268,7 @@ level, and the reset bench's comparison of solvers covers F4.
      - high
      - The buffer's own transfer INL within ±0.7 LSB over 40 samples, a systematic step below
        1 mV, PMOS wells on their own source, inputs of 4 to 7 µm².
-     - Built. Row ``buffer_inl`` (±0.7 LSB, 40 samples at tt) gave −0.634 / +0.577 LSB on the
+     - Built. Row ``buffer_inl`` (±0.7 LSB, 40 samples at tt) gave −0.545 / +0.599 LSB on the
        extracted buf_ab with inputs of 6 µm², and the nominal transfer is within ±0.023 LSB at
        every corner. Most of the step came from the cross mirrors, not the input pairs (P12).
        The top-level rows inl and dnl come with step 5.
@@ -418,7 +418,7 @@ run, and the table names that run.
      - medium
      - The cross mirrors grew to two fingers of 2 µm × 4 µm.
      - ``buffer_inl`` over 40 samples: the worst schematic INL went from 0.70 to 0.61 LSB, and
-       the extracted cell gave −0.634 / +0.577 LSB.
+       the extracted cell gave −0.545 / +0.599 LSB.
    * - P13
      - ngspice finds no operating point of the buffer at mid-range from scratch at slow, and
        its transient op then ran for more than ten minutes.
@@ -435,6 +435,6 @@ run, and the table names that run.
      - The drawn loop gain is 16/8 · 1/2 = 1.0, so a full slew runs at MLIM's current. Near
        balance the rectifier stays in its dead zone, and sweeps of the follower up and down
        over the whole supply at three corners gave the same largest current both ways.
-     - ``buffer_slew_down``: 1.59 V/µs at slow on the extracted cell.
+     - ``buffer_slew_down``: 1.72 V/µs at slow on the extracted cell.
 
 The tables are kept up to date as each step of the order of work lands.

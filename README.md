@@ -369,14 +369,14 @@ two PMOS diodes MV1 and MV2 below VDDR with the sink MV3 make vref.
 | figure | slow | tt | fast | row |
 |---|---|---|---|---|
 | loop gain at 1 Hz, least of 7 inputs over the range | 66.2 dB | 66.5 dB | 65.1 dB | ≥ 60 dB |
-| unity-gain frequency, least of the 7 | 0.542 MHz | 0.576 MHz | 0.648 MHz | ≥ 0.5 MHz at slow |
-| phase margin, least of the 7 | 76.2° | 73.8° | 70.5° | ≥ 60° |
-| slew rate, rising and falling | 2.23, 1.59 V/µs | 2.33, 2.62 V/µs | 2.86, 2.90 V/µs | ≥ 1.5 V/µs |
+| unity-gain frequency, least of the 7 | 0.565 MHz | 0.598 MHz | 0.665 MHz | ≥ 0.5 MHz at slow |
+| phase margin, least of the 7 | 76.3° | 73.6° | 70.5° | ≥ 60° |
+| slew rate, rising and falling | 2.26, 1.72 V/µs | 2.39, 2.62 V/µs | 2.90, 2.89 V/µs | ≥ 1.5 V/µs |
 | C_in at INP, mid-range | 17.9 fF | 17.1 fF | 10.2 fF | ≤ 4.0 fF at fast, unmet |
 | quiescent current, VDD, largest over the range | 2.63 µA | 3.63 µA | 5.36 µA | ≤ 3.7 µA at tt |
-| reference current, VDDR | 0.206 µA | 0.291 µA | 0.413 µA | ≤ 0.4 µA at tt |
+| reference current, VDDR | 0.206 µA | 0.283 µA | 0.413 µA | ≤ 0.4 µA at tt |
 | transfer INL, end-point, nominal | −0.012 / +0.004 LSB | −0.015 / +0.007 LSB | −0.022 / +0.023 LSB | |
-| transfer INL, 40 mismatch samples at tt | | −0.634 / +0.577 LSB (samples 23 and 4) | | ±0.7 LSB |
+| transfer INL, 40 mismatch samples at tt | | −0.545 / +0.599 LSB (both in sample 32) | | ±0.7 LSB |
 
 The rows judge the currents and the transfer at tt only, so the slow and fast columns of those
 three lines come from `signoff sim signoff/dac8.toml buffer_dc --corner slow --samples 0` and
@@ -386,7 +386,7 @@ everything else is inside.
 
 Hand checks of the figures that sign-off takes as printed are in Buffer benches. At slow the
 load current halfway up the rising step is 24.7 µA, which is 2.47 V/µs on 10 pF, against the
-2.23 V/µs averaged from 20 % to 80 %.
+2.26 V/µs averaged from 20 % to 80 %.
 
 ### Attempts
 
@@ -412,7 +412,7 @@ a unit of 3.6 µm, raises the bound to about 5.8 fF, which is still below attemp
 ### Fault 3
 
 The quarter-width fault sets both input pairs to a quarter of their width (tests/faults/
-quarter_pair.patch). It gives 2.28 and 1.60 V/µs at slow against 2.23 and 1.59 V/µs for the
+quarter_pair.patch). It gives 2.30 and 1.73 V/µs at slow against 2.26 and 1.72 V/µs for the
 design, so neither slew row fails, and both fault entries stand in signoff/pending as misses.
 The slewing tail is I_B/(1 − A) until MLIM holds it, which does not depend on the input
 devices' width. A quarter-width input device still carries that current at the overdrive a
@@ -589,7 +589,7 @@ was compared once with a hand calculation:
 | figure | bench | hand |
 |---|---|---|
 | unity-gain frequency at slow, low end (0.423 V), schematic | 0.591 MHz (`signoff sim signoff/dac8.toml buffer_ac --corner slow --schematic`) | Gm = ½ (gm(M2P)·(gm(MUP)/gm(DPA))·(gm(MNBC)/gm(DNB)) + gm(M1P)·gm(MDN)/gm(DNA)) = 37.9 µS from the .op, so Gm/(2π·10 pF) = 0.602 MHz |
-| rising slew at slow, extracted | 2.23 V/µs from 20 % to 80 % | 24.7 µA into the load halfway up, so 2.47 V/µs |
+| rising slew at slow, extracted | 2.26 V/µs from 20 % to 80 % | 24.7 µA into the load halfway up, so 2.47 V/µs |
 | loop gain against the follower's slope | see above | (A + A_cm)/(1 − A_cm) |
 | C_in | see Input capacitance | sum of the extracted and device capacitances |
 
