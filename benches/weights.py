@@ -12,6 +12,8 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linearity  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import BenchError, aborted, fail  # noqa: E402
 
 BITS = 8
 FULL_CODE = (1 << BITS) - 1
@@ -43,15 +45,6 @@ LOOP_SCRIPT = "benches/model_loop.py"
 LOOP_OSDI = "build/va/dac8.osdi"
 
 
-class BenchError(Exception):
-    """A failure that stops the bench, with the file, line and key where there is one."""
-
-
-def fail(path, message, line=None):
-    where = f"{path}:{line}" if line is not None else f"{path}"
-    raise BenchError(f"{where}: {message}")
-
-
 def spice_number(text):
     """Value of a SPICE number such as 2.0965e-17, 3u or 1.5meg, or None."""
     match = SPICE_NUMBER.fullmatch(text.strip())
@@ -69,7 +62,7 @@ def net_of(piece):
 
 
 def progress(message):
-    print(f"weights: {message}", file=sys.stderr)
+    spice_run.progress("weights", message)
 
 
 # Deck
@@ -158,35 +151,7 @@ def deck_text(header, netlist, vdd):
 
 
 def run_ngspice(deck, log):
-    progress(f"running ngspice on {deck}")
-    with open(log, "w") as out:
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", os.path.basename(deck)],
-                cwd=os.path.dirname(os.path.abspath(deck)),
-                stdout=out,
-                stderr=subprocess.STDOUT,
-            )
-        except OSError as error:
-            fail(deck, f"ngspice did not start: {error}")
-    if result.returncode != 0:
-        reason = first_error(log)
-        if reason:
-            fail(log, f"ngspice exited with {result.returncode}: {reason[1]}", reason[0])
-        fail(log, f"ngspice exited with {result.returncode}")
-
-
-def aborted(line):
-    return "Timestep too small" in line or "simulation(s) aborted" in line
-
-
-def first_error(log):
-    """Line number and text of the first error or abort in an ngspice log, or None."""
-    with open(log, errors="replace") as handle:
-        for number, line in enumerate(handle, 1):
-            if line.startswith("Error") or aborted(line):
-                return number, line.strip()
-    return None
+    spice_run.run_ngspice("weights", deck, log)
 
 
 def read_measures(log, names):
