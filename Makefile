@@ -23,7 +23,8 @@ $(BUILD)/.views: tremmet $(SPEC)
 
 # merge each signed cell with its subcells; the compiler lists them in signed.txt
 $(FULL): $(BUILD)/.views
-	for cell in $$(grep -v '^#' $(BUILD)/signed.txt); do \
+	cells=$$(grep -v '^#' $(BUILD)/signed.txt); [ -n "$$cells" ] || { echo "no signed cell in $(BUILD)/signed.txt"; exit 1; }; \
+	for cell in $$cells; do \
 		$(TREMMET) merge --top $$cell --out $(BUILD)/gds/full/$$cell.gds $(BUILD)/gds/cells/*.gds || exit 1; \
 	done
 	touch $@
@@ -54,8 +55,14 @@ views: all
 size-check: all $(VENV)/.installed
 	$(PYTHON) checks/view_size.py $(wildcard cells/*/*) $(wildcard $(BUILD)/cells/*/*) $(wildcard $(BUILD)/gds/cells/*.gds) $(wildcard gmid/tables/*)
 
+# rings and end dummies of every signed cell against its schematic, and the half's unit invariants
 gds-invariants: all $(VENV)/.installed
-	$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/cdac_half.gds --counts $(COUNTS)
+	cells=$$(grep -v '^#' $(BUILD)/signed.txt); [ -n "$$cells" ] || { echo "no signed cell in $(BUILD)/signed.txt"; exit 1; }; \
+	for cell in $$cells; do \
+		counts=; if [ $$cell = cdac_half ]; then counts="--counts $(COUNTS)"; fi; \
+		$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/$$cell.gds \
+			--schematic $(BUILD)/cells/$$cell/$$cell.spice $$counts || exit 1; \
+	done
 
 cargo-test:
 	cargo test --locked

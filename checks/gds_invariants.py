@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""GDS invariants of a capacitor DAC half"""
+"""GDS invariants of a capacitor DAC half and of transistor cells"""
 
 import argparse
 import os
@@ -40,7 +40,12 @@ NAMES = {
     2: "centroids and dummy ring",
     3: "guard rings",
     4: "branch lengths",
+    5: "end dummies",
 }
+
+# dummy fingers carry this label in the layout and this element name in the schematic
+DUMMY = "MDUMMY"
+MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos", re.IGNORECASE)
 SHOWN_PER_LINE = 5
 
 
@@ -214,6 +219,8 @@ class Half:
         self.layers["MIM"] = merge(drawn("MIM.drawing"))
         self.activ = drawn("Activ.drawing")
         self.psd = drawn("pSD.drawing")
+        self.text_layer = kit["TEXT.drawing"]
+        self._channels = None
 
         # give every conductor shape a node
         self.nets = Nets()
@@ -239,7 +246,7 @@ class Half:
         self.names = {}
         self.label_places = {}
         for label in self.labels:
-            if (label.layer, label.texttype) not in texts:
+            if (label.layer, label.texttype) not in texts or label.text == DUMMY:
                 continue
             point = (round(label.origin[0]), round(label.origin[1]))
             root = self.label_net(label.text, point, texts[(label.layer, label.texttype)])
@@ -252,6 +259,14 @@ class Half:
 
     def um(self, value):
         return value / self.micron
+
+    def channels(self):
+        """Returns the transistor channels, Activ under GatPoly, merged once and kept."""
+        if self._channels is None:
+            # merge the intersections again; clipper returns them in abutting pieces
+            poly = [shape.polygon for shape in self.layers["GatPoly"]]
+            self._channels = merge(gdstk.boolean(self.activ, poly, "and", precision=1))
+        return self._channels
 
     def where(self, point):
         """Formats a point in database units as um."""
@@ -427,39 +442,38 @@ def expected_units(counts):
     return expected
 
 
-def run(path, counts_path, top=None, say=None):
-    """Runs the four invariants; returns the problems and reports one line per check to say."""
+def run(path, counts_path=None, top=None, say=None, schematic_path=None):
+    """Runs the invariants that the inputs allow and returns the problems, reporting one line per
+    check to say: 1 to 4 on a capacitor half with its counts, 3 and 5 on a cell with its schematic."""
     say = say or (lambda line: None)
-    counts = read_counts(counts_path)
+    if counts_path is None and schematic_path is None:
+        raise CheckError(f"{path}: give the counts of a capacitor half, the schematic of a cell, or both")
+    counts = read_counts(counts_path) if counts_path is not None else None
     half = Half(path, top)
+    schematic = read_schematic(schematic_path, half.cell.name) if schematic_path is not None else None
 
-    # find the units and the nets they hang on
-    units = [Unit(half, mim) for mim in half.layers["MIM"]]
-    if not units:
-        raise CheckError(f"{path}: no unit capacitor (no MIM polygon)")
-    if "TOP" not in half.label_places:
-        raise CheckError(f"{path}: no TOP label in the top cell, so no unit can be active")
-    nets = {}
-    for name, expected in expected_units(counts).items():
-        roots = set(half.label_places.get(name, {}))
-        if not roots and expected > 0:
-            kind = "net" if name in ("BOFF", "VSS") else "bit"
-            inside = " (only inside subcells, whose labels are cell pins)" if name in half.inner_labels else ""
-            raise CheckError(f"{path}: {kind} label {name} is missing from the top cell{inside}")
-        nets[name] = roots
-    active = sum(unit.active for unit in units)
-    say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, "
-        f"{counts['bits']} bits, counts from {counts_path}")
+    checks = []
+    if counts is not None:
+        units, nets = half_groups(half, counts)
+        active = sum(unit.active for unit in units)
+        say(f"gds invariants: {path}, cell {half.cell.name}, {len(units)} units, {active} active, "
+            f"{counts['bits']} bits, counts from {counts_path}")
+        checks += [
+            (1, lambda: units_per_group(half, units, nets, counts)),
+            (2, lambda: centroids_and_ring(half, units, nets, counts)),
+            (3, lambda: guard_rings(half, schematic)),
+            (4, lambda: branch_lengths(half, units, nets, counts)),
+        ]
+    if schematic is not None:
+        say(f"gds invariants: {path}, cell {half.cell.name}, {len(half.channels())} transistor channels, "
+            f"schematic {schematic_path} with {schematic.dummies} dummy fingers")
+        if counts is None:
+            checks.append((3, lambda: guard_rings(half, schematic)))
+        checks.append((5, lambda: end_dummies(half, schematic)))
 
     problems = []
-    checks = [
-        (1, units_per_group),
-        (2, centroids_and_ring),
-        (3, guard_rings),
-        (4, branch_lengths),
-    ]
     for number, invariant in checks:
-        found, summary = invariant(half, units, nets, counts)
+        found, summary = invariant()
         if found:
             shown = "; ".join(found[:SHOWN_PER_LINE])
             more = f"; and {len(found) - SHOWN_PER_LINE} more" if len(found) > SHOWN_PER_LINE else ""
@@ -470,9 +484,103 @@ def run(path, counts_path, top=None, say=None):
     return problems
 
 
-def check(path, counts_path, top=None):
-    """Returns the problems of a GDS half; an empty list is a pass. Raises CheckError on unreadable input."""
-    return run(path, counts_path, top)
+def half_groups(half, counts):
+    """Returns the units of a half and the nets that its group labels name."""
+    units = [Unit(half, mim) for mim in half.layers["MIM"]]
+    if not units:
+        raise CheckError(f"{half.path}: no unit capacitor (no MIM polygon)")
+    if "TOP" not in half.label_places:
+        raise CheckError(f"{half.path}: no TOP label in the top cell, so no unit can be active")
+    nets = {}
+    for name, expected in expected_units(counts).items():
+        roots = set(half.label_places.get(name, {}))
+        if not roots and expected > 0:
+            kind = "net" if name in ("BOFF", "VSS") else "bit"
+            inside = " (only inside subcells, whose labels are cell pins)" if name in half.inner_labels else ""
+            raise CheckError(f"{half.path}: {kind} label {name} is missing from the top cell{inside}")
+        nets[name] = roots
+    return units, nets
+
+
+def check(path, counts_path=None, top=None, schematic_path=None):
+    """Returns the problems of a GDS cell; an empty list is a pass. Raises CheckError on unreadable input."""
+    return run(path, counts_path, top, schematic_path=schematic_path)
+
+
+class Schematic:
+    """What the checks take from a cell's schematic: whether it holds transistors, and its dummy fingers."""
+
+    def __init__(self, path, cell):
+        self.path = path
+        self.cell = cell
+        self.transistors = False
+        self.dummies = 0
+
+
+def whole(path, number, key, value):
+    if not re.fullmatch(r"[0-9]+", value):
+        raise CheckError(f"{path}:{number}: {key}={value} of {DUMMY} is not a whole number")
+    return int(value)
+
+
+def read_schematic(path, cell):
+    """Reads a SPICE file: transistors anywhere in it, and the dummy fingers (ng times m of each
+    element named MDUMMY) in the subcircuit of the cell."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot read the schematic ({error})") from error
+
+    # join continuation lines to the line they continue
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise CheckError(f"{path}:{number}: a continuation line with no line to continue")
+            statements[-1][1].extend(stripped[1:].split())
+        else:
+            statements.append((number, stripped.split()))
+
+    # walk the subcircuits
+    schematic = Schematic(path, cell)
+    inside = None
+    found = False
+    for number, words in statements:
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise CheckError(f"{path}:{number}: .subckt with no name")
+            if inside is not None:
+                raise CheckError(f"{path}:{number}: .subckt {words[1]} inside .subckt {inside}")
+            inside = words[1]
+            found |= inside == cell
+            continue
+        if keyword == ".ends":
+            if inside is None:
+                raise CheckError(f"{path}:{number}: .ends outside a subcircuit")
+            inside = None
+            continue
+        if keyword.startswith("."):
+            continue
+        if any(MOS_MODEL.fullmatch(word) for word in words[1:]):
+            schematic.transistors = True
+        name = words[0].upper()
+        if inside != cell or not name.removeprefix("X").startswith(DUMMY):
+            continue
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        fingers = whole(path, number, "ng", values.get("ng", "1")) * whole(path, number, "m", values.get("m", "1"))
+        schematic.dummies += fingers
+    if inside is not None:
+        raise CheckError(f"{path}: .subckt {inside} has no .ends")
+    if not found:
+        raise CheckError(f"{path}: no subcircuit {cell}, the layout's top cell")
+    return schematic
 
 
 def bit_nets(nets, counts):
@@ -658,11 +766,14 @@ def snap(value, origin, pitch):
     return index, value - origin - index * pitch
 
 
-def guard_rings(half, units, nets, counts):
-    """Invariant 3: every p+ ring around a transistor channel is closed, and one at least holds it."""
-    # merge the intersections again; clipper returns them in abutting pieces
-    poly = [shape.polygon for shape in half.layers["GatPoly"]]
-    channels = merge(gdstk.boolean(half.activ, poly, "and", precision=1))
+def guard_rings(half, schematic=None):
+    """Invariant 3: every p+ ring around a transistor channel is closed, and one at least holds it.
+
+    Given the schematic, a layout without transistors must belong to a schematic without them."""
+    channels = half.channels()
+    if schematic is not None and schematic.transistors != bool(channels):
+        holds = "holds transistors" if schematic.transistors else "holds no transistor"
+        return [f"the schematic {schematic.path} {holds}, the layout {len(channels)} transistor channels"], ""
     if not channels:
         return [], "no transistor in the layout"
     channel_index = Index(channels, max(1, round(BUCKET_METRES / half.database_unit)))
@@ -722,6 +833,62 @@ def guard_rings(half, units, nets, counts):
     return problems, f"{len(channels)} transistors, {closed} closed guard rings"
 
 
+def end_dummies(half, schematic):
+    """Check 5: every row that holds a dummy finger holds one at each end, and the layout holds as
+    many dummy fingers as the schematic names."""
+    bucket = max(1, round(BUCKET_METRES / half.database_unit))
+    channels = half.channels()
+    channel_index = Index(channels, bucket)
+    rows = merge(half.activ)
+    row_index = Index(rows, bucket)
+    labels = [
+        label for label in half.cell.get_labels(apply_repetitions=True, depth=None)
+        if label.text == DUMMY and (label.layer, label.texttype) == half.text_layer
+    ]
+    problems = []
+
+    # find the channel under each dummy label
+    dummies = {}
+    for label in sorted(labels, key=lambda label: (label.origin[0], label.origin[1])):
+        point = (round(label.origin[0]), round(label.origin[1]))
+        under = [channel for channel in channel_index.near(point + point) if locate(point, channel) != "out"]
+        if not under:
+            problems.append(f"dummy label at {half.where(point)} lies on no transistor channel")
+            continue
+        dummies[id(under[0])] = under[0]
+
+    # place each dummy in its row, gates across the row
+    rows_held = {}
+    for channel in sorted(dummies.values(), key=lambda shape: shape.box()):
+        row = next(row for row in row_index.near(channel.box()) if overlaps(channel, row))
+        fingers = [finger for finger in channel_index.near(row.box()) if overlaps(finger, row)]
+        along_x = channel.ymin <= row.ymin and channel.ymax >= row.ymax
+        fingers.sort(key=lambda shape: (shape.xmin, shape.ymin) if along_x else (shape.ymin, shape.xmin))
+        at = next(k for k, finger in enumerate(fingers) if finger is channel)
+        if 0 < at < len(fingers) - 1:
+            problems.append(f"dummy at {half.where(centre_of(channel))} is finger {at + 1} of {len(fingers)} "
+                            f"in its row, not at an end")
+        rows_held.setdefault(id(row), (row, fingers, along_x))
+
+    # insist on a dummy at both ends of each such row
+    for row, fingers, along_x in sorted(rows_held.values(), key=lambda held: held[0].box()):
+        ends = (("left", "right") if along_x else ("bottom", "top"))
+        for end, finger in zip(ends, (fingers[0], fingers[-1])):
+            if id(finger) not in dummies:
+                problems.append(f"row from {half.where((row.xmin, row.ymin))} to {half.where((row.xmax, row.ymax))} "
+                                f"has no dummy at its {end} end, finger at {half.where(centre_of(finger))}")
+
+    # compare the count with the schematic
+    if len(dummies) != schematic.dummies:
+        problems.append(f"{len(dummies)} dummy fingers in the layout, the schematic {schematic.path} names "
+                        f"{schematic.dummies}")
+    return problems, f"{len(dummies)} dummy fingers at the ends of {len(rows_held)} rows"
+
+
+def centre_of(shape):
+    return tuple(value / 2 for value in shape.centre2())
+
+
 def branch_lengths(half, units, nets, counts):
     """Invariant 4: every Metal4 branch of a bit has the same length within one grid step."""
     problems = []
@@ -755,14 +922,19 @@ def branch_lengths(half, units, nets, counts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the four layout invariants of a capacitor DAC half on its GDS.")
+    parser = argparse.ArgumentParser(
+        description="Check the layout invariants of a capacitor DAC half or of a cell with transistors on its GDS.")
     parser.add_argument("gds")
-    parser.add_argument("--counts", required=True, help="unit counts of the half, as tremmet counts writes them")
+    parser.add_argument("--counts", help="unit counts of a capacitor half, as tremmet counts writes them")
+    parser.add_argument("--schematic", help="the cell's SPICE schematic, for the guard rings and end dummies")
     parser.add_argument("--top", help="top cell, needed when the file holds several")
     args = parser.parse_args(argv)
+    if args.counts is None and args.schematic is None:
+        parser.error("give --counts for a capacitor half, --schematic for a cell with transistors, or both")
 
     try:
-        problems = run(args.gds, args.counts, args.top, say=lambda line: print(line, flush=True))
+        problems = run(args.gds, args.counts, args.top, say=lambda line: print(line, flush=True),
+                       schematic_path=args.schematic)
     except CheckError as error:
         print(f"gds invariants: ERROR, {error}", file=sys.stderr)
         return 2

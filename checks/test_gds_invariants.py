@@ -9,6 +9,7 @@ import gdstk
 import pytest
 
 import gds_cases
+import gds_faults
 import gds_invariants
 import kit_layers
 from test_kit_layers import layer_properties, write_kit
@@ -541,12 +542,139 @@ def signed_cells():
         return [line.strip() for line in stream if line.strip() and not line.startswith("#")]
 
 
+def built(cell):
+    """Returns the merged GDS and the schematic of a built cell."""
+    return os.path.join(BUILD, "gds", "full", f"{cell}.gds"), os.path.join(BUILD, "cells", cell, f"{cell}.spice")
+
+
 @pytest.mark.parametrize("cell", signed_cells())
-def test_every_transistor_of_a_signed_cell_lies_in_a_closed_ring(cell):
-    half = gds_invariants.Half(os.path.join(BUILD, "gds", "full", f"{cell}.gds"))
-    problems, summary = gds_invariants.guard_rings(half, [], {}, {})
-    print(f"{cell}: {summary}")
+def test_every_signed_cell_passes_its_rings_and_dummies(cell):
+    gds, schematic = built(cell)
+    lines = []
+    problems = gds_invariants.run(gds, schematic_path=schematic, say=lines.append)
+    print("\n".join(lines))
     assert problems == []
+    assert any(line.startswith("invariant 3 (guard rings): pass") for line in lines)
+    assert any(line.startswith("invariant 5 (end dummies): pass") for line in lines)
+
+
+@pytest.mark.parametrize("cell, dummies", [("buf_ab", 2), ("pair_n", 2), ("pair_p", 2), ("mirror_n", 2),
+                                           ("mirror_p", 2), ("cdac_half", 0), ("hv_inv", 0)])
+def test_matched_rows_have_their_end_dummies(cell, dummies):
+    gds, schematic = built(cell)
+    lines = []
+    assert gds_invariants.run(gds, schematic_path=schematic, say=lines.append) == []
+    rows = 1 if dummies else 0
+    assert f"invariant 5 (end dummies): pass, {dummies} dummy fingers at the ends of {rows} rows" in lines
+
+
+# the survivors of a random draw of faults in buf_ab that the check did not judge before
+PLANTED = [
+    ("ring_gap", "buf_ab_band7", "top"),
+    ("ring_gap", "buf_ab_band5", "top"),
+    ("ring_gap", "buf_ab_band3", "top"),
+    ("ring_gap", "buf_ab_band0", "top"),
+    ("ring_gap", "buf_ab_band7", "left"),
+    ("dummy_deleted", "buf_ab_band3", "left"),
+    ("dummy_deleted", "buf_ab_band3", "right"),
+]
+
+
+@pytest.mark.parametrize("fault, band, where", PLANTED)
+def test_planted_fault_in_buf_ab_fails(fault, band, where):
+    gds, schematic = built("buf_ab")
+    path = getattr(gds_faults, fault)(gds, band, where)
+    result = command_line(path, "--schematic", schematic)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    if fault == "ring_gap":
+        assert f"invariant 3 (guard rings): FAIL, transistor in {band} at" in result.stdout
+        assert "lies in an open guard ring" in result.stdout
+    else:
+        assert "invariant 5 (end dummies): FAIL, dummy label at" in result.stdout
+        assert f"has no dummy at its {where} end" in result.stdout
+        assert f"1 dummy fingers in the layout, the schematic {schematic} names 2" in result.stdout
+
+
+def test_dummy_away_from_the_row_end_fails():
+    gds, schematic = built("pair_n")
+
+    # move the right dummy's label onto the next finger inward
+    def change(cells, layers):
+        labels = sorted((label for label in cells["pair_n"].labels if label.text == "MDUMMY"),
+                        key=lambda label: label.origin[0])
+        gates = sorted(polygon.bounding_box()[0][0] for polygon in cells["pair_n"].polygons
+                       if (polygon.layer, polygon.datatype) == layers["GatPoly.drawing"])
+        x, y = labels[-1].origin
+        own = max(x0 for x0 in gates if x0 <= x)
+        inner = max(x0 for x0 in gates if x0 < own)
+        labels[-1].origin = (inner + (x - own), y)
+
+    path = gds_faults.copy_with(gds, "pair_n_dummy_inward.gds", change)
+    problems = gds_invariants.check(path, schematic_path=schematic)
+    print(problems)
+    assert any("is finger 9 of 10 in its row, not at an end" in problem for problem in problems)
+    assert any("has no dummy at its right end" in problem for problem in problems)
+
+
+SCHEMATICS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases", "schematics")
+
+
+@pytest.mark.parametrize("case, named", [("pair_n_dummies_1.spice", 1), ("pair_n_dummies_3.spice", 3)])
+def test_dummy_count_one_off_the_schematic_fails_either_way(case, named):
+    gds, schematic = built("pair_n")
+    path = os.path.join(SCHEMATICS, case)
+    problems = gds_invariants.check(gds, schematic_path=path)
+    print(problems)
+    assert problems == [f"invariant 5: 2 dummy fingers in the layout, the schematic {path} names {named}"]
+
+
+def test_continued_lines_and_several_dummy_elements_count():
+    gds, schematic = built("pair_n")
+    assert gds_invariants.read_schematic(os.path.join(SCHEMATICS, "pair_n_continued.spice"), "pair_n").dummies == 2
+    assert gds_invariants.check(gds, schematic_path=os.path.join(SCHEMATICS, "pair_n_continued.spice")) == []
+
+
+@pytest.mark.parametrize("cell, case, message", [
+    ("cap_unit", "cap_unit_with_mos.spice", "holds transistors, the layout 0 transistor channels"),
+    ("hv_inv", "hv_inv_without_mos.spice", "holds no transistor, the layout 2 transistor channels"),
+])
+def test_schematic_and_layout_disagree_on_transistors(cell, case, message):
+    gds, schematic = built(cell)
+    problems = gds_invariants.check(gds, schematic_path=os.path.join(SCHEMATICS, case))
+    print(problems)
+    assert len(problems) == 1 and problems[0].startswith("invariant 3: the schematic") and message in problems[0]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pair_n_no_ends.spice", ".subckt pair_n has no .ends"),
+    ("pair_n_bad_count.spice", "pair_n_bad_count.spice:5: ng=two of MDUMMY is not a whole number"),
+    ("other_cell.spice", "no subcircuit pair_n, the layout's top cell"),
+    ("absent.spice", "absent.spice: no such file"),
+])
+def test_bad_schematic_exits_2(case, message):
+    gds, schematic = built("pair_n")
+    result = command_line(gds, "--schematic", os.path.join(SCHEMATICS, case))
+    print(result.stderr)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_command_line_needs_counts_or_schematic():
+    gds, schematic = built("pair_n")
+    result = command_line(gds)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "give --counts for a capacitor half, --schematic for a cell with transistors, or both" in result.stderr
+
+
+def test_half_with_counts_and_schematic_runs_all_five():
+    gds, schematic = built("cdac_half")
+    result = command_line(gds, "--counts", os.path.join(BUILD, "counts", "cdac_half.txt"), "--schematic", schematic)
+    print(result.stdout)
+    assert result.returncode == 0
+    for number in range(1, 6):
+        assert sum(line.startswith(f"invariant {number} (") for line in result.stdout.splitlines()) == 1
 
 
 @pytest.mark.parametrize("cell", ["pair_p", "mirror_n"])
@@ -561,7 +689,7 @@ def test_primitive_without_a_ring_side_fails(cell):
     cut = gdstk.Library(unit=library.unit, precision=library.precision)
     cut.add(top)
     cut.write_gds(path)
-    problems, summary = gds_invariants.guard_rings(gds_invariants.Half(path), [], {}, {})
+    problems, summary = gds_invariants.guard_rings(gds_invariants.Half(path))
     print(f"{cell} without its left ring side: {summary}, {len(problems)} problems, first: {problems[0]}")
     transistors = 12 if cell.startswith("mirror") else 10
     assert len(problems) == transistors

@@ -2,6 +2,7 @@
 
 use crate::geom::{Nm, Point, Rect};
 use crate::layout::{LayoutDb, Shape};
+use crate::prim::matched::DUMMY;
 use crate::tech::{self, Layer};
 use crate::tiler::{Counts, Group};
 use std::collections::BTreeMap;
@@ -95,10 +96,11 @@ impl Nets {
             }
         }
 
-        // names from ports on their own metal and from net labels on any metal
+        // names from ports on their own metal and from net labels on any metal; a dummy's label
+        // names a device, not a net
         let mut named: Vec<(String, Point, Option<Layer>)> =
             top.pins.iter().map(|p| (p.name.clone(), p.rect.centre(), Some(p.layer))).collect();
-        named.extend(db.flat_labels(cell).into_iter().map(|l| (l.text, l.at, None)));
+        named.extend(db.flat_labels(cell).into_iter().filter(|l| l.text != DUMMY).map(|l| (l.text, l.at, None)));
         for (name, at, layer) in named {
             let hits: Vec<usize> = (0..nets.shapes.len())
                 .filter(|&i| {

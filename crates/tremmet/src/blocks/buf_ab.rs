@@ -1,6 +1,7 @@
 //! Class-AB unity-gain buffer
 
 use crate::circuit::Subckt;
+use crate::prim::matched::DUMMY;
 use crate::sizing::{Kind, Sizing};
 use crate::tech;
 
@@ -71,6 +72,17 @@ pub const NETS: &[(&str, [&str; 4])] = &[
     ("MV5", ["vn3", "pref", "VDDR", "VDDR"]),
 ];
 
+/// Pairs that share one row with a dummy finger at each end when they can, the input
+/// device next to the N pair.
+pub const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
+
+/// Two devices can share a row: one size, an even count of fingers and one source.
+pub fn shares_row(sizing: &Sizing, names: [&str; 2]) -> bool {
+    let [a, b] = names.map(|n| sizing.get(n));
+    let sources = names.map(|n| NETS.iter().find(|(name, _)| *name == n).map(|(_, nets)| nets[2]));
+    a.kind == b.kind && a.w == b.w && a.l == b.l && a.n == b.n && a.n % 2 == 0 && sources[0].is_some() && sources[0] == sources[1]
+}
+
 /// The reference resistor runs from `rs` to VSS in this many segments.
 pub const RESISTOR: (&str, &str) = ("rs", "VSS");
 
@@ -91,6 +103,20 @@ pub fn circuit(sizing: &Sizing) -> Subckt {
             model,
             nodes,
             &[("w", metres(device.w)), ("l", metres(device.l)), ("ng", 1.0), ("m", device.n as f64)],
+        );
+    }
+
+    // end dummies of each shared row, every terminal on the pair's source
+    for (i, names) in PAIRS.iter().filter(|p| shares_row(sizing, **p)).enumerate() {
+        let device = sizing.get(names[0]);
+        let nets = NETS.iter().find(|(n, _)| *n == names[0]).map(|(_, nets)| nets).expect("a pair has nets");
+        let model = if device.kind == Kind::Nmos { tech::HV_NMOS } else { tech::HV_PMOS };
+        let name = if i == 0 { DUMMY.to_string() } else { format!("{DUMMY}{i}") };
+        s.add(
+            &name,
+            model,
+            &[nets[2], nets[2], nets[2], nets[3]],
+            &[("w", metres(device.w)), ("l", metres(device.l)), ("ng", 1.0), ("m", 2.0)],
         );
     }
 
@@ -121,6 +147,22 @@ mod tests {
             let known = NETS.iter().any(|(n, _)| n == name);
             assert_eq!(known, *kind != Kind::Rppd, "{name}");
         }
+    }
+
+    #[test]
+    fn shared_row_lists_its_two_dummies() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../specs/buf_ab.sizing");
+        let sizing = sizing::read(std::path::Path::new(path)).unwrap();
+        let s = circuit(&sizing);
+        let dummies: Vec<_> = s.elements.iter().filter(|e| e.name.starts_with(DUMMY)).collect();
+        assert_eq!(dummies.len(), 1);
+        assert_eq!(dummies[0].nodes, ["cp", "cp", "cp", "cp"]);
+        assert!(dummies[0].params.iter().any(|(k, v)| k == "m" && *v == 2.0), "{:?}", dummies[0].params);
+
+        // a pair that cannot share a row has no dummies
+        let mut apart = sizing.clone();
+        apart.devices.get_mut("M1P").unwrap().w += 1.0;
+        assert!(!circuit(&apart).elements.iter().any(|e| e.name.starts_with(DUMMY)));
     }
 
     #[test]

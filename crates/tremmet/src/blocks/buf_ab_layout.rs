@@ -1,6 +1,6 @@
 //! Buffer layout
 
-use crate::blocks::buf_ab::{NETS, PORTS, RESISTOR};
+use crate::blocks::buf_ab::{shares_row, NETS, PAIRS, PORTS, RESISTOR};
 use crate::geom::{um, Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
 use crate::prim::{guard_ring, mos, rppd, via};
@@ -212,19 +212,8 @@ fn device(cell: &mut LayoutCell, sizing: &Sizing, name: &str, x: Nm) -> Result<(
     Ok((terminals, row.activ, strip))
 }
 
-/// Pairs that share one row with a dummy finger at each end when they can, the input
-/// device next to the N pair.
-const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
-
 /// Label of the dummies, the matched primitives' name for them.
 pub use crate::prim::matched::DUMMY;
-
-/// Two devices can share a row: one size, an even count of fingers and one source.
-fn pairs(sizing: &Sizing, names: [&str; 2]) -> bool {
-    let [a, b] = names.map(|n| sizing.get(n));
-    let sources = names.map(|n| nets_of(n).map(|nets| nets[2]).ok());
-    a.kind == b.kind && a.w == b.w && a.l == b.l && a.n == b.n && a.n % 2 == 0 && sources[0].is_some() && sources[0] == sources[1]
-}
 
 /// Draws two devices of one size in a row, each its own units of two fingers about a drain
 /// so that they share the source diffusion between them, and a dummy finger at each end
@@ -373,7 +362,7 @@ fn units(sizing: &Sizing, names: &[&'static str]) -> Vec<Vec<&'static str>> {
     let mut out = Vec::new();
     let mut at = 0;
     while at < names.len() {
-        let pair = names.get(at + 1).map(|next| [names[at], *next]).filter(|p| PAIRS.contains(p) && pairs(sizing, *p));
+        let pair = names.get(at + 1).map(|next| [names[at], *next]).filter(|p| PAIRS.contains(p) && shares_row(sizing, *p));
         let unit = match pair {
             Some(p) => p.to_vec(),
             None => vec![names[at]],

@@ -274,6 +274,7 @@ impl Matched {
             let outer = row.diffusions[diffusion];
             cell.rect_nm(Layer::Metal1, outer.x0, outer.y1, outer.x1, bar.y1);
             cell.rect_nm(Layer::Metal1, outer.x0.min(bar.x0), bar.y0, outer.x1.max(bar.x1), bar.y1);
+            cell.label(DUMMY, Point::new(row.channels[finger].centre().x, row.activ.centre().y));
         }
 
         // gate buses above, each unit's bar up to its own

@@ -1,0 +1,8 @@
+* pair_n with its dummies on a continuation line and in two elements
+.subckt pair_n GA GB DA DB S VSS
+XMA DA GA S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMB DB GB S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMDUMMY S S S VSS sg13_hv_nmos
++ w=1u l=1u ng=1
+XMDUMMY1 S S S VSS sg13_hv_nmos w=1u l=1u ng=1
+.ends pair_n

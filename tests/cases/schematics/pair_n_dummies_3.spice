@@ -1,0 +1,6 @@
+* pair_n with three dummy fingers, one more than its layout
+.subckt pair_n GA GB DA DB S VSS
+XMA DA GA S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMB DB GB S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMDUMMY S S S VSS sg13_hv_nmos w=1u l=1u ng=1 m=3
+.ends pair_n

@@ -1,0 +1,5 @@
+* pair_n whose subcircuit never ends
+.subckt pair_n GA GB DA DB S VSS
+XMA DA GA S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMB DB GB S VSS sg13_hv_nmos w=4u l=1u ng=4
+XMDUMMY S S S VSS sg13_hv_nmos w=2u l=1u ng=2
