@@ -1,8 +1,32 @@
 //! Buffer size file reader
 
-use crate::spec::SpecError;
 use std::collections::BTreeMap;
+use std::fmt;
 use std::path::Path;
+
+/// A size file error, printed as file:line: device: message
+#[derive(Clone, Debug, PartialEq)]
+pub struct SizingError {
+    pub file: String,
+    pub line: Option<usize>,
+    pub device: Option<String>,
+    pub message: String,
+}
+
+impl fmt::Display for SizingError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}", self.file)?;
+        if let Some(line) = self.line {
+            write!(f, ":{line}")?;
+        }
+        if let Some(device) = &self.device {
+            write!(f, ": {device}")?;
+        }
+        write!(f, ": {}", self.message)
+    }
+}
+
+impl std::error::Error for SizingError {}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
@@ -106,12 +130,12 @@ fn minimum(kind: Kind) -> (f64, f64) {
 }
 
 /// Reads and checks one size file.
-pub fn read(path: &Path) -> Result<Sizing, SpecError> {
+pub fn read(path: &Path) -> Result<Sizing, SizingError> {
     let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| SpecError {
+    let text = std::fs::read_to_string(path).map_err(|error| SizingError {
         file: file.clone(),
         line: None,
-        key: None,
+        device: None,
         message: if error.kind() == std::io::ErrorKind::NotFound {
             "the size file does not exist".to_string()
         } else {
@@ -122,11 +146,11 @@ pub fn read(path: &Path) -> Result<Sizing, SpecError> {
 }
 
 /// Checks the text of a size file; `file` names it in errors.
-pub fn parse(file: &str, text: &str) -> Result<Sizing, SpecError> {
-    let fail = |line: Option<usize>, key: &str, message: String| SpecError {
+pub fn parse(file: &str, text: &str) -> Result<Sizing, SizingError> {
+    let fail = |line: Option<usize>, device: &str, message: String| SizingError {
         file: file.to_string(),
         line,
-        key: Some(key.to_string()),
+        device: Some(device.to_string()),
         message,
     };
     let mut devices = BTreeMap::new();
@@ -156,7 +180,7 @@ pub fn parse(file: &str, text: &str) -> Result<Sizing, SpecError> {
         }
 
         // sizes
-        let number = |word: &str, what: &str| -> Result<f64, SpecError> {
+        let number = |word: &str, what: &str| -> Result<f64, SizingError> {
             word.parse::<f64>()
                 .ok()
                 .filter(|v| v.is_finite())

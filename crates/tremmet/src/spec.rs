@@ -2,7 +2,7 @@
 
 use crate::blocks::cdac_half;
 use crate::geom::{fmt_um, um, Nm};
-use crate::sizing::{self, Sizing};
+use crate::sizing::{self, Sizing, SizingError};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 use std::fmt;
@@ -53,6 +53,13 @@ impl fmt::Display for SpecError {
 }
 
 impl std::error::Error for SpecError {}
+
+/// A size file error keeps its own file, line and device
+impl From<SizingError> for SpecError {
+    fn from(error: SizingError) -> Self {
+        SpecError { file: error.file, line: error.line, key: error.device, message: error.message }
+    }
+}
 
 /// Every key of a spec, in the order missing ones are reported
 const KEYS: &[&str] = &["block", "bits", "unit", "interleave", "pitch", "layers", "buffer"];
