@@ -68,7 +68,7 @@ fn spec_and_out(verb: &str, args: &[String]) -> Result<(tremmet::spec::Spec, Pat
     let [spec_path] = rest.as_slice() else {
         return Err(format!("{verb} takes one spec file\n{USAGE}"));
     };
-    let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
+    let spec = blocks::read_spec(Path::new(spec_path)).map_err(|e| e.to_string())?;
     let command = format!("tremmet {verb} {spec_path} --out {}", out.display());
     Ok((spec, out, command))
 }

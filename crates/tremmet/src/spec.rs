@@ -1,6 +1,5 @@
 //! Plain-text spec reader
 
-use crate::blocks::cdac_half;
 use crate::geom::{fmt_um, um, Nm};
 use crate::sizing::{self, Sizing, SizingError};
 use crate::tech::{self, Layer};
@@ -29,6 +28,20 @@ pub struct Spec {
     /// The buffer's size file, as the spec names it and as read; a spec without one builds no buffer.
     pub buffer: Option<(String, usize)>,
     pub sizing: Option<Sizing>,
+    /// Line that first gave each key
+    pub lines: BTreeMap<&'static str, usize>,
+}
+
+impl Spec {
+    /// Error on the line of `key`, for checks made after reading
+    pub fn error(&self, key: &str, message: impl Into<String>) -> SpecError {
+        SpecError {
+            file: self.path.display().to_string(),
+            line: self.lines.get(key).copied(),
+            key: Some(key.to_string()),
+            message: message.into(),
+        }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -100,9 +113,8 @@ pub fn parse(file: &str, text: &str) -> Result<Spec, SpecError> {
         .filter_map(|(index, raw)| read_line(file, index + 1, raw, &mut fields).err())
         .collect();
 
-    // Check the pitch against the unit, and the unit against the lanes of the bits
+    // Check the pitch against the unit
     errors.extend(check_pitch(file, &fields).err());
-    errors.extend(check_lanes(file, &fields).err());
 
     // Report the earliest line
     if let Some(error) = errors.into_iter().min_by_key(|error| error.line) {
@@ -221,6 +233,7 @@ fn finish(file: &str, fields: Fields) -> Result<Spec, SpecError> {
         layers: given(file, "layers", fields.layers)?,
         buffer: fields.buffer,
         sizing: None,
+        lines: fields.first,
     })
 }
 
@@ -356,39 +369,6 @@ fn pitch_axis(place: &Place, axis: &str, pitch: Nm, side: &str, size: Nm) -> Res
         fmt_um(size),
         fmt_um(minimum)
     )))
-}
-
-/// Checks that each bottom plate holds the Metal4 lanes of every bit, and the x pitch the TOP lane
-fn check_lanes(file: &str, fields: &Fields) -> Result<(), SpecError> {
-    let (Some(unit), Some(bits), Some((x, _))) = (&fields.unit, fields.bits, fields.pitch) else {
-        return Ok(());
-    };
-
-    // Check the unit width
-    let width = cdac_half::min_unit_width(bits);
-    if unit.w < width {
-        let place = Place { file, line: fields.first["unit"], key: "unit" };
-        return Err(place.fail(format!(
-            "width {} um is too narrow for the {} Metal4 lanes of {bits} bits under each plate; \
-             use a width of at least {} um with a pitch x of at least {} um, or fewer bits",
-            fmt_um(unit.w),
-            bits + 2,
-            fmt_um(width),
-            fmt_um(cdac_half::min_pitch_x(bits, width))
-        )));
-    }
-
-    // Check the x pitch
-    let pitch = cdac_half::min_pitch_x(bits, unit.w);
-    if x < pitch {
-        let place = Place { file, line: fields.first["pitch"], key: "pitch" };
-        return Err(place.fail(format!(
-            "x {} um is too small for the TOP lane of {bits} bits beside the next plate; the minimum is {} um",
-            fmt_um(x),
-            fmt_um(pitch)
-        )));
-    }
-    Ok(())
 }
 
 // Numbers

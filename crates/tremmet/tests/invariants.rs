@@ -9,7 +9,14 @@ use tremmet::write::spice;
 
 fn dac8() -> tremmet::spec::Spec {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/dac8.spec");
-    tremmet::spec::read(&path).expect("dac8.spec reads")
+    blocks::read_spec(&path).expect("dac8.spec reads")
+}
+
+/// Reads spec text and checks it as a build does
+fn parse(file: &str, text: &str) -> tremmet::spec::Spec {
+    let spec = tremmet::spec::parse(file, text).unwrap_or_else(|e| panic!("{e}"));
+    blocks::check_spec(&spec).unwrap_or_else(|e| panic!("{e}"));
+    spec
 }
 
 fn report(name: &str, problems: &[String]) {
@@ -75,7 +82,7 @@ fn sized(bits: u32) -> tremmet::spec::Spec {
         tremmet::geom::fmt_um(width),
         tremmet::geom::fmt_um(pitch)
     );
-    tremmet::spec::parse("sized.spec", &text).unwrap_or_else(|e| panic!("{e}"))
+    parse("sized.spec", &text)
 }
 
 #[test]
@@ -111,7 +118,7 @@ fn layout_invariants_hold_at_every_size() {
 fn layout_invariants_hold_on_a_3_6_um_unit() {
     let text = "block dac8\nbits 8\nunit cap_cmim 3.6 3.6\ninterleave 2\npitch 5.6 5.6\n\
                 layers Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1\n";
-    let spec = tremmet::spec::parse("unit_3_6.spec", text).unwrap_or_else(|e| panic!("{e}"));
+    let spec = parse("unit_3_6.spec", text);
     let counts = Counts::for_spec(&spec);
     assert_eq!((counts.ground, counts.free), (48, 4));
     let (layout, _) = blocks::databases(&spec).unwrap();

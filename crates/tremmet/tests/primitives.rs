@@ -19,7 +19,7 @@ const MIRRORS: [&str; 2] = ["mirror_n", "mirror_p"];
 
 fn databases() -> (LayoutDb, CircuitDb) {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../specs/dac8.spec");
-    let spec = tremmet::spec::read(&path).expect("dac8.spec reads");
+    let spec = blocks::read_spec(&path).expect("dac8.spec reads");
     blocks::databases(&spec).unwrap()
 }
 

@@ -9,7 +9,7 @@ fn root() -> PathBuf {
 }
 
 fn dac8() -> tremmet::spec::Spec {
-    tremmet::spec::read(&root().join("specs/dac8.spec")).expect("dac8.spec reads")
+    blocks::read_spec(&root().join("specs/dac8.spec")).expect("dac8.spec reads")
 }
 
 /// The cells of the [library] table of a sign-off configuration, in their order.

@@ -1,6 +1,8 @@
 //! Spec reader cases
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
+use tremmet::blocks;
 use tremmet::spec::{self, SpecError};
 use tremmet::tech::{Layer, NEEDED_LAYERS};
 
@@ -40,17 +42,17 @@ fn case(name: &str) -> PathBuf {
     root().join("tests/cases/specs").join(name)
 }
 
-/// Reads a case that must fail
+/// Reads a case that must fail, as a build reads it
 fn failure(path: &Path) -> SpecError {
-    match spec::read(path) {
+    match blocks::read_spec(path) {
         Ok(read) => panic!("{} should fail, read {read:?}", path.display()),
         Err(error) => error,
     }
 }
 
-/// Reads a case that must pass
+/// Reads a case that must pass, as a build reads it
 fn success(path: &Path) -> spec::Spec {
-    spec::read(path).unwrap_or_else(|error| panic!("{error}"))
+    blocks::read_spec(path).unwrap_or_else(|error| panic!("{error}"))
 }
 
 #[test]
@@ -144,4 +146,90 @@ fn parse_takes_tabs_crlf_and_comments() {
     assert_eq!(read.layers.first(), Some(&Layer::TopMetal1));
     assert_eq!(read.layers.len(), 7);
     println!("spec inline text: ok");
+}
+
+#[test]
+fn reader_accepts_what_the_blocks_refuse() {
+    let cases = [
+        ("top_lane_pitch.spec", 6, "pitch", "TOP lane of 9 bits beside the next plate; the minimum is 5.310 um"),
+        ("lanes_narrow.spec", 4, "unit", "at least 3.250 um"),
+        ("bits_9_dac8_unit.spec", 4, "unit", "at least 3.250 um with a pitch x of at least 5.310 um"),
+    ];
+    for (name, line, key, word) in cases {
+        // Read without the blocks
+        let read = spec::read(&case(name)).unwrap_or_else(|error| panic!("the reader refused {name}: {error}"));
+        assert_eq!(read.lines.get(key), Some(&line), "{name}");
+
+        // Check against the blocks
+        let error = blocks::check_spec(&read).expect_err(name);
+        let text = error.to_string();
+        println!("spec case {name} after reading: {text}");
+        assert_eq!((error.line, error.key.as_deref()), (Some(line), Some(key)), "{text}");
+        assert!(text.contains(&format!("{name}:{line}: {key}: ")), "{text}");
+        assert!(text.contains(word), "{text} lacks {word:?}");
+    }
+}
+
+/// First path segment after each `crate::` in a source file, comments left out
+fn crate_modules(text: &str) -> BTreeSet<String> {
+    let code: String = text.lines().map(|line| line.split("//").next().unwrap_or("")).collect::<Vec<_>>().join("\n");
+    let mut modules = BTreeSet::new();
+    for (start, _) in code.match_indices("crate::") {
+        let rest = &code[start + "crate::".len()..];
+        let names = match rest.strip_prefix('{') {
+            Some(group) => &group[..group.find('}').unwrap_or(group.len())],
+            None => rest.split(|c: char| !is_word(c)).next().unwrap_or(""),
+        };
+        for name in names.split(',') {
+            let first = name.trim().split(|c: char| !is_word(c)).next().unwrap_or("");
+            if !first.is_empty() {
+                modules.insert(first.to_string());
+            }
+        }
+    }
+    modules
+}
+
+fn is_word(c: char) -> bool {
+    c.is_alphanumeric() || c == '_'
+}
+
+/// Identifiers of a source file, comments left out
+fn identifiers(text: &str) -> BTreeSet<String> {
+    text.lines()
+        .flat_map(|line| line.split("//").next().unwrap_or("").split(|c: char| !is_word(c)))
+        .filter(|word| !word.is_empty())
+        .map(str::to_string)
+        .collect()
+}
+
+#[test]
+fn reader_and_size_file_stand_apart_from_the_blocks() {
+    let source = |name: &str| {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("src").join(name);
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+    };
+    let spec_text = source("spec.rs");
+    let sizing_text = source("sizing.rs");
+
+    // Check the modules each names
+    let allowed: BTreeSet<String> = ["geom", "sizing", "tech"].map(String::from).into();
+    let named = crate_modules(&spec_text);
+    println!("spec.rs names crate modules {named:?}");
+    assert!(named.is_subset(&allowed), "spec.rs names {:?}", named.difference(&allowed).collect::<Vec<_>>());
+    let named = crate_modules(&sizing_text);
+    println!("sizing.rs names crate modules {named:?}");
+    assert!(named.is_empty(), "sizing.rs names {named:?}");
+
+    // Check for block names by any route
+    for (file, text) in [("spec.rs", &spec_text), ("sizing.rs", &sizing_text)] {
+        let words = identifiers(text);
+        for name in ["blocks", "cdac_half", "tiler", "registry"] {
+            assert!(!words.contains(name), "{file} names {name}");
+        }
+        println!("{file} stands apart from the blocks: ok");
+    }
+
+    // Check the size file's own error
+    assert!(!identifiers(&sizing_text).contains("SpecError"), "sizing.rs reports through SpecError");
 }

@@ -1,11 +1,11 @@
 //! Capacitor half: array, driver bank and reset switch
 
 use crate::circuit::Subckt;
-use crate::geom::{Nm, Point, Rect};
+use crate::geom::{fmt_um, Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
 use crate::prim::hv_inv::InvSize;
 use crate::prim::{guard_ring, via};
-use crate::spec::Spec;
+use crate::spec::{Spec, SpecError};
 use crate::tech::{self, Layer, TM1_A, TV1_A, TV1_C, TV1_D};
 use crate::tiler::{self, Counts, Group, Placement};
 
@@ -198,6 +198,41 @@ pub fn min_pitch_x(bits: u32, width: Nm) -> Nm {
 /// Side of the Metal5 pad under the top plate's TopVia1.
 fn top_pad() -> Nm {
     (TV1_A.value + 2 * TV1_C.value).max(via::PAD)
+}
+
+/// Checks that each bottom plate holds the Metal4 lanes of every bit, and the x pitch the TOP lane
+pub fn check_lanes(spec: &Spec) -> Result<(), SpecError> {
+    let bits = spec.bits;
+
+    // Check the unit width
+    let width = min_unit_width(bits);
+    if spec.unit.w < width {
+        return Err(spec.error(
+            "unit",
+            format!(
+                "width {} um is too narrow for the {} Metal4 lanes of {bits} bits under each plate; \
+                 use a width of at least {} um with a pitch x of at least {} um, or fewer bits",
+                fmt_um(spec.unit.w),
+                bits + 2,
+                fmt_um(width),
+                fmt_um(min_pitch_x(bits, width))
+            ),
+        ));
+    }
+
+    // Check the x pitch
+    let pitch = min_pitch_x(bits, spec.unit.w);
+    if spec.pitch.0 < pitch {
+        return Err(spec.error(
+            "pitch",
+            format!(
+                "x {} um is too small for the TOP lane of {bits} bits beside the next plate; the minimum is {} um",
+                fmt_um(spec.pitch.0),
+                fmt_um(pitch)
+            ),
+        ));
+    }
+    Ok(())
 }
 const BUS: Nm = 200;
 const BUS_PITCH: Nm = 410;

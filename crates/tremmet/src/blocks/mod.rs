@@ -2,14 +2,26 @@
 
 use crate::circuit::CircuitDb;
 use crate::layout::LayoutDb;
-use crate::spec::Spec;
+use crate::spec::{self, Spec, SpecError};
 use crate::write::{gds, lef, spice, veriloga};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 pub mod buf_ab;
 pub mod buf_ab_layout;
 pub mod cdac_half;
 pub mod registry;
+
+/// Reads a spec and checks it against the geometry of the blocks
+pub fn read_spec(path: &Path) -> Result<Spec, SpecError> {
+    let spec = spec::read(path)?;
+    check_spec(&spec)?;
+    Ok(spec)
+}
+
+/// Checks a spec the reader accepted against what the blocks can draw
+pub fn check_spec(spec: &Spec) -> Result<(), SpecError> {
+    cdac_half::check_lanes(spec)
+}
 
 /// Both databases of a spec, made independently of each other.
 pub fn databases(spec: &Spec) -> Result<(LayoutDb, CircuitDb), String> {
