@@ -81,6 +81,11 @@ fn build(args: &[String]) -> Result<(), String> {
     // write only once every view is made
     write::files::commit(&out, &views)?;
     println!("tremmet: wrote {} files under {}", views.len(), out.display());
+
+    // remove cell views that earlier builds left
+    let removed = write::files::remove_stale(&out, &views)?;
+    let noun = if removed == 1 { "file" } else { "files" };
+    println!("tremmet: removed {removed} stale {noun} under {}", out.display());
     Ok(())
 }
 

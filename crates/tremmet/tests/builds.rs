@@ -1,7 +1,8 @@
 //! Every accepted spec builds or is refused
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Output};
 
 /// A fresh scratch folder for one test.
 fn scratch(name: &str) -> PathBuf {
@@ -129,4 +130,135 @@ fn counts_follow_the_spec_and_a_bad_spec_writes_nothing() {
     assert!(!refused.status.success());
     assert!(message.contains("block.spec:2: bits: "), "{message}");
     assert!(!out.exists());
+}
+
+/// Views that an earlier build left for a cell since renamed away from hv_inv_old
+const STALE: [&str; 4] = [
+    "gds/cells/hv_inv_old.gds",
+    "cells/hv_inv_old/hv_inv_old.lef",
+    "cells/hv_inv_old/hv_inv_old.spice",
+    "cells/hv_inv/hv_inv_old.lef",
+];
+
+/// Files under the output folder that a build does not own
+const UNRELATED: [&str; 7] = [
+    "gds/full/hv_inv_old.gds",
+    "gds/cells/notes.txt",
+    "gds/cells/old/hv_inv_old.gds",
+    "cells/notes.txt",
+    "venv/bin/python",
+    "signoff/dac8/run.log",
+    "counts/cdac_half.txt",
+];
+
+/// Runs `tremmet build` on a spec file into `out`
+fn run_build(spec: &Path, out: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_tremmet"))
+        .args(["build", spec.to_str().unwrap(), "--out", out.to_str().unwrap()])
+        .output()
+        .expect("tremmet runs")
+}
+
+/// Every file under a folder and its bytes, by path inside the folder
+fn contents(dir: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+    let mut found = BTreeMap::new();
+    let mut folders = vec![dir.to_path_buf()];
+    while let Some(folder) = folders.pop() {
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                folders.push(path);
+            } else {
+                found.insert(path.strip_prefix(dir).unwrap().to_path_buf(), std::fs::read(&path).unwrap());
+            }
+        }
+    }
+    found
+}
+
+fn plant(out: &Path, files: &[&str]) {
+    for name in files {
+        let path = out.join(name);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, format!("planted {name}\n")).unwrap();
+    }
+}
+
+/// A scratch folder with a built dac8 under out/, and the files that build wrote
+fn built(name: &str) -> (PathBuf, PathBuf, BTreeMap<PathBuf, Vec<u8>>) {
+    let dir = scratch(name);
+    let spec = dir.join("block.spec");
+    let out = dir.join("out");
+    std::fs::write(&spec, spec_text(8, 2, "3.0 3.0", "5.0 5.0")).unwrap();
+    let run = run_build(&spec, &out);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let first = contents(&out);
+    println!("stale {name}: first build wrote {} files", first.len());
+    (spec, out, first)
+}
+
+#[test]
+fn rebuild_removes_the_views_of_a_renamed_cell() {
+    let (spec, out, first) = built("renamed");
+    plant(&out, &STALE);
+
+    // Build again over the stale views
+    let run = run_build(&spec, &out);
+    let printed = String::from_utf8_lossy(&run.stdout);
+    print!("stale renamed: {printed}");
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(printed.contains(&format!("removed {} stale files", STALE.len())), "{printed}");
+
+    // Check the stale views are gone and the registry's remain
+    for name in STALE {
+        assert!(!out.join(name).exists(), "{name} is left behind");
+    }
+    assert!(!out.join("cells/hv_inv_old").exists(), "the emptied cell folder is left behind");
+    assert_eq!(contents(&out), first, "the second build differs from the first");
+    for name in ["gds/cells/hv_inv.gds", "cells/hv_inv/hv_inv.lef", "cells/hv_inv/hv_inv.spice"] {
+        assert!(out.join(name).is_file(), "{name} is missing");
+    }
+
+    // Build once more with nothing stale
+    let run = run_build(&spec, &out);
+    let printed = String::from_utf8_lossy(&run.stdout);
+    assert!(printed.contains("removed 0 stale files"), "{printed}");
+    println!("stale renamed: ok");
+}
+
+#[test]
+fn rebuild_leaves_other_files_under_the_output_alone() {
+    let (spec, out, first) = built("unrelated");
+    plant(&out, &UNRELATED);
+    let before = contents(&out);
+
+    // Build again beside the unrelated files
+    let run = run_build(&spec, &out);
+    let printed = String::from_utf8_lossy(&run.stdout);
+    print!("stale unrelated: {printed}");
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(printed.contains("removed 0 stale files"), "{printed}");
+    assert_eq!(contents(&out), before, "a file the build does not own changed");
+    assert_eq!(before.len(), first.len() + UNRELATED.len());
+    println!("stale unrelated: ok");
+}
+
+#[test]
+fn failing_build_removes_nothing() {
+    let (_, out, _) = built("refused");
+    plant(&out, &STALE);
+    plant(&out, &UNRELATED);
+    let before = contents(&out);
+
+    // Refuse in the reader and in the blocks
+    for case in ["interleave_3.spec", "bits_9_dac8_unit.spec"] {
+        let spec = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/specs").join(case);
+        let run = run_build(&spec, &out);
+        let message = String::from_utf8_lossy(&run.stderr);
+        println!("stale refused: {case}: {}", message.trim());
+        assert!(!run.status.success(), "{case} built");
+        assert!(message.contains(&format!("{case}:")), "{message}");
+        assert_eq!(contents(&out), before, "the refused {case} changed the output");
+    }
+    println!("stale refused: ok");
 }
