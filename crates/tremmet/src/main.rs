@@ -68,7 +68,7 @@ fn spec_and_out(verb: &str, args: &[String]) -> Result<(tremmet::spec::Spec, Pat
     let [spec_path] = rest.as_slice() else {
         return Err(format!("{verb} takes one spec file\n{USAGE}"));
     };
-    let spec = tremmet::spec::read(Path::new(spec_path)).map_err(|e| e.to_string())?;
+    let spec = blocks::read_spec(Path::new(spec_path)).map_err(|e| e.to_string())?;
     let command = format!("tremmet {verb} {spec_path} --out {}", out.display());
     Ok((spec, out, command))
 }
@@ -81,6 +81,11 @@ fn build(args: &[String]) -> Result<(), String> {
     // write only once every view is made
     write::files::commit(&out, &views)?;
     println!("tremmet: wrote {} files under {}", views.len(), out.display());
+
+    // remove cell views that earlier builds left
+    let removed = write::files::remove_stale(&out, &views)?;
+    let noun = if removed == 1 { "file" } else { "files" };
+    println!("tremmet: removed {removed} stale {noun} under {}", out.display());
     Ok(())
 }
 
