@@ -165,7 +165,7 @@ of work, so most covers name the later step that builds them.
      - Not met for the buffer alone. Row ``buffer_cin`` (≤ 4.0 fF at fast) gave 10.2 fF on the
        extracted buf_ab: 4.04 fF of input wiring and about 6 fF of the gates of inputs sized for
        the INL row (F1), most of it the N pair's gate to substrate. Three recorded attempts
-       (README, Buffer, section Attempts) gave 14.7, 10.2 and 6.24 fF, the last with the INL
+       (Buffer, section Attempts) gave 14.7, 10.2 and 6.24 fF, the last with the INL
        row failing. It stands in signoff/pending with its best figure, and the memory error it
        causes comes with the dynamic bench of step 5.
    * - R11
