@@ -52,7 +52,7 @@ shell, for example `build/venv/bin/python gmid/tables.py sg13_hv_nmos tt 1 id_w 
 build/gmid, rewrites the tables and then runs the theory check. It takes about a second on 8
 cores. Neither `make` nor `make test` runs it, so commit the tables after you run it.
 
-### Theory check
+## Theory check
 
 `gmid/check_theory.py` compares each table's gm/ID maximum with 1/(n kT/q), where n follows
 from the subthreshold slope of the same sweep (S = n (kT/q) ln 10). The slope is fitted to
