@@ -436,5 +436,50 @@ run, and the table names that run.
        balance the rectifier stays in its dead zone, and sweeps of the follower up and down
        over the whole supply at three corners gave the same largest current both ways.
      - ``buffer_slew_down``: 1.72 V/µs at slow on the extracted cell.
+   * - P15
+     - The GDS check ran on cdac_half only and stopped on buf_ab with "no unit capacitor". Of a
+       random draw of 30 layout faults planted in the merged GDS of buf_ab, 7 survived sign-off's
+       DRC and LVS: a 1 µm gap in the guard ring of bands 7, 5, 3 and 0, whose Metal1 keeps the
+       ring one net, and the GatPoly of the dummy finger at either end of the P input row.
+     - high
+     - The check runs on every signed cell with its schematic: invariant 3 on its rings, and a
+       fifth invariant that counts the MDUMMY-labelled fingers at the ends of their rows against
+       the MDUMMY elements of the schematic. buf_ab's schematic now lists the shared row's two
+       dummies, and the matched primitives label theirs. Sign-off's LVS still passed buf_ab
+       with one dummy's GatPoly deleted (89 devices, run on a copy), so the GDS check is the
+       one that catches it.
+     - ``make gds-invariants`` over build/signed.txt, and
+       ``test_planted_fault_in_buf_ab_fails`` with the four ring gaps, a gap in a vertical side
+       of band 7's ring and both dummy ends. The draw named six places for its seven survivors,
+       so the vertical-side gap stands in for the seventh.
+   * - P16
+     - ``tremmet build`` left the one-cell GDS of a renamed or removed cell in
+       build/gds/cells, which the merge and ``make size-check`` glob, so a working tree could
+       pass a check that a clean clone fails, or the other way round.
+     - medium
+     - The build removes the one-cell GDS files and cell views under its output folder that it
+       did not write, after the new ones are in place, and prints how many.
+     - ``rebuild_removes_the_views_of_a_renamed_cell`` and its two neighbours in
+       crates/tremmet/tests/builds.rs.
+   * - P17
+     - The spec reader called into cdac_half for the smallest pitch and unit of the bits, and
+       the size file reader returned the spec's error type, so the reader could not be tested
+       or changed without the layout.
+     - medium
+     - The reader imports nothing from the blocks. ``blocks::read_spec`` reads a spec and then
+       runs the blocks' own check of the lanes, with the file, line and key of the spec, and the
+       size file reader has its own error type.
+     - ``reader_and_size_file_stand_apart_from_the_blocks``,
+       ``reader_accepts_what_the_blocks_refuse`` and every case of
+       crates/tremmet/tests/spec_cases.rs with its message unchanged.
+   * - P18
+     - The quarter-pair patch applied with a fuzz of 2, because its context still held the old
+       boost count of 9 fingers.
+     - medium
+     - The patch was made again from the size file of today, and its first lines say what it
+       changes.
+     - checks/test_faults.py: every patch under tests/faults applies through
+       ``git apply --check``, which takes no fuzz, and says in its first line that it is a
+       deliberate test bug.
 
 The tables are kept up to date as each step of the order of work lands.

@@ -122,7 +122,9 @@ at a 5.6 µm pitch. Only dac8 is signed off in CI.
 | cells/ | committed copies of build/cells |
 
 The circuit database is made from the spec alone and never reads the layout, so LVS compares two
-independent descriptions. Every generated file says so in its first line, with the command that
+independent descriptions. `tremmet build` removes the one-cell GDS files and cell views under
+its output folder that it did not write, so a renamed or removed cell leaves nothing behind for
+the merge and the size check. Every generated file says so in its first line, with the command that
 made it. Every view must stay under 50 KB. `make size-check` prints the largest view and fails at
 80 % of that limit (40,960 bytes), which leaves room for a wider bank. Guard rings place their
 contacts as GDS arrays of one contact cell, so the largest one-cell GDS of `make` is
@@ -130,9 +132,8 @@ cdac_half at 28,082 bytes, next to buf_ab_band3 at 19,552 bytes.
 
 ## Cells
 
-Today the compiler draws the capacitor half of `dac8` and its cells, and the matched pair and
-current mirror that the buffer will be built from. Each is clean in DRC, LVS, extraction and LEF
-in sign-off:
+Today the compiler draws the capacitor half of `dac8` and its cells, the buffer, and the
+matched pair and current mirror. Each is clean in DRC, LVS, extraction and LEF in sign-off:
 
 | cell | contents | size |
 |---|---|---|
@@ -145,6 +146,7 @@ in sign-off:
 | pair_n, pair_p | matched pair, common-centroid, see [Matched primitives](doc/matched_primitives.md) | 16.00 µm × 5.96 µm, 17.62 µm × 5.96 µm |
 | mirror_n, mirror_p | current mirror 1:4, common-centroid | 31.14 µm × 5.36 µm, 32.79 µm × 5.36 µm |
 | cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
+| buf_ab | class-AB unity-gain buffer with its bias, sized by specs/buf_ab.sizing, see [Buffer](doc/buffer.md) | 83.49 µm × 147.715 µm |
 | dac8.va | behavioural model of the two interleaved halves (not a cell) | |
 
 The sizes are the LEF sizes that `signoff run signoff/dac8.toml` reports in its lef check.
@@ -161,6 +163,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 | buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, sizing, benches, operating points, input capacitance, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |
+| all cells | [Checks](doc/checks.md) | layout invariants, planted faults, tests of the bench scripts |
 
 The findings of the design review and what covers each are in
 [Design review findings](doc/design_review.rst).
@@ -174,7 +177,7 @@ The findings of the design review and what covers each are in
 | crates/tremmet/src/blocks/buf_ab.rs, buf_ab_layout.rs | the buffer's schematic and its layout from the size file |
 | crates/tremmet/src/prim/ | primitives: unit capacitor, inverter, NAND, switch, guard ring, MOS rows, pair and mirror |
 | crates/tremmet/src/tiler.rs | common-centroid placement of the capacitor groups |
-| crates/tremmet/src/spec.rs | spec reader |
+| crates/tremmet/src/spec.rs, sizing.rs | spec and size file readers, which import nothing from the blocks |
 | crates/tremmet/src/invariants.rs | layout invariants traced on the databases and the written SPICE |
 | crates/tremmet/src/write/ | GDS, LEF, SPICE and Verilog-A writers, and the GDS merge |
 | crates/tremmet/tests/ | tests of the compiler |
@@ -190,54 +193,20 @@ signed cells and the cells that signoff/pending still holds open under `dac8:drc
 
 ## Checks
 
-The four layout invariants are checked twice. The Rust tests in
-crates/tremmet/tests/invariants.rs trace both databases and the written SPICE:
-
-1. Bit k owns exactly 2^k active units, the offset group (BOFF) its count, and VSS the ground
-   group and the termination unit, all counted from the bottom-plate nets against the counts
-   of the spec.
-2. Each bit's centroid lies within one pitch of the array centre along each axis, and a full
-   ring of dummy units surrounds the active units.
-3. Every transistor lies inside a closed guard ring, and every cell that draws gates closes its
-   own ring around them.
-4. The Metal4 branches of a bit have equal length, within one grid step (5 nm).
-
-`checks/gds_invariants.py` checks them again on the merged GDS, reading only geometry and
-labels, with the layer numbers from the kit's own layer file
-(`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`):
+The layout invariants are checked twice: by the Rust tests on both databases and the written
+SPICE, and by `checks/gds_invariants.py` on the merged GDS, which reads only geometry and labels
+with the layer numbers from the kit's own layer file. `make gds-invariants` runs the GDS check on
+every cell of build/signed.txt against its schematic (its guard rings, and the end dummies of its
+matched rows), and on cdac_half against its unit counts as well:
 
 ```
-build/venv/bin/python checks/gds_invariants.py build/gds/full/cdac_half.gds --counts build/counts/cdac_half.txt
+build/venv/bin/python checks/gds_invariants.py build/gds/full/buf_ab.gds --schematic build/cells/buf_ab/buf_ab.spice
+build/venv/bin/python checks/gds_invariants.py build/gds/full/cdac_half.gds --counts build/counts/cdac_half.txt --schematic build/cells/cdac_half/cdac_half.spice
 ```
 
-It finds every p+ ring around a transistor and fails on a gap in it, even where an outer ring
-still encloses the transistor. The bottom-plate buses carry net labels (B0 to B7, BOFF, VSS) on
-the TEXT layer (63/0). Only texts on a metal layer become ports in sign-off, so LVS still
-matches the 12 ports of cdac_half. A net label on the TEXT layer names whatever metal lies
-under it, and a port's label names its own metal only, as in sign-off. The pytest of the check
-also runs its ring check on the merged GDS of every cell in build/signed.txt.
-
-The planted faults under tests/faults are patches that `signoff run` applies to a copy of the
-project, and each must fail the check that guards it:
-
-| fault | patch on | must fail |
-|---|---|---|
-| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.006 LSB at code 128) |
-| one unit moved from bit 6 to bit 5 | netlister | lvs of cdac_half, and `spice_units_per_bit` |
-| reset switch without its ring | hv_switch layout | `checks/gds_invariants.py` |
-| a 1 µm gap in the ring of hv_inv_x2 | hv_inv layout | `checks/gds_invariants.py`, and `layout_invariants_hold_on_cdac_half` |
-| one offset unit given to the ground group | tiler | `checks/gds_invariants.py` |
-
-The scripts of the benches have their own tests in benches/, which `make test` runs with those
-of checks/. They check the FFT against an ideal 8-bit quantiser (49.96 dB), a bit 7 of 127 and of
-129 units against a DNL of −1.0 and +0.992 LSB at code 128, a 1 % gain step between the halves
-against an image at −46.0 dBc, the loop through dac8.va against DNL and INL worked out directly
-from the weights (within 1e-5 LSB), the netlist reader and the LSB formula against hand-written
-netlists, and missing, short or garbled inputs, each of which must fail with its file, line and
-key.
-The buffer benches are tested under ngspice on a behavioural buf_ab of gain 1000 with poles at
-1 kHz and 1.5 MHz, 3 fF at INP and a slew limit of 2 V/µs, against 60 dB, the exact unity-gain
-frequency and phase margin of its two poles, 3 fF and 2 V/µs.
+It exits 0 on a pass, 1 on a failed invariant and 2 on input that it cannot read. The
+invariants, the planted faults that each check must catch and the tests of the bench scripts
+are described in [Checks](doc/checks.md).
 
 ## Layout notes
 

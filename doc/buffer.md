@@ -355,6 +355,12 @@ not give. M1N and M2N have one finger each, so they stand side by side as two ro
 orientation, source on the left, without dummies. A pair of other sizes is drawn as two
 devices side by side.
 
+Each dummy carries the label MDUMMY over its channel, and the schematic lists the two as one
+element MDUMMY of m = 2 with every terminal on cp, whenever the pair shares a row. Sign-off's
+LVS matched 89 devices of buf_ab with it (`signoff run signoff/dac8.toml --only lvs`,
+2026-12-20), and the GDS check counts the labelled fingers against it (see
+[Checks](checks.md), invariant 5).
+
 ### Extracted capacitance
 
 `checks/net_caps.py` sums the capacitors of an extracted netlist between each named net and

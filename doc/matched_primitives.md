@@ -42,7 +42,9 @@ An interdigitated row takes the units in turn instead. A generator gives its own
 `pair_size` and `mirror_size` in the registry.
 
 Each device is written as one element with w summed over its fingers and ng set to their count,
-and the two dummies as one more with every terminal on S, which sign-off drops as shorted. The
+and the two dummies as one more with every terminal on S, which sign-off drops as shorted. Each
+dummy carries the label MDUMMY over its channel in the layout, so that the GDS check can count
+them against that element (see [Checks](checks.md), invariant 5). The
 tests in crates/tremmet/tests/primitives.rs trace every primitive and check that each
 transistor lies in a closed ring, that the centroids of A and B, and of the reference and the
 output, agree within one grid step (5 nm), that the mirror's ratio counted from the layout is
