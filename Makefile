@@ -67,7 +67,7 @@ gds-invariants: all $(VENV)/.installed
 cargo-test:
 	cargo test --locked
 
-pytest: $(VENV)/.installed $(OSDI) $(FULL)
+pytest: $(VENV)/.installed $(OSDI) $(FULL) $(COUNTS)
 	$(PYTHON) -m pytest -v checks benches gmid
 
 # gm/ID tables of the HV devices, committed under gmid/tables; neither make nor make test runs this

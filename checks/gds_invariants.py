@@ -186,7 +186,7 @@ def contains(outer, inner):
 
 
 class Half:
-    """Flattened geometry and nets of one capacitor DAC half."""
+    """Flattened geometry and nets of one cell: a capacitor DAC half or a cell with transistors."""
 
     def __init__(self, path, top=None):
         self.path = path
