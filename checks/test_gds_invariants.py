@@ -547,6 +547,10 @@ def built(cell):
     return os.path.join(BUILD, "gds", "full", f"{cell}.gds"), os.path.join(BUILD, "cells", cell, f"{cell}.spice")
 
 
+# dummy fingers of the cells with matched rows; every other cell has none
+DUMMIES = {"buf_ab": 2, "pair_n": 2, "pair_p": 2, "mirror_n": 2, "mirror_p": 2}
+
+
 @pytest.mark.parametrize("cell", signed_cells())
 def test_every_signed_cell_passes_its_rings_and_dummies(cell):
     gds, schematic = built(cell)
@@ -555,15 +559,7 @@ def test_every_signed_cell_passes_its_rings_and_dummies(cell):
     print("\n".join(lines))
     assert problems == []
     assert any(line.startswith("invariant 3 (guard rings): pass") for line in lines)
-    assert any(line.startswith("invariant 5 (end dummies): pass") for line in lines)
-
-
-@pytest.mark.parametrize("cell, dummies", [("buf_ab", 2), ("pair_n", 2), ("pair_p", 2), ("mirror_n", 2),
-                                           ("mirror_p", 2), ("cdac_half", 0), ("hv_inv", 0)])
-def test_matched_rows_have_their_end_dummies(cell, dummies):
-    gds, schematic = built(cell)
-    lines = []
-    assert gds_invariants.run(gds, schematic_path=schematic, say=lines.append) == []
+    dummies = DUMMIES.get(cell, 0)
     rows = 1 if dummies else 0
     assert f"invariant 5 (end dummies): pass, {dummies} dummy fingers at the ends of {rows} rows" in lines
 

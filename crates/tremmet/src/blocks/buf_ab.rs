@@ -72,6 +72,14 @@ pub const NETS: &[(&str, [&str; 4])] = &[
     ("MV5", ["vn3", "pref", "VDDR", "VDDR"]),
 ];
 
+/// Drain, gate, source and body of a transistor of the size file.
+pub fn nets_of(name: &str) -> Result<[&'static str; 4], String> {
+    NETS.iter()
+        .find(|(n, _)| *n == name)
+        .map(|(_, nets)| *nets)
+        .ok_or(format!("buf_ab has no device {name}"))
+}
+
 /// Pairs that share one row with a dummy finger at each end when they can, the input
 /// device next to the N pair.
 pub const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
@@ -79,7 +87,7 @@ pub const PAIRS: &[[&str; 2]] = &[["M2P", "M1P"]];
 /// Two devices can share a row: one size, an even count of fingers and one source.
 pub fn shares_row(sizing: &Sizing, names: [&str; 2]) -> bool {
     let [a, b] = names.map(|n| sizing.get(n));
-    let sources = names.map(|n| NETS.iter().find(|(name, _)| *name == n).map(|(_, nets)| nets[2]));
+    let sources = names.map(|n| nets_of(n).map(|nets| nets[2]).ok());
     a.kind == b.kind && a.w == b.w && a.l == b.l && a.n == b.n && a.n % 2 == 0 && sources[0].is_some() && sources[0] == sources[1]
 }
 
@@ -109,7 +117,7 @@ pub fn circuit(sizing: &Sizing) -> Subckt {
     // end dummies of each shared row, every terminal on the pair's source
     for (i, names) in PAIRS.iter().filter(|p| shares_row(sizing, **p)).enumerate() {
         let device = sizing.get(names[0]);
-        let nets = NETS.iter().find(|(n, _)| *n == names[0]).map(|(_, nets)| nets).expect("a pair has nets");
+        let nets = nets_of(names[0]).expect("a pair has nets");
         let model = if device.kind == Kind::Nmos { tech::HV_NMOS } else { tech::HV_PMOS };
         let name = if i == 0 { DUMMY.to_string() } else { format!("{DUMMY}{i}") };
         s.add(

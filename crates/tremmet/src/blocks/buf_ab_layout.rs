@@ -1,6 +1,6 @@
 //! Buffer layout
 
-use crate::blocks::buf_ab::{shares_row, NETS, PAIRS, PORTS, RESISTOR};
+use crate::blocks::buf_ab::{nets_of, shares_row, NETS, PAIRS, PORTS, RESISTOR};
 use crate::geom::{um, Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
 use crate::prim::{guard_ring, mos, rppd, via};
@@ -146,13 +146,6 @@ struct Band {
     top: Nm,
     right: Nm,
     quiet: Option<Quiet>,
-}
-
-fn nets_of(name: &str) -> Result<[&'static str; 4], String> {
-    NETS.iter()
-        .find(|(n, _)| *n == name)
-        .map(|(_, nets)| *nets)
-        .ok_or(format!("buf_ab has no device {name}"))
 }
 
 /// One contact per finger on a poly strip above the row, under a Metal1 bar over the whole
