@@ -9,6 +9,10 @@ COUNTS := $(BUILD)/counts/cdac_half.txt
 OSDI := $(BUILD)/va/dac8.osdi
 FULL := $(BUILD)/gds/full/.merged
 
+# shell step that sets cells to the signed cells the compiler lists, and fails on none
+SIGNED_CELLS = cells=$$(grep -v '^\#' $(BUILD)/signed.txt); \
+	[ -n "$$cells" ] || { echo "no signed cell in $(BUILD)/signed.txt"; exit 1; }
+
 .PHONY: all tremmet venv views size-check gds-invariants test cargo-test pytest signoff gmid sizing clean
 
 all: $(FULL) $(COUNTS) $(OSDI)
@@ -23,7 +27,7 @@ $(BUILD)/.views: tremmet $(SPEC)
 
 # merge each signed cell with its subcells; the compiler lists them in signed.txt
 $(FULL): $(BUILD)/.views
-	cells=$$(grep -v '^#' $(BUILD)/signed.txt); [ -n "$$cells" ] || { echo "no signed cell in $(BUILD)/signed.txt"; exit 1; }; \
+	$(SIGNED_CELLS); \
 	for cell in $$cells; do \
 		$(TREMMET) merge --top $$cell --out $(BUILD)/gds/full/$$cell.gds $(BUILD)/gds/cells/*.gds || exit 1; \
 	done
@@ -57,7 +61,7 @@ size-check: all $(VENV)/.installed
 
 # rings and end dummies of every signed cell against its schematic, and the half's unit invariants
 gds-invariants: all $(VENV)/.installed
-	cells=$$(grep -v '^#' $(BUILD)/signed.txt); [ -n "$$cells" ] || { echo "no signed cell in $(BUILD)/signed.txt"; exit 1; }; \
+	$(SIGNED_CELLS); \
 	for cell in $$cells; do \
 		counts=; if [ $$cell = cdac_half ]; then counts="--counts $(COUNTS)"; fi; \
 		$(PYTHON) checks/gds_invariants.py $(BUILD)/gds/full/$$cell.gds \
