@@ -10,6 +10,7 @@ use crate::prim::matched::Pattern;
 use crate::prim::mirror::{self, MirrorSize};
 use crate::prim::mos::Polarity;
 use crate::prim::pair::{self, PairSize};
+use crate::prim::retime_sw::{self, RetimeSize};
 use crate::prim::{cap_unit, guard_ring};
 use crate::spec::Spec;
 
@@ -24,6 +25,8 @@ pub enum Make {
     Switch(SwitchSize),
     Pair(PairSize),
     Mirror(MirrorSize),
+    /// The retiming transmission gate with the inverter of its PMOS gate.
+    Retime(RetimeSize),
     /// The capacitor half, which adds its rows, lanes and bank ring below itself.
     Half,
     /// The buffer, sized by the spec's size file; a spec without one has no buffer.
@@ -58,6 +61,7 @@ pub fn cells() -> Vec<Entry> {
         signed("mirror_n", Make::Mirror(mirror_size(Polarity::N))),
         signed("mirror_p", Make::Mirror(mirror_size(Polarity::P))),
         signed("cdac_half", Make::Half),
+        signed("retime_sw", Make::Retime(RetimeSize::default())),
         signed("buf_ab", Make::Buffer),
     ]
 }
@@ -100,6 +104,7 @@ impl Make {
             Make::Switch(size) => db.add(hv_switch::layout(name, size)),
             Make::Pair(size) => db.add(pair::layout(name, size)?),
             Make::Mirror(size) => db.add(mirror::layout(name, size)?),
+            Make::Retime(size) => db.add(retime_sw::layout(name, size)),
             Make::Half => cdac_half::layout(spec, db)?,
             Make::Buffer => {
                 if let Some(sizing) = &spec.sizing {
@@ -120,6 +125,7 @@ impl Make {
             Make::Switch(size) => hv_switch::circuit(name, size),
             Make::Pair(size) => pair::circuit(name, size)?,
             Make::Mirror(size) => mirror::circuit(name, size)?,
+            Make::Retime(size) => retime_sw::circuit(name, size),
             Make::Half => cdac_half::circuit(spec),
             Make::Buffer => match &spec.sizing {
                 Some(sizing) => buf_ab::circuit(sizing),

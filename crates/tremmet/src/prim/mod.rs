@@ -9,5 +9,6 @@ pub mod matched;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod retime_sw;
 pub mod rppd;
 pub mod via;
