@@ -37,8 +37,10 @@ of work, so most covers name the later step that builds them.
      - Built for the buffer. ``buffer_gain`` holds the loop gain at 1 Hz to 60 dB at seven
        inputs over VDD/2 ± (0.353·VDD + 2 LSB), ends included, at every corner. The sign-off
        run of 2026-12-20 gave 66.2, 66.5 and 65.1 dB at slow, tt and fast, least at the top of
-       the range. The carry bench with 0→1, 1→2, 253→254 and 254→255, and the retiming switch,
-       come with step 5 and stay open as ``dac8:spec:dnl_carry`` and the retime_sw cells.
+       the range. The retiming switch retime_sw is a transmission gate of sg13_hv_nmos and
+       sg13_hv_pmos and passes drc, lvs, pex and lef (Retiming switch). The carry bench with
+       0→1, 1→2, 253→254 and 254→255 comes with step 5 and stays open as
+       ``dac8:spec:dnl_carry``.
    * - R2
      - The dnl, inl and sndr rows see only the capacitor weights. The step where the buffer
        hands over between its N and P input pairs lies near codes 24 and 220, away from the
@@ -250,7 +252,8 @@ Review of the changed plan
 --------------------------
 
 F3 belongs to step 3 and F1 to step 4 of the order of work, the buffer. F2 belongs to the top
-level, and the reset bench's comparison of solvers covers F4.
+level, where retime_sw already ties both PMOS wells to VDD (Retiming switch), and the reset
+bench's comparison of solvers covers F4.
 
 .. list-table::
    :header-rows: 1

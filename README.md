@@ -132,8 +132,9 @@ cdac_half at 28,082 bytes, next to buf_ab_band3 at 19,552 bytes.
 
 ## Cells
 
-Today the compiler draws the capacitor half of `dac8` and its cells, the buffer, and the
-matched pair and current mirror. Each is clean in DRC, LVS, extraction and LEF in sign-off:
+Today the compiler draws the capacitor half of `dac8` and its cells, the retiming switch, the
+buffer, and the matched pair and current mirror. Each is clean in DRC, LVS, extraction and LEF
+in sign-off:
 
 | cell | contents | size |
 |---|---|---|
@@ -146,6 +147,7 @@ matched pair and current mirror. Each is clean in DRC, LVS, extraction and LEF i
 | pair_n, pair_p | matched pair, common-centroid, see [Matched primitives](doc/matched_primitives.md) | 16.00 µm × 5.96 µm, 17.62 µm × 5.96 µm |
 | mirror_n, mirror_p | current mirror 1:4, common-centroid | 31.14 µm × 5.36 µm, 32.79 µm × 5.36 µm |
 | cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
+| retime_sw | retiming transmission gate of sg13_hv_nmos (W = 0.6 µm) and sg13_hv_pmos (W = 1.2 µm), L = 0.45 µm, with the inverter of its PMOS gate, in its own ring, see [Retiming switch](doc/retime_sw.md) | 5.29 µm × 5.70 µm |
 | buf_ab | class-AB unity-gain buffer with its bias, sized by specs/buf_ab.sizing, see [Buffer](doc/buffer.md) | 83.49 µm × 147.715 µm |
 | dac8.va | behavioural model of the two interleaved halves (not a cell) | |
 
@@ -160,6 +162,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 | part | page | contents |
 |---|---|---|
 | cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, linearity of the halves, behavioural model |
+| retime_sw | [Retiming switch](doc/retime_sw.md) | devices, layout, extracted capacitance, fixed capacitance at BUFIN |
 | buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, sizing, benches, operating points, input capacitance, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |
@@ -175,13 +178,13 @@ The findings of the design review and what covers each are in
 | crates/tremmet/src/blocks/registry.rs | the cell registry: each cell's name, how its layout and schematic are made, and whether it is signed |
 | crates/tremmet/src/blocks/cdac_half.rs | the capacitor half and its driver bank |
 | crates/tremmet/src/blocks/buf_ab.rs, buf_ab_layout.rs | the buffer's schematic and its layout from the size file |
-| crates/tremmet/src/prim/ | primitives: unit capacitor, inverter, NAND, switch, guard ring, MOS rows, pair and mirror |
+| crates/tremmet/src/prim/ | primitives: unit capacitor, inverter, NAND, switch, retiming switch, guard ring, MOS rows, pair and mirror |
 | crates/tremmet/src/tiler.rs | common-centroid placement of the capacitor groups |
 | crates/tremmet/src/spec.rs, sizing.rs | spec and size file readers, which import nothing from the blocks |
 | crates/tremmet/src/invariants.rs | layout invariants traced on the databases and the written SPICE |
 | crates/tremmet/src/write/ | GDS, LEF, SPICE and Verilog-A writers, and the GDS merge |
 | crates/tremmet/tests/ | tests of the compiler |
-| checks/, benches/ | the GDS, view-size and net capacitance checks, the benches of the half and the model loop, with their tests |
+| checks/, benches/ | the GDS, view-size and net capacitance checks, the benches of the half and the model loop, the retiming switch's fixed capacitance, with their tests |
 | signoff/ | sign-off configuration and open items |
 | tests/cases/, tests/faults/ | test inputs and planted faults |
 

@@ -106,3 +106,6 @@ key.
 The buffer benches are tested under ngspice on a behavioural buf_ab of gain 1000 with poles at
 1 kHz and 1.5 MHz, 3 fF at INP and a slew limit of 2 V/µs, against 60 dB, the exact unity-gain
 frequency and phase margin of its two poles, 3 fF and 2 V/µs.
+The retiming switch's capacitance bench is tested on tables built for known capacitances, with
+the balance of its currents just inside and just past 1 %, on bad corners and netlists, and under
+ngspice on the committed schematic of retime_sw with the kit's models.
