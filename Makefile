@@ -8,6 +8,7 @@ PYTHON := $(VENV)/bin/python
 COUNTS := $(BUILD)/counts/cdac_half.txt
 OSDI := $(BUILD)/va/dac8.osdi
 FULL := $(BUILD)/gds/full/.merged
+HALF_CHARGE := $(BUILD)/memory/cdac_half_charge.spice
 
 # shell step that sets cells to the signed cells the compiler lists, and fails on none
 SIGNED_CELLS = cells=$$(grep -v '^\#' $(BUILD)/signed.txt); \
@@ -41,6 +42,11 @@ $(COUNTS): $(BUILD)/.views
 $(BUILD)/va/%.osdi: $(BUILD)/.views
 	mkdir -p $(@D)
 	openvaf $(BUILD)/cells/$*/$*.va -o $@
+
+# the capacitor half as the capacitances of its extraction, for the memory bench
+$(HALF_CHARGE): $(FULL) $(VENV)/.installed
+	signoff extract signoff/dac8.toml cdac_half
+	$(PYTHON) benches/half_charge.py $(BUILD)/extracted/cdac_half.spice --out $@
 
 # Python packages of the checks, in a virtual environment of the build
 $(VENV)/.installed: checks/requirements.txt
@@ -85,7 +91,7 @@ sizing: $(VENV)/.installed
 	$(PYTHON) gmid/size_buf.py specs/buf_ab.needs --tables gmid/tables --out specs/buf_ab.sizing
 
 # print each bench's own time at each corner and sample after the run
-signoff: all
+signoff: all $(HALF_CHARGE)
 	signoff run signoff/dac8.toml
 	@grep -h "bench took" $(BUILD)/signoff/dac8/spec/*/*/command.log | sort
 	@for run in $(BUILD)/signoff/dac8/spec/*/*/run.log; do \
