@@ -126,7 +126,7 @@ def assign_places(bits, size, offset, ground):
 def draw_half(name, bits=3, size=5, assign=None, shift=None, omit=(), branch_extra=None,
               ring_gap=False, outer_ring=False, outer_gap=False, ringless=False, switches=2, bank=False,
               bank_gap=None, drop_labels=(), extra_labels=(), extra_top=False, track_pieces=1, untracked=(),
-              reverse=False):
+              reverse=False, comp_bus=False):
     """Writes a capacitor DAC half to tests/cases/gds/NAME and returns where things are.
 
     Defaults draw a valid half: B0 = 1, B1 = 2, B2 = 4 units, a termination unit, 9 offset and
@@ -148,6 +148,8 @@ def draw_half(name, bits=3, size=5, assign=None, shift=None, omit=(), branch_ext
     track_pieces: draws each Metal4 track as that many abutting rectangles
     untracked: nets drawn without Metal4 tracks
     reverse: writes every shape and label in reverse order
+    comp_bus: draws a labelled COMP bus even where no place is assigned to COMP; a place
+    assigned to COMP gets one anyway
     """
     layers = kit_layers.layers(CASE_LAYERS)
     path = case_path(name)
@@ -157,6 +159,8 @@ def draw_half(name, bits=3, size=5, assign=None, shift=None, omit=(), branch_ext
     places_per_side = size + 2
     centre = places_per_side // 2
     net_names = [f"B{bit}" for bit in range(bits)] + ["BOFF", "VSS"]
+    if comp_bus or "COMP" in (assign or {}).values():
+        net_names.append("COMP")
     shapes = []
     labels = []
 

@@ -32,7 +32,7 @@ KIT_LAYERS = (
     + [f"{cut}.drawing" for cut, below, above in CUTS]
 )
 
-COUNT_KEYS = ("bits", "side", "termination", "offset", "ground", "free", "dummy")
+COUNT_KEYS = ("bits", "side", "termination", "offset", "ground", "compensation", "free", "dummy")
 GRID_STEP_METRES = 5e-9
 BUCKET_METRES = 10e-6
 NAMES = {
@@ -435,10 +435,12 @@ def read_counts(path):
 
 
 def expected_units(counts):
-    """Returns the units each group label must own: bits, the offset group and VSS."""
+    """Returns the units each group label must own: bits, the offset group, VSS and the
+    compensation capacitor on COMP."""
     expected = {f"B{bit}": 2 ** bit for bit in range(counts["bits"])}
     expected["BOFF"] = counts["offset"]
     expected["VSS"] = counts["ground"] + counts["termination"]
+    expected["COMP"] = counts["compensation"]
     return expected
 
 
@@ -494,8 +496,12 @@ def half_groups(half, counts):
     nets = {}
     for name, expected in expected_units(counts).items():
         roots = set(half.label_places.get(name, {}))
+
+        # a half without a compensation capacitor has no COMP net
+        if name == "COMP" and not roots and expected == 0:
+            continue
         if not roots and expected > 0:
-            kind = "net" if name in ("BOFF", "VSS") else "bit"
+            kind = "net" if name in ("BOFF", "VSS", "COMP") else "bit"
             inside = " (only inside subcells, whose labels are cell pins)" if name in half.inner_labels else ""
             raise CheckError(f"{half.path}: {kind} label {name} is missing from the top cell{inside}")
         nets[name] = roots
@@ -592,7 +598,7 @@ def owned_units(units, roots):
 
 
 def units_per_group(half, units, nets, counts):
-    """Invariant 1: bit k owns exactly 2^k units; the offset group, VSS and the dummies hold their counts."""
+    """Invariant 1: bit k owns exactly 2^k units; the offset group, VSS, COMP and the dummies hold their counts."""
     problems = []
     expected = expected_units(counts)
     by_place = sorted(units, key=lambda unit: unit.centre2)
@@ -612,7 +618,7 @@ def units_per_group(half, units, nets, counts):
             places = ", ".join(half.where(half.label_places[name][root]) for root in sorted(roots))
             problems.append(f"{name} labels {len(roots)} separate nets, at {places}")
 
-    # count the bits and the offset group; each of their units must be active
+    # count the bits, the offset group and the compensation capacitor; each must be active
     found = []
     for name, roots in nets.items():
         if name == "VSS":
@@ -636,6 +642,8 @@ def units_per_group(half, units, nets, counts):
     labelled = set().union(*nets.values())
     last = counts["bits"] - 1
     group_text = f"B0 to B{last}, BOFF, VSS" if last > 0 else "B0, BOFF, VSS"
+    if "COMP" in nets:
+        group_text += ", COMP"
     for unit in by_place:
         if unit.active and unit.plate is not None and unit.bottom not in labelled:
             other = sorted(half.net_names(unit.plate.node))

@@ -37,6 +37,7 @@ side 19
 termination 1
 offset 53
 ground 51
+compensation 0
 free 1
 dummy 80
 """
@@ -169,7 +170,8 @@ def test_counts_file_as_the_compiler_writes_it(tmp_path):
     path.write_text(COMPILER_COUNTS)
     counts = gds_invariants.read_counts(str(path))
     print(counts)
-    assert counts == {"bits": 8, "side": 19, "termination": 1, "offset": 53, "ground": 51, "free": 1, "dummy": 80}
+    assert counts == {"bits": 8, "side": 19, "termination": 1, "offset": 53, "ground": 51, "compensation": 0,
+                      "free": 1, "dummy": 80}
     assert gds_invariants.read_counts(FULL_COUNTS) == counts
 
 
@@ -181,6 +183,7 @@ def test_counts_file_as_the_compiler_writes_it(tmp_path):
     ("fraction.counts", ":3: key side has the value 5.5, not a whole number"),
     ("value_count.counts", ":6: key ground needs one value, not 2"),
     ("bits_0.counts", ":2: key bits must be at least 1, not 0"),
+    ("no_compensation.counts", ": key compensation is missing"),
     ("absent.counts", ": no such file"),
 ])
 def test_bad_counts_file_exits_2(name, message):
@@ -191,6 +194,54 @@ def test_bad_counts_file_exits_2(name, message):
     assert result.returncode == 2
     assert result.stdout == ""
     assert f"gds invariants: ERROR, {counts}{message}" in result.stderr
+
+
+# the ground group's single place below the centre, given to the compensation capacitor
+COMP_PLACE = (3, 2)
+COMP_COUNTS = os.path.join(COUNTS_DIR, "half3_comp.counts")
+
+
+def test_compensation_capacitor_counts_on_its_own():
+    problems, case, lines = problems_of("comp.gds", counts=COMP_COUNTS, assign={COMP_PLACE: "COMP"})
+    assert problems == []
+    assert case["places"][COMP_PLACE][2] == "COMP"
+    assert "invariant 1 (units per group): pass, B0=1 B1=2 B2=4 BOFF=9 COMP=1 VSS=7, 24 active, 24 dummies" in lines
+
+
+def test_missing_compensation_capacitor_fails():
+    problems, case, lines = problems_of("comp_missing.gds", counts=COMP_COUNTS, assign={COMP_PLACE: "VSS"},
+                                        comp_bus=True)
+    assert problems == [
+        "invariant 1: COMP owns 0 units, expected 1",
+        "invariant 1: VSS holds 8 active units, expected 7 (ground 6 and termination 1)",
+    ]
+
+
+def test_doubled_compensation_capacitor_fails():
+    # a second one on a ground place in the corner
+    problems, case, lines = problems_of("comp_doubled.gds", counts=COMP_COUNTS,
+                                        assign={COMP_PLACE: "COMP", (1, 1): "COMP"})
+    assert case["places"][(1, 1)][2] == "COMP"
+    assert problems == [
+        "invariant 1: COMP owns 2 units, expected 1",
+        "invariant 1: VSS holds 6 active units, expected 7 (ground 6 and termination 1)",
+    ]
+
+
+def test_compensation_capacitor_that_the_counts_lack_fails():
+    problems, case, lines = problems_of("comp_unwanted.gds", assign={COMP_PLACE: "COMP"})
+    assert problems == [
+        "invariant 1: COMP owns 1 units, expected 0",
+        "invariant 1: VSS holds 7 active units, expected 8 (ground 7 and termination 1)",
+    ]
+
+
+def test_compensation_without_its_label_is_an_error():
+    case = gds_cases.draw_half("comp_unlabelled.gds", assign={COMP_PLACE: "COMP"}, drop_labels=("COMP",))
+    result = command_line(case["path"], "--counts", COMP_COUNTS)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "net label COMP is missing from the top cell" in result.stderr
 
 
 def test_centroid_one_step_beyond_a_pitch_fails():

@@ -206,7 +206,8 @@ pub fn units_per_group(units: &[Unit], counts: &Counts) -> Vec<String> {
 }
 
 /// Invariant 1 on counts of active units per bottom-plate net: each bit owns 2^k, the
-/// offset group its count, and VSS the ground group with the termination unit.
+/// offset group its count, VSS the ground group with the termination unit, and COMP the
+/// compensation capacitor where the spec sizes one.
 pub fn group_counts(found: &BTreeMap<String, u32>, counts: &Counts) -> Vec<String> {
     let mut problems = Vec::new();
     let get = |net: &str| found.get(net).copied().unwrap_or(0);
@@ -234,10 +235,16 @@ pub fn group_counts(found: &BTreeMap<String, u32>, counts: &Counts) -> Vec<Strin
         ));
     }
 
+    // compensation capacitor
+    let comp = get("COMP");
+    if comp != counts.comp {
+        problems.push(format!("COMP holds {comp} capacitors on TOP, expected {}", counts.comp));
+    }
+
     // nets that no group owns
     for (net, n) in found {
         let bit = net.strip_prefix('B').and_then(|k| k.parse::<u32>().ok()).filter(|k| *k < counts.bits);
-        if bit.is_none() && net != "BOFF" && net != "VSS" {
+        if bit.is_none() && !["BOFF", "VSS", "COMP"].contains(&net.as_str()) {
             problems.push(format!("{n} active units hang on {net}, which no group owns"));
         }
     }

@@ -28,6 +28,8 @@ pub struct Spec {
     /// The buffer's size file, as the spec names it and as read; a spec without one builds no buffer.
     pub buffer: Option<(String, usize)>,
     pub sizing: Option<Sizing>,
+    /// MIM of the compensation capacitor, width and length; a spec without one builds none.
+    pub compensation: Option<(Nm, Nm)>,
     /// Line that first gave each key
     pub lines: BTreeMap<&'static str, usize>,
 }
@@ -75,7 +77,7 @@ impl From<SizingError> for SpecError {
 }
 
 /// Every key of a spec, in the order missing ones are reported
-const KEYS: &[&str] = &["block", "bits", "unit", "interleave", "pitch", "layers", "buffer"];
+const KEYS: &[&str] = &["block", "bits", "unit", "interleave", "pitch", "layers", "buffer", "compensation"];
 
 /// Key list as the messages give it
 const KEY_LIST: &str = "block, bits, unit, interleave, pitch and layers";
@@ -142,6 +144,7 @@ struct Fields {
     pitch: Option<(Nm, Nm)>,
     layers: Option<Vec<Layer>>,
     buffer: Option<(String, usize)>,
+    compensation: Option<(Nm, Nm)>,
 }
 
 /// Where an error is, for its message
@@ -192,7 +195,7 @@ fn read_line(file: &str, line: usize, raw: &str, fields: &mut Fields) -> Result<
 
     // Check the key
     let Some(&known) = KEYS.iter().find(|&&k| k == key) else {
-        return Err(place.fail(format!("unknown key; a spec takes {KEY_LIST}, and may name a buffer")));
+        return Err(place.fail(format!("unknown key; a spec takes {KEY_LIST}, and may name a buffer and a compensation capacitor")));
     };
     if let Some(first) = fields.first.get(known) {
         return Err(place.fail(format!("repeated key; first given on line {first}")));
@@ -216,6 +219,7 @@ fn store(place: &Place, values: &[&str], fields: &mut Fields) -> Result<(), Spec
             };
             fields.buffer = Some((name.to_string(), place.line));
         }
+        "compensation" => fields.compensation = Some(read_compensation(place, values)?),
         _ => fields.layers = Some(read_layers(place, values)?),
     }
     Ok(())
@@ -233,6 +237,7 @@ fn finish(file: &str, fields: Fields) -> Result<Spec, SpecError> {
         layers: given(file, "layers", fields.layers)?,
         buffer: fields.buffer,
         sizing: None,
+        compensation: fields.compensation,
         lines: fields.first,
     })
 }
@@ -300,6 +305,13 @@ fn read_unit(place: &Place, values: &[&str]) -> Result<Unit, SpecError> {
     let w = mim_side(place, "width", w)?;
     let l = mim_side(place, "length", l)?;
     Ok(Unit { device: device.to_string(), w, l })
+}
+
+fn read_compensation(place: &Place, values: &[&str]) -> Result<(Nm, Nm), SpecError> {
+    let &[w, l] = values else {
+        return Err(place.count("2 values (MIM width and length in um)", values));
+    };
+    Ok((mim_side(place, "width", w)?, mim_side(place, "length", l)?))
 }
 
 fn read_pitch(place: &Place, values: &[&str]) -> Result<(Nm, Nm), SpecError> {

@@ -21,6 +21,8 @@ pub enum Group {
     Dummy,
     /// Active place without a unit; it holds the top-plate via stack.
     Free,
+    /// Compensation capacitor, a MIM of the spec's own size from TOP to COMP.
+    Comp,
 }
 
 impl fmt::Display for Group {
@@ -32,6 +34,7 @@ impl fmt::Display for Group {
             Group::Ground => write!(f, "GND"),
             Group::Dummy => write!(f, "DUMMY"),
             Group::Free => write!(f, "FREE"),
+            Group::Comp => write!(f, "COMP"),
         }
     }
 }
@@ -46,6 +49,8 @@ pub struct Counts {
     pub ground: u32,
     /// Active places left without a unit, round(C_par / C_u).
     pub free: u32,
+    /// Compensation capacitors, 0 or 1.
+    pub comp: u32,
 }
 
 /// Share of the supply that the code range spans, 255/361 in the 8-bit half.
@@ -68,40 +73,51 @@ pub const UNIT_FRINGE_FF: f64 = 0.42;
 
 /// round(C_par / C_u) for an active square of `side` places of a `unit_ff` unit at `pitch_y`.
 pub fn parasitic_units(side: u64, unit_ff: f64, pitch_y: Nm) -> u64 {
+    ground_like_units(side, unit_ff, pitch_y, 0.0)
+}
+
+/// round((C_par + C_comp) / C_u): the held top plate sees the compensation capacitor as
+/// capacitance to ground, so the ground group gives up its share.
+pub fn ground_like_units(side: u64, unit_ff: f64, pitch_y: Nm, comp_ff: f64) -> u64 {
     let places = (side * side) as f64;
     let c_par = PARASITIC_FIXED_FF + PARASITIC_PER_PLACE_FF * places * pitch_y as f64 / 5000.0;
-    (c_par / (unit_ff + UNIT_FRINGE_FF)).round() as u64
+    ((c_par + comp_ff) / (unit_ff + UNIT_FRINGE_FF)).round() as u64
 }
 
 impl Counts {
     /// Counts of a spec's half, with the parasitic of its unit and pitch.
     pub fn for_spec(spec: &Spec) -> Counts {
         let unit_ff = tech::cmim_farads(spec.unit.w, spec.unit.l) * 1e15;
-        Counts::new(spec.bits, unit_ff, spec.pitch.1)
+        let comp_ff = spec.compensation.map(|(w, l)| tech::cmim_farads(w, l) * 1e15);
+        Counts::new(spec.bits, unit_ff, spec.pitch.1, comp_ff)
     }
 
     /// Counts of the dac8 unit (3.0 um, 13.98 fF) at a 5.0 um pitch, for 1 to 10 bits.
     pub fn for_bits(bits: u32) -> Counts {
-        Counts::new(bits, tech::cmim_farads(3000, 3000) * 1e15, 5000)
+        Counts::new(bits, tech::cmim_farads(3000, 3000) * 1e15, 5000, None)
     }
 
     /// Counts for a resolution of 1 to 10 bits.
     ///
     /// The side follows the swing of the 8-bit half, but grows where the offset group
     /// would leave the ground group short; at 3 bits it takes 5 x 5 places instead of 3 x 3.
-    pub fn new(bits: u32, unit_ff: f64, pitch_y: Nm) -> Counts {
+    /// A compensation capacitor of `comp_ff` takes one of the places that the ground group
+    /// gives up for it.
+    pub fn new(bits: u32, unit_ff: f64, pitch_y: Nm, comp_ff: Option<f64>) -> Counts {
         assert!((1..=10).contains(&bits), "the spec reader allows 1 to 10 bits, not {bits}");
         let levels = (1u64 << bits) - 1;
         let ideal = (levels as f64 / SWING).sqrt();
         let rounded = ((ideal - 1.0) / 2.0).round() as u64 * 2 + 1;
+        let comp = u64::from(comp_ff.is_some());
+        let ground_like = |side: u64| ground_like_units(side, unit_ff, pitch_y, comp_ff.unwrap_or(0.0)).max(comp);
 
         // smallest odd side whose offset group holds the ground group's split unit and the
         // free places; the parasitic grows with the side, so a few sides are tried
         let mut side = rounded.max(3);
-        while levels + 2 * (1 + parasitic_units(side, unit_ff, pitch_y)) > side * side {
+        while levels + 2 * (1 + ground_like(side)) > side * side {
             side += 2;
         }
-        let parasitic = parasitic_units(side, unit_ff, pitch_y);
+        let parasitic = ground_like(side);
         let total = side * side;
         let offset = (total - levels) / 2;
         let ground = offset - 1 - parasitic;
@@ -110,7 +126,8 @@ impl Counts {
             side: side as u32,
             offset: offset as u32,
             ground: ground as u32,
-            free: parasitic as u32,
+            free: (parasitic - comp) as u32,
+            comp: comp as u32,
         }
     }
 
@@ -131,11 +148,13 @@ impl Counts {
             Group::Offset => self.offset,
             Group::Ground => self.ground,
             Group::Free => self.free,
+            Group::Comp => self.comp,
             Group::Dummy => 4 * (self.side + 1),
         }
     }
 
-    /// Groups with units on the top plate, largest first.
+    /// Groups of units on the top plate, largest first, without the compensation capacitor,
+    /// which is no unit and sits off the centre.
     pub fn groups(&self) -> Vec<Group> {
         let mut out: Vec<Group> = (0..self.bits).rev().map(Group::Bit).collect();
         out.extend([Group::Offset, Group::Ground, Group::Term]);
@@ -201,6 +220,7 @@ pub fn place(counts: &Counts) -> Placement {
 /// handed out from the centre outwards, each to the group furthest behind its share, so
 /// every group spreads over the whole radius.
 pub fn place_radial(counts: &Counts) -> Placement {
+    assert_eq!(counts.comp, 0, "the spec check refuses a compensation capacitor in the radial placement");
     let side = counts.side as i64;
     let half = side / 2;
     let size = counts.side + 2;
@@ -277,7 +297,8 @@ pub fn place_radial(counts: &Counts) -> Placement {
 /// point-symmetric pairs of places, so every centroid is the centre. The groups off the code (offset, ground, free) take the
 /// outer ring, where the top plate's rows join, and every place left over. The top plate's
 /// via stack sits at the foot of the centre column in the ring, so its feed leaves the array
-/// at once. Returns None where the array is too small for this.
+/// at once, and a compensation capacitor at its top, so its lane to the top edge is short.
+/// Returns None where the array is too small for this.
 pub fn place_columns(counts: &Counts) -> Option<Placement> {
     let side = counts.side as i64;
     let half = side / 2;
@@ -349,30 +370,59 @@ pub fn place_columns(counts: &Counts) -> Option<Placement> {
     ];
     put(&mut places, &mut filled, 0, -half, Group::Free);
     let odd: Vec<usize> = (0..need.len()).filter(|&i| need[i].1 % 2 == 1).collect();
-    let singles = match odd.len() {
-        0 => {
-            let largest = (0..need.len()).max_by_key(|&i| need[i].1)?;
-            [largest, largest]
+    let (singles, split) = if counts.comp == 0 {
+        match odd.len() {
+            0 => {
+                let largest = (0..need.len()).max_by_key(|&i| need[i].1)?;
+                (vec![largest, largest], None)
+            }
+            2 => (vec![odd[0], odd[1]], None),
+            _ => return None,
         }
-        2 => [odd[0], odd[1]],
-        _ => return None,
+    } else {
+        // the compensation capacitor at the top of the centre column, so that its lane to the
+        // top edge is short; the centre takes the odd group, and where all three are odd the
+        // other two share the pair nearest the centre
+        put(&mut places, &mut filled, 0, half, Group::Comp);
+        match odd.len() {
+            1 => (vec![odd[0]], None),
+            3 => (vec![odd[0]], Some((odd[1], odd[2]))),
+            _ => return None,
+        }
     };
-    for (i, (x, y)) in singles.into_iter().zip([(0, half), (0, 0)]) {
+    let single_places = if counts.comp == 0 { vec![(0, half), (0, 0)] } else { vec![(0, 0)] };
+    for (i, (x, y)) in singles.into_iter().zip(single_places) {
         if need[i].1 == 0 {
             return None;
         }
         put(&mut places, &mut filled, x, y, need[i].0);
         need[i].1 -= 1;
     }
-    let mut open: Vec<(i64, i64)> = Vec::new();
-    for x in -half..=half {
-        for y in -half..=half {
-            let (c, r) = index(x, y);
-            if (x, y) > (0, 0) && !filled[c][r] {
-                open.push((x, y));
+    let open_places = |filled: &Vec<Vec<bool>>| {
+        let mut open: Vec<(i64, i64)> = Vec::new();
+        for x in -half..=half {
+            for y in -half..=half {
+                let (c, r) = index(x, y);
+                if (x, y) > (0, 0) && !filled[c][r] {
+                    open.push((x, y));
+                }
             }
         }
+        open
+    };
+    if let Some((first, second)) = split {
+        let &(x, y) = open_places(&filled)
+            .iter()
+            .min_by_key(|p| (p.0 * p.0 + p.1 * p.1, angle_key(p.0, p.1)))?;
+        if need[first].1 == 0 || need[second].1 == 0 {
+            return None;
+        }
+        put(&mut places, &mut filled, x, y, need[first].0);
+        put(&mut places, &mut filled, -x, -y, need[second].0);
+        need[first].1 -= 1;
+        need[second].1 -= 1;
     }
+    let mut open = open_places(&filled);
     let ring = |&(x, y): &(i64, i64)| x.abs() == half || y.abs() == half;
     open.sort_by_key(|p| (!ring(p), p.0 * p.0 + p.1 * p.1, angle_key(p.0, p.1)));
     if open.len() as u32 * 2 != need.iter().map(|(_, n)| n).sum::<u32>() {
@@ -440,7 +490,7 @@ fn angle_key(x: i64, y: i64) -> (i64, i64, i64) {
 }
 
 impl fmt::Display for Placement {
-    /// One character a place, top row first: bit digits, T, O, G, dummies as '.', free as '*'.
+    /// One character a place, top row first: bit digits, T, O, G, C, dummies as '.', free as '*'.
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         for row in (0..self.size).rev() {
             let line: String = (0..self.size)
@@ -451,6 +501,7 @@ impl fmt::Display for Placement {
                     Group::Ground => 'G',
                     Group::Dummy => '.',
                     Group::Free => '*',
+                    Group::Comp => 'C',
                 })
                 .collect();
             writeln!(f, "{line}")?;
@@ -486,6 +537,7 @@ mod tests {
             println!("tiler counts: {bits} bits, side {}, offset {}, ground {}, free {}", c.side, c.offset, c.ground, c.free);
             assert_eq!((c.side, c.offset, c.ground, c.free), (side, offset, ground, free), "{bits} bits");
             let used: u32 = c.groups().iter().map(|g| c.of(*g)).sum();
+            assert_eq!(c.comp, 0, "{bits} bits");
             assert_eq!(used + c.free, c.active(), "{bits} bits");
         }
     }
@@ -546,6 +598,89 @@ mod tests {
         assert_eq!(parasitic_units(19, unit_3_6, 5600), 4);
         assert_eq!(parasitic_units(27, tech::cmim_farads(3250, 3000) * 1e15, 5000), 9);
         assert_eq!(parasitic_units(39, tech::cmim_farads(3660, 3000) * 1e15, 5000), 15);
+    }
+
+    /// The dac8 half with a compensation capacitor of `w` x `l` um.
+    fn with_comp(w: Nm, l: Nm) -> Counts {
+        let unit_ff = tech::cmim_farads(3000, 3000) * 1e15;
+        Counts::new(8, unit_ff, 5000, Some(tech::cmim_farads(w, l) * 1e15))
+    }
+
+    /// Places of a group as (x, y) from the centre.
+    fn places_of(p: &Placement, group: Group) -> Vec<(i64, i64)> {
+        let centre = (p.size / 2) as i64;
+        let mut out = Vec::new();
+        for column in 0..p.size {
+            for row in 0..p.size {
+                if p.at(column, row) == group {
+                    out.push((column as i64 - centre, row as i64 - centre));
+                }
+            }
+        }
+        out
+    }
+
+    #[test]
+    fn compensation_takes_a_ground_place_and_the_top_of_the_centre_column() {
+        let c = with_comp(3200, 3000);
+        println!("tiler: 8 bits with 14.9 fF of compensation: {c:?}");
+        assert_eq!((c.side, c.offset, c.ground, c.free, c.comp), (19, 53, 46, 5, 1));
+        let used: u32 = c.groups().iter().map(|g| c.of(*g)).sum();
+        assert_eq!(used + c.comp + c.free, c.active());
+
+        let p = place_columns(&c).expect("the column placement holds the compensation capacitor");
+        println!("tiler: 8 bits with compensation\n{p}");
+        assert_eq!(places_of(&p, Group::Comp), vec![(0, 9)]);
+        assert_eq!(places_of(&p, Group::Offset).iter().filter(|&&(x, _)| x == 0).count(), 1);
+        assert!(places_of(&p, Group::Offset).contains(&(0, 0)));
+        assert_eq!(p.via, (p.size / 2, 1));
+        assert!(p.to_string().lines().nth(1).unwrap().contains('C'));
+        for g in c.groups() {
+            assert_eq!(p.count(g), c.of(g), "{g}");
+            if !matches!(g, Group::Bit(0) | Group::Term) {
+                assert_eq!(p.centroid(g), Some((0.0, 0.0)), "{g}");
+            }
+        }
+        assert_eq!(p.count(Group::Free), c.free);
+    }
+
+    #[test]
+    fn compensation_follows_its_size_in_the_ground_group() {
+        // 2.13 fF (the MIM minimum) and 19.1 fF (the widest the dac8 place holds) against 14.9 fF
+        let small = with_comp(1140, 1140);
+        let large = with_comp(4120, 3000);
+        println!("tiler: smallest compensation {small:?}, largest {large:?}");
+        assert_eq!((small.ground, small.free), (47, 4));
+        assert_eq!((large.ground, large.free), (46, 5));
+        assert_eq!(with_comp(3200, 3000).offset, small.offset);
+    }
+
+    #[test]
+    fn three_odd_groups_share_the_pair_nearest_the_centre() {
+        // offset 53, ground 47 and 3 free places besides the via are all odd
+        let c = with_comp(1140, 1140);
+        let p = place_columns(&c).expect("three odd groups place");
+        println!("tiler: 8 bits with 2.13 fF of compensation\n{p}");
+        assert_eq!(places_of(&p, Group::Comp), vec![(0, 9)]);
+        for g in c.groups() {
+            assert_eq!(p.count(g), c.of(g), "{g}");
+            let (x, y) = p.centroid(g).unwrap();
+            assert!((x * x + y * y).sqrt() <= 1.0, "{g} centroid ({x}, {y})");
+        }
+        assert_eq!(p.count(Group::Free), c.free);
+        assert_eq!(p.centroid(Group::Offset), Some((0.0, 0.0)));
+        let (x, y) = p.centroid(Group::Ground).unwrap();
+        assert!((x, y) != (0.0, 0.0), "the ground group takes one place of a split pair");
+    }
+
+    #[test]
+    fn radial_placement_has_no_place_for_compensation() {
+        for bits in 1..8 {
+            let unit_ff = tech::cmim_farads(3000, 3000) * 1e15;
+            let c = Counts::new(bits, unit_ff, 5000, Some(tech::cmim_farads(3200, 3000) * 1e15));
+            println!("tiler: {bits} bits with compensation: {c:?}");
+            assert!(place_columns(&c).is_none(), "{bits} bits");
+        }
     }
 
     #[test]

@@ -72,6 +72,78 @@ fn layout_invariants_hold_on_cdac_half() {
     report("invariant 4 on the layout", &invariants::branches(&mut nets, spec.bits, spec.pitch.1));
 }
 
+/// The dac8 spec with its compensation capacitor at `size`, or none.
+fn dac8_with(size: Option<(i64, i64)>) -> tremmet::spec::Spec {
+    let mut spec = dac8();
+    spec.compensation = size;
+    blocks::check_spec(&spec).unwrap_or_else(|e| panic!("{e}"));
+    spec
+}
+
+#[test]
+fn layout_invariants_hold_at_each_compensation_size() {
+    // MIM minimum (three odd groups), dac8's own, the widest its place holds, and none
+    for size in [Some((1140, 1140)), Some((3200, 3000)), Some((4120, 3000)), None] {
+        let spec = dac8_with(size);
+        let counts = Counts::for_spec(&spec);
+        let (layout, circuit) = blocks::databases(&spec).unwrap();
+        let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
+        let units = invariants::units(&mut nets);
+        let name = format!("compensation {size:?}");
+        println!("{name}: ground {}, free {}, {} capacitors", counts.ground, counts.free, units.len());
+        assert_eq!(units.len() as u32, 441 - counts.free);
+        report(&name, &invariants::units_per_group(&units, &counts));
+        report(&name, &invariants::centroids_and_ring(&units, spec.bits, spec.pitch));
+        report(&name, &invariants::branches(&mut nets, spec.bits, spec.pitch.1));
+        let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
+        report(&name, &invariants::group_counts(&invariants::spice_units(&text, "cdac_half").unwrap(), &counts));
+    }
+}
+
+#[test]
+fn compensation_missing_or_doubled_fails() {
+    let spec = dac8_with(Some((3200, 3000)));
+    let counts = Counts::for_spec(&spec);
+    let (layout, _) = blocks::databases(&spec).unwrap();
+    let mut nets = Nets::trace(&layout, "cdac_half").unwrap();
+    let units = invariants::units(&mut nets);
+    let comp = units.iter().position(|u| u.bottom.as_deref() == Some("COMP")).expect("a unit on COMP");
+
+    // missing
+    let mut missing = units.clone();
+    missing.remove(comp);
+    let problems = invariants::units_per_group(&missing, &counts);
+    println!("compensation missing: {problems:?}");
+    assert_eq!(problems, vec!["COMP holds 0 capacitors on TOP, expected 1"]);
+
+    // doubled
+    let mut doubled = units.clone();
+    doubled.push(units[comp].clone());
+    let problems = invariants::units_per_group(&doubled, &counts);
+    println!("compensation doubled: {problems:?}");
+    assert_eq!(problems, vec!["COMP holds 2 capacitors on TOP, expected 1"]);
+
+    // present where the spec has none
+    let problems = invariants::units_per_group(&units, &Counts::for_spec(&dac8_with(None)));
+    println!("compensation the spec lacks: {problems:?}");
+    assert!(problems.contains(&"COMP holds 1 capacitors on TOP, expected 0".to_string()), "{problems:?}");
+}
+
+#[test]
+fn written_spice_without_the_compensation_fails() {
+    let spec = dac8_with(Some((3200, 3000)));
+    let counts = Counts::for_spec(&spec);
+    let (_, circuit) = blocks::databases(&spec).unwrap();
+    let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
+    let line = text.lines().find(|l| l.starts_with("XC_COMP ")).expect("C_COMP is written").to_string();
+    for (name, edited, found) in [("missing", text.replace(&format!("{line}\n"), ""), 0), ("doubled", text.replace(&line, &format!("{line}\n{line}")), 2)] {
+        let units = invariants::spice_units(&edited, "cdac_half").unwrap();
+        let problems = invariants::group_counts(&units, &counts);
+        println!("written SPICE, compensation {name}: {problems:?}");
+        assert_eq!(problems, vec![format!("COMP holds {found} capacitors on TOP, expected 1")]);
+    }
+}
+
 /// A spec of `bits` on the narrowest unit and pitch that hold its lanes, and at least the dac8 unit.
 fn sized(bits: u32) -> tremmet::spec::Spec {
     let width = cdac_half::min_unit_width(bits).max(3000);

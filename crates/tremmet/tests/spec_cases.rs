@@ -32,6 +32,13 @@ const ERROR_CASES: &[(&str, Option<usize>, Option<&str>, &str)] = &[
     ("top_lane_pitch.spec", Some(6), Some("pitch"), "TOP lane of 9 bits beside the next plate; the minimum is 5.310 um"),
     ("buffer_missing_file.spec", Some(8), Some("buffer"), "no_such.sizing does not exist"),
     ("buffer_two_files.spec", Some(8), Some("buffer"), "takes one size file, got 2"),
+    ("comp_garbled.spec", Some(8), Some("compensation"), "length \"3.o\" is not a number in um"),
+    ("comp_one_value.spec", Some(8), Some("compensation"), "takes 2 values (MIM width and length in um), got 1"),
+    ("comp_below_min.spec", Some(8), Some("compensation"), "width 1.135 um is below the MIM minimum of 1.140 um (rule MIM.a)"),
+    ("comp_wide.spec", Some(8), Some("compensation"), "width 4.125 um does not fit its place at a pitch x of 5.000 um"),
+    ("comp_top_plate.spec", Some(8), Some("compensation"), "width 4.920 um does not fit its place at a pitch x of 5.800 um"),
+    ("comp_long.spec", Some(8), Some("compensation"), "length 3.005 um is longer than the unit's 3.000 um"),
+    ("comp_radial.spec", Some(8), Some("compensation"), "is radial and has no place for a compensation capacitor"),
 ];
 
 fn root() -> PathBuf {
@@ -112,6 +119,27 @@ fn mim_at_minimum_passes() {
 }
 
 #[test]
+fn compensation_at_its_limits_passes() {
+    for (name, size) in [("comp_at_min.spec", (1140, 1140)), ("comp_at_limit.spec", (4120, 3000))] {
+        let read = success(&case(name));
+        assert_eq!(read.compensation, Some(size), "{name}");
+        println!("spec case {name}: ok");
+    }
+}
+
+#[test]
+fn compensation_limit_names_the_largest_size() {
+    let error = failure(&case("comp_wide.spec"));
+    let text = error.to_string();
+    println!("spec case comp_wide.spec: {text}");
+    assert!(text.contains("the largest is 4.120 x 3.000 um"), "{text}");
+    let error = failure(&case("comp_long.spec"));
+    assert!(error.to_string().contains("the largest is 4.120 x 3.000 um"), "{error}");
+    let error = failure(&case("comp_top_plate.spec"));
+    assert!(error.to_string().contains("the largest is 4.915 x 3.700 um"), "{error}");
+}
+
+#[test]
 fn pitch_at_minimum_passes() {
     let read = success(&case("pitch_at_min.spec"));
     assert_eq!(read.pitch, (4900, 3880));
@@ -154,6 +182,9 @@ fn reader_accepts_what_the_blocks_refuse() {
         ("top_lane_pitch.spec", 6, "pitch", "TOP lane of 9 bits beside the next plate; the minimum is 5.310 um"),
         ("lanes_narrow.spec", 4, "unit", "at least 3.250 um"),
         ("bits_9_dac8_unit.spec", 4, "unit", "at least 3.250 um with a pitch x of at least 5.310 um"),
+        ("comp_wide.spec", 8, "compensation", "the largest is 4.120 x 3.000 um"),
+        ("comp_long.spec", 8, "compensation", "longer than the unit's 3.000 um"),
+        ("comp_radial.spec", 8, "compensation", "placement of 7 bits on 13 x 13 places is radial"),
     ];
     for (name, line, key, word) in cases {
         // Read without the blocks

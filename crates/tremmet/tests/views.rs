@@ -273,6 +273,51 @@ fn circuit_unit_follows_the_spec_alone() {
 }
 
 #[test]
+fn compensation_capacitor_follows_the_spec() {
+    use tremmet::tech::Layer;
+    let data: Vec<String> = (0..8).map(|k| format!("D[{k}]")).collect();
+    for size in [Some((3200, 3000)), None] {
+        let mut spec = dac8();
+        spec.compensation = size;
+        let (layout, circuit) = blocks::databases(&spec).unwrap();
+        let text = spice::netlist(&circuit, "cdac_half", "* test\n").unwrap();
+
+        // ports and the capacitor in the schematic
+        let header = text.lines().find(|l| l.starts_with(".subckt cdac_half ")).unwrap();
+        let comp_port = if size.is_some() { "COMP " } else { "" };
+        assert_eq!(header, format!(".subckt cdac_half TOP {comp_port}{} RST VDD VSS", data.join(" ")));
+        let comp: Vec<_> = read_spice(&text).into_iter().filter(|e| e.2.contains(&"COMP".to_string())).collect();
+        println!("compensation {size:?}: {header}, {} elements on COMP", comp.len());
+
+        // cell and pin in the layout
+        let half = layout.cell("cdac_half").unwrap();
+        let pin = half.pins.iter().find(|p| p.name == "COMP");
+        let Some(_) = size else {
+            assert!(comp.is_empty() && pin.is_none() && layout.cell("cdac_comp").is_none());
+            continue;
+        };
+        assert_eq!(comp.len(), 1);
+        let (_, name, nodes, model, params) = &comp[0];
+        assert_eq!((name.as_str(), model.as_str()), ("XC_COMP", "cap_cmim"));
+        assert_eq!(nodes, &vec!["TOP".to_string(), "COMP".to_string()]);
+        assert_eq!((params["w"].as_str(), params["l"].as_str()), ("3.2u", "3u"));
+        let pin = pin.expect("a COMP pin");
+        assert_eq!(pin.layer, Layer::Metal4);
+        assert_eq!(pin.rect.y1, layout.extent("cdac_half").unwrap().y1, "the COMP pin meets the top edge");
+
+        // MIM centred on the unit's plate, bottom plate at least the unit's
+        let cell = layout.cell("cdac_comp").unwrap();
+        let unit = layout.cell("cap_unit").unwrap();
+        let one = |c: &tremmet::layout::LayoutCell, layer| *c.shapes_on(layer).next().unwrap();
+        let (mim, bottom) = (one(cell, Layer::Mim), one(cell, Layer::Metal5));
+        assert_eq!((mim.width(), mim.height()), (3200, 3000));
+        assert_eq!(mim.centre(), one(unit, Layer::Metal5).centre());
+        assert!(bottom.contains(&one(unit, Layer::Metal5)));
+        assert_eq!(bottom, mim.grow(600));
+    }
+}
+
+#[test]
 fn every_signed_cell_starts_at_the_origin() {
     let (layout, _) = blocks::databases(&dac8()).unwrap();
     for name in registry::signed_cells() {

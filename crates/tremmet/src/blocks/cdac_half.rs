@@ -4,9 +4,9 @@ use crate::circuit::Subckt;
 use crate::geom::{fmt_um, Nm, Point, Rect};
 use crate::layout::{Direction, LayoutCell, LayoutDb, Use};
 use crate::prim::hv_inv::InvSize;
-use crate::prim::{guard_ring, via};
-use crate::spec::{Spec, SpecError};
-use crate::tech::{self, Layer, TM1_A, TV1_A, TV1_C, TV1_D};
+use crate::prim::{cap_unit, guard_ring, via};
+use crate::spec::{Spec, SpecError, Unit};
+use crate::tech::{self, Layer, MIM_C, MIM_E, MN_E, TM1_A, TM1_B, TV1_A, TV1_C, TV1_D};
 use crate::tiler::{self, Counts, Group, Placement};
 
 /// Output inverters by strength: one unit inverter drives up to this many units.
@@ -34,9 +34,12 @@ pub fn driver_for(units: u32) -> &'static str {
         .0
 }
 
-/// Ports in netlist order.
-pub fn ports(bits: u32) -> Vec<String> {
+/// Ports in netlist order; COMP follows TOP where the spec sizes a compensation capacitor.
+pub fn ports(bits: u32, compensation: bool) -> Vec<String> {
     let mut out = vec!["TOP".to_string()];
+    if compensation {
+        out.push("COMP".to_string());
+    }
     out.extend((0..bits).map(|k| format!("D[{k}]")));
     out.extend(["RST", "VDD", "VSS"].map(String::from));
     out
@@ -47,6 +50,7 @@ pub fn bottom_net(group: Group) -> String {
     match group {
         Group::Bit(k) => format!("B{k}"),
         Group::Offset => "BOFF".into(),
+        Group::Comp => "COMP".into(),
         Group::Term | Group::Ground | Group::Dummy => "VSS".into(),
         Group::Free => unreachable!("a free place holds no unit"),
     }
@@ -55,7 +59,7 @@ pub fn bottom_net(group: Group) -> String {
 /// The schematic, from the spec alone: unit counts never come from the tiler.
 pub fn circuit(spec: &Spec) -> Subckt {
     let counts = Counts::for_spec(spec);
-    let port_names = ports(spec.bits);
+    let port_names = ports(spec.bits, spec.compensation.is_some());
     let port_refs: Vec<&str> = port_names.iter().map(String::as_str).collect();
     let mut s = Subckt::new("cdac_half", &port_refs);
     let unit = [("w", spec.unit.w as f64 / 1e9), ("l", spec.unit.l as f64 / 1e9)];
@@ -89,6 +93,12 @@ pub fn circuit(spec: &Spec) -> Subckt {
     for i in 0..counts.of(Group::Dummy) {
         s.add(&format!("C_DUMMY_{i}"), tech::CAP_CMIM, &["VSS", "VSS"], &unit);
     }
+
+    // compensation capacitor, sized apart from the units
+    if let Some((w, l)) = spec.compensation {
+        let size = [("w", w as f64 / 1e9), ("l", l as f64 / 1e9)];
+        s.add("C_COMP", tech::CAP_CMIM, &["TOP", "COMP"], &size);
+    }
     s
 }
 
@@ -102,6 +112,7 @@ pub fn counts_text(spec: &Spec, command: &str) -> String {
         ("termination", counts.of(Group::Term)),
         ("offset", counts.offset),
         ("ground", counts.ground),
+        ("compensation", counts.comp),
         ("free", counts.free),
         ("dummy", counts.of(Group::Dummy)),
     ];
@@ -129,11 +140,14 @@ pub fn delay_size() -> InvSize {
 /// The lanes nearest a plate's edges see the most fringe from the top-plate straps above
 /// the gaps, so they carry VSS and the offset group, where it only adds to C_par and to
 /// the offset, and the bits run in the lanes between.
+///
+/// COMP takes the lane of the highest bit, which never sits in the centre column.
 fn lane(bits: u32, net: &str) -> u32 {
     match net {
         "VSS" => 0,
         "BOFF" => bits + 1,
         "TOP" => bits + 2,
+        "COMP" => bits,
         bit => 1 + bit[1..].parse::<u32>().expect("bit nets are B<k>"),
     }
 }
@@ -234,6 +248,118 @@ pub fn check_lanes(spec: &Spec) -> Result<(), SpecError> {
     }
     Ok(())
 }
+
+/// The compensation capacitor's shapes, relative to its place's corner.
+struct CompShapes {
+    bottom: Rect,
+    mim: Rect,
+    cuts: Vec<Rect>,
+    top: Rect,
+}
+
+/// Centres the MIM on the unit's plate, on a bottom plate at least as large as the unit's so
+/// that the lanes of its column still run under it.
+fn comp_shapes(unit: &Unit, (w, l): (Nm, Nm)) -> CompShapes {
+    let enclosure = MIM_C.value;
+    let plate = (unit.w + 2 * enclosure, unit.l + 2 * enclosure);
+    let offset = |outer: Nm, inner: Nm| (outer - inner).div_euclid(2 * tech::GRID) * tech::GRID;
+    let centred = |(width, height): (Nm, Nm)| {
+        let (x0, y0) = (offset(plate.0, width), offset(plate.1, height));
+        Rect::new(x0, y0, x0 + width, y0 + height)
+    };
+    let mim = centred((w, l));
+    let bottom = centred(((w + 2 * enclosure).max(plate.0), (l + 2 * enclosure).max(plate.1)));
+    let (cuts, top) = cap_unit::top_plate(mim);
+    CompShapes { bottom, mim, cuts, top }
+}
+
+/// Whether a compensation MIM of `size` fits its place.
+///
+/// No shield strip lies between columns, so the bottom plate may widen up to M5.e from the
+/// plates beside it, but it stays within the unit's rows, because the strips between rows lie
+/// M5.e from the unit's plate edges. The top plate keeps TM1.b, and the MIM MIM.e, from the
+/// top plates around it.
+fn comp_fits(spec: &Spec, size: (Nm, Nm)) -> bool {
+    let comp = comp_shapes(&spec.unit, size);
+    let enclosure = MIM_C.value;
+    let plate = Rect::new(0, 0, spec.unit.w + 2 * enclosure, spec.unit.l + 2 * enclosure);
+    let (_, unit_top) = cap_unit::top_plate(plate.grow(-enclosure));
+    let (px, py) = spec.pitch;
+
+    // bottom plate between its neighbours
+    let beside = (comp.bottom.x0 - (plate.x1 - px)).min(plate.x0 + px - comp.bottom.x1);
+    if beside < MN_E.value || comp.bottom.y0 < plate.y0 || comp.bottom.y1 > plate.y1 {
+        return false;
+    }
+
+    // top plates around
+    let space = |a: &Rect, b: &Rect| (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1);
+    [(px, 0), (-px, 0), (0, py), (0, -py)].into_iter().all(|(dx, dy)| {
+        let other = unit_top.shift(dx, dy);
+        space(&comp.top, &other) >= TM1_B.value && space(&comp.mim, &other) >= MIM_E.value
+    })
+}
+
+/// The largest compensation MIM that its place holds: the widest on the grid at the unit's length.
+pub fn comp_limit(spec: &Spec) -> (Nm, Nm) {
+    let plate = spec.unit.w + 2 * MIM_C.value;
+    let mut width = 2 * spec.pitch.0 - plate - 2 * MN_E.value - 2 * MIM_C.value;
+    width -= width.rem_euclid(tech::GRID);
+    while width > tech::MIM_A.value && !comp_fits(spec, (width, spec.unit.l)) {
+        width -= tech::GRID;
+    }
+    (width, spec.unit.l)
+}
+
+/// Checks that the compensation capacitor fits its place and that the placement has one for it
+pub fn check_compensation(spec: &Spec) -> Result<(), SpecError> {
+    let Some((w, l)) = spec.compensation else {
+        return Ok(());
+    };
+
+    // Check the size
+    let (widest, longest) = comp_limit(spec);
+    if l > longest {
+        return Err(spec.error(
+            "compensation",
+            format!(
+                "length {} um is longer than the unit's {} um, which bounds the rows; the largest is {} x {} um",
+                fmt_um(l),
+                fmt_um(spec.unit.l),
+                fmt_um(widest),
+                fmt_um(longest)
+            ),
+        ));
+    }
+    if w > widest || !comp_fits(spec, (w, l)) {
+        return Err(spec.error(
+            "compensation",
+            format!(
+                "width {} um does not fit its place at a pitch x of {} um, which keeps M5.e to the plates beside it \
+                 and TM1.b to their top plates; the largest is {} x {} um",
+                fmt_um(w),
+                fmt_um(spec.pitch.0),
+                fmt_um(widest),
+                fmt_um(longest)
+            ),
+        ));
+    }
+
+    // Check the placement
+    let counts = Counts::for_spec(spec);
+    if tiler::place_columns(&counts).is_none() {
+        return Err(spec.error(
+            "compensation",
+            format!(
+                "the placement of {} bits on {} x {} places is radial and has no place for a compensation \
+                 capacitor, which needs the column placement; leave the key out",
+                spec.bits, counts.side, counts.side
+            ),
+        ));
+    }
+    Ok(())
+}
+
 const BUS: Nm = 200;
 const BUS_PITCH: Nm = 410;
 
@@ -314,6 +440,18 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
     // leaf vias
     db.add(via_cell());
 
+    // compensation capacitor, whose lane must be free in its column
+    if let Some(size) = spec.compensation {
+        let (column, _) = comp_place(&placement).ok_or("the placement holds no compensation capacitor")?;
+        let taken = column_nets(&placement, column)
+            .into_iter()
+            .find(|net| net != "COMP" && lane(spec.bits, net) == lane(spec.bits, "COMP"));
+        if let Some(net) = taken {
+            return Err(format!("the COMP lane of column {column} is taken by {net}"));
+        }
+        db.add(comp_cell(&spec.unit, size));
+    }
+
     // rows and tracks
     for row in 0..placement.size {
         db.add(row_cell(&frame, &placement, row));
@@ -327,6 +465,26 @@ pub fn layout(spec: &Spec, db: &mut LayoutDb) -> Result<(), String> {
     db.add(half);
     db.normalise("cdac_half");
     Ok(())
+}
+
+/// Place of the compensation capacitor, as (column, row).
+fn comp_place(placement: &Placement) -> Option<(u32, u32)> {
+    (0..placement.size)
+        .flat_map(|column| (0..placement.size).map(move |row| (column, row)))
+        .find(|&(column, row)| placement.at(column, row) == Group::Comp)
+}
+
+/// The compensation capacitor on the footprint of a unit.
+fn comp_cell(unit: &Unit, size: (Nm, Nm)) -> LayoutCell {
+    let mut cell = LayoutCell::new("cdac_comp");
+    let shapes = comp_shapes(unit, size);
+    cell.rect(Layer::Metal5, shapes.bottom);
+    cell.rect(Layer::Mim, shapes.mim);
+    for cut in shapes.cuts {
+        cell.rect(Layer::Vmim, cut);
+    }
+    cell.rect(Layer::TopMetal1, shapes.top);
+    cell
 }
 
 /// One Via4 from a bottom plate down to its lane.
@@ -351,7 +509,8 @@ fn row_cell(frame: &Frame, placement: &Placement, row: u32) -> LayoutCell {
                 top_via(&mut cell, frame, column, row);
             }
         } else {
-            cell.place("cap_unit", &format!("U{column}"), corner);
+            let unit = if group == Group::Comp { "cdac_comp" } else { "cap_unit" };
+            cell.place(unit, &format!("U{column}"), corner);
             let net = bottom_net(group);
             let at = Point::new(frame.lane_x(column, &net), corner.y + frame.plate_height / 2);
             cell.place("cdac_via4", &format!("V{column}"), at);
@@ -407,6 +566,13 @@ fn tracks_cell(frame: &Frame, placement: &Placement) -> LayoutCell {
             cell.rect_nm(Layer::Metal4, x - TRACK / 2, bus - via::CUT / 2 - 50, x + TRACK / 2, top);
             via::cut(&mut cell, 3, Point::new(x, bus));
         }
+    }
+
+    // COMP from its plate up to the top edge
+    if let Some((column, row)) = comp_place(placement) {
+        let x = frame.lane_x(column, "COMP");
+        let low = frame.place(column, row).y + frame.plate_height / 2 - (via::CUT + 100) / 2;
+        cell.rect_nm(Layer::Metal4, x - TRACK / 2, low, x + TRACK / 2, frame.top_edge());
     }
     cell
 }
@@ -731,6 +897,12 @@ fn half_top(
     }
     let top_pin = half.rect_nm(Layer::Metal4, drain_at.x - TRACK / 2, jog_y - TRACK / 2, drain_at.x + TRACK / 2, jog_y + TRACK / 2);
     half.pin("TOP", Layer::Metal4, top_pin, Direction::Output, Use::Analog);
+    if let Some((column, _)) = comp_place(placement) {
+        let x = frame.lane_x(column, "COMP");
+        let top = frame.top_edge();
+        let comp_pin = half.rect_nm(Layer::Metal4, x - TRACK / 2, top - 2 * via::PAD, x + TRACK / 2, top);
+        half.pin("COMP", Layer::Metal4, comp_pin, Direction::Input, Use::Analog);
+    }
     let vdd = Rect::new(ring.outer.x0, rail_y - 150, ring.outer.x0 + side, rail_y + 150);
     half.pin("VDD", Layer::Metal3, vdd, Direction::Inout, Use::Power);
     let vss = half.rect(Layer::Metal1, ring.sides[0]);

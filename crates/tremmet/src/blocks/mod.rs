@@ -20,7 +20,8 @@ pub fn read_spec(path: &Path) -> Result<Spec, SpecError> {
 
 /// Checks a spec the reader accepted against what the blocks can draw
 pub fn check_spec(spec: &Spec) -> Result<(), SpecError> {
-    cdac_half::check_lanes(spec)
+    cdac_half::check_lanes(spec)?;
+    cdac_half::check_compensation(spec)
 }
 
 /// Both databases of a spec, made independently of each other.

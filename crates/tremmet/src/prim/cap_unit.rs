@@ -27,37 +27,40 @@ pub fn layout(unit: &Unit) -> LayoutCell {
     // plates
     let bottom = cell.rect(Layer::Metal5, mim.grow(enclosure));
     cell.rect(Layer::Mim, mim);
-
-    // top-plate cuts
-    let xs = cuts(unit.w);
-    let ys = cuts(unit.l);
-    let mut cut_box: Option<Rect> = None;
-    for &y in &ys {
-        for &x in &xs {
-            let cut = Rect::new(
-                mim.x0 + x,
-                mim.y0 + y,
-                mim.x0 + x + TV1_A.value,
-                mim.y0 + y + TV1_A.value,
-            );
-            cell.rect(Layer::Vmim, cut);
-            cut_box = Some(cut_box.map_or(cut, |b| b.union(&cut)));
-        }
+    let (cuts, top) = top_plate(mim);
+    for cut in cuts {
+        cell.rect(Layer::Vmim, cut);
     }
-    let cover = cut_box.expect("a MIM holds at least one cut").grow(TV1_D.value);
-    let top = cell.rect(
-        Layer::TopMetal1,
-        Rect::centred(
-            cover.centre(),
-            cover.width().max(TM1_A.value),
-            cover.height().max(TM1_A.value),
-        ),
-    );
+    cell.rect(Layer::TopMetal1, top);
 
     // ports
     cell.pin("TOP", Layer::TopMetal1, top, Direction::Inout, Use::Analog);
     cell.pin("BOT", Layer::Metal5, bottom, Direction::Inout, Use::Analog);
     cell
+}
+
+/// The Vmim cuts over a MIM and the TopMetal1 plate that covers them.
+pub fn top_plate(mim: Rect) -> (Vec<Rect>, Rect) {
+    let xs = cuts(mim.width());
+    let ys = cuts(mim.height());
+    let mut out = Vec::new();
+    for &y in &ys {
+        for &x in &xs {
+            out.push(Rect::new(
+                mim.x0 + x,
+                mim.y0 + y,
+                mim.x0 + x + TV1_A.value,
+                mim.y0 + y + TV1_A.value,
+            ));
+        }
+    }
+    let cover = Rect::bounding(&out).expect("a MIM holds at least one cut").grow(TV1_D.value);
+    let top = Rect::centred(
+        cover.centre(),
+        cover.width().max(TM1_A.value),
+        cover.height().max(TM1_A.value),
+    );
+    (out, top)
 }
 
 pub fn circuit(unit: &Unit) -> Subckt {
