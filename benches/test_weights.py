@@ -59,15 +59,15 @@ def test_garbled_capacitance_fails_with_its_line():
 def test_compensation_is_no_unit_and_follows_top():
     couplings, size = couplings_of("half_comp.spice")
     per_unit = couplings["per_unit"]
-    print("couplings with COMP tied to TOP (fF):", {group: round(1e15 * value, 6) for group, value in per_unit.items()})
+    print("couplings with COMP following TOP (fF):", {group: round(1e15 * value, 6) for group, value in per_unit.items()})
 
     # the 3.2 um MIM between TOP and COMP is neither a unit nor a size of theirs
     assert size == pytest.approx((3e-6, 3e-6))
     assert (couplings["top_units"], couplings["comp_units"]) == (6, 1)
 
-    # COMP's coupling to B0 and VSS counts as TOP's; TOP to COMP and COMP to itself drop out
-    assert per_unit["B0"] == pytest.approx(0.5e-15, rel=1e-12)
-    assert couplings["top"] == pytest.approx(4.1e-15, rel=1e-12)
+    # TOP to COMP and COMP to the other nets drop out of TOP's coupling, and are kept apart
+    assert per_unit["B0"] == pytest.approx(0.4e-15, rel=1e-12)
+    assert couplings["top"] == pytest.approx(3.8e-15, rel=1e-12)
     assert couplings["top_comp"] == pytest.approx(0.8e-15, rel=1e-12)
     assert couplings["comp_other"] == pytest.approx(0.3e-15, rel=1e-12)
 
@@ -137,8 +137,11 @@ def test_deck_includes_and_measures_both_halves():
 def test_comp_follows_each_top_plate():
     ports = PORTS[:1] + ["COMP"] + PORTS[1:]
     lines = weights.deck_text("/run/header.spice", "/run/cells.spice", 3.3, ports).splitlines()
-    assert "XA top_a top_a d0 d1 d2 d3 d4 d5 d6 d7 rst vdd 0 cdac_half" in lines
-    assert "XB top_b top_b d0 d1 d2 d3 d4 d5 d6 d7 rst vdd 0 cdac_half" in lines
+    assert "XA top_a comp_a d0 d1 d2 d3 d4 d5 d6 d7 rst vdd 0 cdac_half" in lines
+    assert "XB top_b comp_b d0 d1 d2 d3 d4 d5 d6 d7 rst vdd 0 cdac_half" in lines
+    assert "ECOMPA comp_a 0 top_a 0 1" in lines and "ECOMPB comp_b 0 top_b 0 1" in lines
+    lines = weights.deck_text("/run/header.spice", "/run/cells.spice", 3.3, PORTS).splitlines()
+    assert not any(line.startswith("ECOMP") for line in lines)
 
 
 @pytest.mark.parametrize("ports, message", [

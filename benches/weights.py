@@ -108,9 +108,9 @@ def measure_name(half, code):
 
 
 def instance_nodes(ports, half, path="the netlist"):
-    """Nodes of one half's instance in the order of its ports; COMP follows the top plate."""
+    """Nodes of one half's instance in the order of its ports."""
     top = f"top_{half.lower()}"
-    fixed = {"TOP": top, "COMP": top, "RST": "rst", "VDD": "vdd", "VSS": "0"}
+    fixed = {"TOP": top, "COMP": f"comp_{half.lower()}", "RST": "rst", "VDD": "vdd", "VSS": "0"}
     nodes = []
     for port in ports:
         match = re.fullmatch(r"D\[(\d+)\]", port)
@@ -143,10 +143,17 @@ def deck_text(header, netlist, vdd, ports):
         levels = [(code >> k) & 1 for code in CODES]
         lines.append(f"VD{k} d{k} 0 {pwl(pwl_points(levels, vdd))}")
 
-    # two halves draw their own mismatch; COMP follows each top plate, as OUT does in the block
+    # two halves draw their own mismatch
     lines += ["", "* Place halves"]
     for half in HALVES:
         lines.append(f"X{half} {' '.join(instance_nodes(ports, half, netlist))} cdac_half")
+
+    # A follower drives COMP from the top plate, as OUT does in the block. A wire would put
+    # COMP's coupling to the lanes under its plate on the top plate, which the block never sees.
+    if "COMP" in ports:
+        lines += ["", "* Drive COMP from each top plate"]
+        for half in HALVES:
+            lines.append(f"ECOMP{half} comp_{half.lower()} 0 top_{half.lower()} 0 1")
 
     lines += [
         "",
@@ -327,8 +334,8 @@ def read_netlist(path, cell="cdac_half"):
 def top_couplings(path, caps, units, bits=BITS):
     """Capacitance from TOP to each group beyond its units, per unit, and TOP's totals.
 
-    The bench ties COMP to TOP, so COMP's capacitance to other nets counts as TOP's, and the
-    compensation capacitor and every capacitance between the two drop out."""
+    COMP follows TOP in the bench, so the compensation capacitor and every capacitance between
+    the two carry no charge and drop out, as does COMP's own capacitance to other nets."""
     top_units = sum(count for pair, count in units.items() if "TOP" in pair and pair not in (("TOP", "TOP"), COMP_PAIR))
     top_caps = defaultdict(float)
     comp_caps = defaultdict(float)
@@ -339,8 +346,6 @@ def top_couplings(path, caps, units, bits=BITS):
         for net, kept in (("TOP", top_caps), ("COMP", comp_caps)):
             if net in pair:
                 kept[(pair - {net}).pop()] += value
-    for net, value in comp_caps.items():
-        top_caps[net] += value
     if not top_units:
         fail(path, "TOP: no cap_cmim unit on the top plate")
 
@@ -573,8 +578,8 @@ def main(argv=None):
         # every extracted capacitor from a piece of TOP to another net, without the units' own
         figure("ctop_par_ff", 1e15 * couplings["top"])
 
-        # Print what the block adds to C_comp: TOP to COMP beyond the MIM itself, and COMP to
-        # the other nets, which this bench counts as TOP's.
+        # Print what the block adds to C_comp, TOP to COMP beyond the MIM itself, and what
+        # COMP adds to OUT there.
         if "COMP" in ports:
             figure("ctop_comp_ff", 1e15 * couplings["top_comp"])
             figure("ccomp_other_ff", 1e15 * couplings["comp_other"])
