@@ -12,9 +12,16 @@ VA255 da255 0 PULSE(0 {vdd} 1u 10n 10n 10u 20u)
 VR255 dr255 0 PULSE(0 {vdd} 3u 10n 10n 10u 20u)
 
 * Place halves
-XR0 top_r0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
-XA255 top_a255 da255 da255 da255 da255 da255 da255 da255 da255 rst vdd 0 cdac_half
-XR255 top_r255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 rst vdd 0 cdac_half
+XR0 top_r0 comp_r0 0 0 0 0 0 0 0 0 rst vdd 0 cdac_half
+XA255 top_a255 comp_a255 da255 da255 da255 da255 da255 da255 da255 da255 rst vdd 0 cdac_half
+XR255 top_r255 comp_r255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 dr255 rst vdd 0 cdac_half
+
+* Drive COMP from each top plate
+* A follower stands in for OUT, as in the block; a wire would put COMP's coupling to the lanes
+* under its plate on the top plate.
+ECR0 comp_r0 0 top_r0 0 1
+ECA255 comp_a255 0 top_a255 0 1
+ECR255 comp_r255 0 top_r255 0 1
 
 * Run transient
 * KLU at the default tolerances. At tt it gave a charge difference of -0.00029 LSB against

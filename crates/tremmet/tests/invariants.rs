@@ -36,7 +36,8 @@ fn spice_units_per_bit() {
     println!("written SPICE units per bottom-plate net: {units:?}");
     report("invariant 1 on the written SPICE", &invariants::group_counts(&units, &Counts::for_spec(&spec)));
     assert_eq!(units["BOFF"], 53);
-    assert_eq!(units["VSS"], 48);
+    assert_eq!(units["VSS"], 47);
+    assert_eq!(units["COMP"], 1);
 }
 
 #[test]
