@@ -46,7 +46,7 @@ not signed off yet. `.ci/run` installs the system packages (make, rsync, python3
 ## Spec file
 
 A spec holds one `key value...` per line, and `#` starts a comment. Every key must be given
-exactly once.
+exactly once, but `buffer` and `compensation` may be left out.
 
 ```
 block      dac8
@@ -55,6 +55,7 @@ unit       cap_cmim 3.0 3.0        # MIM width and length (um)
 interleave 2
 pitch      5.0 5.0                  # unit placement pitch (um)
 layers     Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1
+compensation 3.2 3.0                # MIM of C_comp from TOP to COMP (um)
 ```
 
 | key | values |
@@ -65,6 +66,7 @@ layers     Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1
 | interleave | number of capacitor halves, 1, 2 or 4 |
 | pitch | unit placement pitch in x and y (µm) |
 | layers | metals the block may use; Metal1 to Metal5 and TopMetal1 are needed |
+| compensation | width and length in µm of the compensation capacitor's MIM, from each half's TOP to its port COMP; without it the half has neither |
 
 Each pitch must hold the MIM, the Metal5 enclosure of MIM.c on both sides and a Metal5 shield
 of M5.a width that keeps M5.e (240 nm) from both plates, which is 4.88 µm for a 3.0 µm unit. Each bottom plate
@@ -74,12 +76,20 @@ and the Metal5 pad of the via stack on it must keep M5.e from the next plate, so
 must be at least 4.90 µm at 8 bits, 5.31 µm at 9 and 5.72 µm at 10. The dac8 unit and pitch
 hold every lane up to 8 bits.
 
+The compensation capacitor takes the place at the top of the centre column, which only the
+column placement of 8 bits and more has. Each side must be at least 1.14 µm (MIM.a), the length
+at most the unit's, and the width at most 2·pitch_x − unit width − 4·MIM.c − 2·M5.e, which
+keeps M5.e between its bottom plate and the plates beside it, and less where TM1.b between the
+top plates binds. That is 4.12 µm × 3.0 µm with the dac8 unit and pitch. Its capacitance joins
+C_par in the ground group's count, see [Capacitor half](doc/capacitor_half.md).
+
 A bad spec stops the build with an error that names the file, the line and the key, and tells
 you what to change. No file is written:
 
 ```
 tremmet: tests/cases/specs/bits_11.spec:3: bits: 11 is outside the allowed 1 to 10
 tremmet: tests/cases/specs/bits_9_dac8_unit.spec:4: unit: width 3.000 um is too narrow for the 11 Metal4 lanes of 9 bits under each plate; use a width of at least 3.250 um with a pitch x of at least 5.310 um, or fewer bits
+tremmet: tests/cases/specs/comp_wide.spec:8: compensation: width 4.125 um does not fit its place at a pitch x of 5.000 um, which keeps M5.e to the plates beside it and TM1.b to their top plates; the largest is 4.120 x 3.000 um
 ```
 
 The array follows from the bits and the unit. Its active side is near √((2^bits − 1)·361/255),
@@ -95,7 +105,7 @@ would leave no room for the ground group and the free places. With the dac8 unit
 | 5 | 7 × 7 | 9 | 6 | 2 |
 | 6 | 9 × 9 | 9 | 6 | 2 |
 | 7 | 13 × 13 | 21 | 17 | 3 |
-| 8 | 19 × 19 | 53 | 47 | 5 |
+| 8 | 19 × 19 | 53 | 47 (46 with dac8's compensation capacitor) | 5 |
 | 9 | 27 × 27 | 109 | 99 | 9 |
 | 10 | 39 × 39 | 249 | 230 | 18 |
 
@@ -145,7 +155,7 @@ matched pair and current mirror. Each is clean in DRC, LVS, extraction and LEF i
 | hv_switch | top-plate reset switch, sg13_hv_nmos W = 0.6 µm, L = 0.45 µm, in its own ring | 2.87 µm × 2.48 µm |
 | pair_n, pair_p | matched pair, common-centroid, see [Matched primitives](doc/matched_primitives.md) | 16.00 µm × 5.96 µm, 17.62 µm × 5.96 µm |
 | mirror_n, mirror_p | current mirror 1:4, common-centroid | 31.14 µm × 5.36 µm, 32.79 µm × 5.36 µm |
-| cdac_half | 21 × 21 places of cap_unit (19 × 19 active, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
+| cdac_half | 21 × 21 places of cap_unit (19 × 19 active, one of them the compensation capacitor, a ring of dummies), driver bank and reset switch | 123.42 µm × 129.09 µm |
 | buf_ab | class-AB unity-gain buffer with its bias, sized by specs/buf_ab.sizing, see [Buffer](doc/buffer.md) | 83.49 µm × 147.715 µm |
 | dac8.va | behavioural model of the two interleaved halves (not a cell) | |
 
@@ -159,7 +169,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 
 | part | page | contents |
 |---|---|---|
-| cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, linearity of the halves, behavioural model |
+| cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, compensation capacitor, linearity of the halves, behavioural model |
 | buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, sizing, benches, operating points, input capacitance, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |
@@ -213,6 +223,10 @@ are described in [Checks](doc/checks.md).
 Note that the kit's main DRC deck checks rules MIM.d and TV1 on TopVia1 only, and the unit
 capacitor's cuts are on Vmim, as the kit's own cmim draws them. The Rust test
 `vmim_cuts_keep_the_via_rules` checks the cut size, spacing and enclosures instead.
+
+The kit's deck checks M5.e as Metal5 against its own wide part, which reports no pair of two wide
+plates, so it passes a compensation capacitor one grid step wider than its place holds (235 nm
+beside the next unit's plate). The spec reader holds M5.e as the rule states it.
 
 Magic's resistance extraction writes no resistor for cap_unit, which holds no MOS, so sign-off
 extracts it with capacitance only (`parasitics = "c"` in `signoff/dac8.toml`). Every other cell

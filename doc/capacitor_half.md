@@ -3,7 +3,8 @@
 cdac_half holds one sub-DAC on a common top plate (TOP). Bit k owns exactly 2^k units, and
 its bottom plates sit at VDD when D[k] and the internal enable are both high. The termination
 unit and the ground group keep their bottom plates at VSS, and the offset group follows the
-enable from VSS to VDD.
+enable from VSS to VDD. A compensation capacitor C_comp joins TOP to the port COMP, which dac8
+ties to OUT (see Compensation capacitor).
 
 The enable rises only when RST is low and a copy of RST delayed by three long-channel inverters
 (L = 5 µm) is low too, so it falls at once when RST rises and rises well after the reset switch
@@ -15,6 +16,7 @@ units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 | port | direction | function |
 |---|---|---|
 | TOP | output | common top plate, Metal4 |
+| COMP | input | bottom plate of C_comp, Metal4 at the top edge, tied to OUT in dac8; only with the spec key `compensation` |
 | D[7:0] | input | code, 3.3 V CMOS, held at 0 while RST is high |
 | RST | input | top-plate reset, active high |
 | VDD, VSS | supply | 3.3 V rail and ground |
@@ -24,21 +26,28 @@ units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 | bit k | 2^k | VDD when D[k] is high |
 | termination | 1 | VSS |
 | offset | 53 | VDD after reset |
-| ground | 47 | VSS |
+| ground | 46 | VSS |
+| compensation | 1 | COMP, a MIM of its own size (3.2 µm × 3.0 µm in dac8) |
 | free | 5 | none; one holds the top plate's via stack, the others a VSS shield |
 | dummy | 80 | VSS, top plate VSS |
 
-The ground group is N_off − 1 − round(C_par/C_u) units, and the free places number
-round(C_par/C_u), so the top plate carries the capacitance of the full active square. C_par is
-the top plate's capacitance beyond the units and their own fringe: a fixed 16.4 fF (the reset
-switch, the via stack and its feed) and 0.160 fF per active place at a 5 µm y pitch (the top
-plate's plates and straps over the shields), which grows with the y pitch. These were fitted to
-the extraction of this array at sides 9, 13 and 19, and with the 3.0 µm unit they give five
-units at 8 bits. The fit predicts 3.97, 9.02 and 14.91 units where the extraction gave 3.89
-for a 3.6 µm unit at a 5.6 µm pitch, 8.65 at 9 bits and 15.1 at 10 bits (each on its smallest
-unit and pitch). The
-weights bench shows the range centred: at tt the offset is 53.36 LSB and the rest of the top
-plate 53.27 LSB, so mid-scale sits 0.05 LSB below VDD/2.
+The ground group is N_off − 1 − round((C_par + C_comp)/C_u) units, and the free places number
+round((C_par + C_comp)/C_u) less the compensation capacitor's own place, so the held top plate
+carries the capacitance of the full active square. Without the key, C_comp is zero and the half
+has no COMP port. C_par is the top plate's capacitance beyond the units and their own fringe: a
+fixed 16.4 fF (the reset switch, the via stack and its feed) and 0.160 fF per active place at a
+5 µm y pitch (the top plate's plates and straps over the shields), which grows with the y pitch.
+These were fitted to the extraction of this array at sides 9, 13 and 19, and with the 3.0 µm unit
+they give five units at 8 bits. The fit predicts 3.97, 9.02 and 14.91 units where the extraction
+gave 3.89 for a 3.6 µm unit at a 5.6 µm pitch, 8.65 at 9 bits and 15.1 at 10 bits (each on its
+smallest unit and pitch).
+
+Before the compensation capacitor was added, the weights bench showed the range centred: at tt
+the offset was 53.36 LSB and the rest of the top plate 53.27 LSB, so mid-scale sat 0.05 LSB below
+VDD/2. With it, the bench of a half alone gives 53.36 LSB and 52.27 LSB, because C_comp follows
+TOP there and is invisible. In dac8, OUT acts like ground on C_comp while a code is held, and
+C_comp (14.90 fF and its extracted 0.38 fF, 1.06 LSB at tt) brings the rest to 53.33 LSB, so
+mid-scale sits within 0.03 LSB of VDD/2.
 
 ## Reset charge
 
@@ -46,13 +55,21 @@ The bench benches/cdac_reset.sp checks the order on the extracted half at each c
 KLU as the solver. One
 half takes code 255 with every D[k] rising on the same edge as RST, and another takes it 2 µs
 later. The difference of their settled top plates is the code-dependent reset charge, a goal of
-±0.1 LSB (the stretch row `reset_charge`). `signoff run signoff/dac8.toml` gave, with KLU:
+±0.1 LSB (the stretch row `reset_charge`). A follower of gain 1 drives each half's COMP from its
+own top plate, as OUT does in dac8. `signoff sim signoff/dac8.toml reset --corner X` gave on
+2026-12-20, with KLU, before and after C_comp was added:
 
-| corner | reset charge difference | LSB | out(0) | out(255) |
-|---|---|---|---|---|
-| tt | −0.0001 LSB | 9.13 mV | 0.487 V | 2.814 V |
-| slow | +0.000004 LSB | 8.31 mV | 0.443 V | 2.561 V |
-| fast | −0.0034 LSB | 9.94 mV | 0.531 V | 3.065 V |
+| corner | C_comp | reset charge difference | LSB | out(0) | out(255) |
+|---|---|---|---|---|---|
+| tt | none | −0.00010 LSB | 9.126 mV | 0.4869 V | 2.8139 V |
+| tt | 3.2 µm × 3.0 µm | −0.00010 LSB | 9.151 mV | 0.4883 V | 2.8217 V |
+| slow | none | +0.000004 LSB | 8.307 mV | 0.4430 V | 2.5613 V |
+| slow | 3.2 µm × 3.0 µm | −0.000002 LSB | 8.330 mV | 0.4442 V | 2.5684 V |
+| fast | none | −0.0034 LSB | 9.939 mV | 0.5306 V | 3.0651 V |
+| fast | 3.2 µm × 3.0 µm | −0.0034 LSB | 9.967 mV | 0.5321 V | 3.0736 V |
+
+The LSB grows by 0.28 % because the half alone has one ground unit less and C_comp is
+invisible there.
 
 On the first drawn array, `signoff sim signoff/dac8.toml reset --corner tt` gave these figures
 for each solver and tolerance, one thread each:
@@ -73,7 +90,8 @@ The tiler places bit 0, the termination unit and bits 1 to 3 in the centre colum
 bits 7 to 4, largest first, into whole pairs of columns (x, −x) from the outside in, so bit 7
 fills eight columns, bit 6 four, and bits 5 and 4 two each. Each pair of places is point
 symmetric about the centre, so every group's centroid lies at the centre. The offset and ground
-groups and the free places fill the outer ring of active places and whatever the bits leave.
+groups and the free places fill the outer ring of active places and whatever the bits leave,
+and the compensation capacitor takes the top of the centre column in that ring.
 Each bottom plate drops through one Via4 onto its net's Metal4 lane under its column, and every
 lane of a net runs the whole height of the array down to that net's Metal3 bus, so all branches
 of a bit have the same length. A bit therefore has as many lanes as it has columns, which grow
@@ -86,6 +104,85 @@ strip at VSS lies in every gap between rows, ending on the dummy plates, and eac
 holds a VSS patch under its TopMetal1 plate. The top plate's via stack sits at the foot of the
 centre column in the ring, so its Metal4 feed leaves the array at once. The dummies are joined
 by a mesh of their own that is tied to VSS outside the corner.
+
+## Compensation capacitor
+
+The compensation capacitor C_comp cancels the memory at `bufin` (Tremmet architecture, section
+Retiming switch). Its charge is fixed when the reset switch opens, while OUT still holds the
+other half's level. When the half connects and OUT moves to the new level, C_comp gives the top
+plate back C_comp·(V_old − V_new), the charge that the fixed capacitance at `bufin` takes, with
+the opposite sign. While a code is held, OUT acts like ground on the top plate, so C_comp changes
+the gain by C_comp/C_top (about 0.3 %), and the ground group gives up its share so that the range
+stays centred. Every other capacitance from TOP to COMP adds to C_comp.
+
+The spec sizes its MIM in µm, width then length, and dac8 takes 3.2 µm × 3.0 µm (14.90 fF at
+typical). The ground count, the schematic, the layout and the counts file follow the line, so
+you change C_comp by changing it alone:
+
+```
+compensation 3.2 3.0                # MIM of C_comp from TOP to COMP (um)
+```
+
+C_comp takes the top of the centre column in the outer ring of active places, so its lane to the
+top edge is short. Its cell, cdac_comp, has the unit's footprint. The MIM is centred on the
+unit's plate, with its Vmim cuts and TopMetal1 plate drawn as the unit draws them, so the
+TopMetal1 straps of its row meet its top plate. Its Metal5 bottom plate encloses the MIM by MIM.c
+and is never smaller than the unit's, so the Metal4 lanes of the centre column (VSS, B0 to B3
+and BOFF) still run under it and see no TopMetal1 of TOP. Its Via4 lands on a Metal4 lane of its
+own, at the lane position of the highest bit, which never sits in the centre column, and the lane
+runs up through the dummy row to the COMP pin at the top edge. The layout refuses to draw it
+where that position is taken. Its place gets no Metal5 shield. Where the offset group, the ground
+group and the free places besides the via stack are all odd (at the MIM minimum, for example),
+the centre takes the offset group, and the ground group and a free place share the pair next to
+the centre, which moves the ground group's centroid by about a fiftieth of a place.
+
+| limit | bound | dac8 (3.0 µm unit, 5.0 µm pitch) |
+|---|---|---|
+| each side | MIM.a | at least 1.14 µm |
+| width | bottom plate M5.e (240 nm) from the plates beside it, as no shield lies between columns: W ≤ 2·pitch_x − unit width − 4·MIM.c − 2·M5.e | at most 4.12 µm |
+| width | top plate TM1.b (1.64 µm) from the top plates beside it, MIM MIM.e (600 nm) from them | not binding; on a 3.7 µm unit at a 5.8 µm pitch it holds the width to 4.915 µm against 5.02 µm from M5.e |
+| length | the unit's length, as the Metal5 shield strips between rows lie M5.e from the unit's plate edges | at most 3.0 µm |
+
+The spec reader refuses a garbled or missing value, a side below MIM.a, a size beyond these
+limits and a resolution whose placement is radial (7 bits and fewer with the dac8 unit), naming
+the file, line and key:
+
+```
+tremmet: tests/cases/specs/comp_wide.spec:8: compensation: width 4.125 um does not fit its place at a pitch x of 5.000 um, which keeps M5.e to the plates beside it and TM1.b to their top plates; the largest is 4.120 x 3.000 um
+tremmet: tests/cases/specs/comp_radial.spec:8: compensation: the placement of 7 bits on 13 x 13 places is radial and has no place for a compensation capacitor, which needs the column placement; leave the key out
+```
+
+The kit's DRC deck (`signoff run signoff/dac8.toml --only drc` on a copy of the project with the
+reader's limit check switched off, 2026-12-20) gave:
+
+| unit, pitch | C_comp | cdac_half |
+|---|---|---|
+| 3.0 µm, 5.0 µm | 4.12 µm × 3.0 µm | no violation |
+| 3.0 µm, 5.0 µm | 4.125 µm × 3.0 µm | no violation, see below |
+| 3.0 µm, 5.0 µm | 3.2 µm × 3.005 µm | M5.e to the shield strip |
+| 3.7 µm, 5.8 µm | 4.915 µm × 3.7 µm | no violation |
+| 3.7 µm, 5.8 µm | 4.92 µm × 3.7 µm | TM1.b at 4 places |
+
+Note that the deck checks M5.e as Metal5 against its own wide part, which reports no pair of two
+wide plates, so the 235 nm that a 4.125 µm MIM leaves beside the next plate passes it. A KLayout
+space check of Metal5 at 240 nm with the rule's 1 µm parallel run finds that gap, and the reader
+holds the rule as the kit states it.
+
+The extracted half (`signoff run signoff/dac8.toml --only drc,lvs,pex,lef -v`, 2026-12-20, which
+passed DRC, LVS with 501 devices and 13 ports, extraction and LEF with 13 pins) holds 0.384 fF
+from TOP to COMP beyond the MIM, which adds to C_comp in dac8. COMP holds 5.38 fF to other nets,
+mostly from the lanes under its plate: 2.54 fF to VSS, 2.07 fF to BOFF, 0.12 fF to each of B0 to
+B2 and 0.40 fF to B3. In dac8 these load OUT. The weights bench prints the two as `ctop_comp_ff`
+and `ccomp_other_ff`.
+
+The benches of a half alone (benches/cdac_reset.sp and benches/weights.py) drive each COMP from
+its own top plate through a follower of gain 1, as OUT does in dac8, so C_comp carries no charge
+and the weights keep their meaning. A wire from COMP to TOP would put COMP's coupling to the
+lanes under its plate on the top plate, which dac8 never sees. With a wire,
+`signoff sim signoff/dac8.toml weights` gave on 2026-12-20 bits 0 to 3 heavier by 0.008, 0.008,
+0.008 and 0.026 LSB at tt than with the follower, and a DNL of a half of −0.077, −0.070 and
+−0.085 LSB at tt, slow and fast, against −0.023, −0.021 and −0.026 LSB with the
+follower.
 
 ## Linearity of the halves
 
@@ -114,13 +211,21 @@ than the specification, so that mismatch and the buffer keep their room. The spe
 rows for DNL, INL and SNDR wait for the top level, whose bench passes the levels through the
 buffer's transfer.
 
-`signoff sim signoff/dac8.toml weights` gave at the three corners:
+`signoff sim signoff/dac8.toml weights --corner X` gave on 2026-12-20, before C_comp was added
+(none) and after (3.2 µm × 3.0 µm, COMP driven from TOP by a follower):
 
-| corner | LSB | w7 | DNL of a half | INL of a half | offset | parasitic | LSB against the formula |
-|---|---|---|---|---|---|---|---|
-| tt | 9.126 mV | 127.996 | −0.024 (code 96) to +0.004 LSB | ±0.015 LSB | 53.36 LSB | 53.27 LSB | −0.006 % |
-| slow | 8.307 mV | 127.997 | −0.021 to +0.003 LSB | ±0.014 LSB | 53.33 LSB | 52.82 LSB | −0.005 % |
-| fast | 9.939 mV | 127.996 | −0.026 to +0.004 LSB | ±0.017 LSB | 53.39 LSB | 53.81 LSB | −0.006 % |
+| corner | C_comp | LSB | w7 | DNL of a half | INL of a half | offset | parasitic | LSB against the formula |
+|---|---|---|---|---|---|---|---|---|
+| tt | none | 9.126 mV | 127.996 | −0.024 (code 32) to +0.004 LSB | ±0.015 LSB | 53.36 LSB | 53.27 LSB | −0.006 % |
+| tt | 3.2 × 3.0 | 9.151 mV | 127.996 | −0.023 (code 224) to +0.004 LSB | ±0.015 LSB | 53.36 LSB | 52.27 LSB | −0.006 % |
+| slow | none | 8.307 mV | 127.997 | −0.021 to +0.003 LSB | ±0.014 LSB | 53.33 LSB | 52.81 LSB | −0.005 % |
+| slow | 3.2 × 3.0 | 8.330 mV | 127.996 | −0.021 to +0.003 LSB | ±0.014 LSB | 53.33 LSB | 51.81 LSB | −0.005 % |
+| fast | none | 9.939 mV | 127.996 | −0.026 to +0.004 LSB | ±0.017 LSB | 53.39 LSB | 53.81 LSB | −0.006 % |
+| fast | 3.2 × 3.0 | 9.967 mV | 127.996 | −0.026 to +0.004 LSB | ±0.017 LSB | 53.39 LSB | 52.81 LSB | −0.006 % |
+
+The parasitic falls by one LSB because the half alone has one ground unit less and does not see
+C_comp, which dac8 counts in its place. Each bit's coupling to TOP per unit is unchanged (the
+table below).
 
 As a second calculation, the bits' extracted capacitances at tt (2^k·13.98 fF plus each bit's
 coupling to TOP) give a DNL of −0.0061 LSB at code 128, against −0.0064 LSB from the measured

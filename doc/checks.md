@@ -10,9 +10,9 @@ layer file (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`).
 The first four are the capacitor half's, and the GDS check runs them when it is given the half's
 unit counts (`--counts`, as `tremmet counts` writes them):
 
-1. Bit k owns exactly 2^k active units, the offset group (BOFF) its count, and VSS the ground
-   group and the termination unit, all counted from the bottom-plate nets against the counts
-   of the spec.
+1. Bit k owns exactly 2^k active units, the offset group (BOFF) its count, VSS the ground
+   group and the termination unit, and COMP the compensation capacitor where the spec has one,
+   all counted from the bottom-plate nets against the counts of the spec.
 2. Each bit's centroid lies within one pitch of the array centre along each axis, and a full
    ring of dummy units surrounds the active units.
 3. Every transistor lies inside a closed guard ring, and every cell that draws gates closes its
