@@ -121,7 +121,12 @@ fn mim_at_minimum_passes() {
 
 #[test]
 fn compensation_at_its_limits_passes() {
-    for (name, size) in [("comp_at_min.spec", (1140, 1140)), ("comp_at_limit.spec", (4120, 3000))] {
+    let cases = [
+        ("comp_at_min.spec", (1140, 1140)),
+        ("comp_at_limit.spec", (4120, 3000)),
+        ("comp_top_plate_at_limit.spec", (4915, 3700)),
+    ];
+    for (name, size) in cases {
         let read = success(&case(name));
         assert_eq!(read.compensation, Some(size), "{name}");
         println!("spec case {name}: ok");
