@@ -69,12 +69,16 @@ project, and each must fail the check that guards it:
 
 | fault | patch on | must fail |
 |---|---|---|
-| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.006 LSB at code 128) |
+| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.008 LSB at fast) |
 | one unit moved from bit 6 to bit 5 | netlister | lvs of cdac_half, and `spice_units_per_bit` |
 | reset switch without its ring | hv_switch layout | `checks/gds_invariants.py` |
 | a 1 µm gap in the ring of hv_inv_x2 | hv_inv layout | `checks/gds_invariants.py`, and `layout_invariants_hold_on_cdac_half` |
 | one offset unit given to the ground group | tiler | `checks/gds_invariants.py` |
 | both input pairs of buf_ab at a quarter of their width | size file | the slew rows at slow (listed misses in signoff/pending) |
+
+`signoff run signoff/dac8.toml --only faults -v` on 2026-12-20, with the compensation capacitor
+in dac8, caught every fault but the two slew entries of the quarter-width pairs, which stand in
+signoff/pending as misses.
 
 The test checks/test_faults.py holds every patch to a first line that says it is a deliberate
 test bug, and to context that `git apply --check` accepts as it is, so that no patch applies
