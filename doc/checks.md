@@ -10,9 +10,9 @@ layer file (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`).
 The first four are the capacitor half's, and the GDS check runs them when it is given the half's
 unit counts (`--counts`, as `tremmet counts` writes them):
 
-1. Bit k owns exactly 2^k active units, the offset group (BOFF) its count, and VSS the ground
-   group and the termination unit, all counted from the bottom-plate nets against the counts
-   of the spec.
+1. Bit k owns exactly 2^k active units, the offset group (BOFF) its count, VSS the ground
+   group and the termination unit, and COMP the compensation capacitor where the spec has one,
+   all counted from the bottom-plate nets against the counts of the spec.
 2. Each bit's centroid lies within one pitch of the array centre along each axis, and a full
    ring of dummy units surrounds the active units.
 3. Every transistor lies inside a closed guard ring, and every cell that draws gates closes its
@@ -69,12 +69,16 @@ project, and each must fail the check that guards it:
 
 | fault | patch on | must fail |
 |---|---|---|
-| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.006 LSB at code 128) |
+| one bit-7 unit dropped | tiler | lvs of cdac_half, and `spec:half_dnl_corners` (−1.008 LSB at fast) |
 | one unit moved from bit 6 to bit 5 | netlister | lvs of cdac_half, and `spice_units_per_bit` |
 | reset switch without its ring | hv_switch layout | `checks/gds_invariants.py` |
 | a 1 µm gap in the ring of hv_inv_x2 | hv_inv layout | `checks/gds_invariants.py`, and `layout_invariants_hold_on_cdac_half` |
 | one offset unit given to the ground group | tiler | `checks/gds_invariants.py` |
 | both input pairs of buf_ab at a quarter of their width | size file | the slew rows at slow (listed misses in signoff/pending) |
+
+`signoff run signoff/dac8.toml --only faults -v` on 2026-12-20, with the compensation capacitor
+in dac8, caught every fault but the two slew entries of the quarter-width pairs, which stand in
+signoff/pending as misses.
 
 The test checks/test_faults.py holds every patch to a first line that says it is a deliberate
 test bug, and to context that `git apply --check` accepts as it is, so that no patch applies
