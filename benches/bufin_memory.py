@@ -30,6 +30,12 @@ DRIFT_FROM_S = 2.5e-6
 END_GUARD_S = 20e-9
 EARLY_S = 5e-9
 
+# The errors are a few 1e-4 of the step, so the default reltol of 1e-3 moved them by up to
+# 0.04 LSB; at 1e-4 Gear at 40 ns and trapezoidal at 20 ns agreed within 0.002 LSB. Trapezoidal
+# at 40 ns stopped on "timestep too small" while the follower slewed.
+SOLVER_OPTIONS = "method=gear reltol=1e-4"
+STEP_S = 40e-9
+
 # Cases: steps of both halves, each held for ten updates, then full-scale toggling and the
 # code that falls while its switch still conducts
 WARM_UP = 4
@@ -175,8 +181,8 @@ def deck_text(model="charge"):
         f"CL out 0 {LOAD_F:.6g}",
         "",
         "* Run transient",
-        ".options klu",
-        f".tran 20n {stop:.9g}",
+        f".options klu {SOLVER_OPTIONS}",
+        f".tran {STEP_S:.6g} {stop:.9g}",
         "",
         "* Measure each update at its sampling point",
     ]
