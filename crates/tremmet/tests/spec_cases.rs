@@ -108,7 +108,7 @@ fn dac8_reads_back() {
     assert_eq!(read.interleave, 2);
     assert_eq!(read.pitch, (5000, 5000));
     assert_eq!(read.layers, NEEDED_LAYERS);
-    assert_eq!(read.compensation, Some((3200, 3000)));
+    assert_eq!(read.compensation, Some((3600, 3000)));
     println!("spec dac8.spec: ok");
 }
 

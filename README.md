@@ -55,7 +55,7 @@ unit       cap_cmim 3.0 3.0        # MIM width and length (um)
 interleave 2
 pitch      5.0 5.0                  # unit placement pitch (um)
 layers     Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1
-compensation 3.2 3.0                # MIM of C_comp from TOP to COMP (um)
+compensation 3.6 3.0                # MIM of C_comp from TOP to COMP (um)
 ```
 
 | key | values |

@@ -27,7 +27,7 @@ units, hv_inv_x2 for bit 6 and the offset group, hv_inv_x4 for bit 7).
 | termination | 1 | VSS |
 | offset | 53 | VDD after reset |
 | ground | 46 | VSS |
-| compensation | 1 | COMP, a MIM of its own size (3.2 µm × 3.0 µm in dac8) |
+| compensation | 1 | COMP, a MIM of its own size (3.6 µm × 3.0 µm in dac8) |
 | free | 5 | none; one holds the top plate's via stack, the others a VSS shield |
 | dummy | 80 | VSS, top plate VSS |
 
@@ -46,8 +46,10 @@ Before the compensation capacitor was added, the weights bench showed the range 
 the offset was 53.36 LSB and the rest of the top plate 53.27 LSB, so mid-scale sat 0.05 LSB below
 VDD/2. With it, the bench of a half alone gives 53.36 LSB and 52.27 LSB, because C_comp follows
 TOP there and is invisible. In dac8, OUT acts like ground on C_comp while a code is held, and
-C_comp (14.90 fF and its extracted 0.38 fF, 1.06 LSB at tt) brings the rest to 53.33 LSB, so
-mid-scale sits within 0.03 LSB of VDD/2.
+C_comp (16.73 fF and its extracted 0.38 fF, about 1.19 LSB at tt) brings the rest to about
+53.46 LSB, so mid-scale sits within 0.05 LSB of VDD/2 by this sum. The memory bench, with the
+buffer's transfer, put mid-scale 0.05 LSB below VDD/2 at tt, 0.18 LSB above at slow and 0.30 LSB
+below at fast ([Memory at bufin](memory.md), run of 2026-12-20).
 
 ## Reset charge
 
@@ -115,12 +117,13 @@ the opposite sign. While a code is held, OUT acts like ground on the top plate, 
 the gain by C_comp/C_top (about 0.3 %), and the ground group gives up its share so that the range
 stays centred. Every other capacitance from TOP to COMP adds to C_comp.
 
-The spec sizes its MIM in µm, width then length, and dac8 takes 3.2 µm × 3.0 µm (14.90 fF at
-typical). The ground count, the schematic, the layout and the counts file follow the line, so
-you change C_comp by changing it alone:
+The spec sizes its MIM in µm, width then length, and dac8 takes 3.6 µm × 3.0 µm (16.73 fF at
+typical), sized by the memory bench ([Memory at bufin](memory.md), section Sizing). The ground
+count, the schematic, the layout and the counts file follow the line, so you change C_comp by
+changing it alone:
 
 ```
-compensation 3.2 3.0                # MIM of C_comp from TOP to COMP (um)
+compensation 3.6 3.0                # MIM of C_comp from TOP to COMP (um)
 ```
 
 C_comp takes the top of the centre column in the outer ring of active places, so its lane to the
