@@ -287,6 +287,93 @@ bench's comparison of solvers covers F4.
      - ``half_dnl_corners`` and ``half_inl_corners`` in signoff/dac8.toml. The top-level prints
        come with step 5 and stay open as ``dac8:spec:dnl`` and its neighbours.
 
+Found on the drawn buffer and in the review of the compensation
+----------------------------------------------------------------
+
+These came from measuring the drawn buffer with two top plates and from the review that followed
+(Design review of the plan, sections Found on the drawn buffer, Review of the plan after B1 to
+B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The capacitance on ``bufin`` that does not follow the input, C_fix, still holds the
+       other half's level when a half connects, so the first update after a full-scale step
+       missed by −0.775 / +0.796 LSB at tt and by up to 0.839 LSB at slow, which breaks the
+       settling row at every corner. The second update is right.
+     - high
+     - A compensation capacitor from each top plate to OUT, a MIM of its own in one free place
+       of each half with its bottom plate on the port COMP (spec key ``compensation``, dac8
+       3.6 µm × 3.0 µm, 16.73 fF), whose charge fixed at the reset gives back what C_fix takes.
+       ``buffer_cin`` is retired, and the memory is judged directly.
+     - Built. Row ``bufin_memory`` (±0.25 LSB at every corner) on the memory bench: worst
+       −0.102 LSB at tt (128→0), full-scale steps within ±0.04 LSB and toggling within
+       ±0.023 LSB at three corners (``signoff sim signoff/dac8.toml bufin_memory``,
+       2026-12-20). The block's row ``first_update`` comes with step 5.3.
+   * - B3
+     - Fault 3 (both input pairs at a quarter of their width) cannot fail the slew rows,
+       because the boost loop and MLIM set the slewing tail.
+     - medium
+     - Keep the design. Fault 3 gets an entry on the buffer's transfer INL over 40 samples,
+       where the quarter-width pair doubles the offset spread, and its entry on settling comes
+       with the top level. Entries that pass stand as listed misses.
+     - FILL_B3
+   * - G1
+     - The faults' entries on simulated rows re-run their benches and the CI table had no line
+       for them, so CI would reach 71 to 88 minutes on 2 cores.
+     - medium
+     - A stage table in core-minutes with a line for every fault entry, within 110
+       core-minutes; buffer_dc about four times cheaper; benches made cheaper without dropping
+       corners, samples, rows or entries.
+     - FILL_G1
+   * - G3
+     - Coupling from a top plate to OUT adds memory that the cells' row cannot see, and the
+       switches take part of C_fix.
+     - medium
+     - Every capacitance from a top plate to OUT counts in C_comp, and C_fix includes the
+       switches. The block's first-update error gets its own row within ±0.3 LSB.
+     - Partly built. The weights bench prints ``ctop_comp_ff`` (0.384 fF beyond the MIM), and
+       the memory bench takes the extracted halves' coupling to COMP and the extracted
+       switches. The top level's own coupling and the row ``first_update`` come with step 5.3
+       and stay open as ``dac8:spec:settling``.
+   * - H1
+     - A code that falls while its retiming switch still conducts drags ``bufin`` down, and
+       the compensation then adds memory.
+     - high
+     - DA and DB change only while the half's reset is high or after it falls, never while its
+       SEL is high (port table and Sequence in the plan; the benches' sources follow).
+     - The memory bench keeps the case as printed figures with no row: half A's code falling
+       5 ns before SELA put half B's next update −0.956, −0.950 and −0.975 LSB off at tt, slow
+       and fast, against ±0.016 LSB for its ordinary updates (2026-12-20).
+       ``test_codes_move_only_while_the_switch_is_open`` holds the bench's own sources to the
+       rule.
+   * - H2
+     - Whole units cannot size the compensation, as each moves the residual by 0.71 LSB, and
+       a larger unit over-compensates.
+     - high
+     - C_comp is a MIM of its own size, chosen by the sign of the residual, and the ground group
+       counts it.
+     - Built. With 3.2 µm × 3.0 µm the full-scale residual was negative on rising steps
+       (−0.083 / +0.104 LSB at tt, −0.129 / +0.099 at slow) and the worst figure 0.141 LSB, so
+       C_comp grew to 3.6 µm × 3.0 µm, where the worst is 0.102 LSB (Memory at bufin, section
+       Sizing). The ground group holds 46 units.
+   * - H3
+     - A reset that ends while OUT still slews captures the wrong level, which breaks
+       back-to-back full-scale toggling.
+     - high
+     - The reset ends 2 µs into the other half's update and the code follows at 2.4 µs.
+     - The memory bench drives that sequence and judges toggling in ``bufin_memory``: within
+       ±0.023 LSB at three corners with 3.6 µm × 3.0 µm. OUT moved by up to 0.42 LSB from
+       2.5 µs to the end of a held update (the code's kick through C_comp) and by at most
+       0.008 LSB from 5 µs.
+
 Findings of the project's own runs
 ----------------------------------
 
@@ -484,5 +571,38 @@ run, and the table names that run.
      - checks/test_faults.py: every patch under tests/faults applies through
        ``git apply --check``, which takes no fuzz, and says in its first line that it is a
        deliberate test bug.
+   * - P19
+     - The memory bench's halves, taken as their capacitances, had an ideal reset of 1 kΩ. As
+       the bottom plates fell in 10 ns the top plate dipped to −1.2 V, opened the NMOS of its
+       off retiming switch and pulled ``bufin`` down, which showed as +7.4 LSB of memory that
+       the extracted halves do not have.
+     - medium
+     - The ideal reset is 50 Ω, which holds the plate within 0.1 V of VSS.
+     - The run of the bench on the extracted halves at tt, printed beside the bench's in
+       Memory at bufin, section Halves as their capacitances.
+   * - P20
+     - At ngspice's default reltol of 1e-3 the first-update errors, a few 1e-4 of the step,
+       moved by up to 0.04 LSB with the step size, enough to hide a sixth of the row.
+     - medium
+     - The memory bench runs Gear at reltol 1e-4 with 40 ns steps, where Gear at 40 ns and
+       trapezoidal at 20 ns agreed within 0.002 LSB.
+     - The comparison in Memory at bufin, section Halves as their capacitances.
+   * - P21
+     - A wire from COMP to TOP in the benches of a half alone put COMP's coupling to the lanes
+       under its plate on the top plate, which made bits 0 to 3 up to 0.026 LSB heavier and
+       the half's DNL −0.077 LSB at tt against −0.023 LSB.
+     - medium
+     - A follower of gain 1 drives COMP from the top plate in those benches, as OUT does in
+       the block.
+     - ``signoff sim signoff/dac8.toml weights`` at three corners (Capacitor half, section
+       Compensation capacitor).
+   * - P22
+     - The kit's KLayout deck passed a compensation MIM of 4.125 µm that leaves 235 nm of
+       Metal5 beside the next plate, against M5.e of 240 nm, because it checks M5.e only
+       against the wide part of the same shape.
+     - medium
+     - The spec reader holds the rule as the kit states it and refuses 4.125 µm.
+     - ``comp_wide.spec`` in crates/tremmet/tests/spec_cases.rs, and the row
+       ``kit:drc:m5e_wide_pair`` in signoff/pending.
 
 The tables are kept up to date as each step of the order of work lands.

@@ -31,7 +31,7 @@ a committed view that no longer matches its sources fails the `rebuilt` check of
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC with the kit's KLayout decks, LVS and extraction with Magic and netgen, LEF, the specification's rows, rebuilt views and the lock |
+| `signoff` | the project's sign-off: DRC with the kit's KLayout decks, LVS and extraction with Magic and netgen, LEF, the specification's rows, rebuilt views and the lock; `make signoff` also calls `signoff extract` for the memory bench's model of the half |
 | Rust and cargo | the compiler; gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2, the newest versions served |
 | Python 3 with venv (Debian's python3-venv) | the checks in checks/ and their tests, with gdstk, numpy and pytest installed by `make test` |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | layers, rules and device models |
@@ -173,6 +173,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 |---|---|---|
 | cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, compensation capacitor, linearity of the halves, behavioural model |
 | retime_sw | [Retiming switch](doc/retime_sw.md) | devices, layout, extracted capacitance, fixed capacitance at BUFIN |
+| two halves, two retime_sw and buf_ab | [Memory at bufin](doc/memory.md) | the memory bench, the halves as their capacitances, sizing of the compensation, figures at three corners, hand check |
 | buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, sizing, benches, operating points, input capacitance, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |
@@ -194,7 +195,7 @@ The findings of the design review and what covers each are in
 | crates/tremmet/src/invariants.rs | layout invariants traced on the databases and the written SPICE |
 | crates/tremmet/src/write/ | GDS, LEF, SPICE and Verilog-A writers, and the GDS merge |
 | crates/tremmet/tests/ | tests of the compiler |
-| checks/, benches/ | the GDS, view-size and net capacitance checks, the benches of the half and the model loop, the retiming switch's fixed capacitance, with their tests |
+| checks/, benches/ | the GDS, view-size and net capacitance checks, the benches of the half, the buffer and the memory at `bufin`, the model loop and the retiming switch's fixed capacitance, with their tests |
 | signoff/ | sign-off configuration and open items |
 | tests/cases/, tests/faults/ | test inputs and planted faults |
 
@@ -229,7 +230,8 @@ capacitor's cuts are on Vmim, as the kit's own cmim draws them. The Rust test
 
 The kit's deck checks M5.e as Metal5 against its own wide part, which reports no pair of two wide
 plates, so it passes a compensation capacitor one grid step wider than its place holds (235 nm
-beside the next unit's plate). The spec reader holds M5.e as the rule states it.
+beside the next unit's plate). The spec reader holds M5.e as the rule states it, and the row
+`kit:drc:m5e_wide_pair` in signoff/pending keeps the deck's gap listed.
 
 Magic's resistance extraction writes no resistor for cap_unit, which holds no MOS, so sign-off
 extracts it with capacitance only (`parasitics = "c"` in `signoff/dac8.toml`). Every other cell

@@ -68,3 +68,82 @@ The errors are a few 1e-4 of the step. At ngspice's default reltol of 1e-3 they 
 0.002 LSB over the first two steps at tt, so the bench runs Gear at reltol 1e-4 with 40 ns steps.
 At 100 ns the run at tt stopped on "timestep too small" at 660.8 µs while the follower slewed,
 and slow and fast took 207 s against 213 s, so the steps stay at 40 ns.
+
+The same bench on the extracted halves (benches/bufin_memory_full.sp, with the same sources
+driving each half's D inputs) ran once at tt on a copy of the configuration with that deck as a
+bench, `signoff sim ... bufin_memory_full --corner tt`, on 2026-12-20. It took 1326 s of one core
+against 226 s, and gave, in LSB with C_comp of 3.6 µm × 3.0 µm:
+
+| figure | extracted halves | halves as capacitances | difference |
+|---|---|---|---|
+| first 0 → 255 / 255 → 0 | +0.0086 / +0.0120 | +0.0070 / +0.0139 | −0.0016 / +0.0019 |
+| first 0 → 128 / 128 → 0 | +0.0772 / −0.1031 | +0.0755 / −0.1023 | −0.0017 / +0.0008 |
+| first 128 → 255 / 255 → 128 | −0.0883 / +0.0954 | −0.0888 / +0.0959 | −0.0005 / +0.0005 |
+| second updates, all six steps | −0.0089 to +0.0085 | −0.0089 to +0.0086 | within 0.0003 |
+| toggling, half A / half B | −0.0209 / +0.0154 | −0.0229 / +0.0170 | −0.0020 / +0.0017 |
+| H1, half B's next / half A's own | −0.9534 / +0.0172 | −0.9560 / +0.0188 | −0.0025 / +0.0016 |
+| LSB of half A | 9.0978 mV | 9.1135 mV | +0.17 % |
+| drift from 2.5 µs | 0.661 | 0.371 | −0.291 |
+| drift from 5 µs | 0.214 | 0.008 | −0.206 |
+
+Every error that the row judges agrees within 0.002 LSB, and the run with 3.2 µm × 3.0 µm agreed
+within 0.003 LSB. The drift figures do not agree. In the bench, each extracted half's top plate
+falls by 0.39 mV/µs at code 255, whether its switch conducts or not, which is about 2 nA, and the
+held level of code 255 falls by 0.21 LSB from 5 µs to the end of the update. The drift is the same
+in every update of a code, so it cancels in the errors. The cause is not found yet. The half
+alone, cycled by the same sources with COMP on a follower or on a fixed source, with its switch
+and with the buffer driving OUT from a fixed `bufin`, falls by less than 0.02 mV in 7 µs; with an
+ideal follower in place of buf_ab the fall is gone, and with half B as its capacitances only half
+A's plate falls. A reltol of 1e-5 gave the same fall, so it is not the solver's tolerance. Until
+it is explained, the drift figures of the extracted run above stand for the bench's, and the row
+`misses:memory_drift` in signoff/pending keeps the disagreement listed.
+
+## Figures
+
+`signoff sim signoff/dac8.toml bufin_memory` on the extracted switches and buffer and the halves'
+capacitances gave on 2026-12-20, in LSB, with C_comp of 3.2 µm × 3.0 µm (14.90 fF, attempt 1)
+and of 3.6 µm × 3.0 µm (16.73 fF, attempt 2, the design):
+
+| figure | 3.2 tt | 3.2 slow | 3.2 fast | 3.6 tt | 3.6 slow | 3.6 fast |
+|---|---|---|---|---|---|---|
+| first 0 → 255 | −0.083 | −0.129 | −0.091 | +0.007 | −0.038 | −0.002 |
+| first 255 → 0 | +0.104 | +0.099 | +0.097 | +0.014 | +0.009 | +0.008 |
+| second 0 → 255 | +0.008 | +0.007 | +0.009 | +0.009 | +0.006 | +0.009 |
+| second 255 → 0 | −0.006 | −0.007 | −0.008 | −0.006 | −0.007 | −0.008 |
+| first 0 → 128 | +0.030 | +0.011 | +0.040 | +0.075 | +0.057 | +0.085 |
+| first 128 → 0 | −0.057 | −0.018 | −0.037 | −0.102 | −0.063 | −0.081 |
+| first 128 → 255 | −0.133 | −0.110 | −0.117 | −0.089 | −0.065 | −0.072 |
+| first 255 → 128 | +0.141 | +0.111 | +0.116 | +0.096 | +0.066 | +0.072 |
+| second, half-scale steps | within ±0.010 | within ±0.008 | within ±0.010 | within ±0.010 | within ±0.008 | within ±0.010 |
+| toggling, half A at 255 | −0.113 | −0.111 | −0.096 | −0.023 | −0.021 | +0.012 |
+| toggling, half B at 0 | +0.107 | +0.105 | +0.099 | +0.017 | +0.015 | +0.010 |
+| drift from 2.5 µs | 0.333 | 0.380 | 0.295 | 0.371 | 0.423 | 0.328 |
+| drift from 5 µs | 0.008 | 0.001 | 0.008 | 0.008 | 0.001 | 0.008 |
+| H1: half B's next update | −0.956 | −0.950 | −0.975 | −0.956 | −0.950 | −0.975 |
+| H1: half A's own update | +0.108 | +0.104 | +0.102 | +0.019 | +0.014 | +0.013 |
+| LSB of half A | 9.117 mV | 8.300 mV | 9.927 mV | 9.114 mV | 8.297 mV | 9.923 mV |
+
+Every value of `error_lsb` is within ±0.25 LSB at every corner for both sizes, so the row
+`bufin_memory` is met, with a worst of 0.141 LSB at attempt 1 and 0.102 LSB at attempt 2. The
+second updates, which find `bufin` at their own level, are within 0.010 LSB. OUT moves by up to
+0.42 LSB after 2.5 µs because the other half's code kicks it through that half's C_comp, and by
+at most 0.008 LSB after 5 µs, the update's settling point. A code that falls while its switch
+conducts puts the other half's next update about 0.95 LSB off, which is what the rule on the codes
+protects (design review H1).
+
+The plan's study of this memory had ideal top plates of 5.2 pF, gates driven by ideal sources and
+15 fF of ideal capacitance from each plate to OUT, and gave −0.088 / +0.108 LSB at tt,
+−0.197 / +0.167 at slow and −0.024 / +0.029 at fast for full-scale steps (Design review of the
+plan, row B1). The drawn cells at 14.90 fF give −0.083 / +0.104, −0.129 / +0.099 and
+−0.091 / +0.097.
+
+## Sizing
+
+The residual of a full-scale step is 255·(C_fix − C_comp)/(C_top + C_fix) LSB, so a rising step
+that falls short (a negative error) asks for more C_comp. Attempt 1, 3.2 µm × 3.0 µm, fell short
+on every rising full-scale step, and its worst figures were the steps between 128 and 255
+(−0.133 / +0.141 LSB at tt), where the follower's C_in is largest. The steps between 0 and 128
+were already over-compensated (+0.030 / −0.057 LSB at tt). Balancing the two half-scale
+residuals, each about 0.024 LSB per fF, asked for about 1.7 fF more, and attempt 2 took
+3.6 µm × 3.0 µm (16.73 fF, 1.83 fF more). Its worst figure is 0.102 LSB (tt, 128 → 0), its
+full-scale steps are within ±0.04 LSB and its toggling within ±0.023 LSB at three corners.
