@@ -39,9 +39,9 @@ LIMIT_V = 8 * 1e-3 * LSB_V
 MATCH_V = 1e-6
 
 # The gain comes from the follower's slope, so a slope of 1 - 1e-3 must stand well above the
-# solver's error. The shunts of 1 TOhm pin the nodes that only leakage sets in the pair that is
-# cut off; without them Newton fails at reltol=1e-6 after the first point and the transient op
-# that takes over costs about 10 s.
+# solver's error. Shunts of 1 TOhm on every node give Newton one solution to find: without them
+# it fails at reltol=1e-6 after the first point, and the transient op that takes over costs about
+# 10 s and lands a few uV off the next point.
 SOLVER_OPTIONS = "klu reltol=1e-6 vntol=1e-9 rshunt=1e12"
 COLUMNS = ["v(inp)", "v(out)", "i(vdd)", "i(vddr)"]
 
