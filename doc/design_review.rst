@@ -129,7 +129,9 @@ of work, so most covers name the later step that builds them.
        of a large step. Fault 3 (tests/faults/quarter_pair.patch) gives 2.30 and 1.73 V/µs at
        slow against 2.26 and 1.72 V/µs for the design, so its entries against
        ``buffer_slew_up`` and ``buffer_slew_down`` stand in signoff/pending as misses. The
-       design was not slowed to catch it. Its settling entry comes with step 5.
+       design was not slowed to catch it. Its entry on ``buffer_inl`` catches it, because the
+       quarter-width pairs double the offset spread (1.298 LSB worst over 40 samples against
+       ±0.7 LSB). Its settling entry comes with step 5.
    * - R9
      - The plan allowed 120 minutes with "c" parasitics, where the specification asks for 60
        minutes and R and C. Magic's rc extraction of every faulted copy, 40 samples run again
@@ -162,12 +164,14 @@ of work, so most covers name the later step that builds them.
        4.0 fF. Linear settling goes to 0.25 LSB (6.9 τ), which needs τ ≤ 0.45 µs at slow. The
        buffer's input devices are small (W = 2 µm, L = 0.45 µm has C_gb ≈ 0.6 fF), and the
        load-compensated single stage is dropped.
-     - Not met for the buffer alone. Row ``buffer_cin`` (≤ 4.0 fF at fast) gave 10.2 fF on the
-       extracted buf_ab: 4.04 fF of input wiring and about 6 fF of the gates of inputs sized for
-       the INL row (F1), most of it the N pair's gate to substrate. Three recorded attempts
-       (Buffer, section Attempts) gave 14.7, 10.2 and 6.24 fF, the last with the INL
-       row failing. It stands in signoff/pending with its best figure, and the memory error it
-       causes comes with the dynamic bench of step 5.
+     - Not met for the buffer alone, and no longer a row. Row ``buffer_cin`` (≤ 4.0 fF at fast)
+       gave 10.2 fF on the extracted buf_ab: 4.04 fF of input wiring and about 6 fF of the gates
+       of inputs sized for the INL row (F1), most of it the N pair's gate to substrate. Three
+       recorded attempts (Buffer, section Attempts) gave 14.7, 10.2 and 6.24 fF, the last with
+       the INL row failing. The row is retired (Design review of the plan, B1), because the
+       compensation capacitor on each half cancels the memory that C_in causes, and the memory
+       bench judges it as ``bufin_memory``. buffer_ac prints C_in at thirteen inputs over the
+       range and its average over the full-scale step, which size the compensation.
    * - R11
      - A half of 441 units in one cell is a GDS of about 100 KB, twice the 50 KB limit. The
        sign-off refuses a layout that places cells its file does not hold.

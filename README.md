@@ -160,7 +160,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 | part | page | contents |
 |---|---|---|
 | cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, linearity of the halves, behavioural model |
-| buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, sizing, benches, operating points, input capacitance, layout, extracted capacitance |
+| buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, fault 3, sizing, benches and their cost, operating points, the DC transfer in two runs, input capacitance and its profile, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |
 | all cells | [Checks](doc/checks.md) | layout invariants, planted faults, tests of the bench scripts |

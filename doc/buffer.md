@@ -35,7 +35,8 @@ two PMOS diodes MV1 and MV2 below VDDR with the sink MV3 make vref.
 
 ## Figures
 
-`signoff run signoff/dac8.toml -v` on the extracted buf_ab (2026-12-20), every row met but C_in:
+`signoff run signoff/dac8.toml -v` on the extracted buf_ab (2026-12-20), every row met but C_in, whose
+row has since been retired (see [Input capacitance](#input-capacitance)):
 
 | figure | slow | tt | fast | row |
 |---|---|---|---|---|
@@ -43,7 +44,7 @@ two PMOS diodes MV1 and MV2 below VDDR with the sink MV3 make vref.
 | unity-gain frequency, least of the 7 | 0.565 MHz | 0.598 MHz | 0.665 MHz | ≥ 0.5 MHz at slow |
 | phase margin, least of the 7 | 76.3° | 73.6° | 70.5° | ≥ 60° |
 | slew rate, rising and falling | 2.26, 1.72 V/µs | 2.39, 2.62 V/µs | 2.90, 2.89 V/µs | ≥ 1.5 V/µs |
-| C_in at INP, mid-range | 17.9 fF | 17.1 fF | 10.2 fF | ≤ 4.0 fF at fast, unmet |
+| C_in at INP, mid-range | 17.9 fF | 17.1 fF | 10.2 fF | none (buffer_cin retired) |
 | quiescent current, VDD, largest over the range | 2.63 µA | 3.63 µA | 5.36 µA | ≤ 3.7 µA at tt |
 | reference current, VDDR | 0.206 µA | 0.283 µA | 0.413 µA | ≤ 0.4 µA at tt |
 | transfer INL, end-point, nominal | −0.012 / +0.004 LSB | −0.015 / +0.007 LSB | −0.022 / +0.023 LSB | |
@@ -53,7 +54,9 @@ The rows judge the currents and the transfer at tt only, so the slow and fast co
 three lines come from `signoff sim signoff/dac8.toml buffer_dc --corner slow --samples 0` and
 `--corner fast` on the same build. Against the plan's budget (buffer 2.7, 3.7 and 5.3 µA,
 reference 0.3, 0.4 and 0.58 µA at slow, tt and fast) the buffer is 1.2 % over at fast, and
-everything else is inside.
+everything else is inside. The buffer_dc of two runs (see [DC transfer in two
+runs](#dc-transfer-in-two-runs)) reads the same currents at tt and slow and 0.27 % more at fast
+(5.377 µA and 0.4144 µA).
 
 Hand checks of the figures that sign-off takes as printed are in [Hand checks on buf_ab](#hand-checks-on-buf_ab). At slow the
 load current halfway up the rising step is 24.7 µA, which is 2.47 V/µs on 10 pF, against the
@@ -75,20 +78,31 @@ from the input pairs: in weak inversion a mirror of two 2 µm² devices has a cu
 of several percent, which moves the offset of one region and not the other. At 16 µm² per
 device the worst schematic INL over 40 samples went from 0.70 to 0.61 LSB.
 
-C_in stays out of reach. The INP wiring alone is 4.04 fF, and inputs sized for the INL row add
-about 6 fF of gate, most of it the N pair's gate-to-substrate capacitance, which the follower
-does not bootstrap. It stands in signoff/pending with its best figure. The plan's other lever,
-a unit of 3.6 µm, raises the bound to about 5.8 fF, which is still below attempt 3.
+C_in stayed out of reach of the 4.0 fF row. The INP wiring alone is 4.04 fF, and inputs sized
+for the INL row add about 6 fF of gate, most of it the N pair's gate-to-substrate capacitance,
+which the follower does not bootstrap. The row `buffer_cin` has been retired (Design review of
+the plan, B1). With the compensation capacitor on each capacitor half, the raw input
+capacitance no longer sets the memory at `bufin`, and the memory bench judges the memory
+itself. buffer_ac still prints C_in, now over the whole range, because its profile sizes the
+compensation (see [Input capacitance](#input-capacitance)).
 
 ## Fault 3
 
 The quarter-width fault sets both input pairs to a quarter of their width (tests/faults/
 quarter_pair.patch). It gives 2.30 and 1.73 V/µs at slow against 2.26 and 1.72 V/µs for the
-design, so neither slew row fails, and both fault entries stand in signoff/pending as misses.
+design, so neither slew row fails, and both slew entries stand in signoff/pending as misses.
+
 The slewing tail is I_B/(1 − A) until MLIM holds it, which does not depend on the input
 devices' width. A quarter-width input device still carries that current at the overdrive a
 large step gives it. The plan expected adaptive biasing to make the slewing current scale with
 the width (design review R8), and for this loop that does not hold.
+
+A quarter-width pair doubles the spread of the pairs' offsets, so the fault has a third entry,
+`quarter_pair_inl`, on the row `buffer_inl`, which catches it. On a copy of the project with the
+patch applied and `make all`, `signoff sim signoff/dac8.toml buffer_dc --corner tt --samples 40
+-j 2` with the buffer_dc of two runs gave 1.298 LSB worst (sample 26, −0.981 to +1.298 LSB over
+the 40 samples) and 8 of the 80 values outside ±0.7 LSB (2026-12-20), as the buffer_dc of 512
+points did before. The 41 runs took 3.4 to 5.9 s of ngspice CPU each, 196 s in all.
 
 ## Sizing
 
@@ -185,15 +199,18 @@ The input range is VDD/2 ± (0.353·VDD + 2 LSB) with an LSB of 9.04 mV, which i
 
 | bench | kind | circuit and analysis | figures |
 |---|---|---|---|
-| buffer_dc | command, benches/buffer_dc.py | follower, INP swept over the range in 512 steps, KLU with reltol=1e-6 and vntol=1e-9 | follower_gain_db, inl_lsb (least and greatest), range_err_mv (low end and top), iq_ua, iref_ua |
-| buffer_ac | command, benches/buffer_ac.py | follower swept from the low end of the range, then the loop broken at INM (1 GH from OUT, 1 F from the AC source) at seven inputs spread evenly over the range with both ends, and the follower driven at INP at mid-range, 1 Hz to 1 GHz | gain_db, ugb_mhz and pm_deg (least of the seven), cin_ff (at 1 kHz), loop_gain_db (at 1 Hz, each input) |
+| buffer_dc | command, benches/buffer_dc.py | follower, INP stepped over a grid of 512 steps of the range in two runs: every eighth step over the range, then every step across the pairs' hand-over (see [DC transfer in two runs](#dc-transfer-in-two-runs)), KLU with reltol=1e-6, vntol=1e-9 and 1 TΩ from every node to ground | follower_gain_db, inl_lsb (least and greatest), range_err_mv (low end and top), iq_ua, iref_ua |
+| buffer_ac | command, benches/buffer_ac.py | follower swept from the low end of the range, then the loop broken at INM (1 GH from OUT, 1 F from the AC source) at seven inputs spread evenly over the range with both ends, 1 Hz to 1 GHz, and closed again in the same run (1 nH, 1e-30 F) with INP driven, 100 Hz to 10 kHz; the follower driven at INP at the six inputs halfway between those, 100 Hz to 10 kHz | gain_db, ugb_mhz and pm_deg (least of the seven), cin_ff (at 1 kHz, mid-range), loop_gain_db (at 1 Hz, each input), cin_ff_00 to cin_ff_12 (at 1 kHz, every twelfth of the range from the low end), cin_step_ff (average over the full-scale step) |
 | buffer_slew | deck, benches/buffer_slew.sp | follower, INP from 0.5 V to 2.5 V and back with 10 ns edges, 15 µs at each level, KLU | slew_up_vus, slew_down_vus (20 % to 80 % of the 2 V step), islew_ua and iload_ua (VDD and load current halfway up) |
 
 gain_db is the open-loop gain, read as the loop gain at 1 Hz with the loop broken at INM, and
 it is the least of the seven inputs. ugb_mhz and pm_deg are the least over the same inputs.
-cin_ff comes from the imaginary part of the AC current into INP of the follower. inl_lsb is the
-end-point INL of the transfer in LSB of 9.04 mV, and iq_ua and iref_ua are the largest VDD and
-VDDR currents over the sweep.
+Each C_in figure comes from the imaginary part of the AC current into INP of the follower at
+1 kHz. cin_ff is the one at mid-range (VDD/2), which is also cin_ff_06. cin_step_ff is the
+integral of C_in from the level of code 0 to that of code 255, VDD/2·(1 ∓ 255/361), divided by
+that step, with C_in taken as linear between the thirteen inputs. inl_lsb is the end-point INL
+of the transfer in LSB of 9.04 mV, and iq_ua and iref_ua are the largest VDD and VDDR currents
+over the points of the sweep.
 
 follower_gain_db is printed for comparison and judged by no row. It is the least A = s/(1 − s)
 over the range, from the follower's slope s in central differences. The slope also carries any
@@ -210,10 +227,10 @@ the slope reads far lower than the loop gain. The INL row already judges that er
 | buffer_slew_up, buffer_slew_down | buffer_slew.slew_up_vus, slew_down_vus | ≥ 1.5 V/µs | every corner |
 | buffer_iq | buffer_dc.iq_ua | ≤ 3.7 µA | tt |
 | buffer_iref | buffer_dc.iref_ua | ≤ 0.4 µA | tt |
-| buffer_cin | buffer_ac.cin_ff | ≤ 4.0 fF | fast |
 | buffer_inl | buffer_dc.inl_lsb | ±0.7 LSB | 40 mismatch samples at tt |
 
 The need states the slew rates at the slow corner only, but the rows hold them at every corner.
+No row judges C_in (see [Input capacitance](#input-capacitance)).
 Run a bench on the extracted netlist, or add `--schematic` for the schematic:
 
 ```
@@ -241,16 +258,83 @@ source stepping, and the bench fails. Each AC run also writes its operating poin
 lie within 50 mV of INP. The AC runs keep the default sparse solver, because KLU cannot add the
 diagonal element that `.nodeset` needs on some nodes of the schematic and aborts the op.
 
-buffer_dc sweeps from the low end and needs no node set. At reltol=1e-6 its first point converges
-only by the transient op at slow, even when it starts from a node set, so buffer_dc and the slew
-deck keep it, and buffer_dc counts such points on stderr.
+buffer_dc starts its first run at the top end, where gmin stepping converges at every corner,
+and its second run from the first run's node voltages at the window's lower end. It puts
+1 TΩ from every node to ground (ngspice's `rshunt`), and with that no point of either run needs
+the transient op. The slew deck keeps the transient op, and buffer_dc still counts such points
+on stderr.
 
 A script exits non-zero and prints no figure when ngspice fails, when a table or the raw file is
-missing, short or garbled, when an input of the loop runs is not a point of the sweep, when an
-operating point is not the follower's, when the sweep misses the range or holds fewer than 256
-points, when the follower's slope is zero or negative, and when a loop gain does not fall through
-unity exactly once. A slope of 1 or more leaves the follower's gain there unresolved, and such
-points are counted and left out.
+missing, short or garbled, when an input of the loop runs or the profile is not a point of the
+sweep, when an operating point is not the follower's, when a row of buffer_dc is not at the level
+that its deck set, when the sweep misses the range or leaves a gap wider than the coarse step,
+when the coarse sweep is short, uneven or not a number, when buffer_dc's two runs differ by more
+than 1 µV at the window's ends, when the follower's slope is zero or negative, when a C_in is
+not positive, when the profile does not hold the full-scale step, and when a loop gain does not
+fall through unity exactly once. A slope of 1 or more leaves the follower's gain there
+unresolved, and such points are counted and left out.
+
+### DC transfer in two runs
+
+buffer_dc judges the transfer on a grid of 512 steps of the input range, as it always has, but
+it simulates only the steps that its figures need. The offset v(OUT) − v(INP) is smooth away from
+the pairs' hand-over, and across it steps by a fraction of a mV to several mV within a few
+hundred mV. Where the hand-over lies moves with the corner (about 0.85 to 1.15 V at slow, 1.35 to
+1.75 V at tt and 1.85 to 2.35 V at fast) and with mismatch, so the bench finds it in each run:
+
+1. The first run steps the input down the range from the top end, every eighth step of the grid
+   and the step next to each end (67 points), and writes every node voltage to a raw file. The
+   step next to each end keeps the one-sided slope at the ends over the same 4.6 mV as before.
+2. On the coarse grid of every eighth step, the second difference of the offset stays within
+   1 to 4 µV away from the hand-over and reaches 40 to 60 µV at it without mismatch (hundreds of
+   µV with it). The window grows outward from the greatest second difference over the points
+   that reach a tenth of it, bridging one point below that where the second difference changes
+   sign, and takes one coarse step more at each side. Any point from 72 µV up joins it wherever
+   it lies, because a second difference d can hide d/8 of INL between two coarse points, and
+   72 µV would hide 0.001 LSB. When no second difference reaches 1 µV there is nothing to
+   refine, and the first run stands alone.
+3. The second run steps across the window at every step of the grid, from the first run's node
+   voltages at the window's lower end (81 to 113 points at the three corners). Both runs must
+   give the same output within 1 µV at the window's ends, and the figures come from the coarse
+   points outside the window and the fine points across it (146 to 178 points in all).
+
+Each run's deck steps an index source, and the input follows it through a `pwl` table of the
+run's levels, so that every row lies exactly on the grid and is checked against it. Every node
+has 1 TΩ to ground (ngspice's `rshunt`). Without it, each of the 41 runs at tt needed the
+transient op at its first or second point, which cost most of the run and left that point a few
+µV off its neighbours. In 25 of the 41 runs at tt the 512-point bench's iref_ua was that one
+point, up to 3.1 % above every other point of its sweep, and in samples 9 and 12 its
+follower_gain_db came from it too (62.4 and 58.6 dB, against 65.7 and 66.4 dB now).
+At tt and slow the shunts leave follower_gain_db, iq_ua and iref_ua within 1e-6 of their value.
+range_err_mv at the low end moves by 6 µV at tt and 2.5 µV at slow, where the 512-point bench's
+first point came from the transient op or gmin stepping, and the INL with it by up to 0.0004 LSB.
+At fast the shunts raise iq_ua and iref_ua by 0.27 % (5.363 to 5.377 µA, 0.4132 to 0.4144 µA)
+and lower follower_gain_db from 50.39 to 50.37 dB. There the currents follow the shunts' few pA
+through the reference (10 TΩ gives 0.03 % and 100 GΩ 2.7 %), so the figure without shunts is
+just as loose. Row buffer_iq judges tt only.
+
+Both benches ran on the same corner and seed (`signoff sim signoff/dac8.toml buffer_dc --corner
+tt --samples 40 -j 2`, then each run's bench again alone with its run's header and netlist,
+2026-12-20), the 512-point bench from commit c9edfb0:
+
+| run | INL, 512 points | INL, two runs | difference | ngspice and Python, 512 points | two runs |
+|---|---|---|---|---|---|
+| tt | −0.01549 / +0.00726 LSB | −0.01584 / +0.00684 LSB | 0.00042 LSB | 11.6 s | 4.7 s |
+| slow | −0.01196 / +0.00392 LSB | −0.01177 / +0.00397 LSB | 0.00020 LSB | 11.2 s | 3.7 s |
+| fast | −0.02159 / +0.02348 LSB | −0.02170 / +0.02338 LSB | 0.00011 LSB | 5.7 s | 4.5 s |
+| tt, sample 32 (worst of the 40) | −0.54462 / +0.59874 LSB | −0.54490 / +0.59853 LSB | 0.00028 LSB | 11.2 s | 3.6 s |
+| tt, sample 19 | −0.45882 / +0.40120 LSB | −0.45933 / +0.40053 LSB | 0.00067 LSB | 9.3 s | 3.8 s |
+
+The times are CPU seconds of one core, the least of three runs of each bench taken in turn on a
+machine that other runs loaded. Over all 41 runs at tt the INL of the two runs lies within
+0.00085 LSB of the 512-point bench's (sample 1), and the worst is 0.5985 LSB against 0.5989 LSB,
+both in sample 32. The 512-point bench itself moved by up to 0.0003 LSB between two runs of
+sample 32, because its first points come from the transient op.
+
+The saving is smaller than the points suggest. A run of two is two parses of the netlist (about
+1 s each), the first operating point (about 700 Newton iterations, 1.1 s) and about 0.8 s for
+its points. The 512-point bench spent most of its time in the transient op, which at fast it
+did not need, so fast gains least.
 
 ### Hand checks on buf_ab
 
@@ -263,10 +347,25 @@ was compared once with a hand calculation:
 | rising slew at slow, extracted | 2.26 V/µs from 20 % to 80 % | 24.7 µA into the load halfway up, so 2.47 V/µs |
 | loop gain against the follower's slope | see above | (A + A_cm)/(1 − A_cm) |
 | C_in | see [Input capacitance](#input-capacitance) | sum of the extracted and device capacitances |
+| C_in averaged over the full-scale step | cin_step_ff, see [Profile of C_in](#profile-of-c_in) | the same average over 65 inputs, within 0.02 fF |
 
-On 8 cores loaded by other runs, buffer_ac took 52 to 57 s per corner, buffer_slew 61 s, and
-buffer_dc 21 to 35 s per run, so its 40 mismatch samples at tt take about 17 minutes of one
-core (`signoff run signoff/dac8.toml -v`, 2026-12-20).
+### Cost of the benches
+
+Each bench's cost on one core, before and after the two-run buffer_dc and the C_in profile, from
+the runs of 2026-12-20 named here on a machine that other runs loaded:
+
+| bench | before | after | run |
+|---|---|---|---|
+| buffer_dc, one run at tt | 11.6 s | 4.7 s | least of three, see [DC transfer in two runs](#dc-transfer-in-two-runs) |
+| buffer_dc, tt and 40 samples | 696 s (17 s a run) | 210 s (4.0 to 6.0 s of ngspice a run, 4.9 s median) | `signoff sim signoff/dac8.toml buffer_dc --corner tt --samples 40`, user time |
+| buffer_ac, one corner | 36.4 s at tt | 48.6 s at tt | `signoff sim signoff/dac8.toml buffer_ac --corner tt -j 1` |
+| buffer_ac, three corners | | 171 s | `signoff sim signoff/dac8.toml buffer_ac --corner tt,slow,fast -j 2`, user time |
+| buffer_slew, three corners | 101 s | unchanged | `signoff sim signoff/dac8.toml buffer_slew --corner tt,slow,fast -j 2`, user time |
+
+buffer_dc now prints its own cost on stderr (`bench took 4.7 s at tt, 154 points, ngspice 4.5 s
+of CPU`), which `make signoff` lists after the run. buffer_ac costs 12 s more per corner for
+the profile: six runs of the follower at 2.6 s each, and the closed-loop AC at the end of each
+loop run in place of the old run at mid-range.
 
 ### Input capacitance
 
@@ -295,7 +394,48 @@ on the N pair, mostly because the tables hold VSB = 0 while the pair sits at VSB
 tables' devices also carry the schematic's pre-layout overlap capacitance, which the extracted
 devices leave to the wiring. With the simulator's own device capacitances (C_gg of 2.90 fF for
 the N pair) the gates give 5.19 fF and the total 14.74 fF, within 0.2 % of cin_ff. The layout's
-wiring alone is more than twice the 4.0 fF limit.
+wiring alone was more than twice the 4.0 fF limit of the row that has since been retired.
+
+### Profile of C_in
+
+The compensation capacitor of each half is sized to the charge that C_in takes over a step, so
+buffer_ac prints C_in at thirteen inputs, every twelfth of the range from the low end
+(cin_ff_00 to cin_ff_12), and its average over the full-scale step (cin_step_ff). The step runs
+from the level of code 0 to that of code 255, VDD/2·(1 ∓ 255/361), and the average is the
+integral of C_in over it, with C_in linear between the inputs, divided by the step. Every other
+input is a loop run's, whose deck closes the loop again after the loop gain (LB to 1 nH, CB to
+1e-30 F, the AC drive moved to INP), and the other six have a follower run each. At mid-range
+the closed loop run gives 17.1173 fF like the plain follower.
+
+`signoff sim signoff/dac8.toml buffer_ac --corner tt,slow,fast -j 2` on the extracted buf_ab
+(2026-12-20) gave:
+
+| input | slow (3.0 V) | tt (3.3 V) | fast (3.6 V) |
+|---|---|---|---|
+| 00 | 11.03 fF at 0.423 V | 11.15 fF at 0.467 V | 10.84 fF at 0.511 V |
+| 01 | 10.73 fF at 0.602 V | 10.80 fF at 0.664 V | 10.38 fF at 0.726 V |
+| 02 | 11.06 fF at 0.782 V | 10.53 fF at 0.861 V | 10.03 fF at 0.941 V |
+| 03 | 12.16 fF at 0.961 V | 10.03 fF at 1.059 V | 9.76 fF at 1.156 V |
+| 04 | 17.53 fF at 1.141 V | 10.65 fF at 1.256 V | 9.55 fF at 1.370 V |
+| 05 | 17.72 fF at 1.320 V | 11.23 fF at 1.453 V | 9.55 fF at 1.585 V |
+| 06 (cin_ff) | 17.88 fF at 1.500 V | 17.12 fF at 1.650 V | 10.23 fF at 1.800 V |
+| 07 | 18.10 fF at 1.680 V | 17.81 fF at 1.847 V | 10.85 fF at 2.015 V |
+| 08 | 18.42 fF at 1.859 V | 18.09 fF at 2.044 V | 16.34 fF at 2.230 V |
+| 09 | 18.92 fF at 2.039 V | 18.49 fF at 2.241 V | 18.19 fF at 2.444 V |
+| 10 | 19.61 fF at 2.218 V | 19.11 fF at 2.439 V | 18.74 fF at 2.659 V |
+| 11 | 20.60 fF at 2.398 V | 20.00 fF at 2.636 V | 19.54 fF at 2.874 V |
+| 12 | 22.06 fF at 2.577 V | 21.33 fF at 2.833 V | 20.76 fF at 3.089 V |
+| full-scale step | 0.440 V to 2.560 V | 0.484 V to 2.816 V | 0.529 V to 3.071 V |
+| average over it (cin_step_ff) | 16.61 fF | 14.99 fF | 13.21 fF |
+
+C_in rises by 6 to 7 fF across the pairs' hand-over, where the P pair is cut off and M1P's gate
+sees cp, which no longer follows INP (Design review of the plan, B1), and then by another 3 to
+4 fF towards the top end. The hand-over moves up with the corner,
+so the step's average falls from slow to fast. To check the average, C_in was run once at 65
+inputs (every 64th of the range) at each corner with the same follower deck, and the same
+integral gave 16.624, 14.999 and 13.192 fF at slow, tt and fast, within 0.02 fF of cin_step_ff.
+In the plan's residual 255·(C_fix − C_comp)/(C_top + C_fix), 1 fF of C_fix is about 0.05 LSB with
+a top plate of 5.2 pF.
 
 ## Layout
 

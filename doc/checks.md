@@ -74,7 +74,7 @@ project, and each must fail the check that guards it:
 | reset switch without its ring | hv_switch layout | `checks/gds_invariants.py` |
 | a 1 µm gap in the ring of hv_inv_x2 | hv_inv layout | `checks/gds_invariants.py`, and `layout_invariants_hold_on_cdac_half` |
 | one offset unit given to the ground group | tiler | `checks/gds_invariants.py` |
-| both input pairs of buf_ab at a quarter of their width | size file | the slew rows at slow (listed misses in signoff/pending) |
+| both input pairs of buf_ab at a quarter of their width | size file | `spec:buffer_inl` (1.298 LSB worst over 40 samples), and the slew rows at slow (listed misses in signoff/pending) |
 
 The test checks/test_faults.py holds every patch to a first line that says it is a deliberate
 test bug, and to context that `git apply --check` accepts as it is, so that no patch applies
@@ -105,4 +105,8 @@ netlists, and missing, short or garbled inputs, each of which must fail with its
 key.
 The buffer benches are tested under ngspice on a behavioural buf_ab of gain 1000 with poles at
 1 kHz and 1.5 MHz, 3 fF at INP and a slew limit of 2 V/µs, against 60 dB, the exact unity-gain
-frequency and phase margin of its two poles, 3 fF and 2 V/µs.
+frequency and phase margin of its two poles, 3 fF and 2 V/µs. Two variants of it check the
+two-run buffer_dc and the C_in profile: an offset step of 5 mV about 1.6 V, whose INL the bench
+must give within 0.001 LSB of the INL worked out at every step of the 512-step grid, and an input
+capacitance of 3 fF + 2 fF/V, against its value at each input and its average over the
+full-scale step.
