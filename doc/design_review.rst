@@ -328,7 +328,10 @@ B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the 
      - Keep the design. Fault 3 gets an entry on the buffer's transfer INL over 40 samples,
        where the quarter-width pair doubles the offset spread, and its entry on settling comes
        with the top level. Entries that pass stand as listed misses.
-     - FILL_B3
+     - Entry ``quarter_pair_inl`` on ``buffer_inl`` is caught: 1.298 LSB worst over 40
+       samples (sample 26), 8 of 80 values outside ±0.7 LSB (``signoff sim`` on a patched copy,
+       2026-12-20). The two slew entries stand as misses in signoff/pending, and the settling
+       entry comes with step 5.3.
    * - G1
      - The faults' entries on simulated rows re-run their benches and the CI table had no line
        for them, so CI would reach 71 to 88 minutes on 2 cores.
@@ -336,7 +339,11 @@ B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the 
      - A stage table in core-minutes with a line for every fault entry, within 110
        core-minutes; buffer_dc about four times cheaper; benches made cheaper without dropping
        corners, samples, rows or entries.
-     - FILL_G1
+     - Partly met. buffer_dc runs a coarse sweep and a fine one across the hand-over it finds:
+       696 s of one core for tt and 40 samples against 210 s, about 3.3 times cheaper, with the
+       INL of all 41 runs within 0.00085 LSB of the 512-point sweep (Buffer, 2026-12-20). The
+       memory bench takes about 11.4 core-minutes for three corners against the 6 planned
+       (Memory at bufin, section Cost). The stage times of each CI run are in its log.
    * - G3
      - Coupling from a top plate to OUT adds memory that the cells' row cannot see, and the
        switches take part of C_fix.

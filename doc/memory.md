@@ -147,3 +147,37 @@ were already over-compensated (+0.030 / −0.057 LSB at tt). Balancing the two h
 residuals, each about 0.024 LSB per fF, asked for about 1.7 fF more, and attempt 2 took
 3.6 µm × 3.0 µm (16.73 fF, 1.83 fF more). Its worst figure is 0.102 LSB (tt, 128 → 0), its
 full-scale steps are within ±0.04 LSB and its toggling within ±0.023 LSB at three corners.
+
+## Hand check
+
+The first-update error of a full-scale step was compared once with 255·(C_fix − C_comp)/(C_top +
+C_fix). C_fix is the follower's C_in averaged over the step (`cin_step_ff` of buffer_ac,
+[Buffer](buffer.md), section Profile of C_in) plus the switches' share: the capacitance from
+`bufin` to the gates and rails in both switches and to the other half's top plate
+([Retiming switch](retime_sw.md)). C_top and C_comp are the kit's MIM values at the corner for the
+units and the compensation MIM, plus the extracted capacitance from TOP to fixed nets and to COMP
+beyond the MIM. The bench's figure is the mean of the two edges, (first 255 → 0 − first 0 → 255)/2.
+
+| corner | C_top | C_in over the step | switches | C_fix by hand | C_comp, 3.2 µm | by hand | bench | C_fix from the bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5192 fF | 14.99 fF | 1.90 fF | 16.89 fF | 15.28 fF | +0.079 LSB | +0.093 LSB | 17.18 fF |
+| slow | 5670 fF | 16.61 fF | 1.97 fF | 18.58 fF | 16.72 fF | +0.084 LSB | +0.114 LSB | 19.25 fF |
+| fast | 4715 fF | 13.21 fF | 1.84 fF | 15.05 fF | 13.84 fF | +0.065 LSB | +0.094 LSB | 15.59 fF |
+
+The hand calculation gives C_fix within 1.7 % at tt and 3.5 % at slow and fast of the value that
+the bench implies, but the residual is the difference of two capacitances that nearly cancel, so
+0.3 to 0.7 fF of C_fix moves it by 15 % at tt, 26 % at slow and 31 % at fast. The 20 % that the
+check asks for holds at tt only, and the row `misses:memory_hand_check` in signoff/pending keeps
+slow and fast listed. The small-signal C_in at 1 kHz is likely to fall short of the charge that
+the follower's input takes while it slews, which would account for the bench's larger C_fix;
+that was not measured. The slope holds: from 3.2 µm to 3.6 µm C_comp grows by 1.83 fF, which by
+hand moves the residual by 0.0896 LSB at tt, and the bench moved it by 0.0898 LSB (0.0904 at slow
+and 0.0892 at fast).
+
+## Cost
+
+The bench took 226, 223 and 232 s of one core at tt, slow and fast with the design's C_comp
+(`signoff sim`, 2026-12-20, on 8 cores shared with other runs), about 11.4 core-minutes for the
+three corners against the 6 that the plan's CI table gives it. On the extracted halves it took
+1326 s at tt. Steps of 100 ns saved 3 % and stopped at tt, and fewer updates would drop cases or
+the comparison with update 9, so the line stays over its plan.
