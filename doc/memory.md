@@ -45,8 +45,8 @@ the bench with the file and the name.
 
 ## Halves as their capacitances
 
-With the extracted halves the bench took 16 to 19 minutes of one core at tt, because every
-update switches the halves' drivers. Its figures depend only on charge, so the bench runs each
+With the extracted halves the bench took 22 minutes of one core at tt, because every update
+switches the halves' drivers. Its figures depend only on charge, so the bench runs each
 half as the capacitances of its extraction (Tremmet architecture, section Build and CI).
 `make signoff` extracts cdac_half with `signoff extract signoff/dac8.toml cdac_half` and
 benches/half_charge.py writes build/memory/cdac_half_charge.spice, which the deck includes:
