@@ -85,6 +85,11 @@ def start(update):
 
 # Sources
 
+def initial_level(edges):
+    """High at the start where the first edge falls."""
+    return 1.0 if edges and not edges[0][1] else 0.0
+
+
 def pulse_points(edges, initial):
     """PWL points of a logic source from (time, level) edges in time order."""
     points = [(0.0, initial)]
@@ -99,7 +104,9 @@ def pulse_points(edges, initial):
 
 
 def select_edges(half, vdd):
-    edges = []
+    """The half that updates second is connected before the first update, while its plate is held in
+    reset, so that bufin has a path to VSS at the operating point."""
+    edges = [(start(0), 0.0)] if half == HALVES[1] else []
     for n in range(UPDATES):
         if half_of(n) == half:
             edges += [(start(n) + GAP_S + EDGE_S, vdd), (start(n + 1), 0.0)]
@@ -107,6 +114,13 @@ def select_edges(half, vdd):
 
 
 def reset_edges(half, vdd):
+    """Resets, both high from the start.
+
+    Floating top plates and bufin sent ngspice's operating point to source stepping, which leaves
+    1 pS of gmin from every node to ground for the whole run: about 2 nA out of an extracted plate
+    of some 700 nodes at code 255. With both plates in reset and one of them on bufin, every node
+    has a path at the operating point.
+    """
     edges = []
     for n in range(UPDATES):
         if half_of(n) == half:
@@ -156,8 +170,9 @@ def deck_text(model="charge"):
     ]
     for half in HALVES:
         name = half.lower()
-        lines.append(f"VSEL{half} sel{name} 0 " + symbolic(pulse_points(select_edges(half, 1.0), 0.0)))
-        lines.append(f"VRST{half} rst{name} 0 " + symbolic(pulse_points(reset_edges(half, 1.0), 0.0)))
+        select = select_edges(half, 1.0)
+        lines.append(f"VSEL{half} sel{name} 0 " + symbolic(pulse_points(select, initial_level(select))))
+        lines.append(f"VRST{half} rst{name} 0 " + symbolic(pulse_points(reset_edges(half, 1.0), 1.0)))
         for bit in range(BITS):
             points = pulse_points(bit_edges(half, bit, 1.0, codes), 0.0)
             lines.append(f"VD{half}{bit} d{name}{bit} 0 " + symbolic(points))
@@ -217,7 +232,11 @@ def held_updates():
 # Figures
 
 def read_measures(path):
-    """Every 'name = value' line of an ngspice log, by lower-case name."""
+    """Every 'name = value' line of an ngspice log, by lower-case name.
+
+    A run whose operating point needed source stepping fails, because ngspice then keeps gmin on
+    every node for the whole transient, which drains the floating top plates.
+    """
     try:
         with open(path, errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -225,6 +244,8 @@ def read_measures(path):
         fail(path, f"cannot read the log: {error.strerror}")
     values = {}
     for number, line in enumerate(lines, 1):
+        if "source stepping" in line.lower():
+            fail(path, "the operating point needed source stepping, which leaves gmin on every node for the whole run", number)
         match = MEASURE.match(line)
         if not match:
             continue

@@ -57,7 +57,7 @@ def test_schedule_steps_toggles_and_falls_early():
 
 def high_spans(points):
     """Times where a PWL of 0/1 points is above 0, as (start, end) pairs."""
-    spans, rising = [], None
+    spans, rising = [], 0.0
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if not v0 and v1:
             rising = t0
@@ -66,11 +66,19 @@ def high_spans(points):
     return spans
 
 
+def selects(half):
+    edges = bench.select_edges(half, 1)
+    return high_spans(bench.pulse_points(edges, bench.initial_level(edges)))
+
+
+def resets(half):
+    return high_spans(bench.pulse_points(bench.reset_edges(half, 1), 1))
+
+
 def test_selects_break_before_make_by_50_ns():
-    a = high_spans(bench.pulse_points(bench.select_edges("A", 1), 0))
-    b = high_spans(bench.pulse_points(bench.select_edges("B", 1), 0))
-    spans = sorted(a + b)
-    assert len(spans) == bench.UPDATES
+    spans = sorted(selects("A") + selects("B"))
+    assert len(spans) == bench.UPDATES + 1
+    assert spans[0][0] == 0.0
     for (_, end), (begin, _) in zip(spans, spans[1:]):
         assert begin - end >= 50e-9 - 1e-15, (end, begin)
 
@@ -78,25 +86,32 @@ def test_selects_break_before_make_by_50_ns():
 @pytest.mark.parametrize("half", bench.HALVES)
 def test_codes_move_only_while_the_switch_is_open(half):
     codes = bench.schedule()
-    selects = high_spans(bench.pulse_points(bench.select_edges(half, 1), 0))
-    resets = high_spans(bench.pulse_points(bench.reset_edges(half, 1), 0))
+    conducts, held = selects(half), resets(half)
     early = []
     for bit in range(bench.BITS):
         points = bench.pulse_points(bench.bit_edges(half, bit, 1, codes), 0)
         for (t0, v0), (t1, v1) in zip(points, points[1:]):
             if v0 == v1:
                 continue
-            conducting = any(begin <= t0 <= end for begin, end in selects)
+            conducting = any(begin <= t0 <= end for begin, end in conducts)
             if conducting:
                 early.append(t0)
                 continue
             if v0 and not v1:
-                assert any(begin <= t0 and t1 <= end for begin, end in resets), f"bit {bit} clears at {t0:g} outside its reset"
+                assert any(begin <= t0 and t1 <= end for begin, end in held), f"bit {bit} clears at {t0:g} outside its reset"
     if half == "A":
         expected = bench.start(bench.EARLY_UPDATE - 1) - bench.EARLY_S
         assert early and all(abs(t - expected) < 1e-15 for t in early)
     else:
         assert not early
+
+
+def test_every_node_has_a_path_at_the_operating_point():
+    """Both plates start in reset, and the second half's switch starts on, so bufin has a path too."""
+    assert resets("A")[0][0] == 0.0 and resets("B")[0][0] == 0.0
+    assert selects("B")[0] == (0.0, bench.start(0) + bench.EDGE_S)
+    assert selects("A")[0][0] > bench.start(0)
+    assert resets("B")[0][1] < bench.start(1)
 
 
 def test_clean_values_give_zero_errors():
@@ -185,6 +200,21 @@ def test_log_reader_takes_measures_and_fails_on_a_missing_log(tmp_path):
     assert values == {"o1": 1.23456, "h3": -0.25}
     with pytest.raises(BenchError, match="cannot read the log"):
         bench.read_measures(str(tmp_path / "none.log"))
+
+
+@pytest.mark.parametrize("note, fails", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed", False),
+    ("Note: Starting source stepping\nNote: Source stepping completed", True),
+    ("Warning: source stepping failed\nNote: Transient op finished successfully", True),
+])
+def test_source_stepping_fails_the_log(tmp_path, note, fails):
+    log = tmp_path / "run.log"
+    log.write_text(note + "\no1 = 1.0\n")
+    if fails:
+        with pytest.raises(BenchError, match="source stepping"):
+            bench.read_measures(str(log))
+    else:
+        assert bench.read_measures(str(log)) == {"o1": 1.0}
 
 
 def test_garbled_log_fails_through_the_command(tmp_path, capsys):

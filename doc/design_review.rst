@@ -383,7 +383,7 @@ B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the 
      - The memory bench drives that sequence and judges toggling in ``bufin_memory``: within
        ±0.023 LSB at three corners with 3.6 µm × 3.0 µm. OUT moved by up to 0.42 LSB from
        2.5 µs to the end of a held update (the code's kick through C_comp) and by at most
-       0.008 LSB from 5 µs.
+       0.003 LSB from 5 µs.
 
 Findings of the project's own runs
 ----------------------------------
@@ -615,5 +615,18 @@ run, and the table names that run.
      - The spec reader holds the rule as the kit states it and refuses 4.125 µm.
      - ``comp_wide.spec`` in crates/tremmet/tests/spec_cases.rs, and the row
        ``kit:drc:m5e_wide_pair`` in signoff/pending.
+   * - P23
+     - With the top plates and ``bufin`` floating at the start, the memory bench's operating
+       point fell back to source stepping, after which ngspice keeps 1 pS of gmin from every
+       node to ground for the whole run. An extracted top plate of about 716 nodes then lost
+       2 nA (0.39 mV/µs at code 255), which OUT showed as 0.21 LSB of drift after 5 µs, and
+       figures at fast moved by up to 0.027 LSB.
+     - medium
+     - The bench starts with both plates in reset and one switch on, so its operating point
+       converges by gmin stepping, and its post script refuses a log that mentions source
+       stepping. The block's dynamic bench, fully extracted, needs the same start.
+     - ``test_every_node_has_a_path_at_the_operating_point`` and
+       ``test_source_stepping_fails_the_log`` in benches/test_bufin_memory.py, and the run on
+       the extracted halves in Memory at bufin.
 
 The tables are kept up to date as each step of the order of work lands.

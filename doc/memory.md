@@ -86,48 +86,53 @@ against 226 s, and gave, in LSB with C_comp of 3.6 µm × 3.0 µm:
 | drift from 2.5 µs | 0.661 | 0.371 | −0.291 |
 | drift from 5 µs | 0.214 | 0.008 | −0.206 |
 
-Every error that the row judges agrees within 0.002 LSB, and the run with 3.2 µm × 3.0 µm agreed
-within 0.003 LSB. The drift figures do not agree. In the bench, each extracted half's top plate
-falls by 0.39 mV/µs at code 255, whether its switch conducts or not, which is about 2 nA, and the
-held level of code 255 falls by 0.21 LSB from 5 µs to the end of the update. The drift is the same
-in every update of a code, so it cancels in the errors. The cause is not found yet. The half
-alone, cycled by the same sources with COMP on a follower or on a fixed source, with its switch
-and with the buffer driving OUT from a fixed `bufin`, falls by less than 0.02 mV in 7 µs; with an
-ideal follower in place of buf_ab the fall is gone, and with half B as its capacitances only half
-A's plate falls. A reltol of 1e-5 gave the same fall, so it is not the solver's tolerance. Until
-it is explained, the drift figures of the extracted run above stand for the bench's, and the row
-`misses:memory_drift` in signoff/pending keeps the disagreement listed.
+Every error that the row judges agrees within 0.002 LSB. The drift figures of that run did not:
+each extracted top plate fell by 0.39 mV/µs at code 255, whether its switch conducted or not,
+while the half alone did not fall. The fall came from ngspice, not from the circuit. With the top
+plates and `bufin` floating at the start, the operating point fell back to source stepping, and
+ngspice then keeps its gmin of 1 pS from every node to ground for the whole transient. An
+extracted plate has about 716 nodes (the extraction's pieces of TOP and the inner node of each
+MIM), so about 0.72 nS, which drains 2.0 nA at 2.81 V and predicts 0.387 mV/µs at code 255 and
+0.067 mV/µs at code 0, against 0.387 and 0.067 measured. A gmin of 1e-14 or a run without the
+operating point (`uic`) removed the fall, and neither the solver nor the integration method
+changed it. The bench therefore starts with both plates in reset and half B's switch on, so every
+node has a path at the operating point, which now converges by gmin stepping at every corner, and
+its post script refuses a log that mentions source stepping. The half's own reset switch leaks
+124 pA at fast (125 °C), which would move a plate at code 255 by about 0.03 LSB between its code
+and the sampling point. The bench's ideal reset leaves that out.
 
 ## Figures
 
 `signoff sim signoff/dac8.toml bufin_memory` on the extracted switches and buffer and the halves'
 capacitances gave on 2026-12-20, in LSB, with C_comp of 3.2 µm × 3.0 µm (14.90 fF, attempt 1)
-and of 3.6 µm × 3.0 µm (16.73 fF, attempt 2, the design):
+and of 3.6 µm × 3.0 µm (16.73 fF, attempt 2, the design). The runs of attempt 1 at tt and fast
+found their operating point by source stepping (see below), which moved the same figures of
+attempt 2 by up to 0.027 LSB; attempt 2 is shown from the bench as committed.
 
 | figure | 3.2 tt | 3.2 slow | 3.2 fast | 3.6 tt | 3.6 slow | 3.6 fast |
 |---|---|---|---|---|---|---|
-| first 0 → 255 | −0.083 | −0.129 | −0.091 | +0.007 | −0.038 | −0.002 |
+| first 0 → 255 | −0.083 | −0.129 | −0.091 | +0.009 | −0.038 | +0.025 |
 | first 255 → 0 | +0.104 | +0.099 | +0.097 | +0.014 | +0.009 | +0.008 |
 | second 0 → 255 | +0.008 | +0.007 | +0.009 | +0.009 | +0.006 | +0.009 |
 | second 255 → 0 | −0.006 | −0.007 | −0.008 | −0.006 | −0.007 | −0.008 |
-| first 0 → 128 | +0.030 | +0.011 | +0.040 | +0.075 | +0.057 | +0.085 |
+| first 0 → 128 | +0.030 | +0.011 | +0.040 | +0.075 | +0.057 | +0.083 |
 | first 128 → 0 | −0.057 | −0.018 | −0.037 | −0.102 | −0.063 | −0.081 |
 | first 128 → 255 | −0.133 | −0.110 | −0.117 | −0.089 | −0.065 | −0.072 |
-| first 255 → 128 | +0.141 | +0.111 | +0.116 | +0.096 | +0.066 | +0.072 |
+| first 255 → 128 | +0.141 | +0.111 | +0.116 | +0.096 | +0.066 | +0.071 |
 | second, half-scale steps | within ±0.010 | within ±0.008 | within ±0.010 | within ±0.010 | within ±0.008 | within ±0.010 |
 | toggling, half A at 255 | −0.113 | −0.111 | −0.096 | −0.023 | −0.021 | +0.012 |
 | toggling, half B at 0 | +0.107 | +0.105 | +0.099 | +0.017 | +0.015 | +0.010 |
-| drift from 2.5 µs | 0.333 | 0.380 | 0.295 | 0.371 | 0.423 | 0.328 |
-| drift from 5 µs | 0.008 | 0.001 | 0.008 | 0.008 | 0.001 | 0.008 |
+| drift from 2.5 µs | 0.333 | 0.380 | 0.295 | 0.369 | 0.423 | 0.321 |
+| drift from 5 µs | 0.008 | 0.001 | 0.008 | 0.001 | 0.001 | 0.003 |
 | H1: half B's next update | −0.956 | −0.950 | −0.975 | −0.956 | −0.950 | −0.975 |
 | H1: half A's own update | +0.108 | +0.104 | +0.102 | +0.019 | +0.014 | +0.013 |
-| LSB of half A | 9.117 mV | 8.300 mV | 9.927 mV | 9.114 mV | 8.297 mV | 9.923 mV |
+| LSB of half A | 9.117 mV | 8.300 mV | 9.927 mV | 9.114 mV | 8.297 mV | 9.924 mV |
 
 Every value of `error_lsb` is within ±0.25 LSB at every corner for both sizes, so the row
 `bufin_memory` is met, with a worst of 0.141 LSB at attempt 1 and 0.102 LSB at attempt 2. The
 second updates, which find `bufin` at their own level, are within 0.010 LSB. OUT moves by up to
 0.42 LSB after 2.5 µs because the other half's code kicks it through that half's C_comp, and by
-at most 0.008 LSB after 5 µs, the update's settling point. A code that falls while its switch
+at most 0.003 LSB after 5 µs, the update's settling point. A code that falls while its switch
 conducts puts the other half's next update about 0.95 LSB off, which is what the rule on the codes
 protects (design review H1).
 
