@@ -20,7 +20,9 @@ It drives the sequence of the block (Tremmet architecture, section Sequence): ea
 | RST | high from 1.0 µs to 2.0 µs | low |
 | code | 0 from 1.05 µs, the new code from 2.4 µs | held |
 
-The run holds code 0 on both halves for four updates, then steps both halves through
+The run starts with both top plates in reset and half B's switch on, so that every node has a
+path to VSS at the operating point; the first update is half A's. It holds code 0 on both halves
+for four updates, then steps both halves through
 0 → 255 → 0 → 128 → 255 → 128 → 0, ten updates a step. Half A's update comes first in each step
 (update 1), half B's next (update 2). After the steps half A holds 255 and half B 0 for eight
 updates of full-scale toggling, and last both halves hold 255 for four updates before half A's
@@ -71,24 +73,27 @@ and slow and fast took 207 s against 213 s, so the steps stay at 40 ns.
 
 The same bench on the extracted halves (benches/bufin_memory_full.sp, with the same sources
 driving each half's D inputs) ran once at tt on a copy of the configuration with that deck as a
-bench, `signoff sim ... bufin_memory_full --corner tt`, on 2026-12-20. It took 1326 s of one core
-against 226 s, and gave, in LSB with C_comp of 3.6 µm × 3.0 µm:
+bench, `signoff sim ... bufin_memory_full --corner tt`, on 2026-12-20. It took 1338 s of one core
+against 224 s, and gave, in LSB with C_comp of 3.6 µm × 3.0 µm:
 
 | figure | extracted halves | halves as capacitances | difference |
 |---|---|---|---|
-| first 0 → 255 / 255 → 0 | +0.0086 / +0.0120 | +0.0070 / +0.0139 | −0.0016 / +0.0019 |
-| first 0 → 128 / 128 → 0 | +0.0772 / −0.1031 | +0.0755 / −0.1023 | −0.0017 / +0.0008 |
-| first 128 → 255 / 255 → 128 | −0.0883 / +0.0954 | −0.0888 / +0.0959 | −0.0005 / +0.0005 |
-| second updates, all six steps | −0.0089 to +0.0085 | −0.0089 to +0.0086 | within 0.0003 |
-| toggling, half A / half B | −0.0209 / +0.0154 | −0.0229 / +0.0170 | −0.0020 / +0.0017 |
-| H1, half B's next / half A's own | −0.9534 / +0.0172 | −0.9560 / +0.0188 | −0.0025 / +0.0016 |
-| LSB of half A | 9.0978 mV | 9.1135 mV | +0.17 % |
-| drift from 2.5 µs | 0.661 | 0.371 | −0.291 |
-| drift from 5 µs | 0.214 | 0.008 | −0.206 |
+| first 0 → 255 / 255 → 0 | +0.0090 / +0.0140 | +0.0086 / +0.0138 | −0.0004 / −0.0001 |
+| first 0 → 128 / 128 → 0 | +0.0751 / −0.1022 | +0.0748 / −0.1023 | −0.0002 / −0.0002 |
+| first 128 → 255 / 255 → 128 | −0.0892 / +0.0965 | −0.0889 / +0.0959 | +0.0003 / −0.0006 |
+| second updates, all six steps | −0.0087 to +0.0084 | −0.0089 to +0.0086 | within 0.0002 |
+| toggling, half A / half B | −0.0227 / +0.0173 | −0.0230 / +0.0170 | −0.0003 / −0.0003 |
+| H1, half B's next / half A's own | −0.9538 / +0.0192 | −0.9559 / +0.0188 | −0.0021 / −0.0004 |
+| LSB of half A | 9.1134 mV | 9.1140 mV | +0.006 % |
+| drift from 2.5 µs | 0.354 | 0.369 | +0.016 |
+| drift from 5 µs | 0.0010 | 0.0012 | +0.0002 |
 
-Every error that the row judges agrees within 0.002 LSB. The drift figures of that run did not:
-each extracted top plate fell by 0.39 mV/µs at code 255, whether its switch conducted or not,
-while the half alone did not fall. The fall came from ngspice, not from the circuit. With the top
+Every figure agrees within 0.02 LSB, and every error that the row judges within 0.001 LSB. An
+earlier pair of runs with 3.2 µm × 3.0 µm agreed within 0.003 LSB on the errors, but not on the
+drift figures, because of the operating point described next.
+
+In those runs each extracted top plate fell by 0.39 mV/µs at code 255, whether its switch
+conducted or not, while the half alone did not fall. The fall came from ngspice, not from the circuit. With the top
 plates and `bufin` floating at the start, the operating point fell back to source stepping, and
 ngspice then keeps its gmin of 1 pS from every node to ground for the whole transient. An
 extracted plate has about 716 nodes (the extraction's pieces of TOP and the inner node of each
@@ -181,8 +186,9 @@ and 0.0892 at fast).
 
 ## Cost
 
-The bench took 226, 223 and 232 s of one core at tt, slow and fast with the design's C_comp
-(`signoff sim`, 2026-12-20, on 8 cores shared with other runs), about 11.4 core-minutes for the
-three corners against the 6 that the plan's CI table gives it. On the extracted halves it took
-1326 s at tt. Steps of 100 ns saved 3 % and stopped at tt, and fewer updates would drop cases or
+The bench took 224, 224 and 229 s of one core at tt, slow and fast with the design's C_comp
+(`signoff sim`, 2026-12-20, on 8 cores shared with other runs), and 261, 269 and 240 s in a CI run
+of a clean clone on two cores (`taskset -c 0,1`, 2026-12-20), which is about 13 core-minutes for
+the three corners against the 6 that the plan's CI table gives it. On the extracted halves it took
+1338 s at tt. Steps of 100 ns saved 3 % and stopped at tt, and fewer updates would drop cases or
 the comparison with update 9, so the line stays over its plan.
