@@ -373,7 +373,7 @@ B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the 
      - C_comp is a MIM of its own size, chosen by the sign of the residual, and the ground group
        counts it.
      - Built. With 3.2 µm × 3.0 µm the full-scale residual was negative on rising steps
-       (−0.083 / +0.104 LSB at tt, −0.129 / +0.099 at slow) and the worst figure 0.141 LSB, so
+       (−0.081 / +0.104 LSB at tt, −0.129 / +0.099 at slow) and the worst figure 0.141 LSB, so
        C_comp grew to 3.6 µm × 3.0 µm, where the worst is 0.102 LSB (Memory at bufin, section
        Sizing). The ground group holds 46 units.
    * - H3

@@ -110,25 +110,23 @@ and the sampling point. The bench's ideal reset leaves that out.
 
 `signoff sim signoff/dac8.toml bufin_memory` on the extracted switches and buffer and the halves'
 capacitances gave on 2026-12-20, in LSB, with C_comp of 3.2 µm × 3.0 µm (14.90 fF, attempt 1)
-and of 3.6 µm × 3.0 µm (16.73 fF, attempt 2, the design). The runs of attempt 1 at tt and fast
-found their operating point by source stepping (see below), which moved the same figures of
-attempt 2 by up to 0.027 LSB; attempt 2 is shown from the bench as committed.
+and of 3.6 µm × 3.0 µm (16.73 fF, attempt 2, the design).
 
 | figure | 3.2 tt | 3.2 slow | 3.2 fast | 3.6 tt | 3.6 slow | 3.6 fast |
 |---|---|---|---|---|---|---|
-| first 0 → 255 | −0.083 | −0.129 | −0.091 | +0.009 | −0.038 | +0.025 |
+| first 0 → 255 | −0.081 | −0.129 | −0.064 | +0.009 | −0.038 | +0.025 |
 | first 255 → 0 | +0.104 | +0.099 | +0.097 | +0.014 | +0.009 | +0.008 |
 | second 0 → 255 | +0.008 | +0.007 | +0.009 | +0.009 | +0.006 | +0.009 |
 | second 255 → 0 | −0.006 | −0.007 | −0.008 | −0.006 | −0.007 | −0.008 |
-| first 0 → 128 | +0.030 | +0.011 | +0.040 | +0.075 | +0.057 | +0.083 |
-| first 128 → 0 | −0.057 | −0.018 | −0.037 | −0.102 | −0.063 | −0.081 |
+| first 0 → 128 | +0.030 | +0.011 | +0.039 | +0.075 | +0.057 | +0.083 |
+| first 128 → 0 | −0.057 | −0.018 | −0.036 | −0.102 | −0.063 | −0.081 |
 | first 128 → 255 | −0.133 | −0.110 | −0.117 | −0.089 | −0.065 | −0.072 |
 | first 255 → 128 | +0.141 | +0.111 | +0.116 | +0.096 | +0.066 | +0.071 |
-| second, half-scale steps | within ±0.010 | within ±0.008 | within ±0.010 | within ±0.010 | within ±0.008 | within ±0.010 |
+| second, half-scale steps | within ±0.009 | within ±0.008 | within ±0.010 | within ±0.009 | within ±0.008 | within ±0.010 |
 | toggling, half A at 255 | −0.113 | −0.111 | −0.096 | −0.023 | −0.021 | +0.012 |
 | toggling, half B at 0 | +0.107 | +0.105 | +0.099 | +0.017 | +0.015 | +0.010 |
-| drift from 2.5 µs | 0.333 | 0.380 | 0.295 | 0.369 | 0.423 | 0.321 |
-| drift from 5 µs | 0.008 | 0.001 | 0.008 | 0.001 | 0.001 | 0.003 |
+| drift from 2.5 µs | 0.331 | 0.380 | 0.288 | 0.369 | 0.423 | 0.321 |
+| drift from 5 µs | 0.001 | 0.001 | 0.003 | 0.001 | 0.001 | 0.003 |
 | H1: half B's next update | −0.956 | −0.950 | −0.975 | −0.956 | −0.950 | −0.975 |
 | H1: half A's own update | +0.108 | +0.104 | +0.102 | +0.019 | +0.014 | +0.013 |
 | LSB of half A | 9.117 mV | 8.300 mV | 9.927 mV | 9.114 mV | 8.297 mV | 9.924 mV |
@@ -144,8 +142,8 @@ protects (design review H1).
 The plan's study of this memory had ideal top plates of 5.2 pF, gates driven by ideal sources and
 15 fF of ideal capacitance from each plate to OUT, and gave −0.088 / +0.108 LSB at tt,
 −0.197 / +0.167 at slow and −0.024 / +0.029 at fast for full-scale steps (Design review of the
-plan, row B1). The drawn cells at 14.90 fF give −0.083 / +0.104, −0.129 / +0.099 and
-−0.091 / +0.097.
+plan, row B1). The drawn cells at 14.90 fF give −0.081 / +0.104, −0.129 / +0.099 and
+−0.064 / +0.097.
 
 ## Sizing
 
@@ -170,19 +168,19 @@ beyond the MIM. The bench's figure is the mean of the two edges, (first 255 → 
 
 | corner | C_top | C_in over the step | switches | C_fix by hand | C_comp, 3.2 µm | by hand | bench | C_fix from the bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5192 fF | 14.99 fF | 1.90 fF | 16.89 fF | 15.28 fF | +0.079 LSB | +0.093 LSB | 17.18 fF |
+| tt | 5192 fF | 14.99 fF | 1.90 fF | 16.89 fF | 15.28 fF | +0.079 LSB | +0.092 LSB | 17.16 fF |
 | slow | 5670 fF | 16.61 fF | 1.97 fF | 18.58 fF | 16.72 fF | +0.084 LSB | +0.114 LSB | 19.25 fF |
-| fast | 4715 fF | 13.21 fF | 1.84 fF | 15.05 fF | 13.84 fF | +0.065 LSB | +0.094 LSB | 15.59 fF |
+| fast | 4715 fF | 13.21 fF | 1.84 fF | 15.05 fF | 13.84 fF | +0.065 LSB | +0.080 LSB | 15.34 fF |
 
-The hand calculation gives C_fix within 1.7 % at tt and 3.5 % at slow and fast of the value that
-the bench implies, but the residual is the difference of two capacitances that nearly cancel, so
-0.3 to 0.7 fF of C_fix moves it by 15 % at tt, 26 % at slow and 31 % at fast. The 20 % that the
-check asks for holds at tt only, and the row `misses:memory_hand_check` in signoff/pending keeps
-slow and fast listed. The small-signal C_in at 1 kHz is likely to fall short of the charge that
-the follower's input takes while it slews, which would account for the bench's larger C_fix;
-that was not measured. The slope holds: from 3.2 µm to 3.6 µm C_comp grows by 1.83 fF, which by
-hand moves the residual by 0.0896 LSB at tt, and the bench moved it by 0.0898 LSB (0.0904 at slow
-and 0.0892 at fast).
+The hand calculation gives C_fix within 1.6 % at tt, 3.5 % at slow and 1.9 % at fast of the value
+that the bench implies, but the residual is the difference of two capacitances that nearly
+cancel, so 0.3 to 0.7 fF of C_fix moves it by 15 % at tt, 26 % at slow and 19 % at fast. The 20 %
+that the check asks for holds at tt and fast, and the row `misses:memory_hand_check` in
+signoff/pending keeps slow listed. The small-signal C_in at 1 kHz is likely to fall short of the
+charge that the follower's input takes while it slews, which would account for the bench's larger
+C_fix; that was not measured. The slope holds: from 3.2 µm to 3.6 µm C_comp grows by 1.83 fF,
+which by hand moves the residual by 0.0897 LSB at tt, and the bench moved it by 0.0896 LSB
+(0.0904 against 0.0902 at slow and 0.0891 against 0.0891 at fast).
 
 ## Cost
 
