@@ -342,9 +342,9 @@ B5 and Review of the compensation). B2, B4, B6 and G2 belong to step 5.2 of the 
      - Partly met. buffer_dc runs a coarse sweep and a fine one across the hand-over it finds:
        696 s of one core for tt and 40 samples against 210 s, about 3.3 times cheaper, with the
        INL of all 41 runs within 0.00085 LSB of the 512-point sweep (Buffer, 2026-12-20). The
-       memory bench takes about 13 core-minutes for three corners against the 6 planned
-       (Memory at bufin, section Cost). A clean clone on two cores ran the whole CI in 1452 s,
-       with 1257 s of sign-off (2026-12-20).
+       memory bench takes about 11 core-minutes for three corners against the 6 planned
+       (Memory at bufin, section Cost). A clean clone on two cores ran the whole CI in 1394 s,
+       with 1181 s of sign-off (2026-12-20).
    * - G3
      - Coupling from a top plate to OUT adds memory that the cells' row cannot see, and the
        switches take part of C_fix.

@@ -185,8 +185,8 @@ which by hand moves the residual by 0.0897 LSB at tt, and the bench moved it by 
 ## Cost
 
 The bench took 224, 224 and 229 s of one core at tt, slow and fast with the design's C_comp
-(`signoff sim`, 2026-12-20, on 8 cores shared with other runs), and 261, 269 and 240 s in a CI run
-of a clean clone on two cores (`taskset -c 0,1`, 2026-12-20), which is about 13 core-minutes for
+(`signoff sim`, 2026-12-20, on 8 cores shared with other runs), and 230, 230 and 212 s in a CI run
+of a clean clone on two cores (`taskset -c 0,1`, 2026-12-20), which is about 11 core-minutes for
 the three corners against the 6 that the plan's CI table gives it. On the extracted halves it took
 1338 s at tt. Steps of 100 ns saved 3 % and stopped at tt, and fewer updates would drop cases or
 the comparison with update 9, so the line stays over its plan.
