@@ -21,10 +21,9 @@ It drives the sequence of the block (Tremmet architecture, section Sequence): ea
 | code | 0 from 1.05 µs, the new code from 2.4 µs | held |
 
 The run starts with both top plates in reset and half B's switch on, so that every node has a
-path to VSS at the operating point; the first update is half A's. It holds code 0 on both halves
-for four updates, then steps both halves through
-0 → 255 → 0 → 128 → 255 → 128 → 0, ten updates a step. Half A's update comes first in each step
-(update 1), half B's next (update 2). After the steps half A holds 255 and half B 0 for eight
+path to VSS at the operating point, and the first update is half A's. It holds code 0 on both
+halves for four updates, then steps both halves through 0 → 255 → 0 → 128 → 255 → 128 → 0, ten
+updates a step. Half A's update comes first in each step (update 1), half B's next (update 2). After the steps half A holds 255 and half B 0 for eight
 updates of full-scale toggling, and last both halves hold 255 for four updates before half A's
 code falls 5 ns before its switch opens (design review H1), with its new code 0.
 
