@@ -9,7 +9,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spice_run import BenchError, fail  # noqa: E402
-from weights import net_of, spice_number  # noqa: E402
+from weights import net_of, read_elements  # noqa: E402
 
 CELL = "cdac_half"
 MODEL = "cdac_half_charge"
@@ -24,23 +24,6 @@ KEPT = set(PORTS) - {"RST"}
 RESET = "BRST TOP VSS I=V(TOP,VSS)*0.02/(1+exp((1.5-V(RST,VSS))*20))"
 
 
-def statements(path):
-    """Lines of a netlist with continuations joined, each with its first line's number."""
-    try:
-        with open(path) as handle:
-            raw = handle.read().splitlines()
-    except OSError as error:
-        fail(path, f"cannot read the netlist: {error.strerror}")
-    out = []
-    for number, line in enumerate(raw, 1):
-        stripped = line.strip()
-        if stripped.startswith("+") and out:
-            out[-1][1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            out.append([number, stripped])
-    return out
-
-
 def kept(net):
     """Net of the model: the top plate, COMP, the bottom plates and VSS; every other net, which
     holds the same level in every update of a code, counts as VSS."""
@@ -49,42 +32,17 @@ def kept(net):
 
 def read(path):
     """MIM devices by their two nets with their sizes, and the other capacitance by net pair."""
-    units = []
+    ports, elements, mims = read_elements(path, CELL)
     caps = defaultdict(float)
-    ports = None
-    inside = False
-    for number, text in statements(path):
-        fields = text.split()
-        head = fields[0].lower()
-        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == CELL:
-            inside = True
-            ports = [field.upper() for field in fields[2:] if "=" not in field]
-            continue
-        if head == ".ends":
-            inside = False
-        if not inside:
-            continue
-        if head.startswith("c"):
-            if len(fields) < 4:
-                fail(path, f"{fields[0]}: capacitor without a value", number)
-            farads = spice_number(fields[3].removeprefix("c=").removeprefix("C="))
-            if farads is None:
-                fail(path, f"{fields[0]}: unparsed capacitance {fields[3]!r}", number)
-            first, second = kept(net_of(fields[1])), kept(net_of(fields[2]))
-            if first != second:
-                caps[tuple(sorted((first, second)))] += farads
-        elif head.startswith("x") and "cap_cmim" in [field.lower() for field in fields]:
-            if [field.lower() for field in fields].index("cap_cmim") != 3:
-                fail(path, f"{fields[0]}: cap_cmim with other than two nodes", number)
-            params = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
-            size = tuple(spice_number(params.get(key, "")) for key in ("w", "l"))
-            if None in size:
-                fail(path, f"{fields[0]}: cap_cmim without a readable w and l", number)
-            plus, minus = kept(net_of(fields[1])), kept(net_of(fields[2]))
-            if plus != minus:
-                units.append((plus, minus, size))
-    if ports is None:
-        fail(path, f".subckt {CELL}: not found")
+    for _, first, second, farads in elements:
+        first, second = kept(net_of(first)), kept(net_of(second))
+        if first != second:
+            caps[tuple(sorted((first, second)))] += farads
+    units = []
+    for _, plus, minus, size in mims:
+        plus, minus = kept(net_of(plus)), kept(net_of(minus))
+        if plus != minus:
+            units.append((plus, minus, size))
     missing = [net for net in ("TOP", "COMP", "VSS") if net not in ports]
     if missing:
         fail(path, f".subckt {CELL}: no port {', '.join(missing)}")

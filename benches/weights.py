@@ -265,12 +265,9 @@ def write_weights(path, corner, seed, vdd, halves, bits=BITS):
 
 # Extracted netlist
 
-def read_netlist(path, cell="cdac_half"):
-    """Capacitors and cap_cmim units of one subcircuit, by the nets of their two nodes, the size of
-    the units on TOP, and the subcircuit's ports.
-
-    A cap_cmim between TOP and COMP is the compensation capacitor, of its own size, so it is kept
-    apart from the units' size."""
+def read_elements(path, cell="cdac_half"):
+    """Ports of one subcircuit, its capacitors as (line, node, node, farads) and its cap_cmim
+    devices as (line, plus, minus, (w, l)), with continuation lines joined."""
     try:
         with open(path) as handle:
             raw = handle.read().splitlines()
@@ -286,16 +283,14 @@ def read_netlist(path, cell="cdac_half"):
         elif stripped and not stripped.startswith("*"):
             statements.append([number, stripped])
 
-    caps = defaultdict(float)
-    units = defaultdict(int)
-    unit_sizes = {}
-    ports = []
-    inside = found = False
+    caps, mims = [], []
+    ports = None
+    inside = False
     for number, text in statements:
         fields = text.split()
         head = fields[0].lower()
         if head == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            inside = found = True
+            inside = True
             ports = [field.upper() for field in fields[2:] if "=" not in field]
             continue
         if head == ".ends":
@@ -309,22 +304,38 @@ def read_netlist(path, cell="cdac_half"):
             value = spice_number(fields[3].removeprefix("c=").removeprefix("C="))
             if value is None:
                 fail(path, f"{fields[0]}: unparsed capacitance {fields[3]!r}", number)
-            pair = tuple(sorted((net_of(fields[1]), net_of(fields[2]))))
-            caps[pair] += value
+            caps.append((number, fields[1], fields[2], value))
         elif head.startswith("x") and any(field.lower() == "cap_cmim" for field in fields):
             model = [field.lower() for field in fields].index("cap_cmim")
             if model != 3:
                 fail(path, f"{fields[0]}: cap_cmim with {model - 1} nodes", number)
-            pair = tuple(sorted((net_of(fields[1]), net_of(fields[2]))))
-            units[pair] += 1
             params = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
             size = tuple(spice_number(params.get(key, "")) for key in ("w", "l"))
             if None in size:
                 fail(path, f"{fields[0]}: cap_cmim without a readable w and l", number)
-            if "TOP" in pair and pair != COMP_PAIR:
-                unit_sizes.setdefault(size, number)
-    if not found:
+            mims.append((number, fields[1], fields[2], size))
+    if ports is None:
         fail(path, f".subckt {cell}: not found")
+    return ports, caps, mims
+
+
+def read_netlist(path, cell="cdac_half"):
+    """Capacitors and cap_cmim units of one subcircuit, by the nets of their two nodes, the size of
+    the units on TOP, and the subcircuit's ports.
+
+    A cap_cmim between TOP and COMP is the compensation capacitor, of its own size, so it is kept
+    apart from the units' size."""
+    ports, elements, mims = read_elements(path, cell)
+    caps = defaultdict(float)
+    units = defaultdict(int)
+    unit_sizes = {}
+    for _, first, second, value in elements:
+        caps[tuple(sorted((net_of(first), net_of(second))))] += value
+    for number, plus, minus, size in mims:
+        pair = tuple(sorted((net_of(plus), net_of(minus))))
+        units[pair] += 1
+        if "TOP" in pair and pair != COMP_PAIR:
+            unit_sizes.setdefault(size, number)
     if len(unit_sizes) > 1:
         sizes = ", ".join(f"w={w:.3g} l={l:.3g} (line {n})" for (w, l), n in unit_sizes.items())
         fail(path, f"cap_cmim units on TOP differ in size: {sizes}")
