@@ -49,8 +49,10 @@ ITERATION_OPTIONS = "itl1=100 itl2=50"
 TRANSIENT_OP_OFF = "optran 1 1 1 0 10u 0"
 
 
-def control_lines(table, vectors):
-    """Control block that runs the deck's analysis and writes the vectors to a table."""
+def control_lines(table, vectors, raw=None):
+    """Control block that runs the deck's analysis and writes the vectors to a table, and every
+    vector to an ASCII raw file where one is named."""
+    saves = ["set filetype=ascii", f"write {raw}"] if raw else []
     return [
         ".control",
         "set num_threads=1",
@@ -58,6 +60,7 @@ def control_lines(table, vectors):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        *saves,
         f"wrdata {table} {' '.join(vectors)}",
         ".endc",
     ]
