@@ -173,7 +173,7 @@ The design of each part, with the figures of its runs, is on a page of its own:
 |---|---|---|
 | cdac_half and dac8.va | [Capacitor half](doc/capacitor_half.md) | groups, reset charge, placement, compensation capacitor, linearity of the halves, behavioural model |
 | retime_sw | [Retiming switch](doc/retime_sw.md) | devices, layout, extracted capacitance, fixed capacitance at BUFIN |
-| two halves, two retime_sw and buf_ab | [Memory at bufin](doc/memory.md) | the memory bench, the halves as their capacitances, sizing of the compensation, figures at three corners, hand check |
+| two halves, two retime_sw and buf_ab | [Memory at bufin](doc/memory.md) | the memory bench, the halves as their capacitances, sizing of the compensation, figures at three corners, check against the formula |
 | buf_ab | [Buffer](doc/buffer.md) | circuit, figures, attempts, fault 3, sizing, benches and their cost, operating points, the DC transfer in two runs, input capacitance and its profile, layout, extracted capacitance |
 | gm/ID tables | [gm/ID tables](doc/gmid.md) | sweeps, columns, the reader, theory check |
 | pair_n, pair_p, mirror_n, mirror_p | [Matched primitives](doc/matched_primitives.md) | finger order, wells, ports, tests |

@@ -155,30 +155,30 @@ residuals, each about 0.024 LSB per fF, asked for about 1.7 fF more, and attempt
 3.6 µm × 3.0 µm (16.73 fF, 1.83 fF more). Its worst figure is 0.102 LSB (tt, 128 → 0), its
 full-scale steps are within ±0.04 LSB and its toggling within ±0.023 LSB at three corners.
 
-## Hand check
+## Check against the formula
 
 The first-update error of a full-scale step was compared once with 255·(C_fix − C_comp)/(C_top +
-C_fix). C_fix is the follower's C_in averaged over the step (`cin_step_ff` of buffer_ac,
+C_fix), worked out by a short script from the figures below, not by a simulation. C_fix is the follower's C_in averaged over the step (`cin_step_ff` of buffer_ac,
 [Buffer](buffer.md), section Profile of C_in) plus the switches' share: the capacitance from
 `bufin` to the gates and rails in both switches and to the other half's top plate
 ([Retiming switch](retime_sw.md)). C_top and C_comp are the kit's MIM values at the corner for the
 units and the compensation MIM, plus the extracted capacitance from TOP to fixed nets and to COMP
 beyond the MIM. The bench's figure is the mean of the two edges, (first 255 → 0 − first 0 → 255)/2.
 
-| corner | C_top | C_in over the step | switches | C_fix by hand | C_comp, 3.2 µm | by hand | bench | C_fix from the bench |
+| corner | C_top | C_in over the step | switches | C_fix from the formula | C_comp, 3.2 µm | formula | bench | C_fix from the bench |
 |---|---|---|---|---|---|---|---|---|
 | tt | 5192 fF | 14.99 fF | 1.90 fF | 16.89 fF | 15.28 fF | +0.079 LSB | +0.092 LSB | 17.16 fF |
 | slow | 5670 fF | 16.61 fF | 1.97 fF | 18.58 fF | 16.72 fF | +0.084 LSB | +0.114 LSB | 19.25 fF |
 | fast | 4715 fF | 13.21 fF | 1.84 fF | 15.05 fF | 13.84 fF | +0.065 LSB | +0.080 LSB | 15.34 fF |
 
-The hand calculation gives C_fix within 1.6 % at tt, 3.5 % at slow and 1.9 % at fast of the value
+The formula's C_fix is within 1.6 % at tt, 3.5 % at slow and 1.9 % at fast of the value
 that the bench implies, but the residual is the difference of two capacitances that nearly
 cancel, so 0.3 to 0.7 fF of C_fix moves it by 15 % at tt, 26 % at slow and 19 % at fast. The 20 %
-that the check asks for holds at tt and fast, and the row `misses:memory_hand_check` in
+that the check asks for holds at tt and fast, and the row `misses:memory_formula_check` in
 signoff/pending keeps slow listed. The small-signal C_in at 1 kHz is likely to fall short of the
 charge that the follower's input takes while it slews, which would account for the bench's larger
 C_fix; that was not measured. The slope holds: from 3.2 µm to 3.6 µm C_comp grows by 1.83 fF,
-which by hand moves the residual by 0.0897 LSB at tt, and the bench moved it by 0.0896 LSB
+which in the formula moves the residual by 0.0897 LSB at tt, and the bench moved it by 0.0896 LSB
 (0.0904 against 0.0902 at slow and 0.0891 against 0.0891 at fast).
 
 ## Cost
